@@ -1,0 +1,1 @@
+"""hopline: sizing tool for active-inductor oscillators on IHP SG13G2."""
