@@ -48,14 +48,7 @@ run: cells gds
 clean:
 	rm -rf build
 
-# Operating point of the gyrator at tt and ss -40 C for docs/gyrator.md (ideal bias in the bench only).
-OP_CORNERS = tt ss_cold
-gyrator-op: netlists
-	@for c in $(OP_CORNERS); do \
-	  dir=build/op/$$c; mkdir -p $$dir; \
-	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
-	  $(PYTHON) benches/gyrator_op_header.py $$c $(SIZES) build/cells/gyrator.spice $$dir/header.sp; \
-	  echo "corner = $$c"; \
-	  (cd $$dir && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/gyrator_op.sp > op.out 2>&1) || { cat $$dir/op.out; exit 1; }; \
-	  grep -E '^[a-z0-9_.]+ = ' $$dir/op.out; \
-	done
+# Operating point and small-signal model of the gyrator at tt and ss -40 C (docs/gyrator.md, docs/model.md).
+gyrator-op: cells
+	$(PYTHON) -m hopline.cli model --corner tt
+	$(PYTHON) -m hopline.cli model --corner ss_cold

@@ -1,8 +1,9 @@
-* gyrator_op: operating point of the grounded gyrator with the paper's ideal bias, for the hand calculation
-* Run by `make gyrator-op`, which writes header.sp (model sections, .temp, bias, Rf sizes, the cell) into the run folder.
+* gyrator_op: operating point of the grounded gyrator with the paper's ideal bias
+* hopline.op writes header.sp into the run folder: the corner, the bias currents i_m1 and i_m2, Rf's
+* sizes rf_w, rf_l, rf_b and the cell gyrator.
 .include header.sp
 
-vddc vddc 0 1.2
+vddc vddc 0 {vdd}
 xdut x y vddc 0 gyrator
 * M1's load and the tuning source, ideal as in the gyrator paper, section II
 iload vddc y {i_m1}
@@ -17,12 +18,12 @@ op
 let vx = v(x)
 let vy = v(y)
 let vz = v(xdut.z)
-let headroom = 1.2 - v(y)
+let headroom = v(vddc) - v(y)
+let rf = 0.1 / abs(i(vrf_probe))
 echo "vx_v = $&vx"
 echo "vy_v = $&vy"
 echo "vz_v = $&vz"
 echo "headroom_v = $&headroom"
-let rf = 0.1 / abs(i(vrf_probe))
 echo "rf_ohm = $&rf"
 let xm1_ids = @n.xdut.xm1.nsg13_lv_nmos[ids]
 echo "xm1.ids_a = $&xm1_ids"
@@ -38,6 +39,26 @@ let xm1_gm = @n.xdut.xm1.nsg13_lv_nmos[gm]
 echo "xm1.gm_s = $&xm1_gm"
 let xm1_gds = @n.xdut.xm1.nsg13_lv_nmos[gds]
 echo "xm1.gds_s = $&xm1_gds"
+let xm1_gmb = @n.xdut.xm1.nsg13_lv_nmos[gmb]
+echo "xm1.gmb_s = $&xm1_gmb"
+let xm1_cgs = @n.xdut.xm1.nsg13_lv_nmos[cgs]
+echo "xm1.cgs_f = $&xm1_cgs"
+let xm1_cgd = @n.xdut.xm1.nsg13_lv_nmos[cgd]
+echo "xm1.cgd_f = $&xm1_cgd"
+let xm1_cgb = @n.xdut.xm1.nsg13_lv_nmos[cgb]
+echo "xm1.cgb_f = $&xm1_cgb"
+let xm1_cgsol = @n.xdut.xm1.nsg13_lv_nmos[cgsol]
+echo "xm1.cgsol_f = $&xm1_cgsol"
+let xm1_cgdol = @n.xdut.xm1.nsg13_lv_nmos[cgdol]
+echo "xm1.cgdol_f = $&xm1_cgdol"
+let xm1_cdb = @n.xdut.xm1.nsg13_lv_nmos[cdb]
+echo "xm1.cdb_f = $&xm1_cdb"
+let xm1_csb = @n.xdut.xm1.nsg13_lv_nmos[csb]
+echo "xm1.csb_f = $&xm1_csb"
+let xm1_cjd = @n.xdut.xm1.nsg13_lv_nmos[cjd]
+echo "xm1.cjd_f = $&xm1_cjd"
+let xm1_cjs = @n.xdut.xm1.nsg13_lv_nmos[cjs]
+echo "xm1.cjs_f = $&xm1_cjs"
 let xm2_ids = @n.xdut.xm2.nsg13_lv_nmos[ids]
 echo "xm2.ids_a = $&xm2_ids"
 let xm2_vgs = @n.xdut.xm2.nsg13_lv_nmos[vgs]
@@ -52,5 +73,25 @@ let xm2_gm = @n.xdut.xm2.nsg13_lv_nmos[gm]
 echo "xm2.gm_s = $&xm2_gm"
 let xm2_gds = @n.xdut.xm2.nsg13_lv_nmos[gds]
 echo "xm2.gds_s = $&xm2_gds"
+let xm2_gmb = @n.xdut.xm2.nsg13_lv_nmos[gmb]
+echo "xm2.gmb_s = $&xm2_gmb"
+let xm2_cgs = @n.xdut.xm2.nsg13_lv_nmos[cgs]
+echo "xm2.cgs_f = $&xm2_cgs"
+let xm2_cgd = @n.xdut.xm2.nsg13_lv_nmos[cgd]
+echo "xm2.cgd_f = $&xm2_cgd"
+let xm2_cgb = @n.xdut.xm2.nsg13_lv_nmos[cgb]
+echo "xm2.cgb_f = $&xm2_cgb"
+let xm2_cgsol = @n.xdut.xm2.nsg13_lv_nmos[cgsol]
+echo "xm2.cgsol_f = $&xm2_cgsol"
+let xm2_cgdol = @n.xdut.xm2.nsg13_lv_nmos[cgdol]
+echo "xm2.cgdol_f = $&xm2_cgdol"
+let xm2_cdb = @n.xdut.xm2.nsg13_lv_nmos[cdb]
+echo "xm2.cdb_f = $&xm2_cdb"
+let xm2_csb = @n.xdut.xm2.nsg13_lv_nmos[csb]
+echo "xm2.csb_f = $&xm2_csb"
+let xm2_cjd = @n.xdut.xm2.nsg13_lv_nmos[cjd]
+echo "xm2.cjd_f = $&xm2_cjd"
+let xm2_cjs = @n.xdut.xm2.nsg13_lv_nmos[cjs]
+echo "xm2.cjs_f = $&xm2_cjs"
 .endc
 .end

@@ -1,9 +1,9 @@
-"""The hopline command: hopline netlist (more subcommands come with later steps)."""
+"""The hopline command: hopline netlist, hopline model (more come with later steps)."""
 import sys
 
-from hopline import netlist
+from hopline import model_cli, netlist
 
-COMMANDS = {"netlist": netlist.main}
+COMMANDS = {"netlist": netlist.main, "model": model_cli.main}
 
 
 def main(argv=None):

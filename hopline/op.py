@@ -1,0 +1,84 @@
+"""Operating point of the gyrator from ngspice, mapped onto the small-signal model's parameters."""
+from pathlib import Path
+
+from hopline import corners, sizes as sizes_mod, spice
+from hopline.model import GyratorParams
+
+DECK = Path("benches/gyrator_op.sp")
+CELL = Path("cells/gyrator.spice")
+DEVICES = ("xm1", "xm2")
+DEVICE_FIGURES = ("ids_a", "vgs_v", "vds_v", "vth_v", "vdss_v", "gm_s", "gds_s", "gmb_s",
+                  "cgs_f", "cgd_f", "cgb_f", "cgsol_f", "cgdol_f", "cdb_f", "csb_f", "cjd_f", "cjs_f")
+NODE_FIGURES = ("vx_v", "vy_v", "vz_v", "headroom_v", "rf_ohm")
+NAMES = NODE_FIGURES + tuple(f"{d}.{q}" for d in DEVICES for q in DEVICE_FIGURES)
+
+
+class OpError(ValueError):
+    """An operating point that is missing, garbled or incomplete."""
+
+
+def header(corner, sz, cell=CELL):
+    """header.sp for the deck: the corner, the bias, Rf's sizes and the cell."""
+    g = sz["gyrator"]
+    bias, rf = g.get("bias"), g.get("rf")
+    if not bias or "i_m1_ma" not in bias or "i_m2_ma" not in bias:
+        raise OpError("sizes: gyrator.bias: needs i_m1_ma and i_m2_ma")
+    return (corners.header(corner)
+            + f".param i_m1={bias['i_m1_ma']}m i_m2={bias['i_m2_ma']}m\n"
+            + f".param rf_w={rf['w_um']}u rf_l={rf['l_um']}u rf_b={rf['b']}\n"
+            + f".include {Path(cell).resolve()}\n")
+
+
+def run(corner_name, folder, sizes_path=Path("sizes/vco.toml"), limits_path=corners.LIMITS,
+        deck=DECK, cell=CELL):
+    """Runs the OP deck at a corner of the limits file; returns every figure of NAMES."""
+    corner = corners.get(corner_name, limits_path)
+    sz = sizes_mod.load(sizes_path)
+    if not Path(cell).is_file():
+        raise OpError(f"{cell}: no such cell netlist (make cells)")
+    return spice.run(Path(deck).read_text(), folder, NAMES, {"header.sp": header(corner, sz, cell)})
+
+
+def parse(text):
+    """The figures of an OP run's output; every figure of NAMES must be there and a number."""
+    try:
+        return spice.figures(text, NAMES)
+    except spice.SpiceError as err:
+        raise OpError(f"operating point: {err}") from None
+
+
+def device_terms(op):
+    """Each device's terminal capacitances and conductances, placed as the model's Fig. 2 places them.
+
+    M1 (source and bulk at VSS): Cin from X to ground is Cgs + Cgs,overlap + Cgb; Cgd from X to Y is
+    Cgd + Cgd,overlap; Cout from Y to ground is Cdb + the drain junction.
+    M2 (drain at VDDC, bulk at VSS, both AC ground): Cin from Z to X is Cgs + Cgs,overlap; Cgd from Z
+    to ground is Cgd + Cgd,overlap + Cgb; Cout from X to ground is Csb + the source junction; and
+    its body transconductance, with the bulk at VSS and not at the source, adds gmb to gout.
+    """
+    m1 = {k: op[f"xm1.{k}"] for k in DEVICE_FIGURES}
+    m2 = {k: op[f"xm2.{k}"] for k in DEVICE_FIGURES}
+    return {
+        "m1": {"gm": m1["gm_s"], "gout": m1["gds_s"],
+               "cin": m1["cgs_f"] + m1["cgsol_f"] + m1["cgb_f"],
+               "cgd": m1["cgd_f"] + m1["cgdol_f"],
+               "cout": m1["cdb_f"] + m1["cjd_f"]},
+        "m2": {"gm": m2["gm_s"], "gout": m2["gds_s"] + m2["gmb_s"],
+               "cin": m2["cgs_f"] + m2["cgsol_f"],
+               "cgd": m2["cgd_f"] + m2["cgdol_f"] + m2["cgb_f"],
+               "cout": m2["csb_f"] + m2["cjs_f"]},
+    }
+
+
+def to_params(op):
+    """The model's parameters: gm and gout of each device, Cin, Cout, Cgd as the mean of the two."""
+    t = device_terms(op)
+    for dev, terms in t.items():
+        for key, value in terms.items():
+            if not value > 0:
+                raise OpError(f"operating point: {dev} {key} = {value:g} is not above zero")
+    if not op["rf_ohm"] > 0:
+        raise OpError(f"operating point: rf_ohm = {op['rf_ohm']:g} is not above zero")
+    mean = {k: (t["m1"][k] + t["m2"][k]) / 2 for k in ("cin", "cout", "cgd")}
+    return GyratorParams(gm1=t["m1"]["gm"], gm2=t["m2"]["gm"], gout1=t["m1"]["gout"], gout2=t["m2"]["gout"],
+                         cin=mean["cin"], cout=mean["cout"], cgd=mean["cgd"], rf=op["rf_ohm"])

@@ -1,0 +1,96 @@
+"""Tests of the operating point: parsing, the mapping onto the model, and one ngspice AC point."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hopline import model, op, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "op_tt.out"
+
+
+def test_a_recorded_operating_point_maps_onto_the_model():
+    figures = op.parse(CASE.read_text())
+    p = op.to_params(figures)
+    assert p.gm1 == figures["xm1.gm_s"] and p.gm2 == figures["xm2.gm_s"]
+    assert p.gout1 == figures["xm1.gds_s"]
+    assert p.gout2 == pytest.approx(figures["xm2.gds_s"] + figures["xm2.gmb_s"])
+    t = op.device_terms(figures)
+    assert t["m1"]["cin"] == pytest.approx(figures["xm1.cgs_f"] + figures["xm1.cgsol_f"] + figures["xm1.cgb_f"])
+    assert t["m2"]["cgd"] == pytest.approx(figures["xm2.cgd_f"] + figures["xm2.cgdol_f"] + figures["xm2.cgb_f"])
+    assert t["m2"]["cout"] == pytest.approx(figures["xm2.csb_f"] + figures["xm2.cjs_f"])
+    assert p.cin == pytest.approx((t["m1"]["cin"] + t["m2"]["cin"]) / 2)
+    assert p.rf == figures["rf_ohm"]
+
+
+def test_missing_figure_fails_clearly():
+    text = "\n".join(l for l in CASE.read_text().splitlines() if not l.startswith("xm2.gm_s"))
+    with pytest.raises(op.OpError, match="no value for xm2.gm_s"):
+        op.parse(text)
+
+
+def test_garbled_figure_fails_clearly():
+    text = CASE.read_text().replace("xm1.gds_s = ", "xm1.gds_s = nan?")
+    with pytest.raises(op.OpError, match="xm1.gds_s is not a number"):
+        op.parse(text)
+
+
+def test_empty_output_fails_clearly():
+    with pytest.raises(op.OpError, match="no value for"):
+        op.parse("")
+
+
+def test_a_capacitance_at_zero_fails_clearly():
+    figures = op.parse(CASE.read_text())
+    figures["xm1.cjd_f"] = -figures["xm1.cdb_f"]
+    with pytest.raises(op.OpError, match="m1 cout"):
+        op.to_params(figures)
+
+
+def test_an_op_run_that_prints_nothing_fails(tmp_path):
+    deck = tmp_path / "silent.sp"
+    deck.write_text((ROOT / op.DECK).read_text().split(".control")[0] + ".control\nop\n.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match="no value for"):
+        op.run("tt", tmp_path / "run", ROOT / "sizes" / "vco.toml", ROOT / "signoff" / "vco.limits.toml",
+               deck=deck, cell=ROOT / "cells" / "gyrator.spice")
+
+
+AC_DECK = """* gyrator_ac: Zin of the gyrator by ngspice AC, a 1 A AC current into X
+.include header.sp
+vddc vddc 0 {vdd}
+xdut x y vddc 0 gyrator
+iload vddc y {i_m1}
+itune x 0 {i_m2}
+iac 0 x dc 0 ac 1
+.control
+set num_threads=1
+ac lin 11 1e9 2e9
+let zx = v(x)
+let zr1 = real(zx[0])
+let zi1 = imag(zx[0])
+let zr2 = real(zx[10])
+let zi2 = imag(zx[10])
+echo "zr1_ohm = $&zr1"
+echo "zi1_ohm = $&zi1"
+echo "zr2_ohm = $&zr2"
+echo "zi2_ohm = $&zi2"
+.endc
+.end
+"""
+
+
+def test_model_against_ngspice_ac_at_two_points(tmp_path):
+    """The model from the OP against ngspice's own AC of the same cell at tt, 1 and 2 GHz."""
+    figures = op.run("tt", tmp_path / "op", ROOT / "sizes" / "vco.toml", ROOT / "signoff" / "vco.limits.toml",
+                     deck=ROOT / op.DECK, cell=ROOT / "cells" / "gyrator.spice")
+    p = op.to_params(figures)
+    hdr = (tmp_path / "op" / "header.sp").read_text()
+    ac = spice.run(AC_DECK, tmp_path / "ac", ["zr1_ohm", "zi1_ohm", "zr2_ohm", "zi2_ohm"], {"header.sp": hdr})
+    re, im = model.re_im(p, np.array([1e9, 2e9]))
+    # signs agree at both points (Re < 0 and Im > 0 at 1 GHz for these sizes), magnitudes within 25%
+    for k, i in ((1, 0), (2, 1)):
+        assert np.sign(re[i]) == np.sign(ac[f"zr{k}_ohm"])
+        assert np.sign(im[i]) == np.sign(ac[f"zi{k}_ohm"])
+        assert re[i] == pytest.approx(ac[f"zr{k}_ohm"], rel=0.25)
+        assert im[i] == pytest.approx(ac[f"zi{k}_ohm"], rel=0.25)

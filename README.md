@@ -7,7 +7,12 @@ in `signoff/vco.limits.toml` and `signoff/chargepump.limits.toml`, locked copies
 
 Built so far: the grounded gyrator cell (the gyrator paper, Fig. 1), from its sizes (`sizes/vco.toml`)
 to its netlist (`cells/gyrator.spice`), its layout (`layout/gyrator.py`) and sign-off of its DRC, LVS
-and extraction. What is not built yet is listed in `signoff/pending`.
+and extraction; and the gyrator's small-signal model (the paper's Table I and test (6)) fed from the
+ngspice operating point at any corner of the specification:
+
+    hopline model --corner tt       # operating point, model parameters, the band where (6) holds
+
+What is not built yet is listed in `signoff/pending`.
 
 ## Two commands
 
@@ -21,8 +26,8 @@ and runs it). Run both from the project's root in a venv with the package instal
     make check PYTHON=python
 
 Other targets: `make netlists` (build/cells/), `make cells` (rewrites the committed cells/ after a
-resize), `make gds` (build/gds/), `make test` (pytest alone), `make gyrator-op` (the operating point
-behind docs/gyrator.md).
+resize), `make gds` (build/gds/), `make test` (pytest alone), `make gyrator-op` (`hopline model` at tt
+and ss -40 C, behind docs/gyrator.md and docs/model.md).
 
 ## What it needs from the machine
 
@@ -44,7 +49,7 @@ rebuilt, faults), failing when it fails, and the pending list printed.
 
 | folder | what |
 |---|---|
-| hopline/ | the tool: sizes reader, netlist generator |
+| hopline/ | the tool: sizes reader, netlist generator, corners, batch ngspice, operating point, model |
 | sizes/ | sizes files, the one source of every device size |
 | cells/ | generated SPICE subcircuits, committed |
 | layout/ | KLayout Python generators, one a cell |

@@ -1,0 +1,17 @@
+# Time budget of the sign-off run
+
+Measured on this machine (8 cores; the 2-core figure under `taskset -c 0,1`) on 2026-12-24, on the
+tree of the commit that adds this file (its parent is 62f1e4d): the gyrator cell, its layout, the small-signal
+model and the fault model_sign_inverted. Wall-clock seconds, one run each:
+
+| what | 8 cores | 2 cores |
+|---|---|---|
+| `signoff run signoff/vco.toml`, whole (lock, drc, lvs, pex, spec, rebuilt, faults) | 7.4 s | 12.1 s |
+| `make gds` (KLayout, the gyrator) | 2.4 s | not run |
+| `python -m pytest -q` (57 tests, ngspice runs among them) | 3.1 s | not run |
+| `make check`, all of it | 13.6 s | not run |
+
+The run is short because only the gyrator is laid out and no bench runs yet: every spec row fails
+at once for want of its bench and stands on the pending list. The architecture's budget (section 6)
+for a whole run with the benches is 25 minutes on 8 cores and 45 on 2; the deck budgets are
+measured when the benches exist.
