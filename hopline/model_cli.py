@@ -42,7 +42,8 @@ def report(corner_name, op_figures, params, out=sys.stdout):
         inside = (f >= lo) & (f <= hi)
         i = int(np.argmin(np.where(inside, re, np.inf)))
         lh, rr = model.series_lr(p, f[i])
-        w(f"  {lo / 1e9:.3f} to {hi / 1e9:.3f} GHz; the least Re(Zin) in it {rr:.2f} Ohm at {f[i] / 1e9:.3f} GHz, "
+        ends = " (the band reaches an end of the scan)" if lo <= f[0] or hi >= f[-1] else ""
+        w(f"  {lo / 1e9:.3f} to {hi / 1e9:.3f} GHz{ends}; the least Re(Zin) in it {rr:.2f} Ohm at {f[i] / 1e9:.3f} GHz, "
           f"where L = {lh * 1e9:.2f} nH\n")
     return found
 

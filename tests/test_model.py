@@ -69,7 +69,7 @@ def test_re_and_im_by_4_and_5_equal_zin_by_1():
     assert np.allclose(im, z.imag, rtol=1e-12, atol=1e-12)
 
 
-def test_zin_at_dc_by_hand():
+def test_zin_at_dc_against_a_hand_calculation():
     # a0 = gout1 = 0.2 mS
     # b0 = gout1 gout2 + gm1 gm2 + gout1 gm2 = 0.2e-3 * 0.4e-3 + 5e-3 * 7e-3 + 0.2e-3 * 7e-3
     #    = 8.0e-8 + 3.5e-5 + 1.4e-6 = 3.648e-5 S^2
@@ -158,3 +158,4 @@ def test_the_paper_like_case_has_a_band():
     mid = np.sqrt(lo * hi)
     r, i = model.re_im(P, [mid])
     assert r[0] < 0 < i[0]
+

@@ -7,9 +7,9 @@ model and the fault model_sign_inverted. Wall-clock seconds, one run each:
 | what | 8 cores | 2 cores |
 |---|---|---|
 | `signoff run signoff/vco.toml`, whole (lock, drc, lvs, pex, spec, rebuilt, faults) | 7.4 s | 12.1 s |
-| `make gds` (KLayout, the gyrator) | 2.4 s | not run |
-| `python -m pytest -q` (57 tests, ngspice runs among them) | 3.1 s | not run |
-| `make check`, all of it | 13.6 s | not run |
+| `make gds` (KLayout, the gyrator) | 2.4 s | 2.3 s |
+| `python -m pytest -q` (60 tests, ngspice runs among them) | 3.1 s | 3.0 s |
+| `make check`, all of it | 12.1 s | 15.2 s |
 
 The run is short because only the gyrator is laid out and no bench runs yet: every spec row fails
 at once for want of its bench and stands on the pending list. The architecture's budget (section 6)

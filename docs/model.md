@@ -68,7 +68,7 @@ down. The sizing loop (plan:step:sizing_loop) has to move it; nothing here claim
 
 ## Cross-checks
 
-- Zin(0) = a0/b0 by hand, with the numbers written out, in tests/test_model.py.
+- A hand calculation of Zin(0) = a0/b0, its numbers written out in tests/test_model.py.
 - ngspice's own AC of the same cell at tt against the model from the operating point, in
   tests/test_op.py (test_model_against_ngspice_ac_at_two_points, run on 2026-12-24):
 
