@@ -1,12 +1,12 @@
 # Time budget of the sign-off run
 
-Measured on this machine (8 cores; the 2-core figure under `taskset -c 0,1`) on 2026-12-24, on the
-tree of the commit that adds this file (its parent is 62f1e4d): the gyrator cell, its layout, the small-signal
-model and the fault model_sign_inverted. Wall-clock seconds, one run each:
+Measured on this machine (8 cores; the 2-core figures under `taskset -c 0,1`) on 2026-12-24, on the
+tree of commit 0b3cb4c (the gyrator cell, its layout, the small-signal model and the fault
+model_sign_inverted). Wall-clock seconds, one run each:
 
 | what | 8 cores | 2 cores |
 |---|---|---|
-| `signoff run signoff/vco.toml`, whole (lock, drc, lvs, pex, spec, rebuilt, faults) | 7.4 s | 12.1 s |
+| `signoff run signoff/vco.toml`, whole (lock, drc, lvs, pex, spec, rebuilt, faults) | 6.4 s | 9.6 s |
 | `make gds` (KLayout, the gyrator) | 2.4 s | 2.3 s |
 | `python -m pytest -q` (60 tests, ngspice runs among them) | 3.1 s | 3.0 s |
 | `make check`, all of it | 12.1 s | 15.2 s |
