@@ -49,6 +49,6 @@ clean:
 	rm -rf build
 
 # Operating point and small-signal model of the gyrator at tt and ss -40 C (docs/gyrator.md, docs/model.md).
-gyrator-op: cells
+gyrator-op:
 	$(PYTHON) -m hopline.cli model --corner tt
 	$(PYTHON) -m hopline.cli model --corner ss_cold

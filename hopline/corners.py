@@ -4,8 +4,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from hopline.sizes import KITS
+
 LIMITS = Path("signoff/vco.limits.toml")
-KITS = ("ihp-sg13g2",)
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 

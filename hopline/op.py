@@ -1,11 +1,11 @@
 """Operating point of the gyrator from ngspice, mapped onto the small-signal model's parameters."""
 from pathlib import Path
 
-from hopline import corners, sizes as sizes_mod, spice
+from hopline import corners, netlist, sizes as sizes_mod, spice
 from hopline.model import GyratorParams
 
 DECK = Path("benches/gyrator_op.sp")
-CELL = Path("cells/gyrator.spice")
+SIZES = Path("sizes/vco.toml")
 DEVICES = ("xm1", "xm2")
 DEVICE_FIGURES = ("ids_a", "vgs_v", "vds_v", "vth_v", "vdss_v", "gm_s", "gds_s", "gmb_s",
                   "cgs_f", "cgd_f", "cgb_f", "cgsol_f", "cgdol_f", "cdb_f", "csb_f", "cjd_f", "cjs_f")
@@ -17,8 +17,8 @@ class OpError(ValueError):
     """An operating point that is missing, garbled or incomplete."""
 
 
-def header(corner, sz, cell=CELL):
-    """header.sp for the deck: the corner, the bias, Rf's sizes and the cell."""
+def header(corner, sz):
+    """header.sp for the deck: the corner, the bias, Rf's sizes and the cell, gyrator.spice beside it."""
     g = sz["gyrator"]
     bias, rf = g.get("bias"), g.get("rf")
     if not bias or "i_m1_ma" not in bias or "i_m2_ma" not in bias:
@@ -26,17 +26,19 @@ def header(corner, sz, cell=CELL):
     return (corners.header(corner)
             + f".param i_m1={bias['i_m1_ma']}m i_m2={bias['i_m2_ma']}m\n"
             + f".param rf_w={rf['w_um']}u rf_l={rf['l_um']}u rf_b={rf['b']}\n"
-            + f".include {Path(cell).resolve()}\n")
+            + ".include gyrator.spice\n")
 
 
-def run(corner_name, folder, sizes_path=Path("sizes/vco.toml"), limits_path=corners.LIMITS,
-        deck=DECK, cell=CELL):
-    """Runs the OP deck at a corner of the limits file; returns every figure of NAMES."""
+def run_files(corner_name, sizes_path=SIZES, limits_path=corners.LIMITS):
+    """The files a run folder needs beside its deck: header.sp, and the cell netlist made from the sizes file."""
     corner = corners.get(corner_name, limits_path)
     sz = sizes_mod.load(sizes_path)
-    if not Path(cell).is_file():
-        raise OpError(f"{cell}: no such cell netlist (make cells)")
-    return spice.run(Path(deck).read_text(), folder, NAMES, {"header.sp": header(corner, sz, cell)})
+    return {"header.sp": header(corner, sz), "gyrator.spice": netlist.gyrator(sz, Path(sizes_path).as_posix())}
+
+
+def run(corner_name, folder, sizes_path=SIZES, limits_path=corners.LIMITS, deck=DECK):
+    """Runs the OP deck at a corner of the limits file; returns every figure of NAMES."""
+    return spice.run(Path(deck).read_text(), folder, NAMES, run_files(corner_name, sizes_path, limits_path))
 
 
 def parse(text):

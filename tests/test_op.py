@@ -24,6 +24,13 @@ def test_a_recorded_operating_point_maps_onto_the_model():
     assert p.rf == figures["rf_ohm"]
 
 
+def test_the_run_simulates_the_cell_of_the_sizes_file_given(tmp_path):
+    case = ROOT / "tests" / "cases" / "sizes_unequal.toml"
+    files = op.run_files("tt", case, ROOT / "signoff" / "vco.limits.toml")
+    assert "w=30u l=0.15u ng=6" in files["gyrator.spice"]
+    assert ".param rf_w=0.7u rf_l=11.5u" in files["header.sp"]
+
+
 def test_missing_figure_fails_clearly():
     text = "\n".join(l for l in CASE.read_text().splitlines() if not l.startswith("xm2.gm_s"))
     with pytest.raises(op.OpError, match="no value for xm2.gm_s"):
@@ -52,8 +59,7 @@ def test_an_op_run_that_prints_nothing_fails(tmp_path):
     deck = tmp_path / "silent.sp"
     deck.write_text((ROOT / op.DECK).read_text().split(".control")[0] + ".control\nop\n.endc\n.end\n")
     with pytest.raises(spice.SpiceError, match="no value for"):
-        op.run("tt", tmp_path / "run", ROOT / "sizes" / "vco.toml", ROOT / "signoff" / "vco.limits.toml",
-               deck=deck, cell=ROOT / "cells" / "gyrator.spice")
+        op.run("tt", tmp_path / "run", ROOT / "sizes" / "vco.toml", ROOT / "signoff" / "vco.limits.toml", deck=deck)
 
 
 AC_DECK = """* gyrator_ac: Zin of the gyrator by ngspice AC, a 1 A AC current into X
@@ -82,11 +88,11 @@ echo "zi2_ohm = $&zi2"
 
 def test_model_against_ngspice_ac_at_two_points(tmp_path):
     """The model from the OP against ngspice's own AC of the same cell at tt, 1 and 2 GHz."""
-    figures = op.run("tt", tmp_path / "op", ROOT / "sizes" / "vco.toml", ROOT / "signoff" / "vco.limits.toml",
-                     deck=ROOT / op.DECK, cell=ROOT / "cells" / "gyrator.spice")
+    sizes, limits = ROOT / "sizes" / "vco.toml", ROOT / "signoff" / "vco.limits.toml"
+    figures = op.run("tt", tmp_path / "op", sizes, limits, deck=ROOT / op.DECK)
     p = op.to_params(figures)
-    hdr = (tmp_path / "op" / "header.sp").read_text()
-    ac = spice.run(AC_DECK, tmp_path / "ac", ["zr1_ohm", "zi1_ohm", "zr2_ohm", "zi2_ohm"], {"header.sp": hdr})
+    files = op.run_files("tt", sizes, limits)
+    ac = spice.run(AC_DECK, tmp_path / "ac", ["zr1_ohm", "zi1_ohm", "zr2_ohm", "zi2_ohm"], files)
     re, im = model.re_im(p, np.array([1e9, 2e9]))
     # signs agree at both points (Re < 0 and Im > 0 at 1 GHz for these sizes), magnitudes within 25%
     for k, i in ((1, 0), (2, 1)):

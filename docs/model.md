@@ -16,7 +16,7 @@ devices swapped.
 
 ## From the operating point to the model
 
-`hopline/op.py` runs benches/gyrator_op.sp (the cell from cells/gyrator.spice, biased as the paper
+`hopline/op.py` runs benches/gyrator_op.sp (the cell netlist made from the sizes file by hopline.netlist, biased as the paper
 does with ideal current sources of the sizes file's bias currents) at a corner of the limits file,
 and reads each device's figures from PSP (`@n.xdut.xm1.nsg13_lv_nmos[gm]` and the like). PSP gives
 its intrinsic capacitances (cgs, cgd, cgb, cdb, csb; cgg = cgs + cgd + cgb), its overlap
