@@ -64,13 +64,14 @@ def run(deck, folder, names=(), files=None, timeout_s=TIMEOUT_S):
     (folder / ".spiceinit").write_text(spiceinit())
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
-    deck_path = folder / "deck.sp"
+    deck_path = (folder / "deck.sp").resolve()
     deck_path.write_text(deck)
     log_path = deck_path.with_suffix(".log")
     log_path.unlink(missing_ok=True)
     os.environ["PDK"] = "ihp-sg13g2"
     try:
-        rc = Ngspice.run(deck_path.name, timeout=timeout_s, cwd=folder, exe_log=True)
+        # spicelib opens the console log relative to the caller's cwd, so the deck goes by its full path
+        rc = Ngspice.run(deck_path, timeout=timeout_s, cwd=folder, exe_log=True)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{deck_path}: ngspice ran past its time-out of {timeout_s} s") from None
     out = ""

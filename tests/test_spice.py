@@ -23,6 +23,15 @@ def test_figures_are_read(tmp_path):
     assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
 
 
+def test_every_log_stays_in_the_run_folder(tmp_path, monkeypatch):
+    caller = tmp_path / "caller"
+    caller.mkdir()
+    monkeypatch.chdir(caller)
+    spice.run(RC_DECK.format(extra=""), tmp_path / "run", ["vb_v"])
+    assert list(caller.iterdir()) == []
+    assert "Batch mode" in (tmp_path / "run" / "deck.exe.log").read_text()
+
+
 def test_a_run_that_errors_raises(tmp_path):
     deck = RC_DECK.format(extra="").replace("r2 b 0 3k", "x2 b 0 no_such_cell")
     with pytest.raises(spice.SpiceError, match="ngspice failed"):
