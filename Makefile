@@ -1,24 +1,31 @@
-# Flow of the hopline project: netlists, layouts, sign-off, tests.
-PYTHON ?= python3
-KLAYOUT ?= klayout
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set: it names the folder of the process kits, with ihp-sg13g2 in it)
 endif
+
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZES = sizes/vco.toml
 LAYOUT_CELLS = gyrator
-NETLIST_CELLS = gyrator
 
 .PHONY: all netlists cells gds signoff test check run clean gyrator-op
 
 all: netlists gds
 
-# Netlists that sign-off reads, built from the sizes file.
-netlists:
+# venv with the package
+# The stamp follows the sources, so that the installed `hopline` command never runs stale code.
+$(VENV)/installed: pyproject.toml $(wildcard hopline/*.py)
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet ".[test]"
+	touch $@
+
+# netlists that sign-off reads
+netlists: $(VENV)/installed
 	$(PYTHON) -m hopline.netlist --sizes $(SIZES) --out build/cells
 
-# The committed netlists in cells/, after a resize.
-cells:
+# committed netlists, after a resize
+cells: $(VENV)/installed
 	$(PYTHON) -m hopline.netlist --sizes $(SIZES) --out cells --out build/cells
 
 gds: $(foreach c,$(LAYOUT_CELLS),build/gds/$(c).gds)
@@ -32,23 +39,22 @@ FORCE:
 signoff: netlists gds
 	signoff run signoff/vco.toml
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
-# What CI runs: the tests, every netlist and layout from source, then the whole sign-off.
 check: test netlists gds
 	signoff run signoff/vco.toml
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-# The main job: build everything from the committed sizes and sign off.
-run: cells gds
+run: netlists gds
 	signoff run signoff/vco.toml
 
 clean:
 	rm -rf build
 
-# Operating point and small-signal model of the gyrator at tt and ss -40 C (docs/gyrator.md, docs/model.md).
-gyrator-op:
+# operating point and model behind doc/gyrator.md and doc/model.md
+gyrator-op: $(VENV)/installed
 	$(PYTHON) -m hopline.cli model --corner tt
 	$(PYTHON) -m hopline.cli model --corner ss_cold
+	$(PYTHON) -m hopline.cli model --corner ss_cold_bcs

@@ -1,1 +1,0 @@
-"""hopline: sizing tool for active-inductor oscillators on IHP SG13G2."""

@@ -1,4 +1,3 @@
-"""Corners of the specification, read from the locked limits file and nowhere else, and their ngspice header."""
 import os
 import tomllib
 from dataclasses import dataclass
@@ -12,7 +11,7 @@ PASSIVES = ("typ", "bcs", "wcs")
 
 
 class CornerError(ValueError):
-    """A limits file or corner that can't be used."""
+    pass
 
 
 @dataclass(frozen=True)
@@ -26,7 +25,7 @@ class Corner:
 
 
 def load(path=LIMITS):
-    """Returns (kit, {name: Corner}) from a limits file."""
+    """(kit, {name: Corner}) of a limits file."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -59,7 +58,6 @@ def load(path=LIMITS):
 
 
 def get(name, path=LIMITS):
-    """The corner of that name in the limits file."""
     _, corners = load(path)
     if name not in corners:
         raise CornerError(f"{path}: no corner named {name!r} (known: {', '.join(corners)})")
@@ -77,7 +75,6 @@ def models_folder():
 
 
 def header(corner):
-    """The ngspice lines that set a corner: model sections, temperature and the supply parameter vdd."""
     folder = models_folder()
     return "\n".join([
         f"* corner {corner.name}: {corner.process}, res {corner.res}, cap {corner.cap}, {corner.temp:g} C, {corner.vdd:g} V",

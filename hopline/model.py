@@ -1,4 +1,3 @@
-"""Small-signal model of the grounded gyrator: Table I, Zin by (1), Re and Im by (4) and (5), test (6)."""
 from dataclasses import dataclass
 
 import numpy as np
@@ -6,7 +5,7 @@ import numpy as np
 
 @dataclass(frozen=True)
 class GyratorParams:
-    """The model's parameters (the gyrator paper, Fig. 2), in S, F and Ohm."""
+    """The gyrator paper's Fig. 2, in S, F and Ohm."""
     gm1: float
     gm2: float
     gout1: float
@@ -18,7 +17,7 @@ class GyratorParams:
 
 
 def coefficients(p):
-    """Table I: (a0, a1, a2), (b0, b1, b2, b3) of Zin(s) = (a2 s^2 + a1 s + a0) / (b3 s^3 + ... + b0)."""
+    """Table I, as (a0, a1, a2), (b0, b1, b2, b3)."""
     rf, cin, cout, cgd = p.rf, p.cin, p.cout, p.cgd
     a2 = rf * (cgd + cin) * (cgd + cout)
     a1 = rf * p.gout1 * (cgd + cin) + 2 * cgd + cin + cout
@@ -37,14 +36,14 @@ def coefficients(p):
 
 
 def zin(p, f_hz):
-    """Zin(j 2 pi f) by (1), complex, over an array of frequencies."""
+    """Zin by (1)."""
     s = 2j * np.pi * np.asarray(f_hz, dtype=float)
     (a0, a1, a2), (b0, b1, b2, b3) = coefficients(p)
     return (a2 * s**2 + a1 * s + a0) / (b3 * s**3 + b2 * s**2 + b1 * s + b0)
 
 
 def re_im(p, f_hz):
-    """Re(Zin) by (4) and Im(Zin) by (5), in Ohm, over an array of frequencies."""
+    """Re(Zin) by (4) and Im(Zin) by (5)."""
     w = 2 * np.pi * np.asarray(f_hz, dtype=float)
     (a0, a1, a2), (b0, b1, b2, b3) = coefficients(p)
     nr, ni = a0 - a2 * w**2, a1 * w
@@ -59,24 +58,19 @@ def holds(re, im):
 
 
 def series_lr(p, f_hz):
-    """The equivalent series inductance L = Im(Zin) / omega (H) and resistance R = Re(Zin) (Ohm)."""
+    """Series L in H and R in Ohm."""
     re, im = re_im(p, f_hz)
     return im / (2 * np.pi * np.asarray(f_hz, dtype=float)), re
 
 
 def _crossing(f, y, i, j):
-    """Frequency where y crosses zero between samples i and j, by linear interpolation."""
     if y[i] == y[j]:
         return f[j]
     return f[i] + (f[j] - f[i]) * (0 - y[i]) / (y[j] - y[i])
 
 
 def _edge(f, re, im, outside, inside):
-    """The band edge between a sample where (6) fails and its neighbour where it holds.
-
-    Each test that fails at the outside sample crosses zero between the two; the edge is the
-    crossing nearest the inside sample, the last of them to be passed.
-    """
+    # where both tests fail outside, the edge is the crossing nearer the inside sample
     crossings = []
     if not re[outside] < 0:
         crossings.append(_crossing(f, re, outside, inside))
@@ -86,11 +80,7 @@ def _edge(f, re, im, outside, inside):
 
 
 def bands(f_hz, re, im):
-    """The frequency ranges [(f_lo, f_hi), ...] where (6) holds, on a rising frequency grid.
-
-    An edge between two samples is interpolated; a band that reaches either end of the grid
-    ends at that sample.
-    """
+    """[(f_lo, f_hi), ...] where (6) holds; a band that reaches an end of the grid ends there."""
     f = np.asarray(f_hz, dtype=float)
     re, im = np.asarray(re, dtype=float), np.asarray(im, dtype=float)
     if not (f.shape == re.shape == im.shape) or f.ndim != 1 or f.size < 2:

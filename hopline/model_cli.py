@@ -1,4 +1,3 @@
-"""hopline model --corner NAME: the gyrator's operating point, model parameters and the band where (6) holds."""
 import argparse
 import sys
 from pathlib import Path
@@ -16,7 +15,7 @@ def report(corner_name, op_figures, params, out=sys.stdout):
     w(f"operating point at {corner_name}:\n")
     w(f"  VX {op_figures['vx_v']:.4f} V, VY {op_figures['vy_v']:.4f} V, headroom VDDC - VY "
       f"{op_figures['headroom_v']:.4f} V, Rf {op_figures['rf_ohm']:.1f} Ohm\n")
-    w("  dev  ids_mA  vgs_V   vds_V   vth_V   vdsat_V gm_mS   gds_uS  gmb_uS  Cin_fF  Cgd_fF  Cout_fF\n")
+    w("  dev  ids_mA  vgs_V   vds_V   vth_V   vdss_V  gm_mS   gds_uS  gmb_uS  Cin_fF  Cgd_fF  Cout_fF\n")
     for dev, key in (("M1", "xm1"), ("M2", "xm2")):
         g = lambda q: op_figures[f"{key}.{q}"]
         w(f"  {dev}   {g('ids_a') * 1e3:<7.4f} {g('vgs_v'):<7.4f} {g('vds_v'):<7.4f} {g('vth_v'):<7.4f} "
@@ -49,7 +48,8 @@ def report(corner_name, op_figures, params, out=sys.stdout):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="hopline model", description=__doc__)
+    ap = argparse.ArgumentParser(prog="hopline model",
+                                 description="The gyrator's operating point, model parameters and the band where (6) holds.")
     ap.add_argument("--corner", required=True, help="a corner of the limits file, such as tt")
     ap.add_argument("--sizes", default="sizes/vco.toml")
     ap.add_argument("--limits", default=str(corners.LIMITS))

@@ -1,4 +1,3 @@
-"""Operating point of the gyrator from ngspice, mapped onto the small-signal model's parameters."""
 from pathlib import Path
 
 from hopline import corners, netlist, sizes as sizes_mod, spice
@@ -14,11 +13,10 @@ NAMES = NODE_FIGURES + tuple(f"{d}.{q}" for d in DEVICES for q in DEVICE_FIGURES
 
 
 class OpError(ValueError):
-    """An operating point that is missing, garbled or incomplete."""
+    pass
 
 
 def header(corner, sz):
-    """header.sp for the deck: the corner, the bias, Rf's sizes and the cell, gyrator.spice beside it."""
     g = sz["gyrator"]
     bias, rf = g.get("bias"), g.get("rf")
     if not bias or "i_m1_ma" not in bias or "i_m2_ma" not in bias:
@@ -30,19 +28,16 @@ def header(corner, sz):
 
 
 def run_files(corner_name, sizes_path=SIZES, limits_path=corners.LIMITS):
-    """The files a run folder needs beside its deck: header.sp, and the cell netlist made from the sizes file."""
     corner = corners.get(corner_name, limits_path)
     sz = sizes_mod.load(sizes_path)
     return {"header.sp": header(corner, sz), "gyrator.spice": netlist.gyrator(sz, Path(sizes_path).as_posix())}
 
 
 def run(corner_name, folder, sizes_path=SIZES, limits_path=corners.LIMITS, deck=DECK):
-    """Runs the OP deck at a corner of the limits file; returns every figure of NAMES."""
     return spice.run(Path(deck).read_text(), folder, NAMES, run_files(corner_name, sizes_path, limits_path))
 
 
 def parse(text):
-    """The figures of an OP run's output; every figure of NAMES must be there and a number."""
     try:
         return spice.figures(text, NAMES)
     except spice.SpiceError as err:
@@ -50,14 +45,8 @@ def parse(text):
 
 
 def device_terms(op):
-    """Each device's terminal capacitances and conductances, placed as the model's Fig. 2 places them.
-
-    M1 (source and bulk at VSS): Cin from X to ground is Cgs + Cgs,overlap + Cgb; Cgd from X to Y is
-    Cgd + Cgd,overlap; Cout from Y to ground is Cdb + the drain junction.
-    M2 (drain at VDDC, bulk at VSS, both AC ground): Cin from Z to X is Cgs + Cgs,overlap; Cgd from Z
-    to ground is Cgd + Cgd,overlap + Cgb; Cout from X to ground is Csb + the source junction; and
-    its body transconductance, with the bulk at VSS and not at the source, adds gmb to gout.
-    """
+    """Each device's terms, placed where Fig. 2 puts its terminals."""
+    # M2's bulk is at VSS, not at its source, so its body transconductance loads X like gds
     m1 = {k: op[f"xm1.{k}"] for k in DEVICE_FIGURES}
     m2 = {k: op[f"xm2.{k}"] for k in DEVICE_FIGURES}
     return {
@@ -73,7 +62,7 @@ def device_terms(op):
 
 
 def to_params(op):
-    """The model's parameters: gm and gout of each device, Cin, Cout, Cgd as the mean of the two."""
+    """Cin, Cout and Cgd are the means of the two devices', as the paper takes them equal."""
     t = device_terms(op)
     for dev, terms in t.items():
         for key, value in terms.items():

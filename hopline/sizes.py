@@ -1,8 +1,9 @@
-"""Reads and checks a sizes file (sizes/NAME.toml), the one source of every device size."""
 import tomllib
 from pathlib import Path
 
-# Kits this machine has, with the device models a sizes file may name and the keys each needs.
+from hopline import kit as kit_rules
+
+# kits on this machine, their devices and each device's keys
 KITS = {
     "ihp-sg13g2": {
         "sg13_lv_nmos": ("w_um", "l_um", "ng"),
@@ -12,19 +13,19 @@ KITS = {
     },
 }
 
-# Smallest drawn sizes the kit's PCells and models accept (um).
-MIN_UM = {
-    "sg13_lv_nmos": {"w_um": 0.15, "l_um": 0.13},
-    "sg13_lv_pmos": {"w_um": 0.15, "l_um": 0.13},
-    "rppd": {"w_um": 0.5, "l_um": 0.5},
-    "cap_cmim": {"w_um": 1.14, "l_um": 1.14},
+# least sizes, by the names of the kit's technology file; w_um of a MOS is its finger width
+MIN_RULE = {
+    "sg13_lv_nmos": {"w_um": "nmos_minW", "l_um": "nmos_minL"},
+    "sg13_lv_pmos": {"w_um": "pmos_minW", "l_um": "pmos_minL"},
+    "rppd": {"w_um": "rppd_minW", "l_um": "rppd_minL"},
+    "cap_cmim": {"w_um": "cmim_minLW", "l_um": "cmim_minLW"},
 }
 
 INTEGER_KEYS = ("ng", "b")
 
 
 class SizesError(ValueError):
-    """A sizes file that is missing, garbled or names what the kit lacks."""
+    pass
 
 
 def _fail(path, key, why):
@@ -32,7 +33,6 @@ def _fail(path, key, why):
 
 
 def load(path):
-    """Returns the sizes file as a dict after checking kit, models and every size key."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -90,14 +90,22 @@ def _check_device(path, key, kit, spec):
     for name in KITS[kit][model]:
         if name not in spec:
             _fail(path, f"{key}.{name}", "missing")
-        value = _number(path, f"{key}.{name}", spec[name], integer=name in INTEGER_KEYS)
-        least = MIN_UM[model].get(name, 1 if name == "ng" else 0)
-        if value < least:
-            _fail(path, f"{key}.{name}", f"{value} is below the least allowed, {least}")
+        _number(path, f"{key}.{name}", spec[name], integer=name in INTEGER_KEYS)
     unknown = set(spec) - set(KITS[kit][model]) - {"model"}
     if unknown:
         _fail(path, f"{key}.{sorted(unknown)[0]}", "not a key of this device")
-    if "ng" in spec:
-        finger_um = spec["w_um"] / spec["ng"]
-        if finger_um < MIN_UM[model]["w_um"]:
-            _fail(path, f"{key}.w_um", f"finger width {finger_um:.3f} um is below {MIN_UM[model]['w_um']} um")
+    if spec.get("ng", 1) < 1:
+        _fail(path, f"{key}.ng", f"{spec['ng']} is below the least allowed, 1")
+    if spec.get("b", 0) < 0:
+        _fail(path, f"{key}.b", f"{spec['b']} is below the least allowed, 0")
+
+    rules = kit_rules.rules()
+    for name, rule in MIN_RULE[model].items():
+        least = rules.um(rule)
+        value = spec[name]
+        if name == "w_um" and "ng" in spec:
+            value = spec["w_um"] / spec["ng"]
+            if value < least:
+                _fail(path, f"{key}.w_um", f"finger width {value:.3f} um is below {least:g} um ({rule})")
+        elif value < least:
+            _fail(path, f"{key}.{name}", f"{value} is below the least allowed, {least:g} ({rule})")

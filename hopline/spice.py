@@ -1,4 +1,3 @@
-"""Batch ngspice through spicelib: one run folder a worker with its own .spiceinit, one thread a run."""
 import os
 import re
 import subprocess
@@ -7,23 +6,24 @@ from pathlib import Path
 
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-TIMEOUT_S = 300  # a guard against a hung ngspice; a run past it is a failure, never a result
+# a guard against a hung ngspice; a run past it is a failure, never a result
+TIMEOUT_S = 300
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error\b|.*\berror:|.*\bfatal\b|.*\baborted\b|.*\bnot found\b|.*\bcould not\b)", re.I)
 
 
 class SpiceError(RuntimeError):
-    """An ngspice run that failed, hung or printed no figure."""
+    pass
 
 
 class Ngspice(NGspiceSimulator):
-    """ngspice as the kit's models need it: no compatibility mode forced on the deck."""
+    """No compatibility mode forced on the deck, as the kit's models need."""
     _compatibility_mode = ""
 
 
 def spiceinit():
-    """The run folder's .spiceinit: the kit's OSDI models by their full paths, and one thread."""
+    # ngspice's own spinit unsets osdi, so each run folder loads the kit's models itself
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set: it names the folder of the process kits")
@@ -38,7 +38,7 @@ def spiceinit():
 
 
 def figures(text, names=()):
-    """The figures a run printed as 'name = number'; every name asked for must be there and a number."""
+    """Figures printed as 'name = number'; each name asked for must be there and a number."""
     found = {}
     for line in text.splitlines():
         m = FIGURE.match(line)
@@ -58,7 +58,6 @@ def figures(text, names=()):
 
 
 def run(deck, folder, names=(), files=None, timeout_s=TIMEOUT_S):
-    """Runs one deck in folder (made if need be) and returns its figures; raises SpiceError on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
@@ -98,7 +97,7 @@ def _run_job(job):
 
 
 def run_many(jobs, base, workers):
-    """Runs (deck, names, files) jobs in a pool of workers, each in its own folder under base; in order."""
+    """Results in the order of jobs, (deck, names, files) each."""
     if workers < 1:
         raise ValueError("run_many needs at least one worker")
     with ProcessPoolExecutor(max_workers=workers, initializer=_start_worker, initargs=(str(base),)) as pool:

@@ -1,25 +1,30 @@
-"""Shared KLayout helpers of the hopline cells: kit layers and PCells, boxes, vias, a wired NMOS, a ptap guard ring."""
+import os
+import sys
 import tomllib
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from hopline import kit  # noqa: E402
 
 LAYER = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
 }
 
-# Kit PCells of the models in the sizes file.
 PCELL = {"sg13_lv_nmos": "nmos", "rppd": "rppd"}
 
-# Design rules used below, in nm (IHP SG13G2 layout rules).
-CNT_NM = 160            # Cnt.a
-CNT_IN_POLY_NM = 70     # Cnt.d
-V1_NM = 190             # V1.a
-V1_ARRAY_SPACE_NM = 290  # V1.b1
-V1_IN_M1_NM = 10        # V1.c
-V1_END_NM = 50          # V1.c1, M2.c1, M1.c1
-M1_WIDE_SPACE_NM = 220  # M1.e
-RING_NM = 500           # width of a ptap guard ring
+# design rules from the kit's technology file, in nm
+RULES = kit.rules()
+CNT_NM = RULES.nm("Cnt_a")
+CNT_IN_POLY_NM = RULES.nm("Cnt_d")
+V1_NM = RULES.nm("V1_a")
+V1_ARRAY_SPACE_NM = RULES.nm("V1_b1")
+V1_IN_M1_NM = RULES.nm("V1_c")
+V1_END_NM = RULES.nm("V1_c1")
+M1_WIDE_SPACE_NM = RULES.nm("M1_e")
+
+RING_NM = 500
 
 
 def read_sizes(path):
@@ -35,7 +40,6 @@ def new_layout():
 
 
 def um_text(value_um):
-    """A length as the kit's PCells take it: '0.13u'."""
     return f"{value_um:g}u"
 
 
@@ -51,7 +55,7 @@ def layer(layout, name):
 
 
 def boxes(cell, name):
-    """The boxes of a layer in cell and below, in cell's coordinates, sorted by x then y."""
+    """Boxes of a layer in cell and below, in cell's coordinates, sorted by x then y."""
     index = layer(cell.layout(), name)
     found = []
     shapes = cell.begin_shapes_rec(index)
@@ -63,14 +67,13 @@ def boxes(cell, name):
 
 
 def draw(cell, name, box, trans=pya.Trans()):
-    """Draws box (given in the frame of trans) on a layer of cell; returns it in cell's coordinates."""
+    """Draws box, given in the frame of trans, and returns it in cell's coordinates."""
     placed = box.transformed(trans)
     cell.shapes(layer(cell.layout(), name)).insert(placed)
     return placed
 
 
 def via1(cell, x, y):
-    """One Via1 at (x, y) with Metal1 and Metal2 pads around it."""
     half = V1_NM // 2
     draw(cell, "Via1", pya.Box(x - half, y - half, x + half, y + half))
     pad = half + V1_END_NM
@@ -79,24 +82,19 @@ def via1(cell, x, y):
 
 
 def wire(cell, name, x1, y1, x2, y2, width):
-    """A straight wire from (x1, y1) to (x2, y2), each end grown by half its width."""
+    """A straight wire, each end grown by half its width."""
     half = width // 2
     return draw(cell, name, pya.Box(min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half))
 
 
 def label(cell, metal, text, pin):
-    """A port: its pin box on a metal's pin layer, and its name at the box's centre on the metal's text layer."""
     draw(cell, f"{metal}.pin", pin)
     cell.shapes(layer(cell.layout(), f"{metal}.text")).insert(pya.Text(text, pin.center().x, pin.center().y))
 
 
 def nmos(top, sizes, x, mirrored=False):
-    """Places the kit's nmos with its Activ's lower left corner at (x, 0), upside down if mirrored, with its own wiring:
-
-    a poly bar with a contact on each finger and a Metal1 gate bar above the channel, the source strips run down
-    to a Metal1 source bar below it, and Via1 columns from the drain strips to a Metal2 drain bus across its middle.
-    Returns the Metal1 gate bar, source bar, Metal2 drain bus and Activ in top's coordinates, and the source strips.
-    """
+    """The kit's nmos with its Activ's lower left corner at (x, 0), wired: a Metal1 gate bar above the channel,
+    a Metal1 source bar below it and a Metal2 drain bus across it. Mirrored turns it upside down."""
     layout = top.layout()
     device = pcell(layout, PCELL[sizes["model"]],
                    {"w": um_text(sizes["w_um"]), "l": um_text(sizes["l_um"]), "ng": str(sizes["ng"])})
@@ -118,7 +116,7 @@ def nmos(top, sizes, x, mirrored=False):
     sources, drains = strips[0::2], strips[1::2]
     height = activ.height()
 
-    # Gate: a Metal1 bar more than M1.e above the strips, a contact on each finger, a poly bar enclosing them.
+    # gate bar, more than M1.e above the strips
     bar_bottom = activ.top + M1_WIDE_SPACE_NM + 30
     bar_top = bar_bottom + CNT_NM + 2 * V1_END_NM
     cont_bottom = bar_bottom + V1_END_NM
@@ -131,14 +129,14 @@ def nmos(top, sizes, x, mirrored=False):
     gate_bar = draw(top, "Metal1", pya.Box(fingers[0].center().x - CNT_NM // 2 - V1_END_NM, bar_bottom,
                                            fingers[-1].center().x + CNT_NM // 2 + V1_END_NM, bar_top), trans)
 
-    # Source: strips down to a Metal1 bar as far below the channel as the gate bar is above it.
+    # source bar, as far below as the gate bar is above
     source_top = activ.bottom - (bar_bottom - activ.top)
     source_bottom = source_top - (bar_top - bar_bottom)
     for strip in sources:
         draw(top, "Metal1", pya.Box(strip.left, source_bottom, strip.right, strip.bottom), trans)
     source_bar = draw(top, "Metal1", pya.Box(sources[0].left, source_bottom, sources[-1].right, source_top), trans)
 
-    # Drain: up to three rows of Via1 across the middle of each drain strip, on a Metal1 pad each, under one Metal2 bus.
+    # drain bus, up to three rows of Via1 a strip
     pitch = V1_NM + V1_ARRAY_SPACE_NM
     rows = max(1, min(3, (height - 2 * V1_END_NM - V1_NM) // pitch + 1))
     span = V1_NM + (rows - 1) * pitch
@@ -158,8 +156,8 @@ def nmos(top, sizes, x, mirrored=False):
 
 
 def ptap_ring(top, inner, width=RING_NM):
-    """A closed ptap1 guard ring around the box inner: four kit strips that abut at the corners, and a closed
-    Metal1 frame over their contacts. Returns the ring's outer box and the Metal1 frame's box."""
+    """A closed ptap1 ring round inner, four strips abutting at the corners under one Metal1 frame.
+    Returns the ring's outer box and the frame's."""
     layout = top.layout()
     outer = inner.enlarged(width, width)
     side = outer.height() - 2 * width

@@ -1,4 +1,3 @@
-"""Draws the grounded gyrator cell (build/gds/gyrator.gds) from the sizes file; run by `make gds`."""
 import os
 import sys
 
@@ -7,14 +6,13 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common  # noqa: E402
 
-WIRE_NM = 300     # Metal2 wires of X, Y, Z and VDDC
-GAP_NM = 1000     # between M1 and M2, and from the ring to the wires and Rf outside it
-RING_GAP_NM = 600  # from the transistors' Activ to the ring's Activ, sideways
+WIRE_NM = 300
+GAP_NM = 1000
+RING_GAP_NM = 600
 
 
 def gyrator(layout, sizes):
-    """M1 (drain Y, gate X, source VSS) on the left; M2 (drain VDDC, gate Z, source X) mirrored on its right,
-    so that M1's gate bar and M2's source bar meet at the top as X; one ptap ring round both; Rf below the ring."""
+    """M2 is mirrored, so that M1's gate bar and M2's source bar meet at the top as X."""
     top = layout.create_cell("gyrator")
     g = sizes["gyrator"]
     for name in ("m1", "m2", "rf"):
@@ -24,7 +22,7 @@ def gyrator(layout, sizes):
     m1 = common.nmos(top, g["m1"], 0)
     m2 = common.nmos(top, g["m2"], m1["activ"].right + GAP_NM, mirrored=True)
 
-    # One ring round both, as far above and below the channels as the bars reach, and 400 nm more.
+    # guard ring round both
     reach = m1["gate_bar"].top - m1["activ"].top + 400
     inner = pya.Box(m1["activ"].left - RING_GAP_NM, min(m1["activ"].bottom, m2["activ"].bottom) - reach,
                     m2["activ"].right + RING_GAP_NM, max(m1["activ"].top, m2["activ"].top) + reach)
@@ -33,7 +31,7 @@ def gyrator(layout, sizes):
     for strip in m1["sources"]:
         common.draw(top, "Metal1", pya.Box(strip.left, ring_y, strip.right, strip.bottom))
 
-    # X: M1's gate bar to M2's source bar through the middle of the gap, and a Metal2 stub up across the ring.
+    # X, up across the ring
     gate, source = m1["gate_bar"], m2["source_bar"]
     gap_x = (m1["activ"].right + m2["activ"].left) // 2
     half_bar = gate.height() // 2
@@ -45,7 +43,7 @@ def gyrator(layout, sizes):
     x_pin_y = outer.top + GAP_NM
     common.wire(top, "Metal2", gap_x, gate.center().y, gap_x, x_pin_y, WIRE_NM)
 
-    # Rf below the ring, turned to run left to right; its left end is Y, its right end Z.
+    # Rf below the ring, Y at its left end
     rf = g["rf"]
     resistor = common.pcell(layout, common.PCELL[rf["model"]],
                             {"w": common.um_text(rf["w_um"]), "l": common.um_text(rf["l_um"]), "b": str(rf["b"])})
@@ -60,14 +58,14 @@ def gyrator(layout, sizes):
     common.via1(top, rf_y.x, rf_y.y)
     common.via1(top, rf_z.x, rf_z.y)
 
-    # Y: M1's drain bus out to the left of the ring, down, and right to Rf's left end.
+    # Y, round the left of the ring
     y_x = outer.left - GAP_NM
     y_bus = m1["drain_bus"]
     common.draw(top, "Metal2", pya.Box(y_x - WIRE_NM // 2, y_bus.bottom, y_bus.left, y_bus.top))
     common.wire(top, "Metal2", y_x, y_bus.center().y, y_x, rf_y.y, WIRE_NM)
     common.wire(top, "Metal2", y_x, rf_y.y, rf_y.x, rf_y.y, WIRE_NM)
 
-    # Z: M2's gate bar (below the channel) down across the ring to Rf's right end.
+    # Z, down across the ring
     bar = m2["gate_bar"]
     margin = common.V1_NM + common.V1_END_NM
     z_x = min(max(rf_z.x, bar.left + margin), bar.right - margin)
@@ -75,12 +73,12 @@ def gyrator(layout, sizes):
     common.wire(top, "Metal2", z_x, bar.center().y, z_x, rf_z.y, WIRE_NM)
     common.wire(top, "Metal2", z_x, rf_z.y, rf_z.x, rf_z.y, WIRE_NM)
 
-    # VDDC: M2's drain bus out to the right of the ring.
+    # VDDC
     vddc_bus = m2["drain_bus"]
     vddc_x = outer.right + GAP_NM
     common.draw(top, "Metal2", pya.Box(vddc_bus.right, vddc_bus.bottom, vddc_x + WIRE_NM // 2, vddc_bus.top))
 
-    # Ports: X, Y and VDDC on Metal2 outside the ring, VSS on the ring's Metal1.
+    # ports
     half = WIRE_NM // 2
     common.label(top, "Metal2", "X", pya.Box(gap_x - half, x_pin_y - half, gap_x + half, x_pin_y + half))
     y_mid = y_bus.center().y
@@ -91,6 +89,7 @@ def gyrator(layout, sizes):
     return top
 
 
+# sizes and out come from KLayout's -rd
 layout = common.new_layout()
 cell = gyrator(layout, common.read_sizes(sizes))
 print(f"gyrator: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")

@@ -44,7 +44,7 @@ Assumptions:
 
 ## Runs
 
-`hopline model --corner tt` and `hopline model --corner ss_cold_bcs`, run on 2026-12-24 with the
+`make gyrator-op` (`hopline model` at tt, ss_cold and ss_cold_bcs), run on 2026-12-24 with the
 sizes of sizes/vco.toml as committed with this file (M1 = M2 = 120 um / 0.13 um, 24 fingers, Rf an
 rppd of 0.5 um x 15 um, 0.35 mA in each device):
 

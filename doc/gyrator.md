@@ -46,13 +46,13 @@ cap_typ, 27 C) and ss_cold (mos_ss, res_wcs, cap_wcs, -40 C).
 | M1 VGS (V) | 0.4214 | 0.5165 |
 | M1 VDS (V) | 0.8865 | 1.0928 |
 | M1 Vth (V) | 0.4335 | 0.5014 |
-| M1 VDS,sat (V) | 0.1311 | 0.1003 |
+| M1 vdss (V) | 0.1311 | 0.1003 |
 | M1 gm (mS) | 6.716 | 7.623 |
 | M1 gds (uS) | 281.6 | 228.1 |
 | M2 VGS (V) | 0.4651 | 0.5763 |
 | M2 VDS (V) | 0.7786 | 0.6835 |
 | M2 Vth (V) | 0.4737 | 0.5481 |
-| M2 VDS,sat (V) | 0.1307 | 0.1025 |
+| M2 vdss (V) | 0.1307 | 0.1025 |
 | M2 gm (mS) | 6.734 | 7.210 |
 | M2 gds (uS) | 358.6 | 373.4 |
 | Rf (kOhm) | 7.757 | 8.447 |
@@ -65,11 +65,11 @@ cap_typ, 27 C) and ss_cold (mos_ss, res_wcs, cap_wcs, -40 C).
   the hand figure left out VGS above threshold (15 mV for M1, 28 mV for M2 there).
 - rout1 = 1/gds1 = 3.55 kOhm at tt, so Rf / rout1 = 2.2, in the range the paper needs.
 - Rf is 7.76 kOhm at tt against the hand 7.8 kOhm, and 8.45 kOhm at ss, -40 C (wcs) against 8.5.
-- Both devices are in saturation at both corners: VDS is at least 0.68 V, VDS,sat at most 0.13 V.
+- Both devices are in saturation at both corners: VDS is at least 0.68 V, vdss at most 0.13 V.
 
 ## Headroom left for M1's load
 
-0.31 V at tt and 0.11 V at ss, -40 C. A PMOS current source from VDDC needs its own VDS,sat, about
+0.31 V at tt and 0.11 V at ss, -40 C. A PMOS current source from VDDC needs its own saturation voltage, about
 0.1 V at this overdrive, so at ss, -40 C the load sits at the edge of saturation: the risk stays open
 for the core (plan:cell:vco_core), where the load is drawn and its corners run. The options left are
 those of the architecture, section 3: the load in deep saturation (a low-voltage cascode or a
