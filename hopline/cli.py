@@ -1,9 +1,8 @@
-"""The hopline command: hopline netlist, hopline model (more come with later steps)."""
 import sys
 
-from hopline import model_cli, netlist
+from hopline import deck_cli, model_cli, netlist
 
-COMMANDS = {"netlist": netlist.main, "model": model_cli.main}
+COMMANDS = {"netlist": netlist.main, "model": model_cli.main, "deck": deck_cli.main}
 
 
 def main(argv=None):
