@@ -1,0 +1,27 @@
+* gyrator_ac: Zin of the grounded gyrator by ngspice AC, a 1 A AC current into X and v(X) read back
+* hopline.compare writes header.sp into the run folder: the corner, the bias currents i_m1 and i_m2,
+* Rf's sizes, the sweep (f_start_hz, f_stop_hz, points), the job number and the cell gyrator.
+.include header.sp
+.csparam f_start_hz={f_start_hz}
+.csparam f_stop_hz={f_stop_hz}
+.csparam points={points}
+.csparam job={job}
+
+vddc vddc 0 {vdd}
+xdut x y vddc 0 gyrator
+* M1's load and the tuning source, ideal as in the gyrator paper, section II
+iload vddc y {i_m1}
+itune x 0 {i_m2}
+* with 1 A into X, v(X) in volts is Zin in Ohm
+iac 0 x dc 0 ac 1
+
+.control
+set num_threads=1
+set numdgt=15
+ac lin $&points $&f_start_hz $&f_stop_hz
+let points_run = length(frequency)
+echo "points = $&points_run"
+* one file a job, since a worker's run folder serves many jobs; columns f_hz, Re and Im of Zin in Ohm
+wrdata zin_$&job v(x)
+.endc
+.end
