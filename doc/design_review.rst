@@ -1,0 +1,211 @@
+Design review table
+===================
+
+Each finding of the design review of the architecture, R1 to R21, with its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it in this project.
+"Not built yet" means the part is not in the tree; its rule then stands in the reason of its row
+on the pending list, ``signoff/pending``, which every ``make check`` prints.
+
+Severity is *high* where the case lets a failing block sign off or fails a row of the
+specification, *medium* where it breaks a budget or hides a failure from one bench, and *low*
+where it costs margin or time only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - With Rf cut the kick decays, the settled amplitude is microvolts, its 90% is crossed at once
+       and the start-up row passes.
+     - high
+     - The settled amplitude must be at least 150 mV and no longer growing, else 1000; t_start is
+       the last upward 90% crossing.
+     - Not built yet: the start-up bench and its synthetic traces, fault rf_cut (pending rows
+       plan:bench:startup, plan:fault:rf_cut).
+   * - R2
+     - Two series tank caps with a floating midpoint act as one capacitor, so one cap at half value
+       may not move HD2.
+     - medium
+     - The mis-size is fixed at half value and studied on schematic and extracted netlists before
+       the fault goes in. The design is not changed to catch it.
+     - Not built yet: tank-cap study, fault tank_cap_missized (plan:fault:tank_cap_missized).
+   * - R3
+     - DC-coupled NMOS followers sit near 0 V at ss, -40 C, with the tail in triode.
+     - high
+     - AC-coupled followers (cap_cmim, rppd to a bias of their own).
+     - Not built yet: vco_buf and the swing row (plan:cell:vco_buf, vco:spec:swing_mvpp).
+   * - R4
+     - Faults that patch sizes or layout source are checked against the unpatched build.
+     - high
+     - Every such fault names its build (``make netlists gds``), and sign-off reads build/cells/
+       and build/gds/, which the Makefile writes from the sources.
+     - The targets exist and ``make run`` builds them before sign-off. No such fault is planted
+       yet.
+   * - R5
+     - A coarse Vtune grid under-reports the KVCO ratio (3.2 on 0.1 V, 2.25 on 0.2 V for a true
+       ratio above 3).
+     - high
+     - A 0.05 V grid of 21 points, never coarsened. An analytic curve of true ratio 3.3 must fail.
+     - Not built yet: band tool and tuning bench (plan:bench:tuning, plan:fault:band_union).
+   * - R6
+     - No corner held slow MOS with low Rf, the weakest start-up case.
+     - high
+     - 15 corners, ss and ff each at both passive extremes.
+     - The locked limits file, checked by ``signoff run`` (lock). ``hopline model`` and
+       ``hopline compare`` run ss_cold_bcs.
+   * - R7
+     - A fixed Vtune-to-gate map gives no oscillation at Vtune 0.1 V at ss cold and breaks test
+       (6) at Vtune 1.1 V at ff hot.
+     - high
+     - The tuning amplifier is referenced to a replica of the tuning source; the sizing loop
+       tests (6) at both Vtune ends at every corner.
+     - Test (6) and its bands: tests/test_model.py. Amplifier and loop not built yet
+       (plan:cell:tune_amp, plan:step:sizing_loop).
+   * - R8
+     - Each planted copy gets one core, so the hd2 samples of the fault path alone take 40 min.
+     - medium
+     - Deck budgets on the extracted netlist: 20 s start-up, 45 s tuning, 20 s an hd2 sample.
+     - "Time budget of the sign-off run" holds the whole run on 8 and 2 cores. Deck budgets are
+       not measured yet, since no bench exists.
+   * - R9
+     - Phase noise from a spectrum needs 10 us of settled signal, about 12 min.
+     - low
+     - Period jitter over about 1000 cycles from ``.ic``, checked once against ``.noise``.
+     - Not built yet (plan:stretch:phase_noise_dbc).
+   * - R10
+     - The tuning deck restarted the oscillator at every point, four times its budget.
+     - medium
+     - One transient per corner from ``.ic``, stepping Vtune through all points.
+     - Not built yet (plan:bench:tuning).
+   * - R11
+     - Full benches in every trial allow 70 trials in two hours on 8 cores, too few.
+     - medium
+     - A cheap operating-point and model stage prunes; the transient stage is one start-up and
+       five tuning points a corner; counts come from a measured trial time.
+     - The cheap stage's model exists (``hopline model``); where it can be trusted is in "The gyrator's
+       model against an ngspice AC sweep". The loop is not built yet
+       (plan:step:sizing_loop).
+   * - R12
+     - The layout step did not fit one work item.
+     - low
+     - Layout split into four steps.
+     - The gyrator alone is laid out, clean in DRC and LVS in ``signoff run``. The rest is
+       plan:layout:vco.
+   * - R13
+     - The charge pump had a stretch row only, so it could never be signed off.
+     - high
+     - A binding row on systematic UP/DN mismatch, at most 2% over 0.3 to 0.9 V at every
+       corner.
+     - The locked charge-pump limits hold the row; ``signoff validate`` reads it. The charge
+       pump is not built yet (``chargepump:*``).
+   * - R14
+     - VTUNE drives a resistive subtractor: 3 uA at VTUNE 0.3 V, a 6% static phase error with a
+       50 uA pump, 1.5 mV ripple each 20 MHz cycle on 100 pF, drift with both switches off.
+     - high
+     - VTUNE drives MOS gates only, through an input stage that works from 0.1 to 1.1 V. The own
+       row vtune_current_na, at most 10 nA at every corner.
+     - The arithmetic holds. Not built yet: the rule is in plan:cell:tune_amp, the own row in
+       signoff/vco.toml and on the pending list.
+   * - R15
+     - In common mode each gyrator is an active loop on its own parasitics and can oscillate,
+       unseen by benches that read only differences.
+     - high
+     - The tank midpoint to VSS through a low rppd as common-mode damping; the sizing loop
+       rejects a trial with a growing common-mode root; the own row cm_ratio, at most 0.1.
+     - Run. In the gyrator paper's model with the case's values, 100 fF on X gives a growing
+       pair at 3.35 GHz (+0.58e9 1/s) and 0.8 pF one at 2.02 GHz. The committed gyrator at tt
+       (model from tests/cases/op_tt.out) is stable with 100 fF (-1.05e9 1/s) and grows with
+       0.8 pF (+0.12e9 1/s at 1.10 GHz). ``hopline deck benches/gyrator_kick.sp --param
+       cload=...`` at tt agrees: a 4 fC kick decays with 100 fF (late/early 9.4e-11) and grows
+       with 0.8 pF (10.7, to 76 mVpp). 100 fF also decays at tt_cold, ff_cold, ff_hot and
+       ss_cold_bcs. The case holds for the core, which is not built yet: rules in
+       plan:cell:vco_core and plan:step:sizing_loop, own rows cm_ratio and cm_decay_ns pending;
+       tests/test_deck_cli.py keeps both loads.
+   * - R16
+     - A straight tuning line from 1.5 GHz at 0.1 V to 1.9 GHz at 1.1 V covers only 1.58 to
+       1.82 GHz over the pump's 0.3 to 0.9 V.
+     - high
+     - Own rows band_pump_low_ghz at most 1.5 and band_pump_high_ghz at least 1.9 over Vtune 0.3
+       to 0.9 V.
+     - The arithmetic holds. The own rows are in signoff/vco.toml and on the pending list; the
+       tuning bench is not built yet.
+   * - R17
+     - An envelope A(1 - exp(-t/100 ns)) is taken as settled at 260 ns, so 90% is crossed at
+       173 ns instead of 230 ns.
+     - high
+     - Run until the envelope grows under 1% over the last 100 ns, else 1000. That envelope is
+       a synthetic test trace and must give 1000 or above 200 ns.
+     - The arithmetic holds (0.9135 A over the last 20 ns, 1.9% growth, false crossing at
+       172.6 ns). Not built yet: the rule is in plan:bench:startup.
+   * - R18
+     - A 400 ns start-up run costs 28 s on the extracted block; rf_cut's 45 serial runs then take
+       21 of the 25 minutes.
+     - medium
+     - A run under 135 mV of envelope 200 ns after EN stops and prints 1000.
+     - Not built yet: the rule is in plan:bench:startup; the budget gets the 28 s and 14 s figures when the bench runs.
+   * - R19
+     - A common-mode tone pulled onto 2 f0 passes cm_ratio, and common-mode roots are checked on
+       the schematic only.
+     - high
+     - Own row cm_decay_ns, at most 30 ns on the extracted netlist at every corner and at Vtune
+       0.1, 0.6 and 1.1 V, from a 5 mV common-mode ``.ic``.
+     - Not built yet: the own row is in signoff/vco.toml and on the pending list.
+   * - R20
+     - A plain current map drives ss cold 2.2 to 2.8 times past its top-of-band current; the load
+       leaves saturation at Vtune 1.1 V.
+     - high
+     - Tuning sets gm, from a constant-gm reference against an rppd, scaled by a Vtune ratio
+       clamped outside 0.3 to 0.9 V; swing and saturation are judged at the currents Vtune 0.1
+       and 1.1 V give.
+     - Not built yet (plan:cell:tune_amp, plan:cell:bias, plan:step:sizing_loop).
+   * - R21
+     - The first tuning point is read 20 ns after start, with 27% of the amplitude error left.
+     - medium
+     - The first point is held until its envelope changes under 1% over 20 ns; any point whose
+       envelope moves 1% or more across its window fails the bench.
+     - Not built yet: the rule is in plan:bench:tuning.
+
+Lesser points
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - point
+     - status
+   * - core nodes XP and XN everywhere
+     - not built yet (vco_core)
+   * - core current printed as a magnitude
+     - not built yet (tuning bench)
+   * - own .spiceinit with the kit's OSDI lines
+     - hopline/spice.py writes one into each run folder, with the kit's OSDI files by full path and
+       one thread (tests/test_spice.py)
+   * - tank midpoint DC path
+     - not built yet (vco_core)
+   * - ``[[rebuilt]]`` against a separately built netlist
+     - signoff/vco.toml compares the committed cells/ with build/cells/, which ``make netlists``
+       writes from the sizes file
+   * - kick through a port or ``.ic`` without uic
+     - benches/gyrator_kick.sp kicks through a current pulse into X; the start-up bench is not
+       built yet
+   * - MIM top plate first in the schematic
+     - not built yet (vco_core)
+   * - hd2_pass 0 for a sample that does not oscillate
+     - not built yet (hd2 bench)
+   * - a hung ngspice is a failure
+     - hopline/spice.py raises on a time-out, an error and a run that prints no figure
+       (tests/test_spice.py, tests/test_op.py)
+   * - HD2 Monte Carlo signed off at tt, said in the datasheet
+     - not built yet (datasheet)
+   * - trnoise does not repeat, so phase noise gates nothing
+     - the locked row is a stretch row
+   * - load headroom at ss, -40 C
+     - the gyrator with ideal bias leaves 0.107 V at ss_cold (``make gyrator-op``, "The gyrator's first
+       sizes");
+       the PMOS load is not built yet

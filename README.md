@@ -19,30 +19,34 @@ What is not built yet is listed in `signoff/pending`.
     make run      # the main job: netlists from the sizes, layouts, then the whole sign-off
     make check    # the tests: pytest, every netlist and layout from source, the whole sign-off, the pending list
 
-`make check` is what CI runs (`.ci/run` makes a venv, installs the package with `pip install ".[test]"`
-and runs it). Run both from the project's root in a venv with the package installed:
-
-    python3 -m venv .venv && . .venv/bin/activate && pip install ".[test]"
-    make check PYTHON=python
+Both make a venv in `.venv` when there is none and install the package into it with
+`pip install ".[test]"`, then use it. They are run from the project's root and need nothing else
+typed. `make run` ends with sign-off's last line. It leaves the netlists in build/cells/, the
+layouts in build/gds/ and sign-off's folders in build/; it never rewrites the committed cells/.
 
 Other targets: `make netlists` (build/cells/), `make cells` (rewrites the committed cells/ after a
-resize), `make gds` (build/gds/), `make test` (pytest alone), `make gyrator-op` (`hopline model` at tt
-and ss -40 C, behind docs/gyrator.md and docs/model.md).
+resize, the one explicit resize step), `make gds` (build/gds/), `make test` (pytest alone),
+`make gyrator-op` (`hopline model` at tt, ss_cold and ss_cold_bcs, the runs behind "The gyrator's
+first sizes" and "The gyrator's small-signal model").
 
 ## What it needs from the machine
 
-- ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc), run with PDK=ihp-sg13g2
-- KLayout (klayout -zz) with the kit's SG13_dev PCells, `$PDK_ROOT/ihp-sg13g2`
-- Magic and netgen, which sign-off uses for extraction and LVS
-- `signoff`, the project's sign-off command. Its last line decides: only **SIGNOFF PASS** is signed
-  off. SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which `make check`
-  prints; SIGNOFF FAIL fails CI.
-- Python 3.11 with numpy, scipy, optuna, spicelib (installed by pip from pyproject.toml)
+| target | needs |
+|---|---|
+| all | python3 with venv and pip, and network access to the package index the first time; `PDK_ROOT` naming the folder of the kits, with ihp-sg13g2 in it |
+| `make test`, `make gyrator-op` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
+| `make gds` | KLayout (`klayout -zz`) with the kit's SG13_dev PCells |
+| `make run`, `make check` | all of the above, with Magic and netgen, which sign-off uses for extraction and LVS, and `signoff`, the project's sign-off command |
+
+`signoff` is a tool the project needs, not part of it. Its last line decides: only **SIGNOFF PASS**
+is signed off. SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which
+`make check` prints; SIGNOFF FAIL fails CI. The Python packages (numpy, scipy, optuna, spicelib,
+matplotlib, pytest) come from pyproject.toml.
 
 ## What CI does
 
-`.ci/run` on a clean clone: a venv, `pip install ".[test]"`, then `make check`: pytest, the netlists
-and layouts built from source, `signoff run signoff/vco.toml` whole (lock, drc, lvs, pex, spec,
+`.ci/run` on a clean clone runs `make check`: the venv, pytest, the netlists and layouts built from
+source, `signoff run signoff/vco.toml` whole (lock, drc, lvs, pex, spec,
 rebuilt, faults), failing when it fails, and the pending list printed.
 
 ## Layout of the project
@@ -55,5 +59,5 @@ rebuilt, faults), failing when it fails, and the pending list printed.
 | layout/ | KLayout Python generators, one a cell |
 | benches/ | ngspice decks |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| docs/ | hand calculations, review table, budget |
+| doc/ | hand calculations, studies, the design review table, budget |
 | tests/ | pytest; tests/cases/ own inputs, tests/faults/ planted faults |
