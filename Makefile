@@ -8,8 +8,9 @@ KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZES = sizes/vco.toml
 LAYOUT_CELLS = gyrator
+WORKERS ?= 8
 
-.PHONY: all netlists cells gds signoff test check run clean gyrator-op
+.PHONY: all netlists cells gds signoff test check run clean gyrator-op compare compare-parasitics
 
 all: netlists gds
 
@@ -58,3 +59,19 @@ gyrator-op: $(VENV)/installed
 	$(PYTHON) -m hopline.cli model --corner tt
 	$(PYTHON) -m hopline.cli model --corner ss_cold
 	$(PYTHON) -m hopline.cli model --corner ss_cold_bcs
+
+# model against ngspice AC, on the schematic and the extracted gyrator
+compare: $(VENV)/installed netlists gds
+	signoff extract signoff/vco.toml gyrator
+	$(PYTHON) -m hopline.cli compare --workers $(WORKERS) --plots doc/model_vs_ac
+	$(PYTHON) -m hopline.cli compare --band-search --workers $(WORKERS)
+
+# the extracted gyrator without its wiring capacitance, its wiring resistance, and both
+compare-parasitics: compare
+	grep -v '^Cw' build/extracted/gyrator.spice > build/compare/gyrator_no_wire_c.spice
+	awk '/^Rw/ {$$4 = "1e-3"} 1' build/extracted/gyrator.spice > build/compare/gyrator_no_wire_r.spice
+	awk '/^Rw/ {$$4 = "1e-3"} 1' build/compare/gyrator_no_wire_c.spice > build/compare/gyrator_no_wire.spice
+	for variant in no_wire_c no_wire_r no_wire; do \
+	  $(PYTHON) -m hopline.cli compare --workers $(WORKERS) --extracted build/compare/gyrator_$$variant.spice \
+	    --run-dir build/compare/$$variant || exit 1; \
+	done

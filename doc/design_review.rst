@@ -162,7 +162,10 @@ where it costs margin or time only.
      - Tuning sets gm, from a constant-gm reference against an rppd, scaled by a Vtune ratio
        clamped outside 0.3 to 0.9 V; swing and saturation are judged at the currents Vtune 0.1
        and 1.1 V give.
-     - Not built yet (plan:cell:tune_amp, plan:cell:bias, plan:step:sizing_loop).
+     - Not built yet (plan:cell:tune_amp, plan:cell:bias, plan:step:sizing_loop). The band
+       search of "The gyrator's model against an ngspice AC sweep" shows the cause on the gyrator
+       with ideal bias: one current for all corners needs at least 1.0 mA at ff_hot, where
+       ss_cold_bcs has no headroom left.
    * - R21
      - The first tuning point is read 20 ns after start, with 27% of the amplitude error left.
      - medium

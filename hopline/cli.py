@@ -1,8 +1,8 @@
 import sys
 
-from hopline import deck_cli, model_cli, netlist
+from hopline import compare, deck_cli, model_cli, netlist
 
-COMMANDS = {"netlist": netlist.main, "model": model_cli.main, "deck": deck_cli.main}
+COMMANDS = {"netlist": netlist.main, "model": model_cli.main, "deck": deck_cli.main, "compare": compare.main}
 
 
 def main(argv=None):

@@ -7,10 +7,14 @@ in `signoff/vco.limits.toml` and `signoff/chargepump.limits.toml`, locked copies
 
 Built so far: the grounded gyrator cell (the gyrator paper, Fig. 1), from its sizes (`sizes/vco.toml`)
 to its netlist (`cells/gyrator.spice`), its layout (`layout/gyrator.py`) and sign-off of its DRC, LVS
-and extraction; and the gyrator's small-signal model (the paper's Table I and test (6)) fed from the
-ngspice operating point at any corner of the specification:
+and extraction; the gyrator's small-signal model (the paper's Table I and test (6)) fed from the
+ngspice operating point at any corner of the specification; and the model's comparison with an
+ngspice AC sweep of the schematic and the extracted cell:
 
     hopline model --corner tt       # operating point, model parameters, the band where (6) holds
+    hopline compare                 # the model against an ngspice AC sweep, schematic and extracted
+    hopline compare --band-search   # bias and Rf that hold (6) over 1.5 to 1.9 GHz
+    hopline deck DECK --corner tt   # a gyrator bench at a corner, its figures printed
 
 What is not built yet is listed in `signoff/pending`.
 
@@ -27,7 +31,9 @@ layouts in build/gds/ and sign-off's folders in build/; it never rewrites the co
 Other targets: `make netlists` (build/cells/), `make cells` (rewrites the committed cells/ after a
 resize, the one explicit resize step), `make gds` (build/gds/), `make test` (pytest alone),
 `make gyrator-op` (`hopline model` at tt, ss_cold and ss_cold_bcs, the runs behind "The gyrator's
-first sizes" and "The gyrator's small-signal model").
+first sizes" and "The gyrator's small-signal model"), `make compare` and `make compare-parasitics`
+(the runs behind "The gyrator's model against an ngspice AC sweep", which extract the gyrator and
+rewrite the plots in doc/model_vs_ac/).
 
 ## What it needs from the machine
 

@@ -15,3 +15,16 @@ The run is short because only the gyrator is laid out and no bench runs yet: eve
 at once for want of its bench and stands on the pending list. The architecture's budget (section 6)
 for a whole run with the benches is 25 minutes on 8 cores and 45 on 2; the deck budgets are
 measured when the benches exist.
+
+## The study of the model against ngspice AC
+
+`make compare` and `make compare-parasitics` on the tree of the commit that adds "The gyrator's
+model against an ngspice AC sweep", one run each, the 2-core figures under `taskset -c 0,1` with
+`WORKERS=2`:
+
+| what | 8 cores | 2 cores |
+|---|---|---|
+| `make compare`, all of it (netlists, layout, extraction and both runs) | 1 min 9 s | 3 min 43 s |
+| its run A, `hopline compare` (36 cases of 46 points, and their operating points) | 5.1 s | 7.3 s |
+| its run B, `hopline compare --band-search` (1140 cases of 491 points) | 57.9 s | 211.5 s |
+| each of the three extracted variants of `make compare-parasitics` | 2.5 to 2.7 s | not run |
