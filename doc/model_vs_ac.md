@@ -114,7 +114,7 @@ model dashed, the band 1.5 to 1.9 GHz shaded (run A):
   about 1%.
 
 The check of the AC bench itself, in tests/test_compare.py: at tt, 1 GHz, the committed sizes,
-ngspice gives -19.07 + 129.53j Ohm, and the three-node nodal solve written out by hand from the
+ngspice gives -19.07 + 129.53j Ohm, and the three-node nodal solve that the test writes out term by term from the
 operating point's gm, gds, gmb and capacitances gives -17.71 + 126.81j Ohm, 2.4% apart.
 
 ## Extracted cell
