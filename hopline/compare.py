@@ -163,10 +163,10 @@ def sized(sz, rf_l_um, i_m1_ma, i_m2_ma):
 
 
 def _um(text, where):
-    m = re.fullmatch(r"([0-9.eE+-]+)u", text)
-    if not m:
-        raise CompareError(f"{where}: {text!r} is not a length in um")
-    return float(m.group(1))
+    length = kit.length_um(text)
+    if length is None:
+        raise CompareError(f"{where}: {text!r} is not a length")
+    return length
 
 
 def extracted_cell(text, sz, rf_l_um, source):
@@ -222,8 +222,7 @@ def print_wiring(pairs, out=sys.stdout):
 
 
 def _op_job(corner, sz, source):
-    files = {"header.sp": op.header(corner, sz), "gyrator.spice": netlist.gyrator(sz, source)}
-    return (Path(op.DECK).read_text(), op.NAMES, files)
+    return (Path(op.DECK).read_text(), op.NAMES, op.files(corner, sz, source))
 
 
 def _ac_job(corner, sz, cell, sweep, job, postsim):

@@ -25,15 +25,23 @@ class Rules:
         if isinstance(value, (int, float)) and not isinstance(value, bool):
             return float(value)
         # limits of devices are written with a unit, such as "0.15u"
-        if isinstance(value, str) and value[-1:] in UNIT_UM:
-            try:
-                return float(value[:-1]) * UNIT_UM[value[-1]]
-            except ValueError:
-                pass
-        raise KitError(f"{self.path}: rule {name} = {value!r} is not a length")
+        length = length_um(value)
+        if length is None:
+            raise KitError(f"{self.path}: rule {name} = {value!r} is not a length")
+        return length
 
     def nm(self, name):
         return round(self.um(name) * 1000)
+
+
+def length_um(text):
+    """A length written with its unit, such as "0.15u" or "500n", in um; None if it is not one."""
+    if not isinstance(text, str) or text[-1:] not in UNIT_UM:
+        return None
+    try:
+        return float(text[:-1]) * UNIT_UM[text[-1]]
+    except ValueError:
+        return None
 
 
 def tech_file():

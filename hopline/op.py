@@ -27,10 +27,13 @@ def header(corner, sz):
             + ".include gyrator.spice\n")
 
 
+def files(corner, sz, source):
+    return {"header.sp": header(corner, sz), "gyrator.spice": netlist.gyrator(sz, source)}
+
+
 def run_files(corner_name, sizes_path=SIZES, limits_path=corners.LIMITS):
     corner = corners.get(corner_name, limits_path)
-    sz = sizes_mod.load(sizes_path)
-    return {"header.sp": header(corner, sz), "gyrator.spice": netlist.gyrator(sz, Path(sizes_path).as_posix())}
+    return files(corner, sizes_mod.load(sizes_path), Path(sizes_path).as_posix())
 
 
 def run(corner_name, folder, sizes_path=SIZES, limits_path=corners.LIMITS, deck=DECK):

@@ -63,3 +63,10 @@ def test_a_sizes_file_cannot_be_checked_without_its_rule(monkeypatch):
     monkeypatch.setattr(kit, "rules", lambda path=None: Rules("tech.json", params))
     with pytest.raises(KitError, match="no rule nmos_minL"):
         sizes.load(SIZES)
+
+
+def test_a_length_is_read_with_its_unit_and_anything_else_is_not_one():
+    assert kit.length_um("0.15u") == pytest.approx(0.15)
+    assert kit.length_um("500n") == pytest.approx(0.5)
+    for text in ("0.15", "u", "0.1.5u", 0.15, None):
+        assert kit.length_um(text) is None
