@@ -38,7 +38,11 @@ where it costs margin or time only.
      - DC-coupled NMOS followers sit near 0 V at ss, -40 C, with the tail in triode.
      - high
      - AC-coupled followers (cap_cmim, rppd to a bias of their own).
-     - Not built yet: vco_buf and the swing row (plan:cell:vco_buf, vco:spec:swing_mvpp).
+     - Netlist built, no layout yet. cells/vco_buf.spice holds AC-coupled PMOS followers, each
+       gate on an rppd from VBB; tests/test_core_netlist.py checks that no DC path joins X and a
+       gate. At ss_cold the outputs sit at 0.71 V with the tails 0.20 V clear of saturation
+       (``make core-runs``, "The differential core and its buffers"). The swing row stays
+       pending (plan:cell:vco_buf, vco:spec:swing_mvpp).
    * - R4
      - Faults that patch sizes or layout source are checked against the unpatched build.
      - high
@@ -118,14 +122,17 @@ where it costs margin or time only.
      - The tank midpoint to VSS through a low rppd as common-mode damping; the sizing loop
        rejects a trial with a growing common-mode root; the own row cm_ratio, at most 0.1.
      - Run. In the gyrator paper's model with the case's values, 100 fF on X gives a growing
-       pair at 3.35 GHz (+0.58e9 1/s) and 0.8 pF one at 2.02 GHz. The committed gyrator at tt
+       pair at 3.35 GHz (+0.58e9 1/s) and 0.8 pF one at 2.02 GHz. The gyrator of the first sizes at tt
        (model from tests/cases/op_tt.out) is stable with 100 fF (-1.05e9 1/s) and grows with
        0.8 pF (+0.12e9 1/s at 1.10 GHz). ``hopline deck benches/gyrator_kick.sp --param
        cload=...`` at tt agrees: a 4 fC kick decays with 100 fF (late/early 9.4e-11) and grows
        with 0.8 pF (10.7, to 76 mVpp). 100 fF also decays at tt_cold, ff_cold, ff_hot and
-       ss_cold_bcs. The case holds for the core, which is not built yet: rules in
-       plan:cell:vco_core and plan:step:sizing_loop, own rows cm_ratio and cm_decay_ns pending;
-       tests/test_deck_cli.py keeps both loads.
+       ss_cold_bcs. The kick runs used the first sizes. The core's netlist now exists: with its
+       4 um x 0.8 um midpoint rppd the common-mode ratio stays under 4e-4 at five corners, and
+       with the midpoint at 100 kOhm a common-mode oscillation runs beside the differential one
+       at tt (ratio 0.19 to 0.36), ``make core-runs``, "The differential core and its buffers".
+       Rules in plan:cell:vco_core and plan:step:sizing_loop, own rows cm_ratio and cm_decay_ns
+       pending; tests/test_deck_cli.py keeps both loads.
    * - R16
      - A straight tuning line from 1.5 GHz at 0.1 V to 1.9 GHz at 1.1 V covers only 1.58 to
        1.82 GHz over the pump's 0.3 to 0.9 V.

@@ -1,8 +1,9 @@
 import sys
 
-from hopline import compare, deck_cli, model_cli, netlist
+from hopline import compare, core, deck_cli, model_cli, netlist
 
-COMMANDS = {"netlist": netlist.main, "model": model_cli.main, "deck": deck_cli.main, "compare": compare.main}
+COMMANDS = {"netlist": netlist.main, "model": model_cli.main, "deck": deck_cli.main, "compare": compare.main,
+            "core": core.main}
 
 
 def main(argv=None):

@@ -1,3 +1,4 @@
+import math
 import tomllib
 from pathlib import Path
 
@@ -42,6 +43,11 @@ def load(path):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as err:
         raise SizesError(f"{path}: not readable as TOML: {err}") from None
+    return check(data, path)
+
+
+def check(data, path):
+    """The sizes, or SizesError naming path and key; path names where they came from."""
     kit = data.get("kit")
     if kit is None:
         _fail(path, "kit", "missing")
@@ -66,17 +72,22 @@ def _number(path, key, value, integer=False):
         _fail(path, key, f"expected a number, got {value!r}")
     if integer and not isinstance(value, int):
         _fail(path, key, f"expected a whole number, got {value!r}")
+    if not math.isfinite(value):
+        _fail(path, key, f"expected a finite number, got {value!r}")
     return value
 
 
 def _check_bias(path, key, spec):
     if not isinstance(spec, dict) or not spec:
-        _fail(path, key, "expected a table of bias currents")
+        _fail(path, key, "expected a table of bias currents and voltages")
     for name, value in spec.items():
-        if not name.endswith("_ma"):
-            _fail(path, f"{key}.{name}", "a bias current's name ends in _ma")
-        if _number(path, f"{key}.{name}", value) <= 0:
+        if not name.endswith(("_ma", "_v")):
+            _fail(path, f"{key}.{name}", "a bias figure's name ends in its unit, _ma or _v")
+        value = _number(path, f"{key}.{name}", value)
+        if name.endswith("_ma") and value <= 0:
             _fail(path, f"{key}.{name}", f"must be above zero, got {value}")
+        if name.endswith("_v") and value < 0:
+            _fail(path, f"{key}.{name}", f"must not be below zero, got {value}")
 
 
 def _check_device(path, key, kit, spec):

@@ -9,6 +9,8 @@ from hopline.compare import CompareError
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "sizes" / "vco.toml"
+# the sizes the extracted gyrator below was drawn from, and the hand solve's 2.4% was measured on
+FIRST_SIZES = ROOT / "sizes" / "gyrator_first.toml"
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
 CASE = compare.Case("rf", "schematic", "tt", 4000, 0.35, 0.35)
 
@@ -118,7 +120,7 @@ RPPD_LINE = "X29 Y z VSS rppd l=15u w=0.5u b=0 postsim=1"
 
 
 def test_the_extracted_rppd_gets_the_length_asked_for():
-    sz = sizes_mod.load(SIZES)
+    sz = sizes_mod.load(FIRST_SIZES)
     out = compare.extracted_cell(EXTRACTED, sz, 4.505, "gyrator.spice")
     assert out == EXTRACTED.replace(RPPD_LINE, "X29 Y z VSS rppd l=4.505u w=0.5u b=0 postsim=1")
 
@@ -134,7 +136,7 @@ def test_the_extracted_rppd_gets_the_length_asked_for():
     (" postsim=1", "", "no postsim=1"),
 ])
 def test_an_extracted_cell_that_does_not_match_the_sizes_fails(old, new, message):
-    sz = sizes_mod.load(SIZES)
+    sz = sizes_mod.load(FIRST_SIZES)
     text = EXTRACTED.replace(old, new, 1)
     assert text != EXTRACTED
     with pytest.raises(CompareError, match=message):
@@ -190,11 +192,11 @@ def zin_by_hand(figures, f_hz):
 
 def test_the_ac_bench_at_1_ghz_against_a_hand_solve_of_the_operating_point(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    figures = op.run("tt", tmp_path / "op", SIZES, LIMITS)
-    sz = sizes_mod.load(SIZES)
+    figures = op.run("tt", tmp_path / "op", FIRST_SIZES, LIMITS)
+    sz = sizes_mod.load(FIRST_SIZES)
     sweep = (0.5e9, 1.5e9, 3)
-    deck, names, files = compare._ac_job(corners.get("tt", LIMITS), sz, netlist.gyrator(sz, "sizes/vco.toml"),
-                                         sweep, 0, 0)
+    gyrator = netlist.gyrator(sz, "sizes/gyrator_first.toml")
+    deck, names, files = compare._ac_job(corners.get("tt", LIMITS), sz, gyrator, sweep, 0, 0)
     ac = spice.run(deck, tmp_path / "ac", names, files)
     assert ac["points"] == 3
     assert ac["rf_ohm"] == pytest.approx(figures["rf_ohm"], rel=1e-9)

@@ -1,0 +1,131 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("time", "v(xp)", "v(xn)", "v(outp)", "v(outn)", "i(vddc)")
+
+# a differential trace under this swing, or with fewer upward crossings, is not oscillating
+LEAST_SWING_V = 0.01
+LEAST_CROSSINGS = 10
+
+# in bins of the Blackman-Harris window: its main lobe's half width
+LOBE_BINS = 4
+EVEN_HARMONIC_BAND = 0.05
+NO_DIFFERENTIAL_RATIO = 1000.0
+
+
+class TraceError(ValueError):
+    pass
+
+
+def read(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise TraceError(f"{path}: no such trace") from None
+    if not lines:
+        raise TraceError(f"{path}: empty trace")
+    names = lines[0].split()
+    missing = [c for c in COLUMNS if c not in names]
+    if missing:
+        raise TraceError(f"{path}: no column {', '.join(missing)} in the header")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(names):
+            raise TraceError(f"{path}:{number}: {len(words)} values, the header names {len(names)}")
+        try:
+            rows.append([float(w) for w in words])
+        except ValueError:
+            raise TraceError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    data = np.array(rows)
+    if len(rows) < 64:
+        raise TraceError(f"{path}: {len(rows)} points, too few for a spectrum")
+    if not np.all(np.isfinite(data)):
+        raise TraceError(f"{path}: a value is not finite")
+    columns = {name: data[:, i] for i, name in enumerate(names)}
+    step = np.diff(columns["time"])
+    if np.any(step <= 0) or np.ptp(step) > 1e-6 * step.mean():
+        raise TraceError(f"{path}: time is not on an even, rising grid")
+    return columns
+
+
+def crossings(t, v):
+    """Times of the upward zero crossings, interpolated."""
+    i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def spectrum(v, step_s):
+    """Bin frequencies and magnitudes of v without its mean, Blackman-Harris windowed."""
+    n = len(v)
+    k = np.arange(n)
+    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * k / n) + 0.14128 * np.cos(4 * np.pi * k / n)
+              - 0.01168 * np.cos(6 * np.pi * k / n))
+    power = np.abs(np.fft.rfft((v - v.mean()) * window)) ** 2
+    # a sine's power summed over its main lobe, back to its amplitude
+    scale = 4.0 / (n * np.sum(window ** 2))
+    return np.fft.rfftfreq(n, step_s), power, scale
+
+
+def amplitude(power, scale, at):
+    lo, hi = max(at - LOBE_BINS, 0), min(at + LOBE_BINS + 1, len(power))
+    return math.sqrt(scale * power[lo:hi].sum())
+
+
+def figures(columns):
+    t = columns["time"]
+    step_s = t[1] - t[0]
+    diff = columns["v(xp)"] - columns["v(xn)"]
+    out = columns["v(outp)"] - columns["v(outn)"]
+    common = (columns["v(xp)"] + columns["v(xn)"]) / 2
+
+    half = len(t) // 2
+    swing_first, swing_last = np.ptp(diff[:half]), np.ptp(diff[half:])
+    found = {
+        "swing_core_mvpp": np.ptp(diff) * 1e3,
+        "swing_out_mvpp": np.ptp(out) * 1e3,
+        "swing_cm_mvpp": np.ptp(common) * 1e3,
+        "i_core_ma": abs(columns["i(vddc)"].mean()) * 1e3,
+        "settle_pct": 100 * (swing_last - swing_first) / swing_first if swing_first > 0 else 0.0,
+    }
+    found["swing_mvpp"] = min(found["swing_core_mvpp"], found["swing_out_mvpp"])
+
+    freq, power_diff, scale = spectrum(diff, step_s)
+    _, power_out, _ = spectrum(out, step_s)
+    _, power_cm, _ = spectrum(common * 2, step_s)
+    bin_hz = freq[1]
+
+    up = crossings(t, diff - diff.mean())
+    oscillates = np.ptp(diff) >= LEAST_SWING_V and len(up) >= LEAST_CROSSINGS
+    found["oscillates"] = 1.0 if oscillates else 0.0
+    if not oscillates:
+        cm_peak = int(np.argmax(np.where(freq > LOBE_BINS * bin_hz, power_cm, 0)))
+        found["cm_peak_ghz"] = freq[cm_peak] / 1e9
+        found["cm_ratio"] = NO_DIFFERENTIAL_RATIO
+        return found
+
+    f0 = (len(up) - 1) / (up[-1] - up[0])
+    found["f0_ghz"] = f0 / 1e9
+    fundamental = int(round(f0 / bin_hz))
+    core_amplitude = amplitude(power_diff, scale, fundamental)
+    found["buffer_gain"] = amplitude(power_out, scale, fundamental) / core_amplitude
+
+    # common mode: the largest tone off DC and off every even harmonic of f0, judged by its peak
+    cm_peak, cm_power = 0, 0.0
+    for i in range(LOBE_BINS + 1, len(power_cm) - 1):
+        if not (power_cm[i] > power_cm[i - 1] and power_cm[i] >= power_cm[i + 1]):
+            continue
+        k = 2 * round(freq[i] / (2 * f0))
+        if k > 0 and abs(freq[i] - k * f0) <= max(EVEN_HARMONIC_BAND * k * f0, bin_hz):
+            continue
+        if power_cm[i] > cm_power:
+            cm_peak, cm_power = i, power_cm[i]
+    found["cm_peak_ghz"] = freq[cm_peak] / 1e9
+    found["cm_ratio"] = amplitude(power_cm, scale, cm_peak) / core_amplitude if cm_power > 0 else 0.0
+    return found

@@ -8,13 +8,17 @@ in `signoff/vco.limits.toml` and `signoff/chargepump.limits.toml`, locked copies
 Built so far: the grounded gyrator cell (the gyrator paper, Fig. 1), from its sizes (`sizes/vco.toml`)
 to its netlist (`cells/gyrator.spice`), its layout (`layout/gyrator.py`) and sign-off of its DRC, LVS
 and extraction; the gyrator's small-signal model (the paper's Table I and test (6)) fed from the
-ngspice operating point at any corner of the specification; and the model's comparison with an
-ngspice AC sweep of the schematic and the extracted cell:
+ngspice operating point at any corner of the specification; the model's comparison with an
+ngspice AC sweep of the schematic and the extracted cell; and the netlists of the differential core
+(`cells/vco_core.spice`: two gyrators, PMOS loads, tuning sources, a series tank with a damped
+midpoint) and its AC-coupled buffers (`cells/vco_buf.spice`), with a transient bench of the two:
 
     hopline model --corner tt       # operating point, model parameters, the band where (6) holds
     hopline compare                 # the model against an ngspice AC sweep, schematic and extracted
     hopline compare --band-search   # bias and Rf that hold (6) over 1.5 to 1.9 GHz
     hopline deck DECK --corner tt   # a gyrator bench at a corner, its figures printed
+    hopline core --corner tt --vctrl 0.6   # the core and buffers from .ic: f0, swing, common mode, current
+    hopline core --bench buffer_ac --corner tt --vctrl 0.6   # the buffers' gain and input load
 
 What is not built yet is listed in `signoff/pending`.
 
@@ -30,17 +34,20 @@ layouts in build/gds/ and sign-off's folders in build/; it never rewrites the co
 
 Other targets: `make netlists` (build/cells/), `make cells` (rewrites the committed cells/ after a
 resize, the one explicit resize step), `make gds` (build/gds/), `make test` (pytest alone),
-`make gyrator-op` (`hopline model` at tt, ss_cold and ss_cold_bcs, the runs behind "The gyrator's
-first sizes" and "The gyrator's small-signal model"), `make compare` and `make compare-parasitics`
-(the runs behind "The gyrator's model against an ngspice AC sweep", which extract the gyrator and
-rewrite the plots in doc/model_vs_ac/).
+`make gyrator-op` (`hopline model` at tt, ss_cold and ss_cold_bcs on the first sizes,
+sizes/gyrator_first.toml, the runs behind "The gyrator's first sizes" and "The gyrator's
+small-signal model"), `make compare` and `make compare-parasitics` (the runs behind "The gyrator's
+model against an ngspice AC sweep", which extract the gyrator and rewrite the plots in
+doc/model_vs_ac/), and `make core-runs` (the core and buffers over VCTRL at five corners, the
+floating midpoint and the NMOS followers, the runs behind "The differential core and its buffers",
+into build/core/).
 
 ## What it needs from the machine
 
 | target | needs |
 |---|---|
 | all | python3 with venv and pip, and network access to the package index the first time; `PDK_ROOT` naming the folder of the kits, with ihp-sg13g2 in it |
-| `make test`, `make gyrator-op` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
+| `make test`, `make gyrator-op`, `make core-runs` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
 | `make gds` | KLayout (`klayout -zz`) with the kit's SG13_dev PCells |
 | `make run`, `make check` | all of the above, with Magic and netgen, which sign-off uses for extraction and LVS, and `signoff`, the project's sign-off command |
 
@@ -59,7 +66,7 @@ rebuilt, faults), failing when it fails, and the pending list printed.
 
 | folder | what |
 |---|---|
-| hopline/ | the tool: sizes reader, netlist generator, corners, batch ngspice, operating point, model |
+| hopline/ | the tool: sizes reader, netlist generator, corners, batch ngspice, operating point, model, the core bench and its trace reader |
 | sizes/ | sizes files, the one source of every device size |
 | cells/ | generated SPICE subcircuits, committed |
 | layout/ | KLayout Python generators, one a cell |

@@ -32,8 +32,9 @@ devices at low overdrive, so that each VGS stays at about its threshold.
 
 ## The operating point (ngspice)
 
-Run: `make gyrator-op` on 2026-12-24 (ngspice-45, the kit's PSP 103 OSDI models, sizes/vco.toml as
-committed with this file). The bench, benches/gyrator_op.sp, biases the cell as the paper does, with
+Run: `make gyrator-op` on 2026-12-24 (ngspice-45, the kit's PSP 103 OSDI models, the first sizes,
+now kept in sizes/gyrator_first.toml, which `make gyrator-op` reads). The gyrator in sizes/vco.toml
+has since taken the core's starting sizes ("The differential core and its buffers"). The bench, benches/gyrator_op.sp, biases the cell as the paper does, with
 ideal current sources: 0.35 mA from VDDC into Y (M1's load) and 0.35 mA out of X (the tuning source);
 Rf is read from a copy of it with 0.1 V across it. Corners, from the limits file: tt (mos_tt, res_typ,
 cap_typ, 27 C) and ss_cold (mos_ss, res_wcs, cap_wcs, -40 C).

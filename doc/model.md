@@ -45,8 +45,8 @@ Assumptions:
 ## Runs
 
 `make gyrator-op` (`hopline model` at tt, ss_cold and ss_cold_bcs), run on 2026-12-24 with the
-sizes of sizes/vco.toml as committed with this file (M1 = M2 = 120 um / 0.13 um, 24 fingers, Rf an
-rppd of 0.5 um x 15 um, 0.35 mA in each device):
+first sizes, now kept in sizes/gyrator_first.toml, which `make gyrator-op` reads (M1 = M2 = 120 um /
+0.13 um, 24 fingers, Rf an rppd of 0.5 um x 15 um, 0.35 mA in each device):
 
 | figure | tt | ss_cold_bcs (ss, R and C 10% low, -40 C) |
 |---|---|---|

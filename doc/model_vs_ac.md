@@ -36,8 +36,10 @@ rppd has it. The model beside it stays the schematic's, so the difference is wha
 
 ## Runs
 
-All figures below come from these runs, on the tree of the commit that adds this note, with the
-committed sizes (M1 = M2 = 120 um / 0.13 um, 24 fingers, Rf rppd 0.5 um x 15 um).
+All figures below come from these runs, on the tree of the commit that adds this note (2eb6033),
+with the first sizes (M1 = M2 = 120 um / 0.13 um, 24 fingers, Rf rppd 0.5 um x 15 um), now kept in
+sizes/gyrator_first.toml. The gyrator in sizes/vco.toml has since taken the core's starting sizes,
+and `make compare` extracts the layout built from it, so a run of it today gives other figures.
 
 | run | command |
 |---|---|
