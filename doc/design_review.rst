@@ -40,7 +40,7 @@ where it costs margin or time only.
      - AC-coupled followers (cap_cmim, rppd to a bias of their own).
      - Netlist built, no layout yet. cells/vco_buf.spice holds AC-coupled PMOS followers, each
        gate on an rppd from VBB; tests/test_core_netlist.py checks that no DC path joins X and a
-       gate. At ss_cold the outputs sit at 0.71 V with the tails 0.20 V clear of saturation
+       gate. At ss_cold the outputs sit at 0.755 V with the tails 0.156 V clear of saturation
        (``make core-runs``, "The differential core and its buffers"). The swing row stays
        pending (plan:cell:vco_buf, vco:spec:swing_mvpp).
    * - R4
@@ -127,10 +127,13 @@ where it costs margin or time only.
        0.8 pF (+0.12e9 1/s at 1.10 GHz). ``hopline deck benches/gyrator_kick.sp --param
        cload=...`` at tt agrees: a 4 fC kick decays with 100 fF (late/early 9.4e-11) and grows
        with 0.8 pF (10.7, to 76 mVpp). 100 fF also decays at tt_cold, ff_cold, ff_hot and
-       ss_cold_bcs. The kick runs used the first sizes. The core's netlist now exists: with its
-       4 um x 0.8 um midpoint rppd the common-mode ratio stays under 4e-4 at five corners, and
+       ss_cold_bcs. Those kick runs used the first sizes. The core's netlist now exists: with its
+       4 um x 0.8 um midpoint rppd the common-mode ratio is at most 1.0e-3 at five corners, and
        with the midpoint at 100 kOhm a common-mode oscillation runs beside the differential one
        at tt (ratio 0.19 to 0.36), ``make core-runs``, "The differential core and its buffers".
+       One gyrator of the core's sizes alone with 100 fF on X oscillates at tt (peak-to-peak
+       454 mV in both windows, ``hopline deck benches/gyrator_kick.sp --corner tt --param
+       cload=100f``), so the damping is what holds the core's common mode.
        Rules in plan:cell:vco_core and plan:step:sizing_loop, own rows cm_ratio and cm_decay_ns
        pending; tests/test_deck_cli.py keeps both loads.
    * - R16

@@ -28,3 +28,10 @@ model against an ngspice AC sweep", one run each, the 2-core figures under `task
 | its run A, `hopline compare` (36 cases of 46 points, and their operating points) | 5.1 s | 7.3 s |
 | its run B, `hopline compare --band-search` (1140 cases of 491 points) | 57.9 s | 211.5 s |
 | each of the three extracted variants of `make compare-parasitics` | 2.5 to 2.7 s | not run |
+
+## The core's runs
+
+`make core-runs` on the tree of the commit that adds "The differential core and its buffers", one
+run on 8 cores with `WORKERS=8`, took 2 min 33 s. It makes 109 transient runs of the core bench
+(five corners of 20 VCTRL points, the floating midpoint's 3 and the NMOS followers' 2 at each of
+three corners) and 6 AC runs of the buffer bench. It was not timed on 2 cores.

@@ -121,9 +121,9 @@ moves the mean by 1.5%.
 
 ## Runs over VCTRL
 
-Run: `make core-runs` (build/core/CORNER.txt), VCTRL from 0.35 to 0.85 V. The margins are at the
-operating point before the kick. Rows where the core does not oscillate give only the current and
-margins. The tables show the oscillating rows with one row on each side.
+Run: `make core-runs` (build/core/CORNER.txt), VCTRL from 0.35 to 0.80 V in 25 mV steps and at
+0.85 V. The margins are at the operating point before the kick. Rows where the core does not
+oscillate give only the current and margins. The tables show the oscillating rows with one row on each side.
 
 ### tt
 
@@ -139,10 +139,10 @@ margins. The tables show the oscillating rows with one row on each side.
 | 0.65 | 1.912 | 486 | 398 | 0.822 | 4.4e-05 | 1.70 | 0.105 | 0.121 |
 | 0.675 | 2.006 | 471 | 384 | 0.818 | 7.1e-05 | 1.96 | 0.087 | 0.106 |
 | 0.7 | 2.100 | 437 | 354 | 0.815 | 1.4e-04 | 2.26 | 0.069 | 0.091 |
-| 0.725 | 2.192 | 389 | 314 | 0.811 | 2.9e-07 | 2.58 | 0.052 | 0.075 |
-| 0.75 | 2.281 | 329 | 265 | 0.807 | 3.3e-07 | 2.94 | 0.035 | 0.060 |
-| 0.775 | 2.365 | 257 | 206 | 0.804 | 1.7e-07 | 3.33 | 0.019 | 0.044 |
-| 0.8 | 2.441 | 165 | 132 | 0.800 | 1.6e-07 | 3.75 | 0.004 | 0.028 |
+| 0.725 | 2.192 | 389 | 314 | 0.811 | 1.1e-07 | 2.58 | 0.052 | 0.075 |
+| 0.75 | 2.281 | 329 | 265 | 0.807 | 9.2e-08 | 2.94 | 0.035 | 0.060 |
+| 0.775 | 2.365 | 257 | 206 | 0.804 | 6.6e-08 | 3.33 | 0.019 | 0.044 |
+| 0.8 | 2.441 | 165 | 132 | 0.800 | 5.1e-08 | 3.75 | 0.004 | 0.028 |
 | 0.85 | no oscillation | | | | | 4.63 | -0.025 | -0.003 |
 
 ### ss_cold (ss, R and C wcs, -40 C)
@@ -153,8 +153,8 @@ margins. The tables show the oscillating rows with one row on each side.
 | 0.575 | 1.505 | 75 | 63 | 0.844 | 9.4e-05 | 0.67 | 0.074 | 0.301 |
 | 0.6 | 1.574 | 139 | 117 | 0.842 | 2.3e-04 | 0.76 | 0.056 | 0.288 |
 | 0.625 | 1.675 | 182 | 153 | 0.839 | 1.7e-04 | 0.87 | 0.037 | 0.274 |
-| 0.65 | 1.782 | 206 | 172 | 0.835 | 1.7e-06 | 1.01 | 0.019 | 0.259 |
-| 0.675 | 1.892 | 198 | 164 | 0.831 | 9.8e-07 | 1.19 | 0.002 | 0.243 |
+| 0.65 | 1.782 | 206 | 172 | 0.835 | 1.3e-06 | 1.01 | 0.019 | 0.259 |
+| 0.675 | 1.892 | 198 | 164 | 0.831 | 8.6e-07 | 1.19 | 0.002 | 0.243 |
 | 0.7 | 2.005 | 156 | 129 | 0.827 | 5.8e-07 | 1.41 | -0.016 | 0.227 |
 | 0.725 | 2.121 | 46 | 38 | 0.823 | 4.3e-07 | 1.67 | -0.032 | 0.210 |
 | 0.75 | no oscillation | | | | | 1.95 | -0.048 | 0.193 |
@@ -167,8 +167,8 @@ margins. The tables show the oscillating rows with one row on each side.
 | 0.6 | 1.742 | 111 | 92 | 0.826 | 2.1e-04 | 0.76 | 0.056 | 0.288 |
 | 0.625 | 1.839 | 162 | 133 | 0.823 | 1.6e-04 | 0.88 | 0.037 | 0.274 |
 | 0.65 | 1.954 | 185 | 151 | 0.819 | 4.4e-05 | 1.02 | 0.019 | 0.259 |
-| 0.675 | 2.071 | 179 | 146 | 0.814 | 5.3e-07 | 1.20 | 0.002 | 0.243 |
-| 0.7 | 2.194 | 136 | 110 | 0.809 | 3.3e-07 | 1.41 | -0.016 | 0.227 |
+| 0.675 | 2.071 | 179 | 146 | 0.814 | 4.8e-08 | 1.20 | 0.002 | 0.243 |
+| 0.7 | 2.194 | 136 | 110 | 0.809 | 4.8e-08 | 1.41 | -0.016 | 0.227 |
 | 0.725 | no oscillation | | | | | 1.67 | -0.032 | 0.210 |
 
 ### ff_hot (ff, R and C typical, 125 C)
@@ -182,9 +182,9 @@ margins. The tables show the oscillating rows with one row on each side.
 | 0.5 | 1.610 | 403 | 331 | 0.823 | 1.6e-04 | 1.29 | 0.324 | 0.032 |
 | 0.525 | 1.679 | 448 | 367 | 0.820 | 1.8e-04 | 1.44 | 0.306 | 0.019 |
 | 0.55 | 1.754 | 470 | 383 | 0.817 | 2.0e-05 | 1.61 | 0.288 | 0.005 |
-| 0.575 | 1.828 | 468 | 380 | 0.814 | 7.5e-07 | 1.81 | 0.270 | -0.009 |
-| 0.6 | 1.899 | 446 | 361 | 0.811 | 1.2e-07 | 2.02 | 0.253 | -0.024 |
-| 0.625 | 1.969 | 408 | 329 | 0.808 | 4.8e-07 | 2.27 | 0.236 | -0.039 |
+| 0.575 | 1.828 | 468 | 380 | 0.814 | 5.3e-08 | 1.81 | 0.270 | -0.009 |
+| 0.6 | 1.899 | 446 | 361 | 0.811 | 3.5e-08 | 2.02 | 0.253 | -0.024 |
+| 0.625 | 1.969 | 408 | 329 | 0.808 | 8.6e-08 | 2.27 | 0.236 | -0.039 |
 | 0.65 | 2.037 | 355 | 285 | 0.805 | 1.9e-05 | 2.54 | 0.220 | -0.054 |
 | 0.675 | 2.104 | 282 | 226 | 0.803 | 3.6e-05 | 2.83 | 0.205 | -0.069 |
 | 0.7 | 2.169 | 172 | 138 | 0.800 | 1.7e-05 | 3.14 | 0.190 | -0.084 |
@@ -198,12 +198,12 @@ margins. The tables show the oscillating rows with one row on each side.
 | 0.4 | 1.303 | 117 | 99 | 0.846 | 6.7e-05 | 0.83 | 0.398 | 0.077 |
 | 0.425 | 1.318 | 216 | 183 | 0.846 | 2.9e-05 | 0.92 | 0.380 | 0.067 |
 | 0.45 | 1.346 | 302 | 255 | 0.844 | 3.4e-05 | 1.03 | 0.361 | 0.056 |
-| 0.475 | 1.390 | 380 | 320 | 0.842 | 3.3e-05 | 1.15 | 0.343 | 0.044 |
+| 0.475 | 1.390 | 380 | 320 | 0.842 | 1.0e-03 | 1.15 | 0.343 | 0.044 |
 | 0.5 | 1.448 | 447 | 375 | 0.840 | 6.8e-05 | 1.28 | 0.324 | 0.032 |
-| 0.525 | 1.516 | 496 | 415 | 0.837 | 3.2e-05 | 1.43 | 0.306 | 0.019 |
-| 0.55 | 1.587 | 523 | 435 | 0.834 | 3.1e-05 | 1.60 | 0.288 | 0.005 |
+| 0.525 | 1.516 | 496 | 415 | 0.837 | 1.1e-04 | 1.43 | 0.306 | 0.019 |
+| 0.55 | 1.587 | 523 | 435 | 0.834 | 3.6e-05 | 1.60 | 0.288 | 0.005 |
 | 0.575 | 1.657 | 526 | 436 | 0.831 | 3.0e-05 | 1.78 | 0.270 | -0.009 |
-| 0.6 | 1.724 | 507 | 419 | 0.829 | 1.2e-05 | 1.99 | 0.253 | -0.024 |
+| 0.6 | 1.724 | 507 | 419 | 0.829 | 4.5e-05 | 1.99 | 0.253 | -0.024 |
 | 0.625 | 1.788 | 472 | 390 | 0.827 | 1.8e-05 | 2.23 | 0.236 | -0.039 |
 | 0.65 | 1.850 | 424 | 349 | 0.824 | 2.4e-05 | 2.50 | 0.220 | -0.054 |
 | 0.675 | 1.911 | 362 | 297 | 0.822 | 3.0e-05 | 2.79 | 0.205 | -0.069 |
@@ -224,8 +224,9 @@ so ss_cold and ss_cold_bcs share their margins and currents, as do ff_hot and ff
 | ff_hot | 0.425 to 0.70 V | 1.484 to 2.169 GHz | 383 mVpp | 0.50 to 0.625 V, 1.610 to 1.969 GHz |
 | ff_hot_wcs | 0.40 to 0.725 V | 1.303 to 2.027 GHz | 436 mVpp | 0.475 to 0.675 V, 1.390 to 1.911 GHz |
 
-The common-mode ratio stays under 4e-4 at every oscillating point of the five corners, against
-the own row's 0.1. The buffers' gain is 0.80 to 0.85 throughout, falling with frequency, so the
+The common-mode ratio is at most 1.0e-3 at every oscillating point of the five corners, against
+the own row's 0.1. The largest, at ff_hot_wcs and VCTRL 0.475 V, is a component at 2.6 GHz, 7% below
+2 f0; elsewhere it is under 3.3e-4. The buffers' gain is 0.80 to 0.85 throughout, falling with frequency, so the
 outputs' swing is the smaller at every point and sets the swing row.
 
 ## Headroom
@@ -250,6 +251,15 @@ same current) to hold saturation there.
 | ff_hot | 0.380 V | 0.190 V | 0.067 V | -0.084 V |
 | ff_hot_wcs | 0.398 V | 0.176 V | 0.077 V | -0.100 V |
 
+The buffers sit apart from VCTRL, since they are AC-coupled. Their outputs rest at |VGS| of the
+followers, and the tails keep their margin at every corner.
+
+| corner | OUTP, OUTN at the operating point | tail VDS-VDSAT |
+|---|---|---|
+| tt | 0.674 V | 0.196 V |
+| ss_cold, ss_cold_bcs | 0.755 V | 0.156 V |
+| ff_hot, ff_hot_wcs | 0.563 V | 0.258 V |
+
 ## The floating midpoint
 
 Run: `make core-runs` (build/core/floating_midpoint.txt), at tt with the midpoint rppd 0.5 um x
@@ -265,11 +275,14 @@ With the midpoint floating, a common-mode oscillation runs beside the differenti
 pulled near it. At VCTRL 0.6 V the fundamental of v(XP) is 1.67 times that of v(XN) and 150 degrees
 from it, not 180. At 0.55 V the spectrum of v(XP) + v(XN) holds sidebands 125 MHz apart about f0,
 the beat of the two modes. The common-mode ratio is 0.19 to 0.36, two to three times the own row's
-0.1; with the 4 um x 0.8 um rppd it is under 4e-4. As a second reading of the 0.6 V point, the
+0.1; with the 4 um x 0.8 um rppd it is at most 3.3e-4 at tt. As a second reading of the 0.6 V point, the
 ratio from those two fundamentals, |a + 1| / |a - 1| with a = 1.67 at 150 degrees, is 0.37, against
 0.36 from the spectrum of the sum. The plan's spikes, with other sizes and 200 fF on each X, saw the
 common mode take over entirely (no differential swing); here the two modes coexist. Either way the
-damping removes it, and the own row cm_ratio sees it.
+damping removes it, and the own row cm_ratio sees it. One gyrator of these sizes alone, with 100 fF
+on X and nothing else, oscillates at tt. `hopline deck benches/gyrator_kick.sp --corner tt --param
+cload=100f` gives 454 mVpp on X in both of its windows, 2 to 7 ns and 36 to 41 ns (a one-off run,
+not in `make core-runs`).
 
 ## Where the swing falls short
 
@@ -293,4 +306,4 @@ constant-gm tuning map of the plan.
   both reference currents are ideal bench sources.
 - A start from the sign-off's 0.2 mV kick: these runs start from 40 mV differential and a common
   offset of up to about 0.15 V, which settles within the 120 ns before the window. settle_pct is
-  under 0.04% in magnitude at every oscillating point but the band edges.
+  under 0.04% in magnitude at every oscillating point.
