@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hopline import core, netlist, sizes
+from hopline import core, kit, netlist, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "sizes" / "vco.toml"
@@ -63,16 +63,10 @@ def dc_groups(instances):
     return find
 
 
-def um(text):
-    m = re.fullmatch(r"([0-9.eE+-]+)u", text)
-    assert m, text
-    return float(m.group(1))
-
-
 def assert_sizes(instance, dev):
     assert instance.model == dev["model"]
-    assert um(instance.params["w"]) == pytest.approx(dev["w_um"], rel=1e-9)
-    assert um(instance.params["l"]) == pytest.approx(dev["l_um"], rel=1e-9)
+    assert kit.length_um(instance.params["w"]) == pytest.approx(dev["w_um"], rel=1e-9)
+    assert kit.length_um(instance.params["l"]) == pytest.approx(dev["l_um"], rel=1e-9)
     for key in ("ng", "b"):
         if key in dev:
             assert int(instance.params[key]) == dev[key]

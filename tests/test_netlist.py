@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from hopline import netlist, sizes
+from hopline import kit, netlist, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -23,12 +23,6 @@ def _devices(text):
         nodes = [w for w in words[1:] if "=" not in w]
         out[words[0]] = (nodes[:-1], nodes[-1], params)
     return out
-
-
-def _um(value):
-    m = re.fullmatch(r"([0-9.eE+-]+)u", value)
-    assert m, value
-    return float(m.group(1))
 
 
 def _written_gyrator(case, folder):
@@ -53,13 +47,13 @@ def test_gyrator_sizes_match_a_second_reading(tmp_path, case, make):
     for inst, key in (("XM1", "m1"), ("XM2", "m2")):
         nodes, model, p = devs[inst]
         assert model == want[key]["model"]
-        assert _um(p["w"]) == pytest.approx(want[key]["w_um"], rel=1e-9)
-        assert _um(p["l"]) == pytest.approx(want[key]["l_um"], rel=1e-9)
+        assert kit.length_um(p["w"]) == pytest.approx(want[key]["w_um"], rel=1e-9)
+        assert kit.length_um(p["l"]) == pytest.approx(want[key]["l_um"], rel=1e-9)
         assert int(p["ng"]) == want[key]["ng"]
     nodes, model, p = devs["XRF"]
     assert model == "rppd"
-    assert _um(p["w"]) == pytest.approx(want["rf"]["w_um"], rel=1e-9)
-    assert _um(p["l"]) == pytest.approx(want["rf"]["l_um"], rel=1e-9)
+    assert kit.length_um(p["w"]) == pytest.approx(want["rf"]["w_um"], rel=1e-9)
+    assert kit.length_um(p["l"]) == pytest.approx(want["rf"]["l_um"], rel=1e-9)
     assert int(p["b"]) == want["rf"]["b"]
 
 

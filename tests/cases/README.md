@@ -1,8 +1,8 @@
 # Test inputs
 
-The sizes and limits files here are written by hand. Each begins with a comment saying what it tests.
+The sizes and limits files here are test inputs, not generated. Each begins with a comment saying what it tests.
 
-`traces.toml` is written by hand too. It defines the synthetic traces of the core bench that `tests/test_trace.py`
+`traces.toml` is not generated either. It defines the synthetic traces of the core bench that `tests/test_trace.py`
 reads, and the figures `hopline.trace.figures` is expected to give from each. For each case the test adds the case's
 tones to the levels, writes the trace into its temporary folder in the form the bench's `wrdata` leaves, and reads it
 back with `hopline.trace.read`. That form is a header line of names,
