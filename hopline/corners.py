@@ -6,6 +6,7 @@ from pathlib import Path
 from hopline.sizes import KITS
 
 LIMITS = Path("signoff/vco.limits.toml")
+CONFIG = Path("signoff/vco.toml")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 
@@ -27,12 +28,7 @@ class Corner:
 def load(path=LIMITS):
     """(kit, {name: Corner}) of a limits file."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CornerError(f"{path}: no such limits file") from None
-    except tomllib.TOMLDecodeError as err:
-        raise CornerError(f"{path}: not readable as TOML: {err}") from None
+    data = read_toml(path, "limits file")
     kit = data.get("kit")
     if kit not in KITS:
         raise CornerError(f"{path}: kit: {kit!r} is not a kit on this machine (known: {', '.join(KITS)})")
@@ -62,6 +58,55 @@ def get(name, path=LIMITS):
     if name not in corners:
         raise CornerError(f"{path}: no corner named {name!r} (known: {', '.join(corners)})")
     return corners[name]
+
+
+def read_toml(path, what):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CornerError(f"{path}: no such {what}") from None
+    except tomllib.TOMLDecodeError as err:
+        raise CornerError(f"{path}: not readable as TOML: {err}") from None
+
+
+def spec_rows(path=CONFIG):
+    """{name: row} of the [[spec]] rows of a configuration and of the files it includes."""
+    path = Path(path)
+    # the configuration sits in signoff/, and its include is relative to the project's root
+    root = path.parent.parent
+    rows, files, seen = {}, [path], set()
+    while files:
+        file = files.pop(0)
+        if file.resolve() in seen:
+            continue
+        seen.add(file.resolve())
+        data = read_toml(file, "configuration" if file == path else "included file")
+        include = data.get("include", [])
+        files += [root / name for name in ([include] if isinstance(include, str) else include)]
+        for i, row in enumerate(data.get("spec", [])):
+            name = row.get("name")
+            if not isinstance(name, str):
+                raise CornerError(f"{file}: spec[{i}]: name: missing")
+            if name in rows:
+                raise CornerError(f"{file}: spec {name!r} is given twice")
+            rows[name] = row
+    return rows
+
+
+def spec_bound(name, side, path=CONFIG):
+    """The min or max of the spec row name."""
+    if side not in ("min", "max"):
+        raise CornerError(f"a spec row's bound is min or max, not {side!r}")
+    rows = spec_rows(path)
+    if name not in rows:
+        raise CornerError(f"{path}: no spec row named {name!r} in the file or its includes")
+    value = rows[name].get(side)
+    if value is None:
+        raise CornerError(f"{path}: spec {name!r} has no {side}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CornerError(f"{path}: spec {name!r}: {side} {value!r} is not a number")
+    return float(value)
 
 
 def models_folder():

@@ -32,3 +32,14 @@ beside a `differential` tone of 200 mV gives 0.2.
 | `quiet` | A differential swing too small to count as oscillation |
 | `cm_oscillation` | A common-mode oscillation at 2.6 GHz with next to no differential |
 | `growing` | An envelope that grows by the same factor in each half of the window |
+
+`band_three_corners.toml` holds the tuning points of three corners in the form `hopline.band.read` takes, one table a
+corner with arrays `vtune_v`, `f_ghz`, `swing_mvpp` and `i_core_ma` of equal length on six Vtune points.
+`tests/test_band.py` works out their bands, overlaps and KVCO ratios by hand. The full-range overlap covers 1.5 to
+1.9 GHz and the pump-range overlap does not.
+
+| Corner | Holds |
+|--------|-------|
+| `slow` | The lowest band, with a first segment that only touches 1.5 GHz and so takes no part in KVCO |
+| `typical` | One slope throughout the band, and a last segment wholly above 1.9 GHz |
+| `fast` | The highest band, whose rising slope gives the worst KVCO ratio |
