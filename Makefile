@@ -12,7 +12,8 @@ WORKERS ?= 8
 # the gyrator's first sizes, behind its first studies
 FIRST_SIZES = sizes/gyrator_first.toml
 
-.PHONY: all netlists cells gds signoff test check run clean gyrator-op compare compare-parasitics core-runs
+.PHONY: all netlists cells gds signoff test modes check run clean gyrator-op compare compare-parasitics core-runs \
+  modes-runs
 
 all: netlists gds
 
@@ -45,7 +46,16 @@ signoff: netlists gds
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
-check: test netlists gds
+# The core's small-signal roots at tt and ss_cold. A run that breaks the modes' rule exits 3 and is printed,
+# not stopped on, since the rows it foretells (cm_ratio, cm_decay_ns) stand on the pending list; any other
+# failure stops the check.
+MODES_CORNERS = tt ss_cold
+modes: $(VENV)/installed
+	for corner in $(MODES_CORNERS); do \
+	  $(PYTHON) -m hopline.cli modes --corner $$corner --tune 0.4 || test $$? -eq 3 || exit 1; \
+	done
+
+check: test modes netlists gds
 	signoff run signoff/vco.toml
 	@echo "--- signoff/pending"
 	@cat signoff/pending
@@ -102,3 +112,57 @@ core-runs: $(VENV)/installed
 	    >> build/core/nmos_followers_$$corner.txt || exit 1; \
 	  cat build/core/nmos_followers_$$corner.txt; \
 	done
+
+# the modes' roots against kicked transients at tt and ss_cold, the midpoint's three values at tt, the
+# modes' verdict over the fifteen corners, and larger midpoints where the common mode grows
+MODES_SCAN_VCTRL = 0.4 0.5 0.6 0.7 0.8
+MIDPOINT_147 = --size core.damping.l_um=2
+modes-runs: $(VENV)/installed
+	@mkdir -p build/modes
+	for point in "tt 0.5 0.6 0.65 0.7" "ss_cold 0.6 0.65 0.7"; do \
+	  set -- $$point; corner=$$1; shift; steps=""; \
+	  for vctrl in "$$@"; do \
+	    steps="$$steps --vctrl $$vctrl"; \
+	    $(PYTHON) -m hopline.cli modes --corner $$corner --vctrl $$vctrl > build/modes/$${corner}_$$vctrl.txt \
+	      || test $$? -eq 3 || exit 1; \
+	  done; \
+	  $(PYTHON) -m hopline.cli core --bench core_dmkick --corner $$corner $$steps --workers $(WORKERS) \
+	    > build/modes/dmkick_$$corner.txt || exit 1; \
+	  $(PYTHON) -m hopline.cli core --bench core_cmkick --corner $$corner $$steps --workers $(WORKERS) \
+	    > build/modes/cmkick_$$corner.txt || exit 1; \
+	  $(PYTHON) -m hopline.cli core --corner $$corner $$steps --workers $(WORKERS) > build/modes/tran_$$corner.txt \
+	    || exit 1; \
+	done
+	for variant in committed midpoint_147 floating; do \
+	  case $$variant in committed) sizes="";; midpoint_147) sizes="$(MIDPOINT_147)";; floating) sizes="$(FLOATING_MIDPOINT)";; esac; \
+	  for vctrl in 0.5 0.6 0.7; do \
+	    $(PYTHON) -m hopline.cli modes --corner tt --vctrl $$vctrl $$sizes \
+	      > build/modes/cm_$${variant}_$$vctrl.txt || test $$? -eq 3 || exit 1; \
+	  done; \
+	  $(PYTHON) -m hopline.cli core --bench core_cmkick --corner tt --vctrl 0.5 --vctrl 0.6 --vctrl 0.7 $$sizes \
+	    --workers $(WORKERS) > build/modes/cmkick_$$variant.txt || exit 1; \
+	done
+	rm -f build/modes/scan.txt
+	for corner in $$($(PYTHON) -c "from hopline import corners; print(*corners.load()[1])"); do \
+	  for vctrl in $(MODES_SCAN_VCTRL); do \
+	    $(PYTHON) -m hopline.cli modes --corner $$corner --vctrl $$vctrl > build/modes/scan_point.txt; \
+	    rc=$$?; test $$rc -eq 0 -o $$rc -eq 3 || exit 1; \
+	    echo "$$corner $$vctrl exit=$$rc $$(grep -E '^(f_predicted_ghz|dm_growth_per_ns|cm_pair_sigma_per_ns|cm_pair_ghz|cm_decay_ns) = ' \
+	      build/modes/scan_point.txt | tr -d ' ' | tr '\n' ' ')" >> build/modes/scan.txt; \
+	  done; \
+	done
+	cat build/modes/scan.txt
+	rm -f build/modes/scan_midpoint.txt
+	for length in 2 3.6 6; do \
+	  for corner in tt tt_cold ff_cold ff_cold_wcs fs_cold; do \
+	    for vctrl in 0.6 0.7; do \
+	      $(PYTHON) -m hopline.cli modes --corner $$corner --vctrl $$vctrl --size core.damping.l_um=$$length \
+	        > build/modes/scan_point.txt; \
+	      rc=$$?; test $$rc -eq 0 -o $$rc -eq 3 || exit 1; \
+	      echo "$$length $$corner $$vctrl exit=$$rc $$(grep -oE 'midpoint [0-9.]+ Ohm' build/modes/scan_point.txt) \
+	        $$(grep -E '^(cm_pair_sigma_per_ns|cm_decay_ns) = ' build/modes/scan_point.txt | tr -d ' ' | tr '\n' ' ')" \
+	        >> build/modes/scan_midpoint.txt; \
+	    done; \
+	  done; \
+	done
+	cat build/modes/scan_midpoint.txt

@@ -55,7 +55,10 @@ where it costs margin or time only.
        ratio above 3).
      - high
      - A 0.05 V grid of 21 points, never coarsened. An analytic curve of true ratio 3.3 must fail.
-     - Not built yet: band tool and tuning bench (plan:bench:tuning, plan:fault:band_union).
+     - Band tool built, tuning bench not yet (plan:bench:tuning). tests/test_band.py,
+       test_curve_of_true_ratio_3_3_fails_on_the_bench_grid, samples a curve of true ratio 3.3 on
+       the 0.05 V grid and gets 3.066, which fails. The fault band_union is caught by sign-off's
+       faults check ("The band tool").
    * - R6
      - No corner held slow MOS with low Rf, the weakest start-up case.
      - high
@@ -133,7 +136,14 @@ where it costs margin or time only.
        at tt (ratio 0.19 to 0.36), ``make core-runs``, "The differential core and its buffers".
        One gyrator of the core's sizes alone with 100 fF on X oscillates at tt (peak-to-peak
        454 mV in both windows, ``hopline deck benches/gyrator_kick.sp --corner tt --param
-       cload=100f``), so the damping is what holds the core's common mode.
+       cload=100f``), so the damping is what holds the core's common mode. ``hopline modes``
+       finds both modes' roots with each device's own charges (tests/test_modes.py). It finds the
+       committed midpoint too low: the common mode grows at tt, tt_cold, ff_cold, ff_cold_wcs and
+       fs_cold at VCTRL 0.6 and 0.7 V, and a common-mode kick at tt grows too (+0.056 against
+       +0.028 1/ns at 0.6 V). The core runs above start with 40 mV differential, so the faster
+       differential mode takes the swing first. No midpoint from 147 to 406 Ohm holds ff_cold and
+       ff_cold_wcs (``make modes-runs``, "The oscillation modes of the core"). The rule is not met
+       yet; the sizing loop rejects such trials.
        Rules in plan:cell:vco_core and plan:step:sizing_loop, own rows cm_ratio and cm_decay_ns
        pending; tests/test_deck_cli.py keeps both loads.
    * - R16
@@ -142,8 +152,11 @@ where it costs margin or time only.
      - high
      - Own rows band_pump_low_ghz at most 1.5 and band_pump_high_ghz at least 1.9 over Vtune 0.3
        to 0.9 V.
-     - The arithmetic holds. The own rows are in signoff/vco.toml and on the pending list; the
-       tuning bench is not built yet.
+     - The arithmetic holds. tests/test_band.py,
+       test_straight_line_over_the_full_range_misses_the_pump_range, finds the line covering the
+       band over 0.1 to 1.1 V and only 1.58 to 1.82 GHz over 0.3 to 0.9 V, which fails the own rows.
+       The own rows are in signoff/vco.toml and on the pending list; the tuning bench is not built
+       yet.
    * - R17
      - An envelope A(1 - exp(-t/100 ns)) is taken as settled at 260 ns, so 90% is crossed at
        173 ns instead of 230 ns.
@@ -164,7 +177,11 @@ where it costs margin or time only.
      - high
      - Own row cm_decay_ns, at most 30 ns on the extracted netlist at every corner and at Vtune
        0.1, 0.6 and 1.1 V, from a 5 mV common-mode ``.ic``.
-     - Not built yet: the own row is in signoff/vco.toml and on the pending list.
+     - Own row not built yet: it is in signoff/vco.toml and on the pending list. ``hopline
+       modes`` forecasts it on the schematic from the common-mode roots (tests/test_modes.py).
+       With the committed sizes the common mode grows at 10 of 75 points over the fifteen corners
+       and VCTRL 0.4 to 0.8 V, and decays in over 30 ns at 7 more (``make modes-runs``, "The
+       oscillation modes of the core").
    * - R20
      - A plain current map drives ss cold 2.2 to 2.8 times past its top-of-band current; the load
        leaves saturation at Vtune 1.1 V.

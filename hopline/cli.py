@@ -1,9 +1,9 @@
 import sys
 
-from hopline import compare, core, deck_cli, model_cli, netlist
+from hopline import compare, core, deck_cli, model_cli, modes, netlist
 
 COMMANDS = {"netlist": netlist.main, "model": model_cli.main, "deck": deck_cli.main, "compare": compare.main,
-            "core": core.main}
+            "core": core.main, "modes": modes.main}
 
 
 def main(argv=None):

@@ -19,6 +19,10 @@ TRACE_FIGURES = ("f0_ghz", "swing_core_mvpp", "swing_out_mvpp", "swing_mvpp", "b
 BENCHES = {
     "core_tran": (Path("benches/core_tran.sp"), OP_FIGURES, TRACE_FIGURES),
     "buffer_ac": (Path("benches/buffer_ac.sp"), ("gain_1g5", "gain_1g9", "cin_1g9_ff", "gin_1g9_us"), ()),
+    "core_cmkick": (Path("benches/core_cmkick.sp"), ("cm_early_mv", "cm_late_mv", "dm_late_mv", "cm_sigma_per_ns"),
+                    ()),
+    "core_dmkick": (Path("benches/core_dmkick.sp"), ("dm_early_mv", "dm_late_mv", "dm_sigma_per_ns", "f_small_ghz"),
+                    ()),
 }
 
 # the .ic: X's common level and the differential offset

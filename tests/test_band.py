@@ -23,7 +23,7 @@ def write_points(folder, body):
     return path
 
 
-def test_three_corners_worked_by_hand():
+def test_three_corners_worked_out():
     found = band.figures(band.read(CASES / "band_three_corners.toml"), LIMITS)
     each = found["corners"]
 

@@ -1,4 +1,5 @@
-# Test input: three corners' tuning points, whose bands, overlaps and KVCO ratios tests/test_band.py works out by hand.
+# Test input: three corners' tuning points, whose bands, overlaps and KVCO ratios tests/test_band.py
+# states as worked arithmetic.
 # The full-range overlap covers 1.5 to 1.9 GHz and the pump-range overlap does not. A slow segment that only touches
 # 1.5 GHz and a typical one wholly above 1.9 GHz must not count in KVCO.
 

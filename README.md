@@ -11,7 +11,9 @@ and extraction; the gyrator's small-signal model (the paper's Table I and test (
 ngspice operating point at any corner of the specification; the model's comparison with an
 ngspice AC sweep of the schematic and the extracted cell; and the netlists of the differential core
 (`cells/vco_core.spice`: two gyrators, PMOS loads, tuning sources, a series tank with a damped
-midpoint) and its AC-coupled buffers (`cells/vco_buf.spice`), with a transient bench of the two:
+midpoint) and its AC-coupled buffers (`cells/vco_buf.spice`), with a transient bench of the two;
+the core's small-signal roots in differential and common mode; and the band tool, which takes each
+corner's tuning points to its band, the overlap of all corners and the KVCO ratio:
 
     hopline model --corner tt       # operating point, model parameters, the band where (6) holds
     hopline compare                 # the model against an ngspice AC sweep, schematic and extracted
@@ -19,6 +21,11 @@ midpoint) and its AC-coupled buffers (`cells/vco_buf.spice`), with a transient b
     hopline deck DECK --corner tt   # a gyrator bench at a corner, its figures printed
     hopline core --corner tt --vctrl 0.6   # the core and buffers from .ic: f0, swing, common mode, current
     hopline core --bench buffer_ac --corner tt --vctrl 0.6   # the buffers' gain and input load
+    hopline modes --corner tt --tune 0.4   # roots of both modes, predicted f0, common-mode decay
+    python -m hopline.band POINTS.toml      # bands, overlaps and KVCO ratio from tuning points
+
+`hopline modes` exits 0 when the differential mode has one growing pair and the common mode no
+root in the right half-plane, 3 when not, and 2 on input it cannot read.
 
 What is not built yet is listed in `signoff/pending`.
 
@@ -40,14 +47,15 @@ small-signal model"), `make compare` and `make compare-parasitics` (the runs beh
 model against an ngspice AC sweep", which extract the gyrator and rewrite the plots in
 doc/model_vs_ac/), and `make core-runs` (the core and buffers over VCTRL at five corners, the
 floating midpoint and the NMOS followers, the runs behind "The differential core and its buffers",
-into build/core/).
+into build/core/), `make modes` (`hopline modes` at tt and ss_cold, part of `make check`) and `make
+modes-runs` (the runs behind "The oscillation modes of the core", into build/modes/).
 
 ## What it needs from the machine
 
 | target | needs |
 |---|---|
 | all | python3 with venv and pip, and network access to the package index the first time; `PDK_ROOT` naming the folder of the kits, with ihp-sg13g2 in it |
-| `make test`, `make gyrator-op`, `make core-runs` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
+| `make test`, `make gyrator-op`, `make core-runs`, `make modes`, `make modes-runs` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
 | `make gds` | KLayout (`klayout -zz`) with the kit's SG13_dev PCells |
 | `make run`, `make check` | all of the above, with Magic and netgen, which sign-off uses for extraction and LVS, and `signoff`, the project's sign-off command |
 
@@ -58,15 +66,15 @@ matplotlib, pytest) come from pyproject.toml.
 
 ## What CI does
 
-`.ci/run` on a clean clone runs `make check`: the venv, pytest, the netlists and layouts built from
-source, `signoff run signoff/vco.toml` whole (lock, drc, lvs, pex, spec,
+`.ci/run` on a clean clone runs `make check`: the venv, pytest, `hopline modes` at tt and ss_cold
+(printed; it stops the check only when it cannot run), the netlists and layouts built from source, `signoff run signoff/vco.toml` whole (lock, drc, lvs, pex, spec,
 rebuilt, faults), failing when it fails, and the pending list printed.
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
-| hopline/ | the tool: sizes reader, netlist generator, corners, batch ngspice, operating point, model, the core bench and its trace reader |
+| hopline/ | the tool: sizes reader, netlist generator, corners and rows, batch ngspice, operating point, model, the core bench and its trace reader, the modes' roots, the band tool |
 | sizes/ | sizes files, the one source of every device size |
 | cells/ | generated SPICE subcircuits, committed |
 | layout/ | KLayout Python generators, one a cell |

@@ -35,3 +35,9 @@ model against an ngspice AC sweep", one run each, the 2-core figures under `task
 run on 8 cores with `WORKERS=8`, took 2 min 33 s. It makes 109 transient runs of the core bench
 (five corners of 20 VCTRL points, the floating midpoint's 3 and the NMOS followers' 2 at each of
 three corners) and 6 AC runs of the buffer bench. It was not timed on 2 cores.
+
+## The modes' runs
+
+`make modes-runs` on the tree of the commit that adds "The oscillation modes of the core", one run on
+8 cores with `WORKERS=8`, took 142.7 s. It makes 121 operating points of `hopline modes` one after
+another (each about 0.6 s), 23 kicked transients and 7 transients of the core bench.

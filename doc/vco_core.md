@@ -278,8 +278,11 @@ the beat of the two modes. The common-mode ratio is 0.19 to 0.36, two to three t
 0.1; with the 4 um x 0.8 um rppd it is at most 3.3e-4 at tt. As a second reading of the 0.6 V point, the
 ratio from those two fundamentals, |a + 1| / |a - 1| with a = 1.67 at 150 degrees, is 0.37, against
 0.36 from the spectrum of the sum. The plan's spikes, with other sizes and 200 fF on each X, saw the
-common mode take over entirely (no differential swing); here the two modes coexist. Either way the
-damping removes it, and the own row cm_ratio sees it. One gyrator of these sizes alone, with 100 fF
+common mode take over entirely (no differential swing); here the two modes coexist. The own row
+cm_ratio sees it. With the damped midpoint no common mode shows in these runs, but they start
+with 40 mV differential, and the faster differential mode takes the swing first. Kicked in common
+mode alone, the damped core's common mode still grows at tt from VCTRL 0.6 V ("The oscillation
+modes of the core"). One gyrator of these sizes alone, with 100 fF
 on X and nothing else, oscillates at tt. `hopline deck benches/gyrator_kick.sp --corner tt --param
 cload=100f` gives 454 mVpp on X in both of its windows, 2 to 7 ns and 36 to 41 ns (a one-off run,
 not in `make core-runs`).

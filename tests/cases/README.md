@@ -35,8 +35,8 @@ beside a `differential` tone of 200 mV gives 0.2.
 
 `band_three_corners.toml` holds the tuning points of three corners in the form `hopline.band.read` takes, one table a
 corner with arrays `vtune_v`, `f_ghz`, `swing_mvpp` and `i_core_ma` of equal length on six Vtune points.
-`tests/test_band.py` works out their bands, overlaps and KVCO ratios by hand. The full-range overlap covers 1.5 to
-1.9 GHz and the pump-range overlap does not.
+`tests/test_band.py` states their bands, overlaps and KVCO ratios, each worked out in a comment. The full-range
+overlap covers 1.5 to 1.9 GHz and the pump-range overlap does not.
 
 | Corner | Holds |
 |--------|-------|
