@@ -7,7 +7,7 @@ import numpy as np
 import scipy.linalg
 import scipy.optimize
 
-from hopline import core, corners, netlist, sizes as sizes_mod, spice
+from hopline import core, corners, sizes as sizes_mod, spice
 
 DECK = Path("benches/modes_op.sp")
 SIZES = Path("sizes/vco.toml")
@@ -24,15 +24,13 @@ DEVICES = {"m1": ("xcore.xgp.xm1", "gyrator.m1"), "m2": ("xcore.xgp.xm2", "gyrat
 TERMINALS = "dgsb"
 # PSP's intrinsic charge derivatives, cij being dQi/dVj on the diagonal and -dQi/dVj off it
 CHARGES = tuple(f"c{i}{j}_f" for i in TERMINALS for j in TERMINALS)
-QUANTITIES = ("ids_a", "vds_v", "vdss_v", "gm_s", "gds_s", "gmb_s") + CHARGES + ("cgsol_f", "cgdol_f", "cjd_f",
-                                                                               "cjs_f")
+SMALL_SIGNAL = ("gm_s", "gds_s", "gmb_s") + CHARGES + ("cgsol_f", "cgdol_f", "cjd_f", "cjs_f")
+QUANTITIES = ("ids_a", "vds_v", "vdss_v") + SMALL_SIGNAL
 PASSIVES = ("vctrl_v", "rf_ohm", "damping_ohm", "gate_ohm", "tank_f", "coupling_f", "decoupling_f")
 NAMES = PASSIVES + tuple(f"{dev}.{q}" for dev in DEVICES for q in QUANTITIES)
 
-SMALL_SIGNAL = ("gm_s", "gds_s", "gmb_s") + CHARGES + ("cgsol_f", "cgdol_f", "cjd_f", "cjs_f")
-
 # generalised eigenvalues past this are the infinite ones of a singular C (a network with inductors)
-INFINITE_ROOT = 1e15
+INFINITE_ROOT_PER_S = 1e15
 
 # the cm_decay_ns row's figure when the envelope does not fall
 NO_DECAY_NS = 1000.0
@@ -126,7 +124,7 @@ class Network:
     def roots(self):
         """The natural frequencies, s with det(G + sC) = 0, in 1/s, by rising frequency."""
         s = scipy.linalg.eig(self.g, -self.c, right=False)
-        s = s[np.isfinite(s) & (np.abs(s) < INFINITE_ROOT)]
+        s = s[np.isfinite(s) & (np.abs(s) < INFINITE_ROOT_PER_S)]
         return np.array(sorted(s, key=lambda r: (abs(r.imag), r.real)))
 
     def impedance(self, node, f_hz):
@@ -282,17 +280,23 @@ def decay_ns(net, node="x"):
     return scipy.optimize.brentq(above, 0.0, t_hi_ns, xtol=1e-12)
 
 
+def figure_lines(dev, path, model):
+    """ngspice control lines that print a device's QUANTITIES as DEV.QUANTITY = number."""
+    lines = []
+    for q in QUANTITIES:
+        name = q.rsplit("_", 1)[0]
+        lines.append(f"let {dev}_{name} = @n.{path}.n{model}[{name}]")
+        lines.append(f'echo "{dev}.{q} = $&{dev}_{name}"')
+    return lines
+
+
 def deck(corner, sz, source, vctrl_v, bench_text=None):
     bench_text = DECK.read_text() if bench_text is None else bench_text
     b = core.bias(sz, source)
     lines = []
     for dev, (path, table) in DEVICES.items():
         cell, key = table.split(".")
-        model = sz[cell][key]["model"]
-        for q in QUANTITIES:
-            name = q.rsplit("_", 1)[0]
-            lines.append(f"let {dev}_{name} = @n.{path}.n{model}[{name}]")
-            lines.append(f'echo "{dev}.{q} = $&{dev}_{name}"')
+        lines += figure_lines(dev, path, sz[cell][key]["model"])
     if "* device figures" not in bench_text:
         raise ModesError(f"{DECK}: no '* device figures' line for the device figures to go under")
     rf, damping, gate = sz["gyrator"]["rf"], sz["core"]["damping"], sz["buffer"]["gate"]

@@ -183,12 +183,7 @@ def test_a_bench_without_its_device_line_fails():
 
 
 def small_signal_deck(devices):
-    lines = []
-    for dev in devices:
-        for q in modes.QUANTITIES:
-            name = q.rsplit("_", 1)[0]
-            lines.append(f"let {dev}_{name} = @n.xdut.{dev}.nsg13_lv_nmos[{name}]")
-            lines.append(f'echo "{dev}.{q} = $&{dev}_{name}"')
+    lines = [line for dev in devices for line in modes.figure_lines(dev, f"xdut.{dev}", "sg13_lv_nmos")]
     return "\n".join([
         "* the gyrator's charge matrices at the operating point, and its AC impedance at X",
         ".include header.sp",
