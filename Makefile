@@ -13,7 +13,7 @@ WORKERS ?= 8
 FIRST_SIZES = sizes/gyrator_first.toml
 
 .PHONY: all netlists cells gds signoff test modes check run clean gyrator-op compare compare-parasitics core-runs \
-  modes-runs
+  modes-runs size size-compare
 
 all: netlists gds
 
@@ -166,3 +166,13 @@ modes-runs: $(VENV)/installed
 	  done; \
 	done
 	cat build/modes/scan_midpoint.txt
+
+# the sizing loop, behind "The sizing loop": the search, its refinement, and the comparison with plain TPE.
+# The journals under build/size/ let a stopped run resume.
+size: $(VENV)/installed
+	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --refine
+
+SIZE_COMPARE_TRIALS = 80
+size-compare: $(VENV)/installed
+	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --compare --trials $(SIZE_COMPARE_TRIALS) \
+	  --run-dir build/size_compare

@@ -232,6 +232,11 @@ def verdict(differential, common):
     if latching:
         faults.append(f"differential mode: {len(latching)} growing real roots")
     found = {}
+    pairs = [r for r in differential if r.imag > 0]
+    if pairs:
+        least_damped = max(pairs, key=lambda r: r.real)
+        found["dm_pair_sigma_per_ns"] = least_damped.real / 1e9
+        found["dm_pair_ghz"] = least_damped.imag / (2 * np.pi) / 1e9
     if growing:
         pair = max(growing, key=lambda r: r.real)
         found["f_predicted_ghz"] = pair.imag / (2 * np.pi) / 1e9

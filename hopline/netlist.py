@@ -34,8 +34,8 @@ def _section(sz, source, cell, devices):
     if cell not in sz:
         raise sizes_mod.SizesError(f"{source}: {cell}: missing")
     section = sz[cell]
-    # a bias table is the benches', so any cell may have one
-    unknown = sorted(set(section) - set(devices) - {"bias"})
+    # a bias or tuning table is the benches', so any cell may have one
+    unknown = sorted(set(section) - set(devices) - {"bias", "tuning"})
     if unknown:
         raise sizes_mod.SizesError(f"{source}: {cell}.{unknown[0]}: not a device of this cell")
     for dev, kinds in devices.items():

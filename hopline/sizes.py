@@ -62,6 +62,8 @@ def check(data, path):
             key = f"{cell}.{dev}"
             if dev == "bias":
                 _check_bias(path, key, spec)
+            elif dev == "tuning":
+                _check_tuning(path, key, spec)
             else:
                 _check_device(path, key, kit, spec)
     return data
@@ -88,6 +90,25 @@ def _check_bias(path, key, spec):
             _fail(path, f"{key}.{name}", f"must be above zero, got {value}")
         if name.endswith("_v") and value < 0:
             _fail(path, f"{key}.{name}", f"must not be below zero, got {value}")
+
+
+TUNING_KEYS = ("k", "ratio_top", "k_load", "reference_w_um", "reference_l_um")
+
+
+def _check_tuning(path, key, spec):
+    """The constant-gm map: M2's gm is ratio(Vtune) k / R and M1's k_load / R, R the reference rppd's."""
+    if not isinstance(spec, dict):
+        _fail(path, key, "expected a table of the tuning map")
+    for name in TUNING_KEYS:
+        if name not in spec:
+            _fail(path, f"{key}.{name}", "missing")
+        if not _number(path, f"{key}.{name}", spec[name]) > 0:
+            _fail(path, f"{key}.{name}", f"must be above zero, got {spec[name]}")
+    unknown = set(spec) - set(TUNING_KEYS)
+    if unknown:
+        _fail(path, f"{key}.{sorted(unknown)[0]}", "not a key of the tuning map")
+    if spec["ratio_top"] < 1:
+        _fail(path, f"{key}.ratio_top", f"{spec['ratio_top']} is below 1, so the map would fall with Vtune")
 
 
 def _check_device(path, key, kit, spec):

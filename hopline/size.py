@@ -1,0 +1,794 @@
+import argparse
+import copy
+import math
+import re
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import optuna
+
+from hopline import band, core, corners, modes, netlist, sizes as sizes_mod, spice, trace
+
+SPACE = Path("sizes/vco.space.toml")
+SIZES = Path("sizes/vco.toml")
+SWEEP_DECK = Path("benches/size_sweep.sp")
+TRAN_DECK = Path("benches/size_tran.sp")
+
+# the sweep of VCTRL that maps each corner's gm2 targets onto gate voltages
+VCTRL_START_V, VCTRL_STOP_V, VCTRL_STEP_V = 0.2, 1.2, 0.005
+
+# The loads are fed from the constant-gm reference as well, so each corner's load current is the one that
+# gives M1 the gm k_load / R; it is found on a sweep of the load current with VCTRL held here.
+LOAD_START_MA, LOAD_STOP_MA, LOAD_STEPS = 0.02, 1.5, 148
+LOAD_SWEEP_VCTRL_V = 0.5
+
+# The map is clamped outside 0.3 to 0.9 V, so 0.1 and 1.1 V carry the currents of 0.3 and 0.9 V. The
+# transient steps through these points; the cheap stage looks at the two ends.
+MAP_LOW_V, MAP_HIGH_V = 0.3, 0.9
+TRAN_VTUNE_V = (0.1, 0.45, 0.6, 0.75, 1.1)
+CURVE_VTUNE_V = (0.1, 0.3, 0.45, 0.6, 0.75, 0.9, 1.1)
+
+# the transient: the first point held for R21's settling, then each later point
+FIRST_HOLD_NS, HOLD_NS, WINDOW_NS, RAMP_NS = 100.0, 30.0, 20.0, 1.0
+IC_MV = 40
+
+# the cheap stage: the predicted frequency runs about 1% above a kicked transient and up to 13% above
+# the settled oscillation (doc/modes.md), so the band's low edge is allowed that much
+PREDICTED_LOW_SLACK = 1.15
+
+# a score for a trial that does not oscillate somewhere, below any row's margin
+NO_OSCILLATION = -1.0
+
+# the cheap stage's shortfalls are normalised by these; an unreachable map counts as a wide miss
+SIGMA_SCALE_PER_NS = 1.0
+MARGIN_SCALE_V = 0.1
+UNREACHABLE_VIOLATION = 4.0
+
+# rows the score is taken over: (row, figure, bound)
+ROWS = (("band_pump_low_ghz", "f_min_pump_ghz", "max"), ("band_pump_high_ghz", "f_max_pump_ghz", "min"),
+        ("band_low_ghz", "f_min_ghz", "max"), ("band_high_ghz", "f_max_ghz", "min"),
+        ("swing_mvpp", "swing_min_mvpp", "min"), ("core_current_ma", "i_core_max_ma", "max"),
+        ("kvco_ratio", "kvco_ratio", "max"), ("cm_ratio", "cm_ratio_max", "max"))
+
+# follower type and the gate bias it needs
+FOLLOWER_VBB_V = {netlist.PMOS: 0.0, netlist.NMOS: 1.2}
+MOS_WITH_FINGERS = ("gyrator.m1", "gyrator.m2", "core.load", "core.tune", "buffer.follower", "buffer.tail")
+
+
+class SpaceError(ValueError):
+    pass
+
+
+class TrialError(RuntimeError):
+    """A simulation of the trial failed or printed no figure: a failed trial, never a score."""
+
+
+@dataclass
+class Variable:
+    name: str
+    low: float = 0.0
+    high: float = 0.0
+    log: bool = False
+    choices: tuple = ()
+
+
+@dataclass
+class Space:
+    seed: int
+    trials: int
+    refine_maxfev: int
+    variables: list
+    weights: dict = field(default_factory=dict)
+
+
+def load_space(path=SPACE):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SpaceError(f"{path}: no such space file") from None
+    except tomllib.TOMLDecodeError as err:
+        raise SpaceError(f"{path}: not readable as TOML: {err}") from None
+    study = data.get("study")
+    if not isinstance(study, dict):
+        raise SpaceError(f"{path}: study: missing")
+    for key in ("seed", "trials", "refine_maxfev"):
+        if not isinstance(study.get(key), int) or isinstance(study.get(key), bool) or study[key] < 0:
+            raise SpaceError(f"{path}: study.{key}: expected a whole number, got {study.get(key)!r}")
+    variables = []
+    for i, v in enumerate(data.get("variable", [])):
+        where = f"{path}: variable[{i}]"
+        if not isinstance(v, dict) or not isinstance(v.get("name"), str):
+            raise SpaceError(f"{where}: name: missing")
+        if "choices" in v:
+            if not isinstance(v["choices"], list) or not v["choices"]:
+                raise SpaceError(f"{where} {v['name']}: choices: expected a list")
+            variables.append(Variable(v["name"], choices=tuple(v["choices"])))
+            continue
+        low, high = v.get("low"), v.get("high")
+        for key, value in (("low", low), ("high", high)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SpaceError(f"{where} {v['name']}: {key}: expected a number, got {value!r}")
+        if not low < high:
+            raise SpaceError(f"{where} {v['name']}: low {low} is not below high {high}")
+        if v.get("log", False) and low <= 0:
+            raise SpaceError(f"{where} {v['name']}: a log range must start above zero")
+        variables.append(Variable(v["name"], float(low), float(high), bool(v.get("log", False))))
+    if not variables:
+        raise SpaceError(f"{path}: no [[variable]]")
+    names = [v.name for v in variables]
+    if len(set(names)) != len(names):
+        raise SpaceError(f"{path}: a variable is named twice")
+    weights = data.get("weight", {})
+    known = {row for row, _, _ in ROWS}
+    for row, w in weights.items():
+        if row not in known:
+            raise SpaceError(f"{path}: weight.{row}: not a row of the score ({', '.join(sorted(known))})")
+        if isinstance(w, bool) or not isinstance(w, (int, float)) or not w > 0:
+            raise SpaceError(f"{path}: weight.{row}: expected a number above zero, got {w!r}")
+    return Space(study["seed"], study["trials"], study["refine_maxfev"], variables,
+                 {row: float(weights.get(row, 1.0)) for row in known})
+
+
+def apply(base, values, source="trial"):
+    """The sizes with the variables' values put in, the derived sizes set, and checked."""
+    sz = copy.deepcopy(base)
+    fingers = {}
+    for name, value in values.items():
+        parts = name.split(".")
+        if len(parts) != 3:
+            raise SpaceError(f"variable {name}: not CELL.TABLE.KEY")
+        cell, table, key = parts
+        if cell not in sz or table not in sz[cell]:
+            raise SpaceError(f"variable {name}: the sizes have no {cell}.{table}")
+        if key == "finger_w_um":
+            fingers[f"{cell}.{table}"] = value
+            continue
+        if key not in sz[cell][table]:
+            raise SpaceError(f"variable {name}: the sizes have no {name}")
+        sz[cell][table][key] = _rounded(key, value)
+
+    # finger counts from the finger widths
+    for dev, finger_w in fingers.items():
+        cell, table = dev.split(".")
+        sz[cell][table]["ng"] = max(1, round(sz[cell][table]["w_um"] / finger_w))
+
+    # square caps
+    for cell, cap in (("core", "tank"), ("buffer", "coupling")):
+        sz[cell][cap]["l_um"] = sz[cell][cap]["w_um"]
+
+    # mirrors of one finger of their loads, so that the ratio is the finger count
+    for cell, load in (("core", "load"), ("buffer", "tail")):
+        d = sz[cell][load]
+        sz[cell]["mirror"].update(model=d["model"] if cell == "core" else sz[cell]["follower"]["model"],
+                                  w_um=_rounded("w_um", d["w_um"] / d["ng"]), l_um=d["l_um"], ng=1)
+
+    # the follower's type sets the tail's and the gate bias
+    kind = sz["buffer"]["follower"]["model"]
+    sz["buffer"]["tail"]["model"] = kind
+    sz["buffer"]["bias"]["vbb_v"] = FOLLOWER_VBB_V[kind]
+    return sizes_mod.check(sz, source)
+
+
+def _rounded(key, value):
+    # lengths to 10 nm and currents to 1 uA, so that the sizes written are the sizes judged
+    if isinstance(value, str):
+        return value
+    return round(value, 2) if key.endswith("_um") else round(value, 3)
+
+
+def suggest(trial, space):
+    values = {}
+    for v in space.variables:
+        if v.choices:
+            values[v.name] = trial.suggest_categorical(v.name, list(v.choices))
+        else:
+            values[v.name] = trial.suggest_float(v.name, v.low, v.high, log=v.log)
+    return values
+
+
+def gm_targets_s(sz, ref_ohm, vtune_v):
+    """M2's gm at each Vtune: ratio(Vtune) K / R, the ratio 1 at 0.3 V, ratio_top at 0.9 V, clamped outside."""
+    tuning = sz["core"]["tuning"]
+    v = np.clip(np.asarray(vtune_v, dtype=float), MAP_LOW_V, MAP_HIGH_V)
+    ratio = 1 + (tuning["ratio_top"] - 1) * (v - MAP_LOW_V) / (MAP_HIGH_V - MAP_LOW_V)
+    return ratio * tuning["k"] / ref_ohm
+
+
+def _bench_params(sz):
+    rf, damping, gate = sz["gyrator"]["rf"], sz["core"]["damping"], sz["buffer"]["gate"]
+    ref = sz["core"]["tuning"]
+    return (f".param c_load={modes.C_LOAD_F:g} rf_w={rf['w_um']:g}u rf_l={rf['l_um']:g}u rf_b={rf['b']}\n"
+            f".param damping_w={damping['w_um']:g}u damping_l={damping['l_um']:g}u damping_b={damping['b']}\n"
+            f".param gate_w={gate['w_um']:g}u gate_l={gate['l_um']:g}u gate_b={gate['b']}\n"
+            f".param ref_w={ref['reference_w_um']:g}u ref_l={ref['reference_l_um']:g}u ref_b=0\n")
+
+
+def _paths(sz):
+    out = {}
+    for dev, (path, table) in modes.DEVICES.items():
+        cell, key = table.split(".")
+        model = sz[cell][key]["model"]
+        for q in modes.QUANTITIES:
+            out[f"{dev}.{q}"] = f"@n.{path}.n{model}[{q.rsplit('_', 1)[0]}]"
+    return out
+
+
+SWEEP_NODES = {"vx_v": "v(xp)", "vy_v": "v(xcore.yp)", "vout_v": "v(outp)", "i_vddc_a": "i(vddc)"}
+SWEEP_PASSIVES = ("rf_ohm", "damping_ohm", "gate_ohm", "ref_ohm", "tank_f", "coupling_f", "decoupling_f")
+
+
+def sweep(corner, sz, source, folder, swept_source="vctrl", start=VCTRL_START_V, stop=VCTRL_STOP_V,
+          step=VCTRL_STEP_V, vctrl_v=VCTRL_START_V):
+    """{name: array over the swept source} of every device figure and node, and the corner's passives."""
+    paths = _paths(sz)
+    vectors = list(SWEEP_NODES.values()) + list(paths.values())
+    probes = "i(vrf_probe) i(vdamping_probe) i(vgate_probe) i(vref_probe)"
+    text = SWEEP_DECK.read_text()
+    for line in ("* device figures", "* sweep output"):
+        if line not in text:
+            raise TrialError(f"{SWEEP_DECK}: no '{line}' line")
+    text = text.replace("* device figures", f"save {' '.join(vectors)} {probes}")
+    text = text.replace("* sweep output", f"dc {swept_source} {start:g} {stop:g} {step:g}\n"
+                                          f"wrdata size_sweep.dat {' '.join(vectors)}")
+    deck = core.deck(corner, sz, source, vctrl_v, text)
+    title, _, body = deck.partition("\n")
+    scale = "v-sweep" if swept_source.startswith("v") else "i-sweep"
+    try:
+        found = spice.run(f"{title}\n{_bench_params(sz)}{body}", folder, SWEEP_PASSIVES)
+        columns = read_columns(Path(folder) / "size_sweep.dat", [scale] + vectors)
+    except (spice.SpiceError, trace.TraceError) as err:
+        raise TrialError(f"{corner.name}: sweep of {swept_source}: {err}") from None
+    out = {name: found[name] for name in SWEEP_PASSIVES}
+    out["vctrl_v" if scale == "v-sweep" else "swept_a"] = columns[scale]
+    for name, vector in list(SWEEP_NODES.items()) + list(paths.items()):
+        out[name] = columns[vector]
+    return out
+
+
+def rising(x, y):
+    """x and y up to y's peak, with the steps where y does not rise left out."""
+    peak = int(np.argmax(y))
+    x, y = x[:peak + 1], y[:peak + 1]
+    keep = np.concatenate([[True], np.diff(y) > 0])
+    return x[keep], y[keep]
+
+
+def load_current_ma(corner, sz, source, folder):
+    """The load current at which M1's gm is k_load / R, R the reference rppd's at this corner."""
+    ratio = sz["core"]["load"]["w_um"] / sz["core"]["mirror"]["w_um"]
+    swept = sweep(corner, sz, source, folder, "ibp", LOAD_START_MA * 1e-3 / ratio, LOAD_STOP_MA * 1e-3 / ratio,
+                  (LOAD_STOP_MA - LOAD_START_MA) * 1e-3 / ratio / LOAD_STEPS, vctrl_v=LOAD_SWEEP_VCTRL_V)
+    target = sz["core"]["tuning"]["k_load"] / swept["ref_ohm"]
+    current, gm1 = rising(swept["swept_a"] * ratio, swept["m1.gm_s"])
+    if not gm1[0] <= target <= gm1[-1]:
+        raise ValueError(f"M1's gm target {target * 1e3:.3f} mS is outside {gm1[0] * 1e3:.3f} to "
+                         f"{gm1[-1] * 1e3:.3f} mS over a load current of {LOAD_START_MA:g} to {LOAD_STOP_MA:g} mA")
+    return float(np.interp(target, gm1, current)) * 1e3
+
+
+def with_load(sz, i_load_ma):
+    sz = copy.deepcopy(sz)
+    sz["core"]["bias"]["i_load_ma"] = i_load_ma
+    return sz
+
+
+def read_columns(path, names):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise trace.TraceError(f"{path}: no such file") from None
+    if len(lines) < 3:
+        raise trace.TraceError(f"{path}: fewer than two rows")
+    header = lines[0].split()
+    missing = [n for n in names if n not in header]
+    if missing:
+        raise trace.TraceError(f"{path}: no column {', '.join(missing)}")
+    try:
+        data = np.array([[float(w) for w in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise trace.TraceError(f"{path}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise trace.TraceError(f"{path}: rows of unequal length or values that are not finite")
+    return {n: data[:, header.index(n)] for n in names}
+
+
+def vctrl_for(swept, gm_s):
+    """The VCTRL at which M2's gm reaches each target, on the rising part of the sweep."""
+    rising_v, rising_gm = rising(swept["vctrl_v"], swept["m2.gm_s"])
+    out = []
+    for target in np.atleast_1d(gm_s):
+        if not rising_gm[0] <= target <= rising_gm[-1]:
+            raise ValueError(f"M2's gm target {target * 1e3:.3f} mS is outside {rising_gm[0] * 1e3:.3f} to "
+                             f"{rising_gm[-1] * 1e3:.3f} mS over VCTRL {VCTRL_START_V:g} to {VCTRL_STOP_V:g} V")
+        out.append(float(np.interp(target, rising_gm, rising_v)))
+    return out
+
+
+def op_at(swept, vctrl_v):
+    """The operating point at one VCTRL, interpolated between the sweep's steps."""
+    op = {name: float(np.interp(vctrl_v, swept["vctrl_v"], values))
+          for name, values in swept.items() if isinstance(values, np.ndarray)}
+    op.update({name: swept[name] for name in SWEEP_PASSIVES})
+    op["vctrl_v"] = vctrl_v
+    return op
+
+
+def margins_v(op):
+    """VDS - VDSAT of every device at an operating point."""
+    return {dev: abs(op[f"{dev}.vds_v"]) - abs(op[f"{dev}.vdss_v"]) for dev in modes.DEVICES
+            if not dev.endswith("mirror")}
+
+
+def cheap(corner, sz, source, folder, low_ghz, high_ghz):
+    """The cheap stage at one corner: (faults, figures) from the sweep and the modes at the map's ends.
+
+    figures["violation"] sums each check's shortfall, normalised, so that a pruned trial tells the sampler
+    how far it missed.
+    """
+    follower_pmos = sz["buffer"]["follower"]["model"] == netlist.PMOS
+    try:
+        i_load_ma = load_current_ma(corner, sz, source, folder)
+    except ValueError as err:
+        return [f"{corner.name}: {err}"], {"violation": UNREACHABLE_VIOLATION}
+    sz = with_load(sz, i_load_ma)
+    swept = sweep(corner, sz, source, folder)
+    try:
+        vctrl = vctrl_for(swept, gm_targets_s(sz, swept["ref_ohm"], (MAP_LOW_V, MAP_HIGH_V)))
+        tran_vctrl = vctrl_for(swept, gm_targets_s(sz, swept["ref_ohm"], TRAN_VTUNE_V))
+    except ValueError as err:
+        return [f"{corner.name}: {err}"], {"violation": UNREACHABLE_VIOLATION}
+    faults, shortfalls = [], []
+    figures = {"vctrl_v": vctrl, "tran_vctrl_v": tran_vctrl, "i_load_ma": i_load_ma,
+               "vx_ic_v": float(np.interp(tran_vctrl[0], swept["vctrl_v"], swept["vx_v"]))}
+    for end, v in zip(("low", "high"), vctrl):
+        op = op_at(swept, v)
+        try:
+            _, found, problems = modes.solve(op, follower_pmos)
+        except (modes.ModesError, np.linalg.LinAlgError) as err:
+            raise TrialError(f"{corner.name}: modes at the map's {end} end: {err}") from None
+        faults += [f"{corner.name}, map {end} end: {p}" for p in problems]
+        margins = margins_v(op)
+        short = {dev: m for dev, m in margins.items() if m <= 0}
+        if short:
+            faults.append(f"{corner.name}, map {end} end: out of saturation: "
+                          + ", ".join(f"{d} {m:.3f} V" for d, m in short.items()))
+        f = found.get("f_predicted_ghz")
+        if f is not None:
+            figures[f"f_predicted_{end}_ghz"] = f
+            if end == "low" and f > low_ghz * PREDICTED_LOW_SLACK:
+                faults.append(f"{corner.name}: predicted f0 at the map's low end {f:.3f} GHz is above "
+                              f"{low_ghz * PREDICTED_LOW_SLACK:.3f} GHz")
+            if end == "high" and f < high_ghz:
+                faults.append(f"{corner.name}: predicted f0 at the map's high end {f:.3f} GHz is below "
+                              f"{high_ghz:g} GHz")
+
+        # shortfalls: the differential pair's damping, the common mode's growth, saturation, frequency
+        f_pair = found.get("dm_pair_ghz", 0.0)
+        shortfalls += [-found.get("dm_pair_sigma_per_ns", -1.0) / SIGMA_SCALE_PER_NS,
+                       found["cm_sigma_per_ns"] / SIGMA_SCALE_PER_NS,
+                       -min(margins.values()) / MARGIN_SCALE_V]
+        if end == "low":
+            shortfalls.append((f_pair - low_ghz * PREDICTED_LOW_SLACK) / low_ghz)
+        else:
+            shortfalls.append((high_ghz - f_pair) / high_ghz)
+    figures["violation"] = float(sum(max(0.0, x) for x in shortfalls))
+    return faults, figures
+
+
+def tran_deck(corner, sz, source, vctrl_points_v, vx_ic_v):
+    text = TRAN_DECK.read_text()
+    for line in ("* VCTRL steps", "* transient"):
+        if line not in text:
+            raise TrialError(f"{TRAN_DECK}: no '{line}' line")
+    pwl, t_ns = [], 0.0
+    for i, v in enumerate(vctrl_points_v):
+        if i:
+            pwl.append(f"{t_ns + RAMP_NS:g}n {v:.6g}")
+        else:
+            pwl.append(f"0 {v:.6g}")
+        t_ns += FIRST_HOLD_NS if i == 0 else HOLD_NS
+        pwl.append(f"{t_ns:g}n {v:.6g}")
+    text = text.replace("* VCTRL steps", f"vctrl vctrl 0 pwl({' '.join(pwl)})")
+    text = text.replace("* transient", f"tran 5p {t_ns:g}n")
+    deck = core.deck(corner, sz, source, vctrl_points_v[0], text)
+    # core.deck puts the core bench's .ic level in; this bench starts from the operating point's X
+    return deck.replace(f".param vx_ic={core.VX_IC_V:g} ", f".param vx_ic={vx_ic_v:.6g} ", 1), t_ns
+
+
+def windows_ns(count):
+    """(start, end) of each point's window, the last WINDOW_NS of its hold."""
+    out, t = [], 0.0
+    for i in range(count):
+        t += FIRST_HOLD_NS if i == 0 else HOLD_NS
+        out.append((t - WINDOW_NS, t))
+    return out
+
+
+def transient(corner, sz, source, folder, vctrl_points_v, vx_ic_v):
+    """Each point's trace figures from one transient through the map."""
+    text, _ = tran_deck(corner, sz, source, vctrl_points_v, vx_ic_v)
+    try:
+        spice.run(text, folder, ("i_core_mean_ma",))
+        columns = trace.read(Path(folder) / "size_tran.dat")
+    except (spice.SpiceError, trace.TraceError) as err:
+        raise TrialError(f"{corner.name}: transient: {err}") from None
+    points = []
+    for start_ns, end_ns in windows_ns(len(vctrl_points_v)):
+        keep = (columns["time"] >= start_ns * 1e-9) & (columns["time"] < end_ns * 1e-9)
+        points.append(trace.figures({name: values[keep] for name, values in columns.items()}))
+    return points
+
+
+def corner_figures(points):
+    """A corner's figures from the transient's points at TRAN_VTUNE_V, as the rows name them."""
+    f = [p.get("f0_ghz") for p in points]
+    oscillates = all(p["oscillates"] for p in points)
+    out = {"oscillates": oscillates,
+           "swing_min_mvpp": min(p["swing_mvpp"] for p in points),
+           "i_core_max_ma": max(p["i_core_ma"] for p in points),
+           "cm_ratio_max": max(p["cm_ratio"] for p in points)}
+    if oscillates:
+        by_vtune = dict(zip(TRAN_VTUNE_V, f))
+        by_vtune[MAP_LOW_V], by_vtune[MAP_HIGH_V] = by_vtune[0.1], by_vtune[1.1]
+        out["curve"] = [by_vtune[v] for v in CURVE_VTUNE_V]
+    return out
+
+
+def curve(figures):
+    n = len(CURVE_VTUNE_V)
+    return band.check("corner", {"vtune_v": list(CURVE_VTUNE_V), "f_ghz": figures["curve"],
+                                 "swing_mvpp": [figures["swing_min_mvpp"]] * n,
+                                 "i_core_ma": [figures["i_core_max_ma"]] * n})
+
+
+def score(per_corner, limits, weights):
+    """(score, worst corner, {corner: {row: margin}}): the worst corner's least weighted normalised margin."""
+    margins = {}
+    for name, figures in per_corner.items():
+        if not figures["oscillates"]:
+            margins[name] = {"oscillation": NO_OSCILLATION}
+            continue
+        c = curve(figures)
+        found = dict(figures)
+        found["f_min_ghz"], found["f_max_ghz"] = band.band(c, band.VTUNE_FULL_V)
+        found["f_min_pump_ghz"], found["f_max_pump_ghz"] = band.band(c, band.VTUNE_PUMP_V)
+        found["kvco_ratio"] = band.kvco_ratio(c, limits["band_low_ghz"], limits["band_high_ghz"])
+        margins[name] = {}
+        for row, figure, bound in ROWS:
+            limit = limits[row]
+            m = (limit - found[figure]) / limit if bound == "max" else (found[figure] - limit) / limit
+            margins[name][row] = weights.get(row, 1.0) * m
+    least = {name: min(m.values()) for name, m in margins.items()}
+    worst = min(least, key=lambda name: (least[name], name))
+    return least[worst], worst, margins
+
+
+def limits(config=corners.CONFIG):
+    found = band.limits(config)
+    found.update({"swing_mvpp": corners.spec_bound("swing_mvpp", "min", config),
+                  "core_current_ma": corners.spec_bound("core_current_ma", "max", config),
+                  "cm_ratio": corners.spec_bound("cm_ratio", "max", config)})
+    return found
+
+
+def _cheap_job(job):
+    return cheap(*job)
+
+
+def _tran_job(job):
+    corner, sz, source, folder, mapped = job
+    if mapped is None:
+        # the baseline has no cheap stage, so its sweeps run here for the map alone
+        try:
+            i_load_ma = load_current_ma(corner, sz, source, folder)
+            swept = sweep(corner, with_load(sz, i_load_ma), source, folder)
+            vctrl = vctrl_for(swept, gm_targets_s(sz, swept["ref_ohm"], TRAN_VTUNE_V))
+        except ValueError:
+            return None
+        mapped = {"tran_vctrl_v": vctrl, "i_load_ma": i_load_ma,
+                  "vx_ic_v": float(np.interp(vctrl[0], swept["vctrl_v"], swept["vx_v"]))}
+    return transient(corner, with_load(sz, mapped["i_load_ma"]), source, folder, mapped["tran_vctrl_v"],
+                     mapped["vx_ic_v"])
+
+
+class Evaluator:
+    """Both stages of a trial over every corner, in a pool of workers, one folder each."""
+
+    def __init__(self, corner_list, source, run_dir, workers, config=corners.CONFIG, weights=None):
+        self.corners = corner_list
+        self.source = source
+        self.run_dir = Path(run_dir)
+        self.workers = workers
+        self.limits = limits(config)
+        self.weights = weights or {}
+        self.transient_runs = 0
+        self.pool = ProcessPoolExecutor(max_workers=workers) if workers > 1 else None
+
+    def _map(self, fn, jobs):
+        return list(self.pool.map(fn, jobs)) if self.pool else [fn(j) for j in jobs]
+
+    def _folder(self, corner):
+        return self.run_dir / "corners" / corner.name
+
+    def cheap(self, sz):
+        jobs = [(c, sz, self.source, self._folder(c), self.limits["band_pump_low_ghz"],
+                 self.limits["band_pump_high_ghz"]) for c in self.corners]
+        results = self._map(_cheap_job, jobs)
+        faults = [f for problems, _ in results for f in problems]
+        return faults, {c.name: fig for c, (_, fig) in zip(self.corners, results)}
+
+    def transient(self, sz, cheap_figures=None):
+        """(score, worst corner, margins, figures); a corner whose map M2 cannot reach does not oscillate."""
+        jobs = [(c, sz, self.source, self._folder(c), (cheap_figures or {}).get(c.name)) for c in self.corners]
+        results = self._map(_tran_job, jobs)
+        self.transient_runs += sum(r is not None for r in results)
+        per_corner = {c.name: corner_figures(points) if points is not None else {"oscillates": False}
+                      for c, points in zip(self.corners, results)}
+        return score(per_corner, self.limits, self.weights) + (per_corner,)
+
+    def close(self):
+        if self.pool:
+            self.pool.shutdown()
+
+
+def start_values(base, space):
+    """The variables' values in a sizes file, held inside their ranges, to enqueue as the first trial."""
+    out = {}
+    for v in space.variables:
+        cell, table, key = v.name.split(".")
+        spec = base[cell][table]
+        value = spec["w_um"] / spec["ng"] if key == "finger_w_um" else spec[key]
+        out[v.name] = value if v.choices else min(max(float(value), v.low), v.high)
+    return out
+
+
+def cheap_value(figures):
+    """A pruned trial's value: below any scored trial, a smaller shortfall ranking higher, so that TPE learns from it."""
+    return NO_OSCILLATION - sum(f["violation"] for f in figures.values()) / len(figures)
+
+
+def objective(trial, space, base, evaluator, cheap_stage=True):
+    values = suggest(trial, space)
+    try:
+        sz = apply(base, values)
+    except (sizes_mod.SizesError, SpaceError) as err:
+        trial.set_user_attr("pruned", f"sizes: {err}")
+        trial.report(2 * NO_OSCILLATION, 0)
+        raise optuna.TrialPruned(str(err)) from None
+
+    if cheap_stage:
+        faults, figures = evaluator.cheap(sz)
+        if faults:
+            trial.set_user_attr("pruned", f"{faults[0]} (and {len(faults) - 1} more)")
+            trial.set_user_attr("cheap_faults", len(faults))
+            trial.set_user_attr("transient_runs", evaluator.transient_runs)
+            trial.report(cheap_value(figures), 0)
+            raise optuna.TrialPruned(faults[0])
+    else:
+        figures = None
+
+    value, worst, margins, per_corner = evaluator.transient(sz, figures)
+    trial.set_user_attr("worst_corner", worst)
+    trial.set_user_attr("worst_row", min(margins[worst], key=margins[worst].get))
+    trial.set_user_attr("transient_runs", evaluator.transient_runs)
+    return value
+
+
+def progress(study, trial):
+    state = trial.state.name.lower()
+    if trial.state == optuna.trial.TrialState.COMPLETE:
+        what = (f"scored {trial.value:+.4f}, worst corner {trial.user_attrs['worst_corner']} "
+                f"({trial.user_attrs['worst_row']})")
+    elif trial.state == optuna.trial.TrialState.PRUNED:
+        what = f"pruned: {trial.user_attrs.get('pruned', '')}"
+    else:
+        what = state
+    scored = [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE]
+    best = f"{max(t.value for t in scored):+.4f}" if scored else "none"
+    print(f"trial {trial.number}: {what}; transient runs {trial.user_attrs.get('transient_runs', '-')}; "
+          f"best so far {best}", flush=True)
+
+
+def study(name, storage_path, seed):
+    import optuna.storages.journal as journal
+    storage_path.parent.mkdir(parents=True, exist_ok=True)
+    storage = optuna.storages.JournalStorage(journal.JournalFileBackend(str(storage_path)))
+    return optuna.create_study(study_name=name, storage=storage, direction="maximize", load_if_exists=True,
+                               sampler=sampler(seed))
+
+
+def sampler(seed):
+    # multivariate, so that TPE sees the tuning map, the tank and the gyrator's gm together
+    return optuna.samplers.TPESampler(seed=seed, multivariate=True)
+
+
+def run_study(s, space, base, evaluator, trials, cheap_stage=True):
+    done = len(s.trials)
+    if done == 0:
+        s.enqueue_trial(start_values(base, space))
+    if trials > done:
+        s.optimize(lambda t: objective(t, space, base, evaluator, cheap_stage), n_trials=trials - done,
+                   callbacks=[progress], catch=(TrialError, modes.ModesError))
+    return s
+
+
+def first_meeting(s):
+    """(trial number, transient runs by then) of the first trial meeting every row, or None."""
+    for t in sorted(s.trials, key=lambda t: t.number):
+        if t.state == optuna.trial.TrialState.COMPLETE and t.value >= 0:
+            return t.number, t.user_attrs["transient_runs"]
+    return None
+
+
+def refine(s, space, base, evaluator, maxfev):
+    """Nelder-Mead from the best trial over the continuous variables, in each range's own scale."""
+    import scipy.optimize
+
+    best = s.best_trial
+    continuous = [v for v in space.variables if not v.choices]
+    fixed = {v.name: best.params[v.name] for v in space.variables if v.choices}
+
+    def to_unit(v, x):
+        return (math.log(x / v.low) / math.log(v.high / v.low)) if v.log else (x - v.low) / (v.high - v.low)
+
+    def from_unit(v, u):
+        u = min(max(u, 0.0), 1.0)
+        return v.low * (v.high / v.low) ** u if v.log else v.low + u * (v.high - v.low)
+
+    history = []
+
+    def cost(u):
+        values = dict(fixed, **{v.name: from_unit(v, x) for v, x in zip(continuous, u)})
+        try:
+            sz = apply(base, values)
+            faults, figures = evaluator.cheap(sz)
+            if faults:
+                value = cheap_value(figures)
+            else:
+                value = evaluator.transient(sz, figures)[0]
+        except (sizes_mod.SizesError, SpaceError, TrialError, modes.ModesError):
+            value = 2 * NO_OSCILLATION
+        history.append((value, values))
+        print(f"refine {len(history)}: {value:+.4f}, transient runs {evaluator.transient_runs}", flush=True)
+        return -value
+
+    x0 = [to_unit(v, best.params[v.name]) for v in continuous]
+    scipy.optimize.minimize(cost, x0, method="Nelder-Mead", options={"maxfev": maxfev, "xatol": 1e-3})
+    return max(history, key=lambda h: h[0]) if history else (best.value, best.params)
+
+
+def write(sizes_path, sz, note):
+    """The sizes file with every number of sz put in place, its comments kept, and note on its first line."""
+    path = Path(sizes_path)
+    lines = path.read_text().splitlines()
+    out, table = [], None
+    if lines and lines[0].startswith("# sizes from hopline size"):
+        lines = lines[1:]
+    out.append(f"# sizes from hopline size: {note}")
+    for line in lines:
+        m = re.match(r"^\[([\w.]+)\]\s*$", line)
+        if m:
+            table = m.group(1).split(".")
+        m = re.match(r"^(\w+)\s*=\s*(.+)$", line)
+        if m and table and len(table) == 2:
+            cell, dev = table
+            key = m.group(1)
+            value = sz.get(cell, {}).get(dev, {}).get(key)
+            if value is not None:
+                line = f"{key} = {_toml_value(value)}"
+        out.append(line)
+    path.write_text("\n".join(out) + "\n")
+
+
+def _toml_value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.6g}" if "." in f"{value:.6g}" or "e" in f"{value:.6g}" else f"{value:.6g}.0"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="hopline size",
+                                 description="Sizes the core and buffers over every corner: an Optuna study "
+                                             "pruned by the small-signal modes, then a Nelder-Mead refinement.")
+    ap.add_argument("--space", default=str(SPACE))
+    ap.add_argument("--sizes", default=str(SIZES))
+    ap.add_argument("--limits", default=str(corners.LIMITS))
+    ap.add_argument("--config", default=str(corners.CONFIG))
+    ap.add_argument("--trials", type=int, help="trials in all, the space file's by default")
+    ap.add_argument("--corners", nargs="+", help="a subset of the limits file's corners, for a smoke run")
+    ap.add_argument("--run-dir", default="build/size")
+    ap.add_argument("--study", default="method")
+    ap.add_argument("--workers", type=int, default=8)
+    ap.add_argument("--refine", action="store_true", help="refine the best trial with Nelder-Mead")
+    ap.add_argument("--write", action="store_true", help="write the best into the sizes file")
+    ap.add_argument("--compare", action="store_true",
+                    help="run the same budget without the cheap stage, and compare transient runs")
+    args = ap.parse_args(argv)
+
+    try:
+        space = load_space(args.space)
+        source = Path(args.sizes).as_posix()
+        base = sizes_mod.load(args.sizes)
+        _, all_corners = corners.load(args.limits)
+        names = args.corners or list(all_corners)
+        unknown = [n for n in names if n not in all_corners]
+        if unknown:
+            raise corners.CornerError(f"{args.limits}: no corner named {', '.join(unknown)}")
+        corner_list = [all_corners[n] for n in names]
+        trials = args.trials if args.trials is not None else space.trials
+        run_dir = Path(args.run_dir)
+        evaluator = Evaluator(corner_list, source, run_dir / args.study, args.workers, args.config, space.weights)
+    except (SpaceError, sizes_mod.SizesError, corners.CornerError) as err:
+        print(f"hopline size: {err}", file=sys.stderr)
+        return 2
+
+    try:
+        print(f"hopline size: study {args.study}, seed {space.seed}, {trials} trials over {len(corner_list)} "
+              f"corners, journal {run_dir / (args.study + '.journal')}", flush=True)
+        s = run_study(study(args.study, run_dir / f"{args.study}.journal", space.seed), space, base, evaluator,
+                      trials)
+        report(s, args.study)
+
+        if args.compare:
+            baseline_evaluator = Evaluator(corner_list, source, run_dir / "baseline", args.workers, args.config,
+                                           space.weights)
+            b = run_study(study("baseline", run_dir / "baseline.journal", space.seed), space, base,
+                          baseline_evaluator, trials, cheap_stage=False)
+            baseline_evaluator.close()
+            report(b, "baseline")
+            compare_report(s, b)
+
+        scored = [t for t in s.trials if t.state == optuna.trial.TrialState.COMPLETE]
+        if not scored:
+            print("hopline size: no trial was scored, so there is no best to refine or write")
+            return 1
+        best_value, best_values, note = s.best_value, s.best_params, f"study {args.study}, seed {space.seed}, " \
+                                                                     f"trial {s.best_trial.number}"
+        if args.refine:
+            value, values = refine(s, space, base, evaluator, space.refine_maxfev)
+            if value > best_value:
+                best_value, best_values = value, values
+                note += f", refined by Nelder-Mead in at most {space.refine_maxfev} evaluations"
+        print(f"best: {best_value:+.4f} ({note})")
+        if args.write:
+            write(args.sizes, apply(base, best_values), f"{note}, score {best_value:+.4f}")
+            print(f"wrote {args.sizes}; run `make cells` to rewrite the committed netlists")
+    finally:
+        evaluator.close()
+    return 0
+
+
+def report(s, name):
+    counts = {}
+    for t in s.trials:
+        counts[t.state.name.lower()] = counts.get(t.state.name.lower(), 0) + 1
+    print(f"{name}: " + ", ".join(f"{n} {k}" for k, n in sorted(counts.items())))
+    meeting = first_meeting(s)
+    print(f"{name}: first trial meeting every row: "
+          + (f"trial {meeting[0]} after {meeting[1]} transient runs" if meeting else "none"))
+
+
+def compare_report(method, baseline):
+    runs = {}
+    for name, s in (("method", method), ("baseline", baseline)):
+        meeting = first_meeting(s)
+        runs[name] = meeting[1] if meeting else None
+    if runs["method"] and runs["baseline"]:
+        print(f"compare: transient runs to the first trial meeting every row, method {runs['method']}, "
+              f"baseline {runs['baseline']}, ratio {runs['baseline'] / runs['method']:.2f}")
+        return
+    print("compare: best score against transient runs, side by side")
+    for name, s in (("method", method), ("baseline", baseline)):
+        best = NO_OSCILLATION * 2
+        for t in sorted(s.trials, key=lambda t: t.number):
+            if t.state == optuna.trial.TrialState.COMPLETE and t.value > best:
+                best = t.value
+                print(f"  {name}: {best:+.4f} after {t.user_attrs['transient_runs']} transient runs (trial {t.number})")

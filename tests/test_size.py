@@ -1,0 +1,245 @@
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import optuna
+import pytest
+
+from hopline import corners, netlist, size, sizes, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = ROOT / "sizes" / "vco.toml"
+SPACE = ROOT / "sizes" / "vco.space.toml"
+CONFIG = ROOT / "signoff" / "vco.toml"
+LIMITS = size.limits(CONFIG)
+WEIGHTS = {row: 1.0 for row, _, _ in size.ROWS}
+
+# at CURVE_VTUNE_V: flat below the band, 0.87, 0.8, 0.8 and 0.87 GHz/V across it, flat above, KVCO 1.08
+CURVE = [1.45, 1.45, 1.58, 1.7, 1.82, 1.95, 1.95]
+# steps of 0.09, 0.09 and 0.27009 or 0.26991 GHz in the band, the last crossing 1.9 GHz, then above it
+KVCO_3_001 = [1.49, 1.49, 1.58, 1.67, 1.94009, 1.95, 1.95]
+KVCO_2_999 = [1.49, 1.49, 1.58, 1.67, 1.93991, 1.95, 1.95]
+
+
+def corner(curve=CURVE, swing=350.0, current=5.0, cm=0.01):
+    return {"oscillates": True, "curve": list(curve), "swing_min_mvpp": swing, "i_core_max_ma": current,
+            "cm_ratio_max": cm}
+
+
+def test_a_corner_inside_every_limit_scores_above_zero():
+    value, worst, margins = size.score({"tt": corner()}, LIMITS, WEIGHTS)
+    assert value > 0
+    # the least margin is the band's high edge, (1.95 - 1.9) / 1.9
+    assert value == pytest.approx(0.05 / 1.9, rel=1e-9)
+
+
+@pytest.mark.parametrize("figures, row, inside", [
+    (corner(curve=[1.5001, 1.5001, 1.58, 1.7, 1.82, 1.95, 1.95]), "band_pump_low_ghz", False),
+    (corner(curve=[1.4999, 1.4999, 1.58, 1.7, 1.82, 1.95, 1.95]), "band_pump_low_ghz", True),
+    (corner(curve=[1.45, 1.45, 1.58, 1.7, 1.82, 1.8999, 1.8999]), "band_pump_high_ghz", False),
+    (corner(curve=[1.45, 1.45, 1.58, 1.7, 1.82, 1.9001, 1.9001]), "band_pump_high_ghz", True),
+    (corner(swing=299.9), "swing_mvpp", False),
+    (corner(swing=300.1), "swing_mvpp", True),
+    (corner(current=8.001), "core_current_ma", False),
+    (corner(current=7.999), "core_current_ma", True),
+    (corner(cm=0.1001), "cm_ratio", False),
+    (corner(cm=0.0999), "cm_ratio", True),
+    (corner(curve=KVCO_3_001), "kvco_ratio", False),
+    (corner(curve=KVCO_2_999), "kvco_ratio", True),
+])
+def test_each_limit_from_either_side(figures, row, inside):
+    value, _, margins = size.score({"tt": figures}, LIMITS, WEIGHTS)
+    assert (margins["tt"][row] >= 0) == inside
+    if not inside:
+        assert value < 0
+
+
+def test_a_low_edge_above_the_band_also_fails_kvco():
+    """The map is held below 0.3 V, so a flat piece at 1.5001 GHz lies inside the band: a zero slope."""
+    _, _, margins = size.score({"tt": corner(curve=[1.5001, 1.5001, 1.58, 1.7, 1.82, 1.95, 1.95])}, LIMITS,
+                               WEIGHTS)
+    assert margins["tt"]["kvco_ratio"] == pytest.approx((3 - 1000) / 3, rel=1e-12)
+
+
+@pytest.mark.parametrize("curve, ratio", [(KVCO_3_001, 3.001), (KVCO_2_999, 2.999)])
+def test_the_kvco_cases_on_each_side_of_the_limit(curve, ratio):
+    assert size.band.kvco_ratio(size.curve(corner(curve=curve)), 1.5, 1.9) == pytest.approx(ratio, rel=1e-9)
+    value, _, _ = size.score({"tt": corner(curve=curve)}, LIMITS, WEIGHTS)
+    assert (value < 0) == (ratio > 3)
+
+
+def test_a_corner_that_does_not_oscillate_is_the_worst():
+    value, worst, _ = size.score({"tt": corner(), "ss_cold": {"oscillates": False}}, LIMITS, WEIGHTS)
+    assert (value, worst) == (size.NO_OSCILLATION, "ss_cold")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unequal_corners_in_either_order_give_the_same_worst(order):
+    figures = [("tt", corner(swing=304.0)), ("ss_cold", corner(swing=301.0)), ("ff_hot", corner(swing=303.0))]
+    value, worst, _ = size.score(dict(figures[::order]), LIMITS, WEIGHTS)
+    assert worst == "ss_cold"
+    assert value == pytest.approx(1.0 / 300.0, rel=1e-9)
+
+
+def test_a_weight_scales_its_row():
+    _, _, margins = size.score({"tt": corner(swing=330.0)}, LIMITS, dict(WEIGHTS, swing_mvpp=2.0))
+    assert margins["tt"]["swing_mvpp"] == pytest.approx(2 * 30.0 / 300.0, rel=1e-9)
+
+
+def test_the_space_file_loads():
+    space = size.load_space(SPACE)
+    assert space.trials > 0 and space.variables
+    assert set(space.weights) == {row for row, _, _ in size.ROWS}
+
+
+GOOD_SPACE = """
+[study]
+seed = 1
+trials = 4
+refine_maxfev = 2
+
+[[variable]]
+name = "gyrator.m1.w_um"
+low = 20.0
+high = 150.0
+log = true
+"""
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("seed = 1", "seed = 1.5", "study.seed"),
+    ("trials = 4\n", "", "study.trials"),
+    ("low = 20.0", "low = 200.0", "not below high"),
+    ("low = 20.0", 'low = "small"', "low: expected a number"),
+    ("log = true", "log = true\n[weight]\nswing = 1.0", "not a row"),
+    ('name = "gyrator.m1.w_um"', "", "name: missing"),
+    ("[study]", "[study", "not readable as TOML"),
+])
+def test_a_garbled_space_file_fails(tmp_path, old, new, message):
+    path = tmp_path / "space.toml"
+    text = GOOD_SPACE.replace(old, new, 1)
+    assert text != GOOD_SPACE
+    path.write_text(text)
+    with pytest.raises(size.SpaceError, match=message):
+        size.load_space(path)
+
+
+def test_a_missing_space_file_fails(tmp_path):
+    with pytest.raises(size.SpaceError, match="no such space file"):
+        size.load_space(tmp_path / "none.toml")
+
+
+def test_apply_sets_the_derived_sizes():
+    base = sizes.load(SIZES)
+    sz = size.apply(base, {"core.load.w_um": 60.0, "core.load.finger_w_um": 4.0, "core.tank.w_um": 12.345,
+                           "buffer.follower.model": netlist.NMOS})
+    assert sz["core"]["load"]["ng"] == 15
+    assert (sz["core"]["mirror"]["w_um"], sz["core"]["mirror"]["ng"]) == (4.0, 1)
+    assert sz["core"]["mirror"]["l_um"] == sz["core"]["load"]["l_um"]
+    assert sz["core"]["tank"]["w_um"] == sz["core"]["tank"]["l_um"] == 12.35
+    assert sz["buffer"]["tail"]["model"] == sz["buffer"]["mirror"]["model"] == netlist.NMOS
+    assert sz["buffer"]["bias"]["vbb_v"] == size.FOLLOWER_VBB_V[netlist.NMOS]
+    # the base is left as it was
+    assert base["core"]["load"]["w_um"] == 56.7
+
+
+def test_a_variable_the_sizes_do_not_have_fails():
+    with pytest.raises(size.SpaceError, match="no core.load.x_um"):
+        size.apply(sizes.load(SIZES), {"core.load.x_um": 1.0})
+
+
+def test_the_map_is_linear_between_its_ends_and_held_outside():
+    sz = sizes.load(SIZES)
+    k, top = sz["core"]["tuning"]["k"], sz["core"]["tuning"]["ratio_top"]
+    gm = size.gm_targets_s(sz, 5000.0, [0.1, 0.3, 0.6, 0.9, 1.1])
+    assert gm == pytest.approx(np.array([1, 1, (1 + top) / 2, top, top]) * k / 5000.0, rel=1e-12)
+
+
+def test_vctrl_for_a_gm_in_and_out_of_the_sweep():
+    swept = {"vctrl_v": np.linspace(0.2, 1.2, 11), "m2.gm_s": np.array([0, 1, 2, 3, 4, 5, 6, 7, 8, 7.5, 7]) * 1e-3}
+    assert size.vctrl_for(swept, [2.5e-3, 7e-3]) == pytest.approx([0.45, 0.9], rel=1e-12)
+    with pytest.raises(ValueError, match="outside"):
+        size.vctrl_for(swept, [8.5e-3])
+
+
+def test_a_run_that_prints_no_figure_is_a_failed_trial(tmp_path, monkeypatch):
+    def no_figure(*args, **kwargs):
+        raise spice.SpiceError("the run printed no figure")
+    monkeypatch.setattr(size.spice, "run", no_figure)
+    sz = sizes.check(sizes.load(SIZES), "sizes/vco.toml")
+    with pytest.raises(size.TrialError, match="printed no figure"):
+        size.sweep(corners.get("tt", ROOT / "signoff" / "vco.limits.toml"), sz, "sizes/vco.toml", tmp_path)
+
+
+class FakeEvaluator:
+    """The stages without simulation: the cheap stage fails on a wide M1, the transient scores M1's width."""
+
+    def __init__(self, fail_transient=False):
+        self.transient_runs = 0
+        self.fail_transient = fail_transient
+
+    def cheap(self, sz):
+        w = sz["gyrator"]["m1"]["w_um"]
+        return (["tt: too wide"] if w > 100 else []), {"tt": {"violation": max(0.0, (w - 100) / 100)}}
+
+    def transient(self, sz, figures=None):
+        if self.fail_transient:
+            raise size.TrialError("tt: transient: the run printed no figure")
+        self.transient_runs += 1
+        w = sz["gyrator"]["m1"]["w_um"]
+        return (60 - w) / 60, "tt", {"tt": {"swing_mvpp": (60 - w) / 60}}, {}
+
+
+def in_memory(seed):
+    return optuna.create_study(direction="maximize", sampler=size.sampler(seed))
+
+
+def test_a_failed_simulation_fails_the_trial():
+    space = size.load_space(SPACE)
+    s = size.run_study(in_memory(1), space, sizes.load(SIZES), FakeEvaluator(fail_transient=True), 3)
+    states = {t.state for t in s.trials}
+    assert optuna.trial.TrialState.COMPLETE not in states
+    assert optuna.trial.TrialState.FAIL in states
+    assert size.first_meeting(s) is None
+
+
+def test_the_same_seed_gives_the_same_first_trials():
+    space = size.load_space(SPACE)
+    a = size.run_study(in_memory(7), space, sizes.load(SIZES), FakeEvaluator(), 6)
+    b = size.run_study(in_memory(7), space, sizes.load(SIZES), FakeEvaluator(), 6)
+    assert [t.params for t in a.trials] == [t.params for t in b.trials]
+    assert [t.state for t in a.trials] == [t.state for t in b.trials]
+
+
+def test_the_first_trial_is_the_committed_sizes():
+    space = size.load_space(SPACE)
+    base = sizes.load(SIZES)
+    s = size.run_study(in_memory(7), space, base, FakeEvaluator(), 1)
+    assert s.trials[0].params["gyrator.m1.w_um"] == pytest.approx(base["gyrator"]["m1"]["w_um"])
+
+
+def test_pruned_trials_rank_by_their_shortfall():
+    near, far = {"tt": {"violation": 0.1}, "ss_cold": {"violation": 0.0}}, {"tt": {"violation": 0.3}}
+    assert size.cheap_value(near) > size.cheap_value(far)
+    assert size.cheap_value(near) < size.NO_OSCILLATION
+
+
+def test_write_puts_every_number_back_and_keeps_the_comments(tmp_path):
+    path = tmp_path / "vco.toml"
+    path.write_text(SIZES.read_text())
+    sz = size.apply(sizes.load(SIZES), {"gyrator.m1.w_um": 71.234, "core.tuning.k": 15.5,
+                                        "buffer.follower.model": netlist.NMOS})
+    size.write(path, sz, "study method, seed 1, trial 3")
+    text = path.read_text()
+    assert text.splitlines()[0] == "# sizes from hopline size: study method, seed 1, trial 3"
+    assert "# core: PMOS loads mirrored from IBP" in text
+    assert tomllib.loads(text) == sz
+
+
+def test_a_smoke_run_of_two_trials_at_one_corner(tmp_path, capsys):
+    code = size.main(["--trials", "2", "--corners", "tt", "--workers", "1", "--run-dir", str(tmp_path),
+                      "--limits", str(ROOT / "signoff" / "vco.limits.toml"), "--config", str(CONFIG)])
+    out = capsys.readouterr().out
+    assert "trial 0:" in out and "trial 1:" in out
+    assert code in (0, 1)
