@@ -126,6 +126,7 @@ def header(corner):
         f".lib {folder}/cornerMOSlv.lib mos_{corner.process}",
         f".lib {folder}/cornerRES.lib res_{corner.res}",
         f".lib {folder}/cornerCAP.lib cap_{corner.cap}",
+        f".include {folder}/diodes.lib",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
     ]) + "\n"

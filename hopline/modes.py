@@ -155,9 +155,13 @@ def half_circuit(op, mode, follower_pmos=True, c_load_f=C_LOAD_F):
     nodes = ["x", "y", "z", "g", "o"] + (["mid", "load_gate", "tail_gate"] if mode == "common" else [])
     net = Network(nodes)
 
-    # gyrator, VDDC at AC ground
+    # gyrator, VDDC at AC ground; in an isolbox M2's bulk is X and the p-well's junction hangs on X
     net.mos("y", "x", "0", "0", dev["m1"])
-    net.mos("0", "z", "x", "0", dev["m2"])
+    if "isolbox_f" in op:
+        net.mos("0", "z", "x", "x", dev["m2"])
+        net.capacitance("x", "0", op["isolbox_f"])
+    else:
+        net.mos("0", "z", "x", "0", dev["m2"])
     net.conductance("y", "z", 1 / op["rf_ohm"])
 
     # tuning source, its gate on the ideal VCTRL
@@ -285,6 +289,15 @@ def decay_ns(net, node="x"):
     return scipy.optimize.brentq(above, 0.0, t_hi_ns, xtol=1e-12)
 
 
+# the isolbox's p-well to n-well diodes, whose capacitances add up to the junction on X
+ISOLBOX_DIODES = tuple(f"@d.xcore.xgp.xiso.xdpwdnw.{d}[cd]" for d in
+                       ("dinner", "dinneredge", "dinrevl", "dinrevlside", "dinrevh", "dincaparea"))
+
+
+def isolbox_lines():
+    return [f"let isolbox_f = {' + '.join(ISOLBOX_DIODES)}", 'echo "isolbox_f = $&isolbox_f"']
+
+
 def figure_lines(dev, path, model):
     """ngspice control lines that print a device's QUANTITIES as DEV.QUANTITY = number."""
     lines = []
@@ -302,6 +315,8 @@ def deck(corner, sz, source, vctrl_v, bench_text=None):
     for dev, (path, table) in DEVICES.items():
         cell, key = table.split(".")
         lines += figure_lines(dev, path, sz[cell][key]["model"])
+    if "isolbox" in sz["gyrator"]:
+        lines += isolbox_lines()
     if "* device figures" not in bench_text:
         raise ModesError(f"{DECK}: no '* device figures' line for the device figures to go under")
     rf, damping, gate = sz["gyrator"]["rf"], sz["core"]["damping"], sz["buffer"]["gate"]
@@ -319,13 +334,13 @@ def operating_point(corner, sz, source, folder, vctrl_v=None, i_tune_ma=None):
         raise ModesError("give the tuning as one of a VCTRL voltage or a tuning current")
     if vctrl_v is not None:
         text, follower_pmos = deck(corner, sz, source, vctrl_v)
-        return spice.run(text, folder, NAMES), follower_pmos
+        return spice.run(text, folder, names(sz)), follower_pmos
     if not i_tune_ma > 0:
         raise ModesError(f"tuning current {i_tune_ma:g} mA is not above zero")
     target_a, vctrl_v = i_tune_ma * 1e-3, VCTRL_START_V
     for _ in range(TUNE_STEPS):
         text, follower_pmos = deck(corner, sz, source, vctrl_v)
-        op = spice.run(text, folder, NAMES)
+        op = spice.run(text, folder, names(sz))
         error_a = target_a - op["tune.ids_a"]
         if abs(error_a) <= TUNE_TOLERANCE * target_a:
             return op, follower_pmos
@@ -333,6 +348,10 @@ def operating_point(corner, sz, source, folder, vctrl_v=None, i_tune_ma=None):
         vctrl_v += max(-TUNE_STEP_MAX_V, min(TUNE_STEP_MAX_V, step_v))
     raise ModesError(f"no VCTRL found for a tuning current of {i_tune_ma:g} mA in {TUNE_STEPS} operating points "
                      f"(last {vctrl_v:.4f} V, {op['tune.ids_a'] * 1e3:.4f} mA)")
+
+
+def names(sz):
+    return NAMES + (("isolbox_f",) if "isolbox" in sz["gyrator"] else ())
 
 
 def parse(text):

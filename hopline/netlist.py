@@ -29,17 +29,20 @@ def _head(source, title):
             f"* {title}"]
 
 
-def _section(sz, source, cell, devices):
+def _section(sz, source, cell, devices, optional=None):
     """The cell's table of devices, each of the model kind it must be."""
+    optional = optional or {}
     if cell not in sz:
         raise sizes_mod.SizesError(f"{source}: {cell}: missing")
     section = sz[cell]
     # a bias or tuning table is the benches', so any cell may have one
-    unknown = sorted(set(section) - set(devices) - {"bias", "tuning"})
+    unknown = sorted(set(section) - set(devices) - set(optional) - {"bias", "tuning"})
     if unknown:
         raise sizes_mod.SizesError(f"{source}: {cell}.{unknown[0]}: not a device of this cell")
-    for dev, kinds in devices.items():
+    for dev, kinds in list(devices.items()) + list(optional.items()):
         if dev not in section:
+            if dev in optional:
+                continue
             raise sizes_mod.SizesError(f"{source}: {cell}.{dev}: missing")
         if dev != "bias" and section[dev]["model"] not in kinds:
             raise sizes_mod.SizesError(f"{source}: {cell}.{dev}.model: '{section[dev]['model']}' is not one of "
@@ -51,14 +54,20 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
 
 def gyrator(sz, source):
-    g = _section(sz, source, "gyrator", {"m1": (NMOS,), "m2": (NMOS,), "rf": ("rppd",)})
+    g = _section(sz, source, "gyrator", {"m1": (NMOS,), "m2": (NMOS,), "rf": ("rppd",)},
+                 optional={"isolbox": ("isolbox",)})
     lines = _head(source, "grounded gyrator, the gyrator paper's Fig. 1") + [
         ".subckt gyrator X Y VDDC VSS",
         _mos("M1", "Y", "X", "VSS", "VSS", g["m1"]),
-        _mos("M2", "VDDC", "Z", "X", "VSS", g["m2"]),
-        _rppd("RF", "Y", "Z", "VSS", g["rf"]),
-        ".ends gyrator",
     ]
+    if "isolbox" in g:
+        # M2 in the isolated p-well with its bulk at its source X, the n-well ring at VDDC
+        box = g["isolbox"]
+        lines += [_mos("M2", "VDDC", "Z", "X", "X", g["m2"]),
+                  f"XISO X VDDC VSS isolbox w={_um(box['w_um'])} l={_um(box['l_um'])}"]
+    else:
+        lines.append(_mos("M2", "VDDC", "Z", "X", "VSS", g["m2"]))
+    lines += [_rppd("RF", "Y", "Z", "VSS", g["rf"]), ".ends gyrator"]
     return "\n".join(lines) + "\n"
 
 

@@ -54,6 +54,11 @@ ROWS = (("band_pump_low_ghz", "f_min_pump_ghz", "max"), ("band_pump_high_ghz", "
         ("swing_mvpp", "swing_min_mvpp", "min"), ("core_current_ma", "i_core_max_ma", "max"),
         ("kvco_ratio", "kvco_ratio", "max"), ("cm_ratio", "cm_ratio_max", "max"))
 
+# M2's bulk, a choice of vss or isolbox; the box is M2's finger width and its fingers at L plus a pitch,
+# with a margin all round for the isolation ring
+BULK = "gyrator.m2.bulk"
+ISOLBOX_MARGIN_UM, ISOLBOX_PITCH_UM = 1.5, 0.5
+
 # follower type and the gate bias it needs
 FOLLOWER_VBB_V = {netlist.PMOS: 0.0, netlist.NMOS: 1.2}
 MOS_WITH_FINGERS = ("gyrator.m1", "gyrator.m2", "core.load", "core.tune", "buffer.follower", "buffer.tail")
@@ -137,8 +142,13 @@ def load_space(path=SPACE):
 def apply(base, values, source="trial"):
     """The sizes with the variables' values put in, the derived sizes set, and checked."""
     sz = copy.deepcopy(base)
-    fingers = {}
+    fingers, bulk = {}, None
     for name, value in values.items():
+        if name == BULK:
+            if value not in ("vss", "isolbox"):
+                raise SpaceError(f"variable {name}: {value!r} is not vss or isolbox")
+            bulk = value
+            continue
         parts = name.split(".")
         if len(parts) != 3:
             raise SpaceError(f"variable {name}: not CELL.TABLE.KEY")
@@ -156,6 +166,15 @@ def apply(base, values, source="trial"):
     for dev, finger_w in fingers.items():
         cell, table = dev.split(".")
         sz[cell][table]["ng"] = max(1, round(sz[cell][table]["w_um"] / finger_w))
+
+    # M2's bulk: at VSS, or at X in an isolbox sized round M2's fingers
+    if bulk == "isolbox":
+        m2 = sz["gyrator"]["m2"]
+        sz["gyrator"]["isolbox"] = {
+            "model": "isolbox", "w_um": _rounded("w_um", m2["w_um"] / m2["ng"] + 2 * ISOLBOX_MARGIN_UM),
+            "l_um": _rounded("l_um", m2["ng"] * (m2["l_um"] + ISOLBOX_PITCH_UM) + 2 * ISOLBOX_MARGIN_UM)}
+    elif bulk == "vss":
+        sz["gyrator"].pop("isolbox", None)
 
     # square caps
     for cell, cap in (("core", "tank"), ("buffer", "coupling")):
@@ -227,6 +246,8 @@ def sweep(corner, sz, source, folder, swept_source="vctrl", start=VCTRL_START_V,
     """{name: array over the swept source} of every device figure and node, and the corner's passives."""
     paths = _paths(sz)
     vectors = list(SWEEP_NODES.values()) + list(paths.values())
+    if "isolbox" in sz["gyrator"]:
+        vectors += list(modes.ISOLBOX_DIODES)
     probes = "i(vrf_probe) i(vdamping_probe) i(vgate_probe) i(vref_probe)"
     text = SWEEP_DECK.read_text()
     for line in ("* device figures", "* sweep output"):
@@ -247,6 +268,8 @@ def sweep(corner, sz, source, folder, swept_source="vctrl", start=VCTRL_START_V,
     out["vctrl_v" if scale == "v-sweep" else "swept_a"] = columns[scale]
     for name, vector in list(SWEEP_NODES.items()) + list(paths.items()):
         out[name] = columns[vector]
+    if "isolbox" in sz["gyrator"]:
+        out["isolbox_f"] = sum(columns[d] for d in modes.ISOLBOX_DIODES)
     return out
 
 
@@ -543,13 +566,16 @@ def start_values(base, space):
     for v in space.variables:
         cell, table, key = v.name.split(".")
         spec = base[cell][table]
+        if v.name == BULK:
+            out[v.name] = "isolbox" if "isolbox" in base["gyrator"] else "vss"
+            continue
         value = spec["w_um"] / spec["ng"] if key == "finger_w_um" else spec[key]
         out[v.name] = value if v.choices else min(max(float(value), v.low), v.high)
     return out
 
 
 def cheap_value(figures):
-    """A pruned trial's value: below any scored trial, a smaller shortfall ranking higher, so that TPE learns from it."""
+    """A pruned trial's value: below any scored one, a smaller shortfall ranking higher, so that TPE learns."""
     return NO_OSCILLATION - sum(f["violation"] for f in figures.values()) / len(figures)
 
 
@@ -664,25 +690,49 @@ def refine(s, space, base, evaluator, maxfev):
 
 
 def write(sizes_path, sz, note):
-    """The sizes file with every number of sz put in place, its comments kept, and note on its first line."""
+    """The sizes file with every number of sz put in place, its comments kept, and note on its first line.
+
+    A table that sz has and the file lacks (the isolbox) goes in after the last table of its cell, and a
+    table the file has and sz lacks comes out.
+    """
     path = Path(sizes_path)
     lines = path.read_text().splitlines()
-    out, table = [], None
     if lines and lines[0].startswith("# sizes from hopline size"):
         lines = lines[1:]
-    out.append(f"# sizes from hopline size: {note}")
+    out, table, last_of_cell = [f"# sizes from hopline size: {note}"], None, {}
     for line in lines:
         m = re.match(r"^\[([\w.]+)\]\s*$", line)
         if m:
             table = m.group(1).split(".")
+            if len(table) == 2 and table[1] not in sz.get(table[0], {}):
+                table = ["dropped"]
+                continue
+        if table == ["dropped"]:
+            if line.strip() and not line.startswith("#"):
+                continue
+            table = None
+            if not line.strip():
+                continue
         m = re.match(r"^(\w+)\s*=\s*(.+)$", line)
         if m and table and len(table) == 2:
-            cell, dev = table
-            key = m.group(1)
-            value = sz.get(cell, {}).get(dev, {}).get(key)
+            value = sz.get(table[0], {}).get(table[1], {}).get(m.group(1))
             if value is not None:
-                line = f"{key} = {_toml_value(value)}"
+                line = f"{m.group(1)} = {_toml_value(value)}"
         out.append(line)
+        if m and table and len(table) == 2:
+            last_of_cell[table[0]] = len(out)
+    present = {tuple(m.group(1).split(".")) for m in (re.match(r"^\[([\w.]+)\]", x) for x in out) if m}
+    for cell, tables in sz.items():
+        if not isinstance(tables, dict):
+            continue
+        for dev, spec in tables.items():
+            if (cell, dev) in present or not isinstance(spec, dict):
+                continue
+            block = ["", f"[{cell}.{dev}]"] + [f"{k} = {_toml_value(v)}" for k, v in spec.items()]
+            at = last_of_cell.get(cell, len(out))
+            out[at:at] = block
+            last_of_cell = {c: i + len(block) if i >= at else i for c, i in last_of_cell.items()}
+            last_of_cell[cell] = at + len(block)
     path.write_text("\n".join(out) + "\n")
 
 

@@ -11,6 +11,7 @@ KITS = {
         "sg13_lv_pmos": ("w_um", "l_um", "ng"),
         "rppd": ("w_um", "l_um", "b"),
         "cap_cmim": ("w_um", "l_um"),
+        "isolbox": ("w_um", "l_um"),
     },
 }
 
@@ -20,6 +21,7 @@ MIN_RULE = {
     "sg13_lv_pmos": {"w_um": "pmos_minW", "l_um": "pmos_minL"},
     "rppd": {"w_um": "rppd_minW", "l_um": "rppd_minL"},
     "cap_cmim": {"w_um": "cmim_minLW", "l_um": "cmim_minLW"},
+    "isolbox": {},
 }
 
 INTEGER_KEYS = ("ng", "b")

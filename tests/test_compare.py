@@ -214,7 +214,8 @@ def test_the_ac_bench_at_1_ghz_against_a_hand_solve_of_the_operating_point(tmp_p
 def test_wiring_capacitance_is_summed_by_net_pair_in_either_order():
     text = EXTRACTED + "Cw0 X__label0xn1 VSS 2e-15\nCw1 VSS X__label0xt3 1e-15\nCw2 Y__a VSS 4e-15\n"
     pairs = compare.wiring_caps(text, "gyrator.spice")
-    assert pairs == {("VSS", "Y"): pytest.approx(4e-15), ("VSS", "X"): pytest.approx(3e-15)}
+    assert pairs == {("VSS", "Y"): pytest.approx(4e-15, rel=1e-9, abs=0),
+                     ("VSS", "X"): pytest.approx(3e-15, rel=1e-9, abs=0)}
     assert list(pairs) == [("VSS", "Y"), ("VSS", "X")]
 
 

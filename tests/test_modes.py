@@ -42,9 +42,9 @@ def test_each_device_keeps_its_own_capacitance(cin1, cin2):
     net = modes.gyrator(device(gm=5e-3, cgs=cin1), device(gm=5e-3, cgs=cin2), 3e3)
     x, z = net.index["x"], net.index["z"]
     # M1's gate-source is X to ground; M2's is Z to X
-    assert net.c[x, x] == pytest.approx(cin1 + cin2, rel=1e-12)
-    assert net.c[z, x] == pytest.approx(-cin2, rel=1e-12)
-    assert net.c[z, z] == pytest.approx(cin2, rel=1e-12)
+    assert net.c[x, x] == pytest.approx(cin1 + cin2, rel=1e-12, abs=0)
+    assert net.c[z, x] == pytest.approx(-cin2, rel=1e-12, abs=0)
+    assert net.c[z, z] == pytest.approx(cin2, rel=1e-12, abs=0)
 
 
 def test_a_charge_matrix_that_is_not_reciprocal_goes_in_entry_by_entry():
@@ -52,8 +52,8 @@ def test_a_charge_matrix_that_is_not_reciprocal_goes_in_entry_by_entry():
     m2["csg_f"] = 10e-15
     net = modes.gyrator(device(gm=5e-3), m2, 3e3)
     x, z = net.index["x"], net.index["z"]
-    assert net.c[z, x] == pytest.approx(-17e-15, rel=1e-12)
-    assert net.c[x, z] == pytest.approx(-10e-15, rel=1e-12)
+    assert net.c[z, x] == pytest.approx(-17e-15, rel=1e-12, abs=0)
+    assert net.c[x, z] == pytest.approx(-10e-15, rel=1e-12, abs=0)
 
 
 def test_a_series_rlc_with_a_negative_resistor():
@@ -251,3 +251,17 @@ def test_both_or_neither_tuning_fails(tmp_path):
 def test_an_unknown_corner_exits_2(capsys):
     assert modes.main(["--corner", "nosuch", "--vctrl", "0.6", "--limits", str(LIMITS)]) == 2
     assert "nosuch" in capsys.readouterr().err
+
+
+def test_an_isolbox_puts_m2_bulk_and_its_junction_on_x():
+    figures = dict(full_op(), tank_f=150e-15, coupling_f=600e-15, decoupling_f=600e-15)
+    plain = modes.half_circuit(figures, "differential")
+    figures["isolbox_f"] = 55e-15
+    boxed = modes.half_circuit(figures, "differential")
+    x, z = boxed.index["x"], boxed.index["z"]
+    # M2's source and bulk rows and columns fold onto X, so X to ground gains the junction alone
+    assert boxed.c[x, x] - plain.c[x, x] == pytest.approx(55e-15, rel=1e-9, abs=0)
+    # and Z to X gains M2's gate-bulk charge, 0 for this device, so a cgb shows there
+    figures["m2.cgb_f"] = figures["m2.cbg_f"] = 3e-15
+    assert modes.half_circuit(figures, "differential").c[z, x] == pytest.approx(boxed.c[z, x] - 3e-15, rel=1e-9,
+                                                                                 abs=0)

@@ -17,10 +17,12 @@ def test_a_recorded_operating_point_maps_onto_the_model():
     assert p.gout1 == figures["xm1.gds_s"]
     assert p.gout2 == pytest.approx(figures["xm2.gds_s"] + figures["xm2.gmb_s"])
     t = op.device_terms(figures)
-    assert t["m1"]["cin"] == pytest.approx(figures["xm1.cgs_f"] + figures["xm1.cgsol_f"] + figures["xm1.cgb_f"])
-    assert t["m2"]["cgd"] == pytest.approx(figures["xm2.cgd_f"] + figures["xm2.cgdol_f"] + figures["xm2.cgb_f"])
-    assert t["m2"]["cout"] == pytest.approx(figures["xm2.csb_f"] + figures["xm2.cjs_f"])
-    assert p.cin == pytest.approx((t["m1"]["cin"] + t["m2"]["cin"]) / 2)
+    f = figures
+    # capacitances are fF, far under pytest.approx's default absolute tolerance, hence abs=0
+    assert t["m1"]["cin"] == pytest.approx(f["xm1.cgs_f"] + f["xm1.cgsol_f"] + f["xm1.cgb_f"], rel=1e-12, abs=0)
+    assert t["m2"]["cgd"] == pytest.approx(f["xm2.cgd_f"] + f["xm2.cgdol_f"] + f["xm2.cgb_f"], rel=1e-12, abs=0)
+    assert t["m2"]["cout"] == pytest.approx(f["xm2.csb_f"] + f["xm2.cjs_f"], rel=1e-12, abs=0)
+    assert p.cin == pytest.approx((t["m1"]["cin"] + t["m2"]["cin"]) / 2, rel=1e-12, abs=0)
     assert p.rf == figures["rf_ohm"]
 
 

@@ -243,3 +243,15 @@ def test_a_smoke_run_of_two_trials_at_one_corner(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "trial 0:" in out and "trial 1:" in out
     assert code in (0, 1)
+
+
+def test_write_adds_and_drops_the_isolbox(tmp_path):
+    path = tmp_path / "vco.toml"
+    path.write_text(SIZES.read_text())
+    boxed = size.apply(sizes.load(SIZES), {"gyrator.m2.bulk": "isolbox"})
+    size.write(path, boxed, "with the isolbox")
+    assert tomllib.loads(path.read_text()) == boxed
+    plain = size.apply(boxed, {"gyrator.m2.bulk": "vss"})
+    size.write(path, plain, "without")
+    assert tomllib.loads(path.read_text()) == plain
+    assert path.read_text().count("\n\n\n") == SIZES.read_text().count("\n\n\n")

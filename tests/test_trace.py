@@ -67,9 +67,9 @@ def test_a_trace_reads_as_the_bench_writes_it(tmp_path):
     assert set(columns) == set(trace.COLUMNS) | {"v(xcore.yp)"}
     t = columns["time"]
     assert len(t) == 8001
-    assert t[0] == pytest.approx(120e-9, rel=1e-9)
-    assert t[-1] == pytest.approx(160e-9, rel=1e-9)
-    assert np.diff(t) == pytest.approx(5e-12, rel=1e-6)
+    assert t[0] == pytest.approx(120e-9, rel=1e-9, abs=0)
+    assert t[-1] == pytest.approx(160e-9, rel=1e-9, abs=0)
+    assert np.diff(t) == pytest.approx(5e-12, rel=1e-6, abs=0)
 
 
 def test_known_trace_gives_its_figures(tmp_path):

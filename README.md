@@ -12,8 +12,9 @@ ngspice operating point at any corner of the specification; the model's comparis
 ngspice AC sweep of the schematic and the extracted cell; and the netlists of the differential core
 (`cells/vco_core.spice`: two gyrators, PMOS loads, tuning sources, a series tank with a damped
 midpoint) and its AC-coupled buffers (`cells/vco_buf.spice`), with a transient bench of the two;
-the core's small-signal roots in differential and common mode; and the band tool, which takes each
-corner's tuning points to its band, the overlap of all corners and the KVCO ratio:
+the core's small-signal roots in differential and common mode; the band tool, which takes each
+corner's tuning points to its band, the overlap of all corners and the KVCO ratio; and the sizing
+loop over the core's and buffers' sizes at every corner:
 
     hopline model --corner tt       # operating point, model parameters, the band where (6) holds
     hopline compare                 # the model against an ngspice AC sweep, schematic and extracted
@@ -23,6 +24,7 @@ corner's tuning points to its band, the overlap of all corners and the KVCO rati
     hopline core --bench buffer_ac --corner tt --vctrl 0.6   # the buffers' gain and input load
     hopline modes --corner tt --tune 0.4   # roots of both modes, predicted f0, common-mode decay
     python -m hopline.band POINTS.toml      # bands, overlaps and KVCO ratio from tuning points
+    hopline size --refine --write          # the sizing loop over all fifteen corners, its best into sizes/vco.toml
 
 `hopline modes` exits 0 when the differential mode has one growing pair and the common mode no
 root in the right half-plane, 3 when not, and 2 on input it cannot read.
@@ -48,14 +50,16 @@ model against an ngspice AC sweep", which extract the gyrator and rewrite the pl
 doc/model_vs_ac/), and `make core-runs` (the core and buffers over VCTRL at five corners, the
 floating midpoint and the NMOS followers, the runs behind "The differential core and its buffers",
 into build/core/), `make modes` (`hopline modes` at tt and ss_cold, part of `make check`) and `make
-modes-runs` (the runs behind "The oscillation modes of the core", into build/modes/).
+modes-runs` (the runs behind "The oscillation modes of the core", into build/modes/), `make size`
+(the sizing loop and its refinement, journals under build/size/, so that a stopped run resumes) and
+`make size-compare` (the loop against plain TPE on one budget), the runs behind "The sizing loop".
 
 ## What it needs from the machine
 
 | target | needs |
 |---|---|
 | all | python3 with venv and pip, and network access to the package index the first time; `PDK_ROOT` naming the folder of the kits, with ihp-sg13g2 in it |
-| `make test`, `make gyrator-op`, `make core-runs`, `make modes`, `make modes-runs` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
+| `make test`, `make gyrator-op`, `make core-runs`, `make modes`, `make modes-runs`, `make size`, `make size-compare` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
 | `make gds` | KLayout (`klayout -zz`) with the kit's SG13_dev PCells |
 | `make run`, `make check` | all of the above, with Magic and netgen, which sign-off uses for extraction and LVS, and `signoff`, the project's sign-off command |
 
@@ -74,8 +78,8 @@ rebuilt, faults), failing when it fails, and the pending list printed.
 
 | folder | what |
 |---|---|
-| hopline/ | the tool: sizes reader, netlist generator, corners and rows, batch ngspice, operating point, model, the core bench and its trace reader, the modes' roots, the band tool |
-| sizes/ | sizes files, the one source of every device size |
+| hopline/ | the tool: sizes reader, netlist generator, corners and rows, batch ngspice, operating point, model, the core bench and its trace reader, the modes' roots, the band tool, the sizing loop |
+| sizes/ | sizes files, the one source of every device size, and the sizing loop's search space |
 | cells/ | generated SPICE subcircuits, committed |
 | layout/ | KLayout Python generators, one a cell |
 | benches/ | ngspice decks |
