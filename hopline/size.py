@@ -377,6 +377,9 @@ def cheap(corner, sz, source, folder, low_ghz, high_ghz):
             raise TrialError(f"{corner.name}: modes at the map's {end} end: {err}") from None
         faults += [f"{corner.name}, map {end} end: {p}" for p in problems]
         margins = margins_v(op)
+        least = min(margins, key=margins.get)
+        if margins[least] < figures.get("least_margin_v", math.inf):
+            figures["least_margin_v"], figures["least_margin_device"] = margins[least], f"{least}, map {end} end"
         short = {dev: m for dev, m in margins.items() if m <= 0}
         if short:
             faults.append(f"{corner.name}, map {end} end: out of saturation: "
@@ -453,6 +456,7 @@ def corner_figures(points):
     f = [p.get("f0_ghz") for p in points]
     oscillates = all(p["oscillates"] for p in points)
     out = {"oscillates": oscillates,
+           "swing_points_mvpp": [p["swing_mvpp"] for p in points],
            "swing_min_mvpp": min(p["swing_mvpp"] for p in points),
            "i_core_max_ma": max(p["i_core_ma"] for p in points),
            "cm_ratio_max": max(p["cm_ratio"] for p in points)}
@@ -761,6 +765,9 @@ def main(argv=None):
     ap.add_argument("--write", action="store_true", help="write the best into the sizes file")
     ap.add_argument("--compare", action="store_true",
                     help="run the same budget without the cheap stage, and compare transient runs")
+    ap.add_argument("--show", type=int, metavar="TRIAL",
+                    help="run both stages on a trial of the study, whatever the cheap stage says, and print "
+                         "each corner's figures")
     args = ap.parse_args(argv)
 
     try:
@@ -779,6 +786,13 @@ def main(argv=None):
     except (SpaceError, sizes_mod.SizesError, corners.CornerError) as err:
         print(f"hopline size: {err}", file=sys.stderr)
         return 2
+
+    if args.show is not None:
+        try:
+            return show(study(args.study, run_dir / f"{args.study}.journal", space.seed), args.show, base,
+                        evaluator)
+        finally:
+            evaluator.close()
 
     try:
         print(f"hopline size: study {args.study}, seed {space.seed}, {trials} trials over {len(corner_list)} "
@@ -842,3 +856,40 @@ def compare_report(method, baseline):
             if t.state == optuna.trial.TrialState.COMPLETE and t.value > best:
                 best = t.value
                 print(f"  {name}: {best:+.4f} after {t.user_attrs['transient_runs']} transient runs (trial {t.number})")
+
+
+def show(s, number, base, evaluator):
+    """Both stages of one trial, whatever the first says, with each corner's figures."""
+    if not 0 <= number < len(s.trials):
+        print(f"hopline size: the study has no trial {number}", file=sys.stderr)
+        return 2
+    t = s.trials[number]
+    sz = apply(base, t.params)
+    faults, cheap_figures = evaluator.cheap(sz)
+    print(f"trial {number}: {t.state.name.lower()}; cheap stage: {len(faults)} faults")
+    for f in faults:
+        print(f"  {f}")
+    if any("outside" in f for f in faults):
+        print("hopline size: the map is out of reach at some corner, so there is no transient to run")
+        return 1
+    value, worst, margins, per_corner = evaluator.transient(sz, cheap_figures)
+    print(f"score {value:+.4f}, worst corner {worst}")
+    print("corner f_min_ghz f_max_ghz f_min_pump_ghz f_max_pump_ghz swing_low_mvpp swing_high_mvpp "
+          "i_core_max_ma kvco_ratio cm_ratio_max least_vds_vdsat_v least_margin_row")
+    for name, fig in per_corner.items():
+        cheap_fig = cheap_figures[name]
+        row = min(margins[name], key=margins[name].get)
+        if not fig["oscillates"]:
+            print(f"{name} no oscillation at some point; swing {['%.0f' % x for x in fig.get('swing_points_mvpp', [])]}"
+                  f" mVpp; least margin {cheap_fig.get('least_margin_v', math.nan):.3f} V "
+                  f"({cheap_fig.get('least_margin_device', '')})")
+            continue
+        c = curve(fig)
+        f_min, f_max = band.band(c, band.VTUNE_FULL_V)
+        f_min_pump, f_max_pump = band.band(c, band.VTUNE_PUMP_V)
+        kvco = band.kvco_ratio(c, evaluator.limits["band_low_ghz"], evaluator.limits["band_high_ghz"])
+        print(f"{name} {f_min:.3f} {f_max:.3f} {f_min_pump:.3f} {f_max_pump:.3f} {fig['swing_points_mvpp'][0]:.0f} "
+              f"{fig['swing_points_mvpp'][-1]:.0f} {fig['i_core_max_ma']:.2f} {kvco:.3g} {fig['cm_ratio_max']:.2g} "
+              f"{cheap_fig['least_margin_v']:.3f} ({cheap_fig['least_margin_device']}) {row} {margins[name][row]:+.3f}")
+    print({k: (round(v, 3) if isinstance(v, float) else v) for k, v in t.params.items()})
+    return 0

@@ -33,8 +33,10 @@ by entry (cij is dQi/dVj on the diagonal and -dQi/dVj off it, and the matrix is 
 the overlaps cgsol and cgdol and the junctions cjd and cjs as capacitors. The rppd and cap_cmim
 values are read at the corner in the same run (an rppd alone with 0.1 V across it, the MIM's
 capacitance). The rppd's own capacitance to substrate, the follower's n-well to substrate and any
-non-quasi-static delay are left out. The kit's non-RF MOS model has no gate resistance. The core has
-no isolbox option yet, so the isolbox junction on X is not in the circuit.
+non-quasi-static delay are left out. The kit's non-RF MOS model has no gate resistance. With M2 in
+an isolbox, an option of the sizing loop, M2's bulk is X and the isolated p-well's junction to its
+n-well hangs on X: the sum of the capacitances of the kit's six diodes between the two at the
+operating point. The committed sizes have M2's bulk at VSS, so every run below is without it.
 
 The roots are the generalised eigenvalues of (G, -C), so that det(G + sC) = 0. The predicted
 frequency is the imaginary part of the growing pair over 2 pi.
