@@ -11,9 +11,11 @@ LAYOUT_CELLS = gyrator
 WORKERS ?= 8
 # the gyrator's first sizes, behind its first studies
 FIRST_SIZES = sizes/gyrator_first.toml
+# the core's first sizes, behind the core's runs and the modes' runs
+CORE_FIRST_SIZES = sizes/vco_first.toml
 
 .PHONY: all netlists cells gds signoff test modes check run clean gyrator-op compare compare-parasitics core-runs \
-  modes-runs size size-compare
+  modes-runs size size-isolbox size-compare
 
 all: netlists gds
 
@@ -98,17 +100,17 @@ NMOS_FOLLOWERS = --size buffer.follower.model=sg13_lv_nmos --size buffer.followe
 core-runs: $(VENV)/installed
 	@mkdir -p build/core
 	for corner in $(CORE_CORNERS); do \
-	  $(PYTHON) -m hopline.cli core --corner $$corner $(VCTRL_STEPS) --workers $(WORKERS) > build/core/$$corner.txt || exit 1; \
+	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --corner $$corner $(VCTRL_STEPS) --workers $(WORKERS) > build/core/$$corner.txt || exit 1; \
 	  cat build/core/$$corner.txt; \
 	done
-	$(PYTHON) -m hopline.cli core --corner tt --vctrl 0.55 --vctrl 0.6 --vctrl 0.65 $(FLOATING_MIDPOINT) \
+	$(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --corner tt --vctrl 0.55 --vctrl 0.6 --vctrl 0.65 $(FLOATING_MIDPOINT) \
 	  --workers $(WORKERS) > build/core/floating_midpoint.txt && cat build/core/floating_midpoint.txt
 	for corner in tt ss_cold ff_hot; do \
-	  $(PYTHON) -m hopline.cli core --corner $$corner --vctrl 0.6 --vctrl 0.65 $(NMOS_FOLLOWERS) \
+	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --corner $$corner --vctrl 0.6 --vctrl 0.65 $(NMOS_FOLLOWERS) \
 	    --workers $(WORKERS) > build/core/nmos_followers_$$corner.txt || exit 1; \
-	  $(PYTHON) -m hopline.cli core --bench buffer_ac --corner $$corner --vctrl 0.6 \
+	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --bench buffer_ac --corner $$corner --vctrl 0.6 \
 	    >> build/core/nmos_followers_$$corner.txt || exit 1; \
-	  $(PYTHON) -m hopline.cli core --bench buffer_ac --corner $$corner --vctrl 0.6 $(NMOS_FOLLOWERS) \
+	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --bench buffer_ac --corner $$corner --vctrl 0.6 $(NMOS_FOLLOWERS) \
 	    >> build/core/nmos_followers_$$corner.txt || exit 1; \
 	  cat build/core/nmos_followers_$$corner.txt; \
 	done
@@ -123,29 +125,29 @@ modes-runs: $(VENV)/installed
 	  set -- $$point; corner=$$1; shift; steps=""; \
 	  for vctrl in "$$@"; do \
 	    steps="$$steps --vctrl $$vctrl"; \
-	    $(PYTHON) -m hopline.cli modes --corner $$corner --vctrl $$vctrl > build/modes/$${corner}_$$vctrl.txt \
+	    $(PYTHON) -m hopline.cli modes --sizes $(CORE_FIRST_SIZES) --corner $$corner --vctrl $$vctrl > build/modes/$${corner}_$$vctrl.txt \
 	      || test $$? -eq 3 || exit 1; \
 	  done; \
-	  $(PYTHON) -m hopline.cli core --bench core_dmkick --corner $$corner $$steps --workers $(WORKERS) \
+	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --bench core_dmkick --corner $$corner $$steps --workers $(WORKERS) \
 	    > build/modes/dmkick_$$corner.txt || exit 1; \
-	  $(PYTHON) -m hopline.cli core --bench core_cmkick --corner $$corner $$steps --workers $(WORKERS) \
+	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --bench core_cmkick --corner $$corner $$steps --workers $(WORKERS) \
 	    > build/modes/cmkick_$$corner.txt || exit 1; \
-	  $(PYTHON) -m hopline.cli core --corner $$corner $$steps --workers $(WORKERS) > build/modes/tran_$$corner.txt \
+	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --corner $$corner $$steps --workers $(WORKERS) > build/modes/tran_$$corner.txt \
 	    || exit 1; \
 	done
-	for variant in committed midpoint_147 floating; do \
-	  case $$variant in committed) sizes="";; midpoint_147) sizes="$(MIDPOINT_147)";; floating) sizes="$(FLOATING_MIDPOINT)";; esac; \
+	for variant in first midpoint_147 floating; do \
+	  case $$variant in first) sizes="";; midpoint_147) sizes="$(MIDPOINT_147)";; floating) sizes="$(FLOATING_MIDPOINT)";; esac; \
 	  for vctrl in 0.5 0.6 0.7; do \
-	    $(PYTHON) -m hopline.cli modes --corner tt --vctrl $$vctrl $$sizes \
+	    $(PYTHON) -m hopline.cli modes --sizes $(CORE_FIRST_SIZES) --corner tt --vctrl $$vctrl $$sizes \
 	      > build/modes/cm_$${variant}_$$vctrl.txt || test $$? -eq 3 || exit 1; \
 	  done; \
-	  $(PYTHON) -m hopline.cli core --bench core_cmkick --corner tt --vctrl 0.5 --vctrl 0.6 --vctrl 0.7 $$sizes \
+	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --bench core_cmkick --corner tt --vctrl 0.5 --vctrl 0.6 --vctrl 0.7 $$sizes \
 	    --workers $(WORKERS) > build/modes/cmkick_$$variant.txt || exit 1; \
 	done
 	rm -f build/modes/scan.txt
 	for corner in $$($(PYTHON) -c "from hopline import corners; print(*corners.load()[1])"); do \
 	  for vctrl in $(MODES_SCAN_VCTRL); do \
-	    $(PYTHON) -m hopline.cli modes --corner $$corner --vctrl $$vctrl > build/modes/scan_point.txt; \
+	    $(PYTHON) -m hopline.cli modes --sizes $(CORE_FIRST_SIZES) --corner $$corner --vctrl $$vctrl > build/modes/scan_point.txt; \
 	    rc=$$?; test $$rc -eq 0 -o $$rc -eq 3 || exit 1; \
 	    echo "$$corner $$vctrl exit=$$rc $$(grep -E '^(f_predicted_ghz|dm_growth_per_ns|cm_pair_sigma_per_ns|cm_pair_ghz|cm_decay_ns) = ' \
 	      build/modes/scan_point.txt | tr -d ' ' | tr '\n' ' ')" >> build/modes/scan.txt; \
@@ -156,7 +158,7 @@ modes-runs: $(VENV)/installed
 	for length in 2 3.6 6; do \
 	  for corner in tt tt_cold ff_cold ff_cold_wcs fs_cold; do \
 	    for vctrl in 0.6 0.7; do \
-	      $(PYTHON) -m hopline.cli modes --corner $$corner --vctrl $$vctrl --size core.damping.l_um=$$length \
+	      $(PYTHON) -m hopline.cli modes --sizes $(CORE_FIRST_SIZES) --corner $$corner --vctrl $$vctrl --size core.damping.l_um=$$length \
 	        > build/modes/scan_point.txt; \
 	      rc=$$?; test $$rc -eq 0 -o $$rc -eq 3 || exit 1; \
 	      echo "$$length $$corner $$vctrl exit=$$rc $$(grep -oE 'midpoint [0-9.]+ Ohm' build/modes/scan_point.txt) \
@@ -171,6 +173,15 @@ modes-runs: $(VENV)/installed
 # The journals under build/size/ let a stopped run resume.
 size: $(VENV)/installed
 	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --refine
+
+# the same space with M2 in an isolbox in every trial, since the search above samples it seldom
+SIZE_ISOLBOX_TRIALS = 300
+size-isolbox: $(VENV)/installed
+	mkdir -p build/size_isolbox
+	sed 's/^choices = \["vss", "isolbox"\]/choices = ["isolbox"]/' sizes/vco.space.toml > build/size_isolbox/space.toml
+	grep -q '^choices = \["isolbox"\]' build/size_isolbox/space.toml
+	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --space build/size_isolbox/space.toml \
+	  --trials $(SIZE_ISOLBOX_TRIALS) --run-dir build/size_isolbox
 
 SIZE_COMPARE_TRIALS = 80
 size-compare: $(VENV)/installed

@@ -71,8 +71,10 @@ where it costs margin or time only.
      - high
      - The tuning amplifier is referenced to a replica of the tuning source; the sizing loop
        tests (6) at both Vtune ends at every corner.
-     - Test (6) and its bands: tests/test_model.py. Amplifier and loop not built yet
-       (plan:cell:tune_amp, plan:step:sizing_loop).
+     - Test (6) and its bands: tests/test_model.py. The sizing loop's cheap stage finds the core's
+       roots at both ends of the map at every corner and prunes a trial without one growing
+       differential pair there; in its fifth attempt 240 of 800 trials were first pruned so ("The
+       sizing loop"). The amplifier is not built yet (plan:cell:tune_amp).
    * - R8
      - Each planted copy gets one core, so the hd2 samples of the fault path alone take 40 min.
      - medium
@@ -94,9 +96,10 @@ where it costs margin or time only.
      - medium
      - A cheap operating-point and model stage prunes; the transient stage is one start-up and
        five tuning points a corner; counts come from a measured trial time.
-     - The cheap stage's model exists (``hopline model``); where it can be trusted is in "The gyrator's
-       model against an ngspice AC sweep". The loop is not built yet
-       (plan:step:sizing_loop).
+     - Run. The cheap stage is DC sweeps and ``hopline modes`` at both ends of the map, about 1.5 s a
+       trial over fifteen corners on 8 cores (800 trials in 20 min 21 s); the transient stage is one
+       five-point transient a corner. The method against plain TPE on one budget is in "The sizing
+       loop", section "The method against plain TPE".
    * - R12
      - The layout step did not fit one work item.
      - low
@@ -142,8 +145,11 @@ where it costs margin or time only.
        fs_cold at VCTRL 0.6 and 0.7 V, and a common-mode kick at tt grows too (+0.056 against
        +0.028 1/ns at 0.6 V). The core runs above start with 40 mV differential, so the faster
        differential mode takes the swing first. No midpoint from 147 to 406 Ohm holds ff_cold and
-       ff_cold_wcs (``make modes-runs``, "The oscillation modes of the core"). The rule is not met
-       yet; the sizing loop rejects such trials.
+       ff_cold_wcs (``make modes-runs``, "The oscillation modes of the core"). Those runs used the
+       core's first sizes. The sizing loop rejects a trial with a growing common-mode root at either
+       end of the map at any corner, the first fault of 149 of its fifth attempt's 800 trials, and
+       its best near miss, now in the sizes, has a common-mode ratio of at most 0.021 ("The sizing
+       loop"). The row stays open until a tuning bench measures it.
        Rules in plan:cell:vco_core and plan:step:sizing_loop, own rows cm_ratio and cm_decay_ns
        pending; tests/test_deck_cli.py keeps both loads.
    * - R16
@@ -179,7 +185,7 @@ where it costs margin or time only.
        0.1, 0.6 and 1.1 V, from a 5 mV common-mode ``.ic``.
      - Own row not built yet: it is in signoff/vco.toml and on the pending list. ``hopline
        modes`` forecasts it on the schematic from the common-mode roots (tests/test_modes.py).
-       With the committed sizes the common mode grows at 10 of 75 points over the fifteen corners
+       With the core's first sizes the common mode grows at 10 of 75 points over the fifteen corners
        and VCTRL 0.4 to 0.8 V, and decays in over 30 ns at 7 more (``make modes-runs``, "The
        oscillation modes of the core").
    * - R20
@@ -189,7 +195,12 @@ where it costs margin or time only.
      - Tuning sets gm, from a constant-gm reference against an rppd, scaled by a Vtune ratio
        clamped outside 0.3 to 0.9 V; swing and saturation are judged at the currents Vtune 0.1
        and 1.1 V give.
-     - Not built yet (plan:cell:tune_amp, plan:cell:bias, plan:step:sizing_loop). The band
+     - The sizing loop biases every trial through the constant-gm map from ideal sources, judges
+       saturation at the currents that Vtune 0.1 and 1.1 V give and the swing there in the transient
+       (tests/test_size.py). The map itself holds the frequency to the rppd, so R and C 10% apart
+       move it by about 20%, and no trial of six attempts met the band and the swing together ("The
+       sizing loop", section "What held the loop back"). The bias cell and the amplifier are not
+       built yet (plan:cell:tune_amp, plan:cell:bias). The band
        search of "The gyrator's model against an ngspice AC sweep" shows the cause on the gyrator
        with ideal bias: one current for all corners needs at least 1.0 mA at ff_hot, where
        ss_cold_bcs has no headroom left.

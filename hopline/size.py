@@ -41,7 +41,9 @@ IC_MV = 40
 PREDICTED_LOW_SLACK = 1.15
 
 # a score for a trial that does not oscillate somewhere, below any row's margin
-NO_OSCILLATION = -1.0
+NO_OSCILLATION = -2.0
+# a row's margin is held here, so that a KVCO ratio of 1000 (-332) cannot rank below no oscillation
+ROW_FLOOR = -1.0
 
 # the cheap stage's shortfalls are normalised by these; an unreachable map counts as a wide miss
 SIGMA_SCALE_PER_NS = 1.0
@@ -162,10 +164,13 @@ def apply(base, values, source="trial"):
             raise SpaceError(f"variable {name}: the sizes have no {name}")
         sz[cell][table][key] = _rounded(key, value)
 
-    # finger counts from the finger widths
+    # finger counts from the finger widths, and each finger on the 10 nm grid: fingers off it put the
+    # gyrator's PCell shapes off the 5 nm drawing grid (DRC rule 3.1)
     for dev, finger_w in fingers.items():
         cell, table = dev.split(".")
-        sz[cell][table]["ng"] = max(1, round(sz[cell][table]["w_um"] / finger_w))
+        d = sz[cell][table]
+        d["ng"] = max(1, round(d["w_um"] / finger_w))
+        d["w_um"] = round(d["ng"] * _rounded("w_um", d["w_um"] / d["ng"]), 2)
 
     # M2's bulk: at VSS, or at X in an isolbox sized round M2's fingers
     if bulk == "isolbox":
@@ -490,7 +495,7 @@ def score(per_corner, limits, weights):
         for row, figure, bound in ROWS:
             limit = limits[row]
             m = (limit - found[figure]) / limit if bound == "max" else (found[figure] - limit) / limit
-            margins[name][row] = weights.get(row, 1.0) * m
+            margins[name][row] = max(ROW_FLOOR, weights.get(row, 1.0) * m)
     least = {name: min(m.values()) for name, m in margins.items()}
     worst = min(least, key=lambda name: (least[name], name))
     return least[worst], worst, margins
@@ -571,7 +576,8 @@ def start_values(base, space):
         cell, table, key = v.name.split(".")
         spec = base[cell][table]
         if v.name == BULK:
-            out[v.name] = "isolbox" if "isolbox" in base["gyrator"] else "vss"
+            option = "isolbox" if "isolbox" in base["gyrator"] else "vss"
+            out[v.name] = option if option in v.choices else v.choices[0]
             continue
         value = spec["w_um"] / spec["ng"] if key == "finger_w_um" else spec[key]
         out[v.name] = value if v.choices else min(max(float(value), v.low), v.high)
@@ -762,7 +768,8 @@ def main(argv=None):
     ap.add_argument("--study", default="method")
     ap.add_argument("--workers", type=int, default=8)
     ap.add_argument("--refine", action="store_true", help="refine the best trial with Nelder-Mead")
-    ap.add_argument("--write", action="store_true", help="write the best into the sizes file")
+    ap.add_argument("--write", action="store_true",
+                    help="write the best into the sizes file, or with --show the trial shown")
     ap.add_argument("--compare", action="store_true",
                     help="run the same budget without the cheap stage, and compare transient runs")
     ap.add_argument("--show", type=int, metavar="TRIAL",
@@ -789,10 +796,16 @@ def main(argv=None):
 
     if args.show is not None:
         try:
-            return show(study(args.study, run_dir / f"{args.study}.journal", space.seed), args.show, base,
-                        evaluator)
+            s = study(args.study, run_dir / f"{args.study}.journal", space.seed)
+            code, value = show(s, args.show, base, evaluator)
         finally:
             evaluator.close()
+        if code == 0 and args.write:
+            # a near miss that the cheap stage pruned can still be the best reached when no trial was scored
+            note = f"study {args.study}, seed {space.seed}, trial {args.show} through both stages, score {value:+.4f}"
+            write(args.sizes, apply(base, s.trials[args.show].params), note)
+            print(f"wrote {args.sizes}; run `make cells` to rewrite the committed netlists")
+        return code
 
     try:
         print(f"hopline size: study {args.study}, seed {space.seed}, {trials} trials over {len(corner_list)} "
@@ -838,6 +851,32 @@ def report(s, name):
     meeting = first_meeting(s)
     print(f"{name}: first trial meeting every row: "
           + (f"trial {meeting[0]} after {meeting[1]} transient runs" if meeting else "none"))
+    for option, t in best_by(s, BULK).items():
+        print(f"{name}: best with M2's bulk at {option}: trial {t.number}, {value_of(t):+.4f}, "
+              + (f"worst corner {t.user_attrs.get('worst_corner')}" if t.state == optuna.trial.TrialState.COMPLETE
+                 else f"{t.user_attrs.get('cheap_faults', '?')} faults, {t.user_attrs.get('pruned', '')}"))
+
+
+def value_of(t):
+    """A scored trial's score, or a pruned one's cheap value; None for any other."""
+    if t.state == optuna.trial.TrialState.COMPLETE:
+        return t.value
+    if t.state == optuna.trial.TrialState.PRUNED and t.intermediate_values:
+        return t.intermediate_values[max(t.intermediate_values)]
+    return None
+
+
+def best_by(s, name):
+    """The best trial for each value of a choice variable, scored or pruned, the first on a tie."""
+    out = {}
+    for t in sorted(s.trials, key=lambda t: t.number):
+        value = value_of(t)
+        if value is None or name not in t.params:
+            continue
+        option = t.params[name]
+        if option not in out or value > value_of(out[option]):
+            out[option] = t
+    return out
 
 
 def compare_report(method, baseline):
@@ -862,16 +901,20 @@ def show(s, number, base, evaluator):
     """Both stages of one trial, whatever the first says, with each corner's figures."""
     if not 0 <= number < len(s.trials):
         print(f"hopline size: the study has no trial {number}", file=sys.stderr)
-        return 2
+        return 2, None
     t = s.trials[number]
     sz = apply(base, t.params)
     faults, cheap_figures = evaluator.cheap(sz)
     print(f"trial {number}: {t.state.name.lower()}; cheap stage: {len(faults)} faults")
     for f in faults:
         print(f"  {f}")
+    print("corner f_predicted_low_ghz f_predicted_high_ghz least_vds_vdsat_v")
+    for name, fig in cheap_figures.items():
+        print(f"{name} {fig.get('f_predicted_low_ghz', math.nan):.3f} {fig.get('f_predicted_high_ghz', math.nan):.3f} "
+              f"{fig.get('least_margin_v', math.nan):.3f} ({fig.get('least_margin_device', '')})")
     if any("outside" in f for f in faults):
         print("hopline size: the map is out of reach at some corner, so there is no transient to run")
-        return 1
+        return 1, None
     value, worst, margins, per_corner = evaluator.transient(sz, cheap_figures)
     print(f"score {value:+.4f}, worst corner {worst}")
     print("corner f_min_ghz f_max_ghz f_min_pump_ghz f_max_pump_ghz swing_low_mvpp swing_high_mvpp "
@@ -892,4 +935,4 @@ def show(s, number, base, evaluator):
               f"{fig['swing_points_mvpp'][-1]:.0f} {fig['i_core_max_ma']:.2f} {kvco:.3g} {fig['cm_ratio_max']:.2g} "
               f"{cheap_fig['least_margin_v']:.3f} ({cheap_fig['least_margin_device']}) {row} {margins[name][row]:+.3f}")
     print({k: (round(v, 3) if isinstance(v, float) else v) for k, v in t.params.items()})
-    return 0
+    return 0, value

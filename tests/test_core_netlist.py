@@ -8,7 +8,8 @@ import pytest
 from hopline import core, kit, netlist, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZES = ROOT / "sizes" / "vco.toml"
+# the first sizes have PMOS followers, and the NMOS cases are variants of them
+SIZES = ROOT / "sizes" / "vco_first.toml"
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 KIT_MODELS = {NMOS, PMOS, "rppd", "cap_cmim"}

@@ -59,7 +59,20 @@ def test_a_low_edge_above_the_band_also_fails_kvco():
     """The map is held below 0.3 V, so a flat piece at 1.5001 GHz lies inside the band: a zero slope."""
     _, _, margins = size.score({"tt": corner(curve=[1.5001, 1.5001, 1.58, 1.7, 1.82, 1.95, 1.95])}, LIMITS,
                                WEIGHTS)
-    assert margins["tt"]["kvco_ratio"] == pytest.approx((3 - 1000) / 3, rel=1e-12)
+    assert margins["tt"]["kvco_ratio"] == size.ROW_FLOOR
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_kvco_of_1000_ranks_above_no_oscillation(order):
+    flat = {"tt": corner(curve=[1.5001, 1.5001, 1.58, 1.7, 1.82, 1.95, 1.95])}
+    silent = {"tt": corner(), "ss_cold": {"oscillates": False}}
+    values = [size.score(trial, LIMITS, WEIGHTS)[0] for trial in (flat, silent)[::order]]
+    assert values[::order] == [size.ROW_FLOOR, size.NO_OSCILLATION]
+
+
+def test_a_row_missed_by_less_than_its_limit_keeps_its_margin():
+    _, _, margins = size.score({"tt": corner(swing=0.3)}, LIMITS, WEIGHTS)
+    assert margins["tt"]["swing_mvpp"] == pytest.approx(-0.999, rel=1e-9)
 
 
 @pytest.mark.parametrize("curve, ratio", [(KVCO_3_001, 3.001), (KVCO_2_999, 2.999)])
@@ -133,15 +146,15 @@ def test_a_missing_space_file_fails(tmp_path):
 def test_apply_sets_the_derived_sizes():
     base = sizes.load(SIZES)
     sz = size.apply(base, {"core.load.w_um": 60.0, "core.load.finger_w_um": 4.0, "core.tank.w_um": 12.345,
-                           "buffer.follower.model": netlist.NMOS})
+                           "buffer.follower.model": netlist.PMOS})
     assert sz["core"]["load"]["ng"] == 15
     assert (sz["core"]["mirror"]["w_um"], sz["core"]["mirror"]["ng"]) == (4.0, 1)
     assert sz["core"]["mirror"]["l_um"] == sz["core"]["load"]["l_um"]
     assert sz["core"]["tank"]["w_um"] == sz["core"]["tank"]["l_um"] == 12.35
-    assert sz["buffer"]["tail"]["model"] == sz["buffer"]["mirror"]["model"] == netlist.NMOS
-    assert sz["buffer"]["bias"]["vbb_v"] == size.FOLLOWER_VBB_V[netlist.NMOS]
+    assert sz["buffer"]["tail"]["model"] == sz["buffer"]["mirror"]["model"] == netlist.PMOS
+    assert sz["buffer"]["bias"]["vbb_v"] == size.FOLLOWER_VBB_V[netlist.PMOS]
     # the base is left as it was
-    assert base["core"]["load"]["w_um"] == 56.7
+    assert base == sizes.load(SIZES)
 
 
 def test_a_variable_the_sizes_do_not_have_fails():
@@ -229,7 +242,7 @@ def test_write_puts_every_number_back_and_keeps_the_comments(tmp_path):
     path = tmp_path / "vco.toml"
     path.write_text(SIZES.read_text())
     sz = size.apply(sizes.load(SIZES), {"gyrator.m1.w_um": 71.234, "core.tuning.k": 15.5,
-                                        "buffer.follower.model": netlist.NMOS})
+                                        "buffer.follower.model": netlist.PMOS})
     size.write(path, sz, "study method, seed 1, trial 3")
     text = path.read_text()
     assert text.splitlines()[0] == "# sizes from hopline size: study method, seed 1, trial 3"
@@ -255,3 +268,64 @@ def test_write_adds_and_drops_the_isolbox(tmp_path):
     size.write(path, plain, "without")
     assert tomllib.loads(path.read_text()) == plain
     assert path.read_text().count("\n\n\n") == SIZES.read_text().count("\n\n\n")
+
+
+def _trial(bulk, value, pruned=False):
+    dist = {size.BULK: optuna.distributions.CategoricalDistribution(["vss", "isolbox"])}
+    if pruned:
+        return optuna.trial.create_trial(params={size.BULK: bulk}, distributions=dist,
+                                          state=optuna.trial.TrialState.PRUNED, intermediate_values={0: value})
+    return optuna.trial.create_trial(params={size.BULK: bulk}, distributions=dist, value=value)
+
+
+@pytest.mark.parametrize("order", [(-3.2, -2.9), (-2.9, -3.2)])
+def test_the_best_of_each_bulk_option_in_either_order(order):
+    s = in_memory(1)
+    for value in order:
+        s.add_trial(_trial("vss", value, pruned=True))
+    s.add_trial(_trial("isolbox", -3.5, pruned=True))
+    s.add_trial(_trial("isolbox", -0.4))
+    best = size.best_by(s, size.BULK)
+    assert size.value_of(best["vss"]) == -2.9
+    assert size.value_of(best["isolbox"]) == -0.4
+
+
+def test_a_failed_trial_is_never_the_best_of_its_option():
+    s = in_memory(1)
+    s.add_trial(_trial("vss", -3.0, pruned=True))
+    s.add_trial(optuna.trial.create_trial(
+        params={size.BULK: "vss"}, state=optuna.trial.TrialState.FAIL,
+        distributions={size.BULK: optuna.distributions.CategoricalDistribution(["vss", "isolbox"])}))
+    assert size.best_by(s, size.BULK)["vss"].state == optuna.trial.TrialState.PRUNED
+
+
+def test_a_bulk_option_outside_the_space_starts_from_its_first_choice(tmp_path):
+    path = tmp_path / "space.toml"
+    path.write_text(SPACE.read_text().replace('choices = ["vss", "isolbox"]', 'choices = ["isolbox"]'))
+    values = size.start_values(sizes.load(SIZES), size.load_space(path))
+    assert values[size.BULK] == "isolbox"
+
+
+def test_show_writes_the_trial_it_ran_and_refuses_a_missing_one(tmp_path, capsys):
+    path = tmp_path / "vco.toml"
+    path.write_text(SIZES.read_text())
+    common = ["--corners", "tt", "--workers", "1", "--run-dir", str(tmp_path), "--sizes", str(path),
+              "--limits", str(ROOT / "signoff" / "vco.limits.toml"), "--config", str(CONFIG)]
+    size.main(["--trials", "1"] + common)
+    assert size.main(["--show", "5"] + common) == 2
+    assert size.main(["--show", "0", "--write"] + common) == 0
+    out = capsys.readouterr().out
+    assert "score " in out and "worst corner tt" in out
+    first = path.read_text().splitlines()[0]
+    assert first.startswith("# sizes from hopline size: study method, seed 11, trial 0 through both stages, score ")
+    base = sizes.load(SIZES)
+    assert tomllib.loads(path.read_text()) == size.apply(base, size.start_values(base, size.load_space(SPACE)))
+
+
+@pytest.mark.parametrize("w_um, finger_w_um", [(77.923, 4.443), (69.029, 3.142), (60.0, 4.0)])
+def test_every_finger_is_on_the_10_nm_grid(w_um, finger_w_um):
+    sz = size.apply(sizes.load(SIZES), {"gyrator.m1.w_um": w_um, "gyrator.m1.finger_w_um": finger_w_um})
+    m1 = sz["gyrator"]["m1"]
+    finger_nm = m1["w_um"] * 1000 / m1["ng"]
+    assert finger_nm == pytest.approx(round(finger_nm / 10) * 10, abs=1e-6)
+    assert m1["w_um"] == pytest.approx(w_um, rel=0.01)

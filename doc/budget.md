@@ -41,3 +41,19 @@ three corners) and 6 AC runs of the buffer bench. It was not timed on 2 cores.
 `make modes-runs` on the tree of the commit that adds "The oscillation modes of the core", one run on
 8 cores with `WORKERS=8`, took 142.7 s. It makes 121 operating points of `hopline modes` one after
 another (each about 0.6 s), 23 kicked transients and 7 transients of the core bench.
+
+## The sizing loop
+
+Runs on the tree of the commit that adds the runs of "The sizing loop", one run each, on 8 cores.
+Three of them shared the machine, so their times are upper bounds.
+
+| what | workers | wall clock | per trial |
+|---|---|---|---|
+| attempt 5, `hopline size --workers 8`, 800 trials, all pruned, alone on the machine | 8 | 20 min 21 s | 1.5 s |
+| attempt 6, `make size-isolbox WORKERS=3`, 300 trials, all pruned, beside the comparison | 3 | 16 min 18 s | 3.3 s |
+| `make size-compare WORKERS=5`, the method's 80 trials, all pruned, beside attempt 6 | 5 | 2 min 46 s | 2.1 s |
+| the same, the baseline's 80 trials, 544 transient runs, partly beside attempt 6 | 5 | 21 min 13 s | 15.9 s |
+| `hopline size --show 722 --write`, both stages at fifteen corners, beside the comparison | 2 | about 4 min | |
+
+A transient stage of fifteen corners is fifteen runs of benches/size_tran.sp, 220 ns each. `make
+test` runs a smoke study of two trials at tt only, never the search.

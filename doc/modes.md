@@ -36,7 +36,9 @@ capacitance). The rppd's own capacitance to substrate, the follower's n-well to 
 non-quasi-static delay are left out. The kit's non-RF MOS model has no gate resistance. With M2 in
 an isolbox, an option of the sizing loop, M2's bulk is X and the isolated p-well's junction to its
 n-well hangs on X: the sum of the capacitances of the kit's six diodes between the two at the
-operating point. The committed sizes have M2's bulk at VSS, so every run below is without it.
+operating point. The runs below use the core's first sizes, kept in sizes/vco_first.toml, which
+`make modes-runs` reads; sizes/vco.toml has since taken the sizing loop's best near miss ("The sizing
+loop"). The first sizes have M2's bulk at VSS, so every run below is without it.
 
 The roots are the generalised eigenvalues of (G, -C), so that det(G + sC) = 0. The predicted
 frequency is the imaginary part of the growing pair over 2 pi.
@@ -113,30 +115,30 @@ Run: `make modes-runs` (build/modes/cm_VARIANT_VCTRL.txt for the model, build/mo
 and cmkick_ss_cold.txt for the transients). benches/core_cmkick.sp puts 4 fC into each of XP and XN
 at 1 ns and reads the growth of the common-mode swing from 6 to 10 ns and 14 to 18 ns, when the
 fast roots have died out and the differential mode, grown from rounding, is still under 0.04 mV.
-The midpoint rppd is the committed 4 um x 0.8 um, 4 um x 2 um, and 0.5 um x 196.7 um (the floating
+The midpoint rppd is the first sizes' 4 um x 0.8 um, 4 um x 2 um, and 0.5 um x 196.7 um (the floating
 midpoint of "The differential core and its buffers").
 
 | corner | midpoint | VCTRL (V) | predicted pair (1/ns) | kicked (1/ns) |
 |---|---|---|---|---|
-| tt | 69.3 Ohm, committed | 0.5 | -0.580 | -0.568 |
-| tt | 69.3 Ohm, committed | 0.6 | +0.056 | +0.028 |
-| tt | 69.3 Ohm, committed | 0.7 | +0.122 | +0.065 |
+| tt | 69.3 Ohm, first sizes | 0.5 | -0.580 | -0.568 |
+| tt | 69.3 Ohm, first sizes | 0.6 | +0.056 | +0.028 |
+| tt | 69.3 Ohm, first sizes | 0.7 | +0.122 | +0.065 |
 | tt | 147.1 Ohm | 0.5 | -0.859 | -0.731 |
 | tt | 147.1 Ohm | 0.6 | -0.277 | -0.302 |
 | tt | 147.1 Ohm | 0.7 | -0.269 | -0.309 |
 | tt | 100 kOhm | 0.5 | -0.347 | -0.352 |
 | tt | 100 kOhm | 0.6 | +0.340 | +0.033 |
 | tt | 100 kOhm | 0.7 | +0.295 | +0.065 |
-| ss_cold | 75.1 Ohm, committed | 0.6 | -0.503 | -0.503 |
-| ss_cold | 75.1 Ohm, committed | 0.65 | -0.353 | -0.372 |
-| ss_cold | 75.1 Ohm, committed | 0.7 | -0.641 | -0.658 |
+| ss_cold | 75.1 Ohm, first sizes | 0.6 | -0.503 | -0.503 |
+| ss_cold | 75.1 Ohm, first sizes | 0.65 | -0.353 | -0.372 |
+| ss_cold | 75.1 Ohm, first sizes | 0.7 | -0.641 | -0.658 |
 
 Model and transient agree in sign at every point. Where the common mode decays they agree within
 0.13 1/ns. With the midpoint at 100 kOhm the kicked common mode is already at 55 to 104 mVpp from 6 to 10 ns
 and grows only as far as its swing allows, so the two rates there compare in sign only.
 
 The common mode flips from growing to decaying as the midpoint rises from 69 to 147 Ohm at tt, VCTRL
-0.6 and 0.7 V, and grows again with the midpoint floating. The committed midpoint is too low at tt
+0.6 and 0.7 V, and grows again with the midpoint floating. The first sizes' midpoint is too low at tt
 from VCTRL 0.6 V. In the transients of "The differential core and its buffers" the common-mode
 ratio stayed under 1.0e-3 there all the same. Those runs start with 40 mV differential, so the
 differential mode, growing at 0.9 1/ns, takes the swing before the common mode, growing at
@@ -144,7 +146,7 @@ differential mode, growing at 0.9 1/ns, takes the swing before the common mode, 
 
 ## The fifteen corners
 
-Run: `make modes-runs` (build/modes/scan.txt), the committed sizes at VCTRL 0.4 to 0.8 V in 0.1 V
+Run: `make modes-runs` (build/modes/scan.txt), the first sizes at VCTRL 0.4 to 0.8 V in 0.1 V
 steps, 75 points.
 
 | corner | differential pair grows at VCTRL (V) | predicted f0 there (GHz) | common mode grows at (V) | cm_decay_ns above 30 at (V) |

@@ -2,10 +2,12 @@
 
 The core is two grounded gyrators (the gyrator paper, Fig. 1) joined by a series tank of two
 cap_cmim, with PMOS loads mirrored from a reference current, NMOS tuning current sources at VCTRL,
-and the tank midpoint tied to VSS by a low rppd. Two AC-coupled PMOS source followers buffer XP and
-XN. Both netlists, cells/vco_core.spice and cells/vco_buf.spice, are written by hopline.netlist from
-sizes/vco.toml (`make cells`). The sizes are the starting point of an unoptimised search, figures
-to start from and not a design; the sizing loop replaces them. Neither cell has a layout yet.
+and the tank midpoint tied to VSS by a low rppd. Two AC-coupled source followers buffer XP and XN,
+PMOS in the first sizes and NMOS in the sizing loop's best near miss. Both netlists, cells/vco_core.spice and cells/vco_buf.spice, are written by hopline.netlist from
+sizes/vco.toml (`make cells`). The runs below used the core's first sizes, the starting point of an
+unoptimised search, now kept in sizes/vco_first.toml, which `make core-runs` reads. sizes/vco.toml
+has since taken the sizing loop's best near miss ("The sizing loop"), so the device sizes in the
+tables below are the first sizes'. Neither cell has a layout yet.
 
 ## The core
 
@@ -84,7 +86,9 @@ body effect. They cost twice the input capacitance on each X, which lowers f0 by
 follower into a capacitive load shows a negative input conductance; the PMOS's, about -105 uS (a
 parallel -9.5 kOhm on each X), adds to the gyrator's negative resistance and must be in the
 small-signal model of the mode check. The transient and AC gains agree within 0.01 at each corner,
-which is the second simulation behind the gain figure.
+which is the second simulation behind the gain figure. The sizing loop weighs both types in every trial
+with the whole core, and its best near miss has NMOS followers ("The sizing loop"), which load X with
+about half the input capacitance.
 
 ## The bench
 
