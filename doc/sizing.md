@@ -109,14 +109,16 @@ attempt 6 holds it.
 `--write` puts it into the sizes file. Trial 722 of attempt 5 has the least shortfall of the 800.
 `hopline size --show 722 --write` wrote it into sizes/vco.toml with each finger on the 10 nm grid
 (M1 77.94 um in 18 fingers against the trial's 77.92 um, M2 69.08 um in 22 against 69.03 um), since
-the kit's PCells draw a finger off that grid off the 5 nm drawing grid. Nelder-Mead has not run, since it starts
-from a scored trial and there is none. That run's cheap stage finds
-the predicted frequency under 1.9 GHz at the map's high end at seven corners and the tuning source
-at ff_hot_wcs on the edge of saturation. Through the transient stage the core oscillates at every
+the trial's fingers put the gyrator's PCell shapes off the 5 nm drawing grid (DRC rule 3.1).
+Nelder-Mead has not run, since it starts from a scored trial and there is none. That run's cheap
+stage finds the predicted frequency under 1.9 GHz at the map's high end at seven corners and the
+tuning source at ff_hot_wcs on the edge of saturation. Through the transient stage the core oscillates at every
 point of every corner, with these figures.
 
 | corner | predicted f0 at Vtune 0.3 / 0.9 V (GHz) | f_min, f_max (GHz) | swing at Vtune 0.1 / 1.1 V (mVpp) | core current (mA) | KVCO ratio | common-mode ratio | least VDS - VDSAT (V) |
 |---|---|---|---|---|---|---|---|
+| tt | 1.414 / 1.913 | 1.361, 1.806 | 84 / 248 | 1.90 | 1000 | 6.0e-4 | 0.109 (tuning source) |
+| tt_cold | 1.427 / 1.932 | 1.379, 1.828 | 71 / 181 | 1.65 | 1000 | 2.5e-4 | 0.145 (tuning source) |
 | tt_hot | 1.367 / 1.843 | 1.300, 1.739 | 116 / 338 | 2.36 | 1000 | 0.0077 | 0.050 (tuning source) |
 | ss_cold | 1.316 / 1.785 | 1.305, 1.723 | 20 / 130 | 1.39 | 1000 | 2.3e-4 | 0.081 (load) |
 | ss_hot | 1.259 / 1.697 | 1.224, 1.630 | 80 / 267 | 2.06 | 1000 | 4.6e-4 | 0.093 (load) |
@@ -139,13 +141,15 @@ of the band reaches 1.9 GHz at ff_cold, ss_cold_bcs and ss_hot_bcs only (1.587 G
 the bottom is above 1.5 GHz at ss_cold_bcs (1.521 GHz), and the swing at Vtune 0.1 V is 20 to
 147 mVpp against 300 at every corner. A corner whose band stops inside 1.5 to 1.9 GHz has a flat
 segment where the map is held, and its KVCO ratio is 1000 by the row's definition. The score is
--1.0, the floor of a row's margin, at every corner but ff_cold and ss_hot_bcs.
+-1.0, the floor of a row's margin, which the KVCO ratio reaches at every corner but ff_cold and
+ss_hot_bcs.
 
 The core's first sizes, the starting point of "The differential core and its buffers", are kept in
 sizes/vco_first.toml and are trial 0 of every study. Through both stages (`hopline size --show 0` on
 attempt 5's journal) four corners stop oscillating at some point (ss_hot, ss_cold_bcs, ss_hot_bcs,
-sf_hot), so they score -2, as trial 0 of the comparison's baseline did. Their cheap stage finds 22 faults, the load or the tuning source
-out of saturation at the map's high end at eleven corners among them. Where they oscillate they span
+sf_hot), so they score -2, as trial 0 of the comparison's baseline did. Their cheap stage finds 22
+faults, the load or the tuning source out of saturation at the map's high end at eleven corners
+among them. Where they oscillate they span
 1.314 to 1.588 GHz at the bottom and 1.915 to 2.450 GHz at the top, with 72 to 114 mVpp at Vtune
 0.1 V. Trial 722 is the better start: it oscillates everywhere and keeps every device in
 saturation but the tuning source at ff_hot_wcs, at its edge, where the first sizes cover more of the
@@ -194,8 +198,8 @@ every point of every corner with the common-mode ratio at most 0.0072 and the co
 1.9 GHz. The isolbox gives a more even swing at the top of the map, 264 to 323 mVpp at every corner
 but ss_hot_bcs (106), and more at the cold corners (268 mVpp at ss_cold against trial 722's 130), but
 no more at the bottom. Its common mode grows at the high end of four cold corners in the cheap
-stage. Neither option meets the
-rows, so the core keeps M2's bulk at VSS, which sign-off checks in full.
+stage. Neither option meets the rows, so the core keeps M2's bulk at VSS, which sign-off checks in
+full.
 
 ## The method against plain TPE
 
