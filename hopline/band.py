@@ -1,7 +1,6 @@
 import argparse
 import numbers
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -73,12 +72,7 @@ def check(name, table):
 def read(path):
     """{corner: Curve} of a points file, one table a corner."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BandError(f"{path}: no such points file") from None
-    except tomllib.TOMLDecodeError as err:
-        raise BandError(f"{path}: not readable as TOML: {err}") from None
+    data = corners.read_toml(path, "points file", BandError)
     if not data:
         raise BandError(f"{path}: no corners")
     try:

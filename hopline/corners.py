@@ -60,14 +60,16 @@ def get(name, path=LIMITS):
     return corners[name]
 
 
-def read_toml(path, what):
+def read_toml(path, what, error=None):
+    """A TOML file's tables, or error (CornerError by default) for a missing or garbled file."""
+    error = error or CornerError
     path = Path(path)
     try:
         return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise CornerError(f"{path}: no such {what}") from None
+        raise error(f"{path}: no such {what}") from None
     except tomllib.TOMLDecodeError as err:
-        raise CornerError(f"{path}: not readable as TOML: {err}") from None
+        raise error(f"{path}: not readable as TOML: {err}") from None
 
 
 def spec_rows(path=CONFIG):

@@ -3,7 +3,6 @@ import copy
 import math
 import re
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -94,12 +93,7 @@ class Space:
 
 def load_space(path=SPACE):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SpaceError(f"{path}: no such space file") from None
-    except tomllib.TOMLDecodeError as err:
-        raise SpaceError(f"{path}: not readable as TOML: {err}") from None
+    data = corners.read_toml(path, "space file", SpaceError)
     study = data.get("study")
     if not isinstance(study, dict):
         raise SpaceError(f"{path}: study: missing")
