@@ -6,14 +6,14 @@ import numpy as np
 import optuna
 import pytest
 
-from hopline import corners, netlist, size, sizes, spice
+from hopline import corners, netlist, size, sizes, spice, stages, tuning_map
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizes" / "vco.toml"
 SPACE = ROOT / "sizes" / "vco.space.toml"
 CONFIG = ROOT / "signoff" / "vco.toml"
-LIMITS = size.limits(CONFIG)
-WEIGHTS = {row: 1.0 for row, _, _ in size.ROWS}
+LIMITS = stages.limits(CONFIG)
+WEIGHTS = {row: 1.0 for row, _, _ in stages.ROWS}
 
 # at CURVE_VTUNE_V: flat below the band, 0.87, 0.8, 0.8 and 0.87 GHz/V across it, flat above, KVCO 1.08
 CURVE = [1.45, 1.45, 1.58, 1.7, 1.82, 1.95, 1.95]
@@ -28,7 +28,7 @@ def corner(curve=CURVE, swing=350.0, current=5.0, cm=0.01):
 
 
 def test_a_corner_inside_every_limit_scores_above_zero():
-    value, worst, margins = size.score({"tt": corner()}, LIMITS, WEIGHTS)
+    value, worst, margins = stages.score({"tt": corner()}, LIMITS, WEIGHTS)
     assert value > 0
     # the least margin is the band's high edge, (1.95 - 1.9) / 1.9
     assert value == pytest.approx(0.05 / 1.9, rel=1e-9)
@@ -49,7 +49,7 @@ def test_a_corner_inside_every_limit_scores_above_zero():
     (corner(curve=KVCO_2_999), "kvco_ratio", True),
 ])
 def test_each_limit_from_either_side(figures, row, inside):
-    value, _, margins = size.score({"tt": figures}, LIMITS, WEIGHTS)
+    value, _, margins = stages.score({"tt": figures}, LIMITS, WEIGHTS)
     assert (margins["tt"][row] >= 0) == inside
     if not inside:
         assert value < 0
@@ -57,53 +57,53 @@ def test_each_limit_from_either_side(figures, row, inside):
 
 def test_a_low_edge_above_the_band_also_fails_kvco():
     """The map is held below 0.3 V, so a flat piece at 1.5001 GHz lies inside the band: a zero slope."""
-    _, _, margins = size.score({"tt": corner(curve=[1.5001, 1.5001, 1.58, 1.7, 1.82, 1.95, 1.95])}, LIMITS,
+    _, _, margins = stages.score({"tt": corner(curve=[1.5001, 1.5001, 1.58, 1.7, 1.82, 1.95, 1.95])}, LIMITS,
                                WEIGHTS)
-    assert margins["tt"]["kvco_ratio"] == size.ROW_FLOOR
+    assert margins["tt"]["kvco_ratio"] == stages.ROW_FLOOR
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_a_kvco_of_1000_ranks_above_no_oscillation(order):
     flat = {"tt": corner(curve=[1.5001, 1.5001, 1.58, 1.7, 1.82, 1.95, 1.95])}
     silent = {"tt": corner(), "ss_cold": {"oscillates": False}}
-    values = [size.score(trial, LIMITS, WEIGHTS)[0] for trial in (flat, silent)[::order]]
-    assert values[::order] == [size.ROW_FLOOR, size.NO_OSCILLATION]
+    values = [stages.score(trial, LIMITS, WEIGHTS)[0] for trial in (flat, silent)[::order]]
+    assert values[::order] == [stages.ROW_FLOOR, stages.NO_OSCILLATION]
 
 
 def test_a_row_missed_by_less_than_its_limit_keeps_its_margin():
-    _, _, margins = size.score({"tt": corner(swing=0.3)}, LIMITS, WEIGHTS)
+    _, _, margins = stages.score({"tt": corner(swing=0.3)}, LIMITS, WEIGHTS)
     assert margins["tt"]["swing_mvpp"] == pytest.approx(-0.999, rel=1e-9)
 
 
 @pytest.mark.parametrize("curve, ratio", [(KVCO_3_001, 3.001), (KVCO_2_999, 2.999)])
 def test_the_kvco_cases_on_each_side_of_the_limit(curve, ratio):
-    assert size.band.kvco_ratio(size.curve(corner(curve=curve)), 1.5, 1.9) == pytest.approx(ratio, rel=1e-9)
-    value, _, _ = size.score({"tt": corner(curve=curve)}, LIMITS, WEIGHTS)
+    assert stages.band.kvco_ratio(stages.curve(corner(curve=curve)), 1.5, 1.9) == pytest.approx(ratio, rel=1e-9)
+    value, _, _ = stages.score({"tt": corner(curve=curve)}, LIMITS, WEIGHTS)
     assert (value < 0) == (ratio > 3)
 
 
 def test_a_corner_that_does_not_oscillate_is_the_worst():
-    value, worst, _ = size.score({"tt": corner(), "ss_cold": {"oscillates": False}}, LIMITS, WEIGHTS)
-    assert (value, worst) == (size.NO_OSCILLATION, "ss_cold")
+    value, worst, _ = stages.score({"tt": corner(), "ss_cold": {"oscillates": False}}, LIMITS, WEIGHTS)
+    assert (value, worst) == (stages.NO_OSCILLATION, "ss_cold")
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_unequal_corners_in_either_order_give_the_same_worst(order):
     figures = [("tt", corner(swing=304.0)), ("ss_cold", corner(swing=301.0)), ("ff_hot", corner(swing=303.0))]
-    value, worst, _ = size.score(dict(figures[::order]), LIMITS, WEIGHTS)
+    value, worst, _ = stages.score(dict(figures[::order]), LIMITS, WEIGHTS)
     assert worst == "ss_cold"
     assert value == pytest.approx(1.0 / 300.0, rel=1e-9)
 
 
 def test_a_weight_scales_its_row():
-    _, _, margins = size.score({"tt": corner(swing=330.0)}, LIMITS, dict(WEIGHTS, swing_mvpp=2.0))
+    _, _, margins = stages.score({"tt": corner(swing=330.0)}, LIMITS, dict(WEIGHTS, swing_mvpp=2.0))
     assert margins["tt"]["swing_mvpp"] == pytest.approx(2 * 30.0 / 300.0, rel=1e-9)
 
 
 def test_the_space_file_loads():
     space = size.load_space(SPACE)
     assert space.trials > 0 and space.variables
-    assert set(space.weights) == {row for row, _, _ in size.ROWS}
+    assert set(space.weights) == {row for row, _, _ in stages.ROWS}
 
 
 GOOD_SPACE = """
@@ -165,24 +165,24 @@ def test_a_variable_the_sizes_do_not_have_fails():
 def test_the_map_is_linear_between_its_ends_and_held_outside():
     sz = sizes.load(SIZES)
     k, top = sz["core"]["tuning"]["k"], sz["core"]["tuning"]["ratio_top"]
-    gm = size.gm_targets_s(sz, 5000.0, [0.1, 0.3, 0.6, 0.9, 1.1])
+    gm = tuning_map.gm_targets_s(sz, 5000.0, [0.1, 0.3, 0.6, 0.9, 1.1])
     assert gm == pytest.approx(np.array([1, 1, (1 + top) / 2, top, top]) * k / 5000.0, rel=1e-12)
 
 
 def test_vctrl_for_a_gm_in_and_out_of_the_sweep():
     swept = {"vctrl_v": np.linspace(0.2, 1.2, 11), "m2.gm_s": np.array([0, 1, 2, 3, 4, 5, 6, 7, 8, 7.5, 7]) * 1e-3}
-    assert size.vctrl_for(swept, [2.5e-3, 7e-3]) == pytest.approx([0.45, 0.9], rel=1e-12)
+    assert tuning_map.vctrl_for(swept, [2.5e-3, 7e-3]) == pytest.approx([0.45, 0.9], rel=1e-12)
     with pytest.raises(ValueError, match="outside"):
-        size.vctrl_for(swept, [8.5e-3])
+        tuning_map.vctrl_for(swept, [8.5e-3])
 
 
 def test_a_run_that_prints_no_figure_is_a_failed_trial(tmp_path, monkeypatch):
     def no_figure(*args, **kwargs):
         raise spice.SpiceError("the run printed no figure")
-    monkeypatch.setattr(size.spice, "run", no_figure)
+    monkeypatch.setattr(tuning_map.spice, "run", no_figure)
     sz = sizes.check(sizes.load(SIZES), "sizes/vco.toml")
-    with pytest.raises(size.TrialError, match="printed no figure"):
-        size.sweep(corners.get("tt", ROOT / "signoff" / "vco.limits.toml"), sz, "sizes/vco.toml", tmp_path)
+    with pytest.raises(tuning_map.TrialError, match="printed no figure"):
+        tuning_map.sweep(corners.get("tt", ROOT / "signoff" / "vco.limits.toml"), sz, "sizes/vco.toml", tmp_path)
 
 
 class FakeEvaluator:
@@ -198,7 +198,7 @@ class FakeEvaluator:
 
     def transient(self, sz, figures=None):
         if self.fail_transient:
-            raise size.TrialError("tt: transient: the run printed no figure")
+            raise tuning_map.TrialError("tt: transient: the run printed no figure")
         self.transient_runs += 1
         w = sz["gyrator"]["m1"]["w_um"]
         return (60 - w) / 60, "tt", {"tt": {"swing_mvpp": (60 - w) / 60}}, {}
@@ -234,8 +234,8 @@ def test_the_first_trial_is_the_committed_sizes():
 
 def test_pruned_trials_rank_by_their_shortfall():
     near, far = {"tt": {"violation": 0.1}, "ss_cold": {"violation": 0.0}}, {"tt": {"violation": 0.3}}
-    assert size.cheap_value(near) > size.cheap_value(far)
-    assert size.cheap_value(near) < size.NO_OSCILLATION
+    assert stages.cheap_value(near) > stages.cheap_value(far)
+    assert stages.cheap_value(near) < stages.NO_OSCILLATION
 
 
 def test_write_puts_every_number_back_and_keeps_the_comments(tmp_path):

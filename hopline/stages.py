@@ -1,0 +1,262 @@
+import math
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from hopline import band, core, corners, modes, netlist, spice, trace
+from hopline.tuning_map import (MAP_HIGH_V, MAP_LOW_V, TrialError, gm_targets_s, load_current_ma, margins_v,
+                                op_at, sweep, vctrl_for, with_load)
+
+TRAN_DECK = Path("benches/size_tran.sp")
+
+# the transient's points through the map; 0.1 and 1.1 V carry the currents of 0.3 and 0.9 V
+TRAN_VTUNE_V = (0.1, 0.45, 0.6, 0.75, 1.1)
+CURVE_VTUNE_V = (0.1, 0.3, 0.45, 0.6, 0.75, 0.9, 1.1)
+
+# the transient: the first point held for R21's settling, then each later point
+FIRST_HOLD_NS, HOLD_NS, WINDOW_NS, RAMP_NS = 100.0, 30.0, 20.0, 1.0
+IC_MV = 40
+
+# the cheap stage: the predicted frequency runs about 1% above a kicked transient and up to 13% above
+# the settled oscillation (doc/modes.md), so the band's low edge is allowed that much
+PREDICTED_LOW_SLACK = 1.15
+
+# a score for a trial that does not oscillate somewhere, below any row's margin
+NO_OSCILLATION = -2.0
+# a row's margin is held here, so that a KVCO ratio of 1000 (-332) cannot rank below no oscillation
+ROW_FLOOR = -1.0
+
+# the cheap stage's shortfalls are normalised by these; an unreachable map counts as a wide miss
+SIGMA_SCALE_PER_NS = 1.0
+MARGIN_SCALE_V = 0.1
+UNREACHABLE_VIOLATION = 4.0
+
+# rows the score is taken over: (row, figure, bound)
+ROWS = (("band_pump_low_ghz", "f_min_pump_ghz", "max"), ("band_pump_high_ghz", "f_max_pump_ghz", "min"),
+        ("band_low_ghz", "f_min_ghz", "max"), ("band_high_ghz", "f_max_ghz", "min"),
+        ("swing_mvpp", "swing_min_mvpp", "min"), ("core_current_ma", "i_core_max_ma", "max"),
+        ("kvco_ratio", "kvco_ratio", "max"), ("cm_ratio", "cm_ratio_max", "max"))
+
+
+def cheap(corner, sz, source, folder, low_ghz, high_ghz):
+    """The cheap stage at one corner: (faults, figures) from the sweep and the modes at the map's ends.
+
+    figures["violation"] sums each check's shortfall, normalised, so that a pruned trial tells the sampler
+    how far it missed.
+    """
+    follower_pmos = sz["buffer"]["follower"]["model"] == netlist.PMOS
+    try:
+        i_load_ma = load_current_ma(corner, sz, source, folder)
+    except ValueError as err:
+        return [f"{corner.name}: {err}"], {"violation": UNREACHABLE_VIOLATION}
+    sz = with_load(sz, i_load_ma)
+    swept = sweep(corner, sz, source, folder)
+    try:
+        vctrl = vctrl_for(swept, gm_targets_s(sz, swept["ref_ohm"], (MAP_LOW_V, MAP_HIGH_V)))
+        tran_vctrl = vctrl_for(swept, gm_targets_s(sz, swept["ref_ohm"], TRAN_VTUNE_V))
+    except ValueError as err:
+        return [f"{corner.name}: {err}"], {"violation": UNREACHABLE_VIOLATION}
+    faults, shortfalls = [], []
+    figures = {"vctrl_v": vctrl, "tran_vctrl_v": tran_vctrl, "i_load_ma": i_load_ma,
+               "vx_ic_v": float(np.interp(tran_vctrl[0], swept["vctrl_v"], swept["vx_v"]))}
+    for end, v in zip(("low", "high"), vctrl):
+        op = op_at(swept, v)
+        try:
+            _, found, problems = modes.solve(op, follower_pmos)
+        except (modes.ModesError, np.linalg.LinAlgError) as err:
+            raise TrialError(f"{corner.name}: modes at the map's {end} end: {err}") from None
+        faults += [f"{corner.name}, map {end} end: {p}" for p in problems]
+        margins = margins_v(op)
+        least = min(margins, key=margins.get)
+        if margins[least] < figures.get("least_margin_v", math.inf):
+            figures["least_margin_v"], figures["least_margin_device"] = margins[least], f"{least}, map {end} end"
+        short = {dev: m for dev, m in margins.items() if m <= 0}
+        if short:
+            faults.append(f"{corner.name}, map {end} end: out of saturation: "
+                          + ", ".join(f"{d} {m:.3f} V" for d, m in short.items()))
+        f = found.get("f_predicted_ghz")
+        if f is not None:
+            figures[f"f_predicted_{end}_ghz"] = f
+            if end == "low" and f > low_ghz * PREDICTED_LOW_SLACK:
+                faults.append(f"{corner.name}: predicted f0 at the map's low end {f:.3f} GHz is above "
+                              f"{low_ghz * PREDICTED_LOW_SLACK:.3f} GHz")
+            if end == "high" and f < high_ghz:
+                faults.append(f"{corner.name}: predicted f0 at the map's high end {f:.3f} GHz is below "
+                              f"{high_ghz:g} GHz")
+
+        # shortfalls: the differential pair's damping, the common mode's growth, saturation, frequency
+        f_pair = found.get("dm_pair_ghz", 0.0)
+        shortfalls += [-found.get("dm_pair_sigma_per_ns", -1.0) / SIGMA_SCALE_PER_NS,
+                       found["cm_sigma_per_ns"] / SIGMA_SCALE_PER_NS,
+                       -min(margins.values()) / MARGIN_SCALE_V]
+        if end == "low":
+            shortfalls.append((f_pair - low_ghz * PREDICTED_LOW_SLACK) / low_ghz)
+        else:
+            shortfalls.append((high_ghz - f_pair) / high_ghz)
+    figures["violation"] = float(sum(max(0.0, x) for x in shortfalls))
+    return faults, figures
+
+
+def tran_deck(corner, sz, source, vctrl_points_v, vx_ic_v):
+    text = TRAN_DECK.read_text()
+    for line in ("* VCTRL steps", "* transient"):
+        if line not in text:
+            raise TrialError(f"{TRAN_DECK}: no '{line}' line")
+    pwl, t_ns = [], 0.0
+    for i, v in enumerate(vctrl_points_v):
+        if i:
+            pwl.append(f"{t_ns + RAMP_NS:g}n {v:.6g}")
+        else:
+            pwl.append(f"0 {v:.6g}")
+        t_ns += FIRST_HOLD_NS if i == 0 else HOLD_NS
+        pwl.append(f"{t_ns:g}n {v:.6g}")
+    text = text.replace("* VCTRL steps", f"vctrl vctrl 0 pwl({' '.join(pwl)})")
+    text = text.replace("* transient", f"tran 5p {t_ns:g}n")
+    deck = core.deck(corner, sz, source, vctrl_points_v[0], text)
+    # core.deck puts the core bench's .ic level in; this bench starts from the operating point's X
+    return deck.replace(f".param vx_ic={core.VX_IC_V:g} ", f".param vx_ic={vx_ic_v:.6g} ", 1), t_ns
+
+
+def windows_ns(count):
+    """(start, end) of each point's window, the last WINDOW_NS of its hold."""
+    out, t = [], 0.0
+    for i in range(count):
+        t += FIRST_HOLD_NS if i == 0 else HOLD_NS
+        out.append((t - WINDOW_NS, t))
+    return out
+
+
+def transient(corner, sz, source, folder, vctrl_points_v, vx_ic_v):
+    """Each point's trace figures from one transient through the map."""
+    text, _ = tran_deck(corner, sz, source, vctrl_points_v, vx_ic_v)
+    try:
+        spice.run(text, folder, ("i_core_mean_ma",))
+        columns = trace.read(Path(folder) / "size_tran.dat")
+    except (spice.SpiceError, trace.TraceError) as err:
+        raise TrialError(f"{corner.name}: transient: {err}") from None
+    points = []
+    for start_ns, end_ns in windows_ns(len(vctrl_points_v)):
+        keep = (columns["time"] >= start_ns * 1e-9) & (columns["time"] < end_ns * 1e-9)
+        points.append(trace.figures({name: values[keep] for name, values in columns.items()}))
+    return points
+
+
+def corner_figures(points):
+    """A corner's figures from the transient's points at TRAN_VTUNE_V, as the rows name them."""
+    f = [p.get("f0_ghz") for p in points]
+    oscillates = all(p["oscillates"] for p in points)
+    out = {"oscillates": oscillates,
+           "swing_points_mvpp": [p["swing_mvpp"] for p in points],
+           "swing_min_mvpp": min(p["swing_mvpp"] for p in points),
+           "i_core_max_ma": max(p["i_core_ma"] for p in points),
+           "cm_ratio_max": max(p["cm_ratio"] for p in points)}
+    if oscillates:
+        by_vtune = dict(zip(TRAN_VTUNE_V, f))
+        by_vtune[MAP_LOW_V], by_vtune[MAP_HIGH_V] = by_vtune[0.1], by_vtune[1.1]
+        out["curve"] = [by_vtune[v] for v in CURVE_VTUNE_V]
+    return out
+
+
+def curve(figures):
+    n = len(CURVE_VTUNE_V)
+    return band.check("corner", {"vtune_v": list(CURVE_VTUNE_V), "f_ghz": figures["curve"],
+                                 "swing_mvpp": [figures["swing_min_mvpp"]] * n,
+                                 "i_core_ma": [figures["i_core_max_ma"]] * n})
+
+
+def score(per_corner, limits, weights):
+    """(score, worst corner, {corner: {row: margin}}): the worst corner's least weighted normalised margin."""
+    margins = {}
+    for name, figures in per_corner.items():
+        if not figures["oscillates"]:
+            margins[name] = {"oscillation": NO_OSCILLATION}
+            continue
+        c = curve(figures)
+        found = dict(figures)
+        found["f_min_ghz"], found["f_max_ghz"] = band.band(c, band.VTUNE_FULL_V)
+        found["f_min_pump_ghz"], found["f_max_pump_ghz"] = band.band(c, band.VTUNE_PUMP_V)
+        found["kvco_ratio"] = band.kvco_ratio(c, limits["band_low_ghz"], limits["band_high_ghz"])
+        margins[name] = {}
+        for row, figure, bound in ROWS:
+            limit = limits[row]
+            m = (limit - found[figure]) / limit if bound == "max" else (found[figure] - limit) / limit
+            margins[name][row] = max(ROW_FLOOR, weights.get(row, 1.0) * m)
+    least = {name: min(m.values()) for name, m in margins.items()}
+    worst = min(least, key=lambda name: (least[name], name))
+    return least[worst], worst, margins
+
+
+def limits(config=corners.CONFIG):
+    found = band.limits(config)
+    found.update({"swing_mvpp": corners.spec_bound("swing_mvpp", "min", config),
+                  "core_current_ma": corners.spec_bound("core_current_ma", "max", config),
+                  "cm_ratio": corners.spec_bound("cm_ratio", "max", config)})
+    return found
+
+
+def _cheap_job(job):
+    return cheap(*job)
+
+
+def _tran_job(job):
+    corner, sz, source, folder, mapped = job
+    if mapped is None:
+        # the baseline has no cheap stage, so its sweeps run here for the map alone
+        try:
+            i_load_ma = load_current_ma(corner, sz, source, folder)
+            swept = sweep(corner, with_load(sz, i_load_ma), source, folder)
+            vctrl = vctrl_for(swept, gm_targets_s(sz, swept["ref_ohm"], TRAN_VTUNE_V))
+        except ValueError:
+            return None
+        mapped = {"tran_vctrl_v": vctrl, "i_load_ma": i_load_ma,
+                  "vx_ic_v": float(np.interp(vctrl[0], swept["vctrl_v"], swept["vx_v"]))}
+    return transient(corner, with_load(sz, mapped["i_load_ma"]), source, folder, mapped["tran_vctrl_v"],
+                     mapped["vx_ic_v"])
+
+
+class Evaluator:
+    """Both stages of a trial over every corner, in a pool of workers, one folder each."""
+
+    def __init__(self, corner_list, source, run_dir, workers, config=corners.CONFIG, weights=None):
+        self.corners = corner_list
+        self.source = source
+        self.run_dir = Path(run_dir)
+        self.workers = workers
+        self.limits = limits(config)
+        self.weights = weights or {}
+        self.transient_runs = 0
+        self.pool = ProcessPoolExecutor(max_workers=workers) if workers > 1 else None
+
+    def _map(self, fn, jobs):
+        return list(self.pool.map(fn, jobs)) if self.pool else [fn(j) for j in jobs]
+
+    def _folder(self, corner):
+        return self.run_dir / "corners" / corner.name
+
+    def cheap(self, sz):
+        jobs = [(c, sz, self.source, self._folder(c), self.limits["band_pump_low_ghz"],
+                 self.limits["band_pump_high_ghz"]) for c in self.corners]
+        results = self._map(_cheap_job, jobs)
+        faults = [f for problems, _ in results for f in problems]
+        return faults, {c.name: fig for c, (_, fig) in zip(self.corners, results)}
+
+    def transient(self, sz, cheap_figures=None):
+        """(score, worst corner, margins, figures); a corner whose map M2 cannot reach does not oscillate."""
+        jobs = [(c, sz, self.source, self._folder(c), (cheap_figures or {}).get(c.name)) for c in self.corners]
+        results = self._map(_tran_job, jobs)
+        self.transient_runs += sum(r is not None for r in results)
+        per_corner = {c.name: corner_figures(points) if points is not None else {"oscillates": False}
+                      for c, points in zip(self.corners, results)}
+        return score(per_corner, self.limits, self.weights) + (per_corner,)
+
+    def close(self):
+        if self.pool:
+            self.pool.shutdown()
+
+
+def cheap_value(figures):
+    """A pruned trial's value: below any scored one, a smaller shortfall ranking higher, so that TPE learns."""
+    return NO_OSCILLATION - sum(f["violation"] for f in figures.values()) / len(figures)
+
+

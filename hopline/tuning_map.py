@@ -1,0 +1,163 @@
+import copy
+from pathlib import Path
+
+import numpy as np
+
+from hopline import core, modes, spice, trace
+
+SWEEP_DECK = Path("benches/size_sweep.sp")
+
+# the sweep of VCTRL that maps each corner's gm2 targets onto gate voltages
+VCTRL_START_V, VCTRL_STOP_V, VCTRL_STEP_V = 0.2, 1.2, 0.005
+
+# The loads are fed from the constant-gm reference as well, so each corner's load current is the one that
+# gives M1 the gm k_load / R; it is found on a sweep of the load current with VCTRL held here.
+LOAD_START_MA, LOAD_STOP_MA, LOAD_STEPS = 0.02, 1.5, 148
+LOAD_SWEEP_VCTRL_V = 0.5
+
+# the map's ends, held outside
+MAP_LOW_V, MAP_HIGH_V = 0.3, 0.9
+
+
+class TrialError(RuntimeError):
+    """A simulation of the trial failed or printed no figure: a failed trial, never a score."""
+
+
+def gm_targets_s(sz, ref_ohm, vtune_v):
+    """M2's gm at each Vtune: ratio(Vtune) K / R, the ratio 1 at 0.3 V, ratio_top at 0.9 V, clamped outside."""
+    tuning = sz["core"]["tuning"]
+    v = np.clip(np.asarray(vtune_v, dtype=float), MAP_LOW_V, MAP_HIGH_V)
+    ratio = 1 + (tuning["ratio_top"] - 1) * (v - MAP_LOW_V) / (MAP_HIGH_V - MAP_LOW_V)
+    return ratio * tuning["k"] / ref_ohm
+
+
+def _bench_params(sz):
+    rf, damping, gate = sz["gyrator"]["rf"], sz["core"]["damping"], sz["buffer"]["gate"]
+    ref = sz["core"]["tuning"]
+    return (f".param c_load={modes.C_LOAD_F:g} rf_w={rf['w_um']:g}u rf_l={rf['l_um']:g}u rf_b={rf['b']}\n"
+            f".param damping_w={damping['w_um']:g}u damping_l={damping['l_um']:g}u damping_b={damping['b']}\n"
+            f".param gate_w={gate['w_um']:g}u gate_l={gate['l_um']:g}u gate_b={gate['b']}\n"
+            f".param ref_w={ref['reference_w_um']:g}u ref_l={ref['reference_l_um']:g}u ref_b=0\n")
+
+
+def _paths(sz):
+    out = {}
+    for dev, (path, table) in modes.DEVICES.items():
+        cell, key = table.split(".")
+        model = sz[cell][key]["model"]
+        for q in modes.QUANTITIES:
+            out[f"{dev}.{q}"] = f"@n.{path}.n{model}[{q.rsplit('_', 1)[0]}]"
+    return out
+
+
+SWEEP_NODES = {"vx_v": "v(xp)", "vy_v": "v(xcore.yp)", "vout_v": "v(outp)", "i_vddc_a": "i(vddc)"}
+SWEEP_PASSIVES = ("rf_ohm", "damping_ohm", "gate_ohm", "ref_ohm", "tank_f", "coupling_f", "decoupling_f")
+
+
+def sweep(corner, sz, source, folder, swept_source="vctrl", start=VCTRL_START_V, stop=VCTRL_STOP_V,
+          step=VCTRL_STEP_V, vctrl_v=VCTRL_START_V):
+    """{name: array over the swept source} of every device figure and node, and the corner's passives."""
+    paths = _paths(sz)
+    vectors = list(SWEEP_NODES.values()) + list(paths.values())
+    if "isolbox" in sz["gyrator"]:
+        vectors += list(modes.ISOLBOX_DIODES)
+    probes = "i(vrf_probe) i(vdamping_probe) i(vgate_probe) i(vref_probe)"
+    text = SWEEP_DECK.read_text()
+    for line in ("* device figures", "* sweep output"):
+        if line not in text:
+            raise TrialError(f"{SWEEP_DECK}: no '{line}' line")
+    text = text.replace("* device figures", f"save {' '.join(vectors)} {probes}")
+    text = text.replace("* sweep output", f"dc {swept_source} {start:g} {stop:g} {step:g}\n"
+                                          f"wrdata size_sweep.dat {' '.join(vectors)}")
+    deck = core.deck(corner, sz, source, vctrl_v, text)
+    title, _, body = deck.partition("\n")
+    scale = "v-sweep" if swept_source.startswith("v") else "i-sweep"
+    try:
+        found = spice.run(f"{title}\n{_bench_params(sz)}{body}", folder, SWEEP_PASSIVES)
+        columns = read_columns(Path(folder) / "size_sweep.dat", [scale] + vectors)
+    except (spice.SpiceError, trace.TraceError) as err:
+        raise TrialError(f"{corner.name}: sweep of {swept_source}: {err}") from None
+    out = {name: found[name] for name in SWEEP_PASSIVES}
+    out["vctrl_v" if scale == "v-sweep" else "swept_a"] = columns[scale]
+    for name, vector in list(SWEEP_NODES.items()) + list(paths.items()):
+        out[name] = columns[vector]
+    if "isolbox" in sz["gyrator"]:
+        out["isolbox_f"] = sum(columns[d] for d in modes.ISOLBOX_DIODES)
+    return out
+
+
+def rising(x, y):
+    """x and y up to y's peak, with the steps where y does not rise left out."""
+    peak = int(np.argmax(y))
+    x, y = x[:peak + 1], y[:peak + 1]
+    keep = np.concatenate([[True], np.diff(y) > 0])
+    return x[keep], y[keep]
+
+
+def load_current_ma(corner, sz, source, folder):
+    """The load current at which M1's gm is k_load / R, R the reference rppd's at this corner."""
+    ratio = sz["core"]["load"]["w_um"] / sz["core"]["mirror"]["w_um"]
+    swept = sweep(corner, sz, source, folder, "ibp", LOAD_START_MA * 1e-3 / ratio, LOAD_STOP_MA * 1e-3 / ratio,
+                  (LOAD_STOP_MA - LOAD_START_MA) * 1e-3 / ratio / LOAD_STEPS, vctrl_v=LOAD_SWEEP_VCTRL_V)
+    target = sz["core"]["tuning"]["k_load"] / swept["ref_ohm"]
+    current, gm1 = rising(swept["swept_a"] * ratio, swept["m1.gm_s"])
+    if not gm1[0] <= target <= gm1[-1]:
+        raise ValueError(f"M1's gm target {target * 1e3:.3f} mS is outside {gm1[0] * 1e3:.3f} to "
+                         f"{gm1[-1] * 1e3:.3f} mS over a load current of {LOAD_START_MA:g} to {LOAD_STOP_MA:g} mA")
+    return float(np.interp(target, gm1, current)) * 1e3
+
+
+def with_load(sz, i_load_ma):
+    sz = copy.deepcopy(sz)
+    sz["core"]["bias"]["i_load_ma"] = i_load_ma
+    return sz
+
+
+def read_columns(path, names):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise trace.TraceError(f"{path}: no such file") from None
+    if len(lines) < 3:
+        raise trace.TraceError(f"{path}: fewer than two rows")
+    header = lines[0].split()
+    missing = [n for n in names if n not in header]
+    if missing:
+        raise trace.TraceError(f"{path}: no column {', '.join(missing)}")
+    try:
+        data = np.array([[float(w) for w in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise trace.TraceError(f"{path}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise trace.TraceError(f"{path}: rows of unequal length or values that are not finite")
+    return {n: data[:, header.index(n)] for n in names}
+
+
+def vctrl_for(swept, gm_s):
+    """The VCTRL at which M2's gm reaches each target, on the rising part of the sweep."""
+    rising_v, rising_gm = rising(swept["vctrl_v"], swept["m2.gm_s"])
+    out = []
+    for target in np.atleast_1d(gm_s):
+        if not rising_gm[0] <= target <= rising_gm[-1]:
+            raise ValueError(f"M2's gm target {target * 1e3:.3f} mS is outside {rising_gm[0] * 1e3:.3f} to "
+                             f"{rising_gm[-1] * 1e3:.3f} mS over VCTRL {VCTRL_START_V:g} to {VCTRL_STOP_V:g} V")
+        out.append(float(np.interp(target, rising_gm, rising_v)))
+    return out
+
+
+def op_at(swept, vctrl_v):
+    """The operating point at one VCTRL, interpolated between the sweep's steps."""
+    op = {name: float(np.interp(vctrl_v, swept["vctrl_v"], values))
+          for name, values in swept.items() if isinstance(values, np.ndarray)}
+    op.update({name: swept[name] for name in SWEEP_PASSIVES})
+    op["vctrl_v"] = vctrl_v
+    return op
+
+
+def margins_v(op):
+    """VDS - VDSAT of every device at an operating point."""
+    return {dev: abs(op[f"{dev}.vds_v"]) - abs(op[f"{dev}.vdss_v"]) for dev in modes.DEVICES
+            if not dev.endswith("mirror")}
+
+
