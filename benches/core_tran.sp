@@ -4,12 +4,13 @@ core_tran: the differential core with its buffers, 200 fF on each output, starte
 vddc vddc 0 {vdd}
 vdd vdd 0 {vdd}
 vctrl vctrl 0 {vctrl}
+vvar vvar 0 {vvar}
 vbb vbb 0 {vbb}
 ibp ibp 0 {i_load_ref}
 * i_tail_ref is negative for PMOS tails, so that the current is drawn out of ITAIL
 itail vdd itail {i_tail_ref}
 
-xcore xp xn vctrl ibp vddc 0 vco_core
+xcore xp xn vctrl vvar ibp vddc 0 vco_core
 xbuf xp xn outp outn vbb itail vdd 0 vco_buf
 cloadp outp 0 200f
 cloadn outn 0 200f

@@ -4,12 +4,13 @@ size_sweep: the core with its buffers swept over VCTRL, every device's small-sig
 vddc vddc 0 {vdd}
 vdd vdd 0 {vdd}
 vctrl vctrl 0 {vctrl}
+vvar vvar 0 {vvar}
 vbb vbb 0 {vbb}
 ibp ibp 0 {i_load_ref}
 * i_tail_ref is negative for PMOS tails, so that the current is drawn out of ITAIL
 itail vdd itail {i_tail_ref}
 
-xcore xp xn vctrl ibp vddc 0 vco_core
+xcore xp xn vctrl vvar ibp vddc 0 vco_core
 xbuf xp xn outp outn vbb itail vdd 0 vco_buf
 cloadp outp 0 {c_load}
 cloadn outn 0 {c_load}
@@ -23,6 +24,8 @@ xgate_probe gate_probe 0 0 rppd w={gate_w} l={gate_l} b={gate_b}
 vgate_probe gate_probe 0 0.1
 xref_probe ref_probe 0 0 rppd w={ref_w} l={ref_l} b={ref_b}
 vref_probe ref_probe 0 0.1
+
+* varactor probe
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
-size_tran: the core with its buffers, VCTRL stepped through the tuning map, 200 fF on each output, started from .ic on XP and XN
+size_tran: the core with its buffers, VCTRL and VVAR stepped through the tuning map, 200 fF on each output, started from .ic on XP and XN
 
-* supplies and bias, bench elements only; hopline.size writes VCTRL's steps under the next line
-* VCTRL steps
+* supplies and bias, bench elements only; hopline.stages writes VCTRL's and VVAR's steps under the next line
+* tuning steps
 vddc vddc 0 {vdd}
 vdd vdd 0 {vdd}
 vbb vbb 0 {vbb}
@@ -9,7 +9,7 @@ ibp ibp 0 {i_load_ref}
 * i_tail_ref is negative for PMOS tails, so that the current is drawn out of ITAIL
 itail vdd itail {i_tail_ref}
 
-xcore xp xn vctrl ibp vddc 0 vco_core
+xcore xp xn vctrl vvar ibp vddc 0 vco_core
 xbuf xp xn outp outn vbb itail vdd 0 vco_buf
 cloadp outp 0 200f
 cloadn outn 0 200f

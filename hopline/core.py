@@ -58,12 +58,17 @@ def bias(sz, source):
             "follower_pmos": int(buffer["follower"]["model"] == netlist.PMOS)}
 
 
-def deck(corner, sz, source, vctrl, bench_text):
-    """The bench with the corner, its figures and the cells put in after its title line."""
+def deck(corner, sz, source, vctrl, bench_text, vvar=None):
+    """The bench with the corner, its figures and the cells put in after its title line.
+
+    VVAR is the map's level at its low end unless given.
+    """
     netlists = "".join(make(sz, source) for make in netlist.CELLS.values())
     b = bias(sz, source)
+    if vvar is None:
+        vvar = sz["core"].get("tuning", {}).get("vvar_map_low_v", 0.0)
     head = (corners.header(corner)
-            + f".param vctrl={vctrl:g} vbb={b['vbb']:g} follower_pmos={b['follower_pmos']}\n"
+            + f".param vctrl={vctrl:g} vvar={vvar:g} vbb={b['vbb']:g} follower_pmos={b['follower_pmos']}\n"
             + f".param i_load_ref={b['i_load_ref']:g}m i_tail_ref={b['i_tail_ref']:g}m\n"
             + f".param vx_ic={VX_IC_V:g} ic_mv={IC_MV:g}\n"
             + netlists)

@@ -167,6 +167,12 @@ def half_circuit(op, mode, follower_pmos=True, c_load_f=C_LOAD_F):
     # tuning source, its gate on the ideal VCTRL
     net.mos("x", "0", "0", "0", dev["tune"])
 
+    # varactor, its drain, source and well on the held VVAR
+    if "varactor_f" in op:
+        if not op["varactor_f"] > 0:
+            raise ModesError(f"operating point: varactor_f = {op['varactor_f']} is not above zero")
+        net.capacitance("x", "0", op["varactor_f"])
+
     # The two sides share each mirror's diode. Its gate node is a virtual ground in differential mode;
     # in common mode each side sees half the diode and half the decoupling.
     if mode == "differential":
@@ -294,6 +300,15 @@ ISOLBOX_DIODES = tuple(f"@d.xcore.xgp.xiso.xdpwdnw.{d}[cd]" for d in
                        ("dinner", "dinneredge", "dinrevl", "dinrevlside", "dinrevh", "dincaparea"))
 
 
+# the varactor's gate capacitance with drain, source and bulk at AC ground, overlaps included
+VARACTOR_CHARGES = ("cgg", "cgsol", "cgdol")
+
+
+def varactor_lines(path="xcore.xvp"):
+    total = " + ".join(f"@n.{path}.nsg13_lv_pmos[{q}]" for q in VARACTOR_CHARGES)
+    return [f"let varactor_f = {total}", 'echo "varactor_f = $&varactor_f"']
+
+
 def isolbox_lines():
     return [f"let isolbox_f = {' + '.join(ISOLBOX_DIODES)}", 'echo "isolbox_f = $&isolbox_f"']
 
@@ -308,7 +323,7 @@ def figure_lines(dev, path, model):
     return lines
 
 
-def deck(corner, sz, source, vctrl_v, bench_text=None):
+def deck(corner, sz, source, vctrl_v, bench_text=None, vvar_v=None):
     bench_text = DECK.read_text() if bench_text is None else bench_text
     b = core.bias(sz, source)
     lines = []
@@ -317,29 +332,31 @@ def deck(corner, sz, source, vctrl_v, bench_text=None):
         lines += figure_lines(dev, path, sz[cell][key]["model"])
     if "isolbox" in sz["gyrator"]:
         lines += isolbox_lines()
+    if "varactor" in sz["core"]:
+        lines += varactor_lines()
     if "* device figures" not in bench_text:
         raise ModesError(f"{DECK}: no '* device figures' line for the device figures to go under")
     rf, damping, gate = sz["gyrator"]["rf"], sz["core"]["damping"], sz["buffer"]["gate"]
     params = (f".param c_load={C_LOAD_F:g} rf_w={rf['w_um']:g}u rf_l={rf['l_um']:g}u rf_b={rf['b']}\n"
               f".param damping_w={damping['w_um']:g}u damping_l={damping['l_um']:g}u damping_b={damping['b']}\n"
               f".param gate_w={gate['w_um']:g}u gate_l={gate['l_um']:g}u gate_b={gate['b']}\n")
-    text = core.deck(corner, sz, source, vctrl_v, bench_text.replace("* device figures", "\n".join(lines)))
+    text = core.deck(corner, sz, source, vctrl_v, bench_text.replace("* device figures", "\n".join(lines)), vvar_v)
     title, _, body = text.partition("\n")
     return f"{title}\n{params}{body}", b["follower_pmos"]
 
 
-def operating_point(corner, sz, source, folder, vctrl_v=None, i_tune_ma=None):
+def operating_point(corner, sz, source, folder, vctrl_v=None, i_tune_ma=None, vvar_v=None):
     """The operating point at a VCTRL, or at the VCTRL where the tuning source carries i_tune_ma (Newton on gm)."""
     if (vctrl_v is None) == (i_tune_ma is None):
         raise ModesError("give the tuning as one of a VCTRL voltage or a tuning current")
     if vctrl_v is not None:
-        text, follower_pmos = deck(corner, sz, source, vctrl_v)
+        text, follower_pmos = deck(corner, sz, source, vctrl_v, vvar_v=vvar_v)
         return spice.run(text, folder, names(sz)), follower_pmos
     if not i_tune_ma > 0:
         raise ModesError(f"tuning current {i_tune_ma:g} mA is not above zero")
     target_a, vctrl_v = i_tune_ma * 1e-3, VCTRL_START_V
     for _ in range(TUNE_STEPS):
-        text, follower_pmos = deck(corner, sz, source, vctrl_v)
+        text, follower_pmos = deck(corner, sz, source, vctrl_v, vvar_v=vvar_v)
         op = spice.run(text, folder, names(sz))
         error_a = target_a - op["tune.ids_a"]
         if abs(error_a) <= TUNE_TOLERANCE * target_a:
@@ -351,7 +368,8 @@ def operating_point(corner, sz, source, folder, vctrl_v=None, i_tune_ma=None):
 
 
 def names(sz):
-    return NAMES + (("isolbox_f",) if "isolbox" in sz["gyrator"] else ())
+    return (NAMES + (("isolbox_f",) if "isolbox" in sz["gyrator"] else ())
+            + (("varactor_f",) if "varactor" in sz["core"] else ()))
 
 
 def parse(text):
@@ -375,7 +393,8 @@ def report(op, roots, found, faults, out=sys.stdout):
     w(f"operating point: VCTRL {op['vctrl_v']:.4f} V, tuning source {dev['tune']['ids_a'] * 1e3:.4f} mA, "
       f"load {abs(dev['load']['ids_a']) * 1e3:.4f} mA, follower tail {abs(dev['tail']['ids_a']) * 1e3:.4f} mA\n")
     w(f"  Rf {op['rf_ohm']:.1f} Ohm, midpoint {op['damping_ohm']:.2f} Ohm, gate rppd {op['gate_ohm']:.0f} Ohm, "
-      f"tank cap {op['tank_f'] * 1e15:.2f} fF, coupling cap {op['coupling_f'] * 1e15:.2f} fF\n")
+      f"tank cap {op['tank_f'] * 1e15:.2f} fF, coupling cap {op['coupling_f'] * 1e15:.2f} fF"
+      + (f", varactor {op['varactor_f'] * 1e15:.2f} fF" if "varactor_f" in op else "") + "\n")
     w("  dev       gm_mS   gds_uS  gmb_uS  VDS-VDSAT_V\n")
     for name, d in dev.items():
         margin = abs(d["vds_v"]) - abs(d["vdss_v"])
@@ -403,6 +422,7 @@ def main(argv=None):
     tuning = ap.add_mutually_exclusive_group(required=True)
     tuning.add_argument("--tune", type=float, help="tuning current of each side in mA; VCTRL is found for it")
     tuning.add_argument("--vctrl", type=float, help="the tuning sources' gate voltage in V")
+    ap.add_argument("--vvar", type=float, help="the varactors' VVAR in V, the map's low end's level by default")
     ap.add_argument("--size", action="append", default=[], help="CELL.DEVICE.KEY=VALUE over the sizes file")
     ap.add_argument("--sizes", default=str(SIZES))
     ap.add_argument("--limits", default=str(corners.LIMITS))
@@ -415,7 +435,7 @@ def main(argv=None):
         corner = corners.get(args.corner, args.limits)
         source = Path(args.sizes).as_posix()
         sz = sizes_mod.check(core.override(sizes_mod.load(args.sizes), args.size), source)
-        op, follower_pmos = operating_point(corner, sz, source, folder, args.vctrl, args.tune)
+        op, follower_pmos = operating_point(corner, sz, source, folder, args.vctrl, args.tune, args.vvar)
         roots, found, faults = solve(op, bool(follower_pmos))
     except (corners.CornerError, sizes_mod.SizesError, core.CoreError, ModesError, spice.SpiceError) as err:
         print(f"hopline modes: {err}", file=sys.stderr)

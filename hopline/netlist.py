@@ -76,9 +76,9 @@ CORE_DEVICES = {"load": (PMOS,), "mirror": (PMOS,), "decoupling": ("cap_cmim",),
 
 
 def core(sz, source):
-    c = _section(sz, source, "core", CORE_DEVICES)
+    c = _section(sz, source, "core", CORE_DEVICES, optional={"varactor": (PMOS,)})
     lines = _head(source, "differential core: two gyrators, PMOS loads, tuning sources, series tank") + [
-        ".subckt vco_core XP XN VCTRL IBP VDDC VSS",
+        ".subckt vco_core XP XN VCTRL VVAR IBP VDDC VSS",
         "XGP XP YP VDDC VSS gyrator",
         "XGN XN YN VDDC VSS gyrator",
         "",
@@ -96,8 +96,14 @@ def core(sz, source):
         _cmim("CTP", "XP", "MID", c["tank"]),
         _cmim("CTN", "XN", "MID", c["tank"]),
         _rppd("RMID", "MID", "VSS", "VSS", c["damping"]),
-        ".ends vco_core",
     ]
+    if "varactor" in c:
+        lines += ["", "* varactors, gate on X, drain, source and n-well at VVAR",
+                  _mos("VP", "VVAR", "XP", "VVAR", "VVAR", c["varactor"]),
+                  _mos("VN", "VVAR", "XN", "VVAR", "VVAR", c["varactor"])]
+    else:
+        lines.append("* no varactor; VVAR is left open")
+    lines.append(".ends vco_core")
     return "\n".join(lines) + "\n"
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import optuna
 
-from hopline import band, corners, modes, netlist, sizes as sizes_mod
+from hopline import band, core, corners, modes, netlist, sizes as sizes_mod
 from hopline.stages import NO_OSCILLATION, ROWS, Evaluator, cheap_value, curve
 from hopline.tuning_map import TrialError
 
@@ -19,6 +19,14 @@ SIZES = Path("sizes/vco.toml")
 # with a margin all round for the isolation ring
 BULK = "gyrator.m2.bulk"
 ISOLBOX_MARGIN_UM, ISOLBOX_PITCH_UM = 1.5, 0.5
+
+# the varactor pair, a PMOS on each X or none; a trial that names its sizes makes the table when the sizes
+# file has none
+VARACTOR = "core.varactor.model"
+NO_VARACTOR = "none"
+
+# the constant-gm reference, the rppd or the outside resistor on RBIAS
+REFERENCE = "core.tuning.reference"
 
 # follower type and the gate bias it needs
 FOLLOWER_VBB_V = {netlist.PMOS: 0.0, netlist.NMOS: 1.2}
@@ -95,6 +103,8 @@ def apply(base, values, source="trial"):
     """The sizes with the variables' values put in, the derived sizes set, and checked."""
     sz = copy.deepcopy(base)
     fingers, bulk = {}, None
+    if any(name.startswith("core.varactor.") for name in values) and "varactor" not in sz["core"]:
+        sz["core"]["varactor"] = {"model": netlist.PMOS, "w_um": 0.0, "l_um": 0.0, "ng": 1}
     for name, value in values.items():
         if name == BULK:
             if value not in ("vss", "isolbox"):
@@ -112,6 +122,8 @@ def apply(base, values, source="trial"):
             continue
         if key not in sz[cell][table]:
             raise SpaceError(f"variable {name}: the sizes have no {name}")
+        if name == VARACTOR and value not in (netlist.PMOS, NO_VARACTOR):
+            raise SpaceError(f"variable {name}: {value!r} is not {netlist.PMOS} or {NO_VARACTOR}")
         sz[cell][table][key] = _rounded(key, value)
 
     # finger counts from the finger widths, and each finger on the 10 nm grid: fingers off it put the
@@ -130,6 +142,10 @@ def apply(base, values, source="trial"):
             "l_um": _rounded("l_um", m2["ng"] * (m2["l_um"] + ISOLBOX_PITCH_UM) + 2 * ISOLBOX_MARGIN_UM)}
     elif bulk == "vss":
         sz["gyrator"].pop("isolbox", None)
+
+    # no varactor
+    if sz["core"].get("varactor", {}).get("model") == NO_VARACTOR:
+        del sz["core"]["varactor"]
 
     # square caps
     for cell, cap in (("core", "tank"), ("buffer", "coupling")):
@@ -170,11 +186,15 @@ def start_values(base, space):
     out = {}
     for v in space.variables:
         cell, table, key = v.name.split(".")
-        spec = base[cell][table]
         if v.name == BULK:
             option = "isolbox" if "isolbox" in base["gyrator"] else "vss"
             out[v.name] = option if option in v.choices else v.choices[0]
             continue
+        if table not in base[cell]:
+            # a varactor that the sizes file does not have
+            out[v.name] = (NO_VARACTOR if NO_VARACTOR in v.choices else v.choices[0]) if v.choices else v.low
+            continue
+        spec = base[cell][table]
         value = spec["w_um"] / spec["ng"] if key == "finger_w_um" else spec[key]
         out[v.name] = value if v.choices else min(max(float(value), v.low), v.high)
     return out
@@ -366,6 +386,8 @@ def main(argv=None):
     ap.add_argument("--show", type=int, metavar="TRIAL",
                     help="run both stages on a trial of the study, whatever the cheap stage says, and print "
                          "each corner's figures")
+    ap.add_argument("--size", action="append", default=[], metavar="CELL.TABLE.KEY=VALUE",
+                    help="with --show, a setting put over the trial's sizes, such as core.tuning.reference=rppd")
     args = ap.parse_args(argv)
 
     try:
@@ -385,16 +407,23 @@ def main(argv=None):
         print(f"hopline size: {err}", file=sys.stderr)
         return 2
 
+    if args.size and args.show is None:
+        print("hopline size: --size goes with --show", file=sys.stderr)
+        return 2
     if args.show is not None:
         try:
             s = study(args.study, run_dir / f"{args.study}.journal", space.seed)
-            code, value = show(s, args.show, base, evaluator)
+            code, value = show(s, args.show, base, evaluator, args.size)
+        except core.CoreError as err:
+            print(f"hopline size: {err}", file=sys.stderr)
+            return 2
         finally:
             evaluator.close()
         if code == 0 and args.write:
             # a near miss that the cheap stage pruned can still be the best reached when no trial was scored
-            note = f"study {args.study}, seed {space.seed}, trial {args.show} through both stages, score {value:+.4f}"
-            write(args.sizes, apply(base, s.trials[args.show].params), note)
+            note = (f"study {args.study}, seed {space.seed}, trial {args.show}"
+                    + (f" with {' '.join(args.size)}" if args.size else "") + f" through both stages, score {value:+.4f}")
+            write(args.sizes, trial_sizes(base, s.trials[args.show].params, args.size), note)
             print(f"wrote {args.sizes}; run `make cells` to rewrite the committed netlists")
         return code
 
@@ -442,10 +471,12 @@ def report(s, name):
     meeting = first_meeting(s)
     print(f"{name}: first trial meeting every row: "
           + (f"trial {meeting[0]} after {meeting[1]} transient runs" if meeting else "none"))
-    for option, t in best_by(s, BULK).items():
-        print(f"{name}: best with M2's bulk at {option}: trial {t.number}, {value_of(t):+.4f}, "
-              + (f"worst corner {t.user_attrs.get('worst_corner')}" if t.state == optuna.trial.TrialState.COMPLETE
-                 else f"{t.user_attrs.get('cheap_faults', '?')} faults, {t.user_attrs.get('pruned', '')}"))
+    for variable, what in ((BULK, "M2's bulk at"), (REFERENCE, "the reference"), (VARACTOR, "the varactor")):
+        for option, t in best_by(s, variable).items():
+            print(f"{name}: best with {what} {option}: trial {t.number}, {value_of(t):+.4f}, "
+                  + (f"worst corner {t.user_attrs.get('worst_corner')}"
+                     if t.state == optuna.trial.TrialState.COMPLETE
+                     else f"{t.user_attrs.get('cheap_faults', '?')} faults, {t.user_attrs.get('pruned', '')}"))
 
 
 def value_of(t):
@@ -488,20 +519,28 @@ def compare_report(method, baseline):
                 print(f"  {name}: {best:+.4f} after {t.user_attrs['transient_runs']} transient runs (trial {t.number})")
 
 
-def show(s, number, base, evaluator):
-    """Both stages of one trial, whatever the first says, with each corner's figures."""
+def trial_sizes(base, params, settings=()):
+    sz = apply(base, params)
+    return sizes_mod.check(core.override(sz, settings), "trial") if settings else sz
+
+
+def show(s, number, base, evaluator, settings=()):
+    """Both stages of one trial, whatever the first says, with each corner's figures; settings are
+    CELL.TABLE.KEY=VALUE put over the trial's sizes."""
     if not 0 <= number < len(s.trials):
         print(f"hopline size: the study has no trial {number}", file=sys.stderr)
         return 2, None
     t = s.trials[number]
-    sz = apply(base, t.params)
+    sz = trial_sizes(base, t.params, settings)
     faults, cheap_figures = evaluator.cheap(sz)
-    print(f"trial {number}: {t.state.name.lower()}; cheap stage: {len(faults)} faults")
+    print(f"trial {number}: {t.state.name.lower()}; cheap stage: {len(faults)} faults"
+          + (f"; with {' '.join(settings)}" if settings else ""))
     for f in faults:
         print(f"  {f}")
-    print("corner f_predicted_low_ghz f_predicted_high_ghz least_vds_vdsat_v")
+    print("corner f_predicted_low_ghz f_predicted_high_ghz varactor_low_ff varactor_high_ff least_vds_vdsat_v")
     for name, fig in cheap_figures.items():
         print(f"{name} {fig.get('f_predicted_low_ghz', math.nan):.3f} {fig.get('f_predicted_high_ghz', math.nan):.3f} "
+              f"{fig.get('varactor_low_ff', math.nan):.1f} {fig.get('varactor_high_ff', math.nan):.1f} "
               f"{fig.get('least_margin_v', math.nan):.3f} ({fig.get('least_margin_device', '')})")
     if any("outside" in f for f in faults):
         print("hopline size: the map is out of reach at some corner, so there is no transient to run")

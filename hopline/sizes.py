@@ -94,17 +94,34 @@ def _check_bias(path, key, spec):
             _fail(path, f"{key}.{name}", f"must not be below zero, got {value}")
 
 
-TUNING_KEYS = ("k", "ratio_top", "k_load", "reference_w_um", "reference_l_um")
+TUNING_KEYS = ("k", "ratio_top", "k_load", "reference", "reference_w_um", "reference_l_um", "rbias_ohm",
+               "vvar_map_low_v", "vvar_map_high_v")
+REFERENCES = ("rppd", "pin")
+
+# VVAR comes from the tuning amplifier, between the rails
+SUPPLY_V = 1.2
 
 
 def _check_tuning(path, key, spec):
-    """The constant-gm map: M2's gm is ratio(Vtune) k / R and M1's k_load / R, R the reference rppd's."""
+    """The constant-gm map: M2's gm is ratio(Vtune) k / R and M1's k_load / R, R the reference's.
+
+    R is the reference rppd's resistance at the corner, or rbias_ohm, the outside resistor on the pin RBIAS,
+    which follows no corner. VVAR runs from vvar_map_low_v at the map's low end to vvar_map_high_v at its
+    high end.
+    """
     if not isinstance(spec, dict):
         _fail(path, key, "expected a table of the tuning map")
     for name in TUNING_KEYS:
         if name not in spec:
             _fail(path, f"{key}.{name}", "missing")
-        if not _number(path, f"{key}.{name}", spec[name]) > 0:
+        if name == "reference":
+            if spec[name] not in REFERENCES:
+                _fail(path, f"{key}.{name}", f"{spec[name]!r} is not one of {', '.join(REFERENCES)}")
+        elif name.startswith("vvar_"):
+            value = _number(path, f"{key}.{name}", spec[name])
+            if not 0 <= value <= SUPPLY_V:
+                _fail(path, f"{key}.{name}", f"{value} V is outside the rails, 0 to {SUPPLY_V:g} V")
+        elif not _number(path, f"{key}.{name}", spec[name]) > 0:
             _fail(path, f"{key}.{name}", f"must be above zero, got {spec[name]}")
     unknown = set(spec) - set(TUNING_KEYS)
     if unknown:

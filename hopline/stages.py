@@ -5,14 +5,18 @@ from pathlib import Path
 import numpy as np
 
 from hopline import band, core, corners, modes, netlist, spice, trace
-from hopline.tuning_map import (MAP_HIGH_V, MAP_LOW_V, TrialError, gm_targets_s, load_current_ma, margins_v,
-                                op_at, sweep, vctrl_for, with_load)
+from hopline.tuning_map import (MAP_HIGH_V, MAP_LOW_V, TrialError, load_current_ma, map_at, margins_v, op_at,
+                                sweep, with_load)
 
 TRAN_DECK = Path("benches/size_tran.sp")
 
 # the transient's points through the map; 0.1 and 1.1 V carry the currents of 0.3 and 0.9 V
 TRAN_VTUNE_V = (0.1, 0.45, 0.6, 0.75, 1.1)
 CURVE_VTUNE_V = (0.1, 0.3, 0.45, 0.6, 0.75, 0.9, 1.1)
+
+# The cheap stage's points on the map. The middle is there for the common mode, which a large varactor
+# at high current can grow between the ends.
+CHEAP_POINTS_V = (("low end", MAP_LOW_V), ("middle", (MAP_LOW_V + MAP_HIGH_V) / 2), ("high end", MAP_HIGH_V))
 
 # the transient: the first point held for R21's settling, then each later point
 FIRST_HOLD_NS, HOLD_NS, WINDOW_NS, RAMP_NS = 100.0, 30.0, 20.0, 1.0
@@ -40,7 +44,8 @@ ROWS = (("band_pump_low_ghz", "f_min_pump_ghz", "max"), ("band_pump_high_ghz", "
 
 
 def cheap(corner, sz, source, folder, low_ghz, high_ghz):
-    """The cheap stage at one corner: (faults, figures) from the sweep and the modes at the map's ends.
+    """The cheap stage at one corner: (faults, figures) from the sweeps and the modes at the map's ends and
+    middle.
 
     figures["violation"] sums each check's shortfall, normalised, so that a pruned trial tells the sampler
     how far it missed.
@@ -53,35 +58,37 @@ def cheap(corner, sz, source, folder, low_ghz, high_ghz):
     sz = with_load(sz, i_load_ma)
     swept = sweep(corner, sz, source, folder)
     try:
-        vctrl = vctrl_for(swept, gm_targets_s(sz, swept["ref_ohm"], (MAP_LOW_V, MAP_HIGH_V)))
-        tran_vctrl = vctrl_for(swept, gm_targets_s(sz, swept["ref_ohm"], TRAN_VTUNE_V))
+        vctrl, vvar = map_at(sz, swept, [v for _, v in CHEAP_POINTS_V])
+        tran_vctrl, tran_vvar = map_at(sz, swept, TRAN_VTUNE_V)
     except ValueError as err:
         return [f"{corner.name}: {err}"], {"violation": UNREACHABLE_VIOLATION}
     faults, shortfalls = [], []
-    figures = {"vctrl_v": vctrl, "tran_vctrl_v": tran_vctrl, "i_load_ma": i_load_ma,
-               "vx_ic_v": float(np.interp(tran_vctrl[0], swept["vctrl_v"], swept["vx_v"]))}
-    for end, v in zip(("low", "high"), vctrl):
-        op = op_at(swept, v)
+    figures = {"vctrl_v": vctrl, "vvar_v": vvar, "tran_vctrl_v": tran_vctrl, "tran_vvar_v": tran_vvar,
+               "i_load_ma": i_load_ma, "vx_ic_v": float(np.interp(tran_vctrl[0], swept["vctrl_v"], swept["vx_v"]))}
+    for (point, _), v, w in zip(CHEAP_POINTS_V, vctrl, vvar):
+        op = op_at(swept, v, w)
+        if "varactor_f" in op:
+            figures[f"varactor_{point.split()[0]}_ff"] = op["varactor_f"] * 1e15
         try:
             _, found, problems = modes.solve(op, follower_pmos)
         except (modes.ModesError, np.linalg.LinAlgError) as err:
-            raise TrialError(f"{corner.name}: modes at the map's {end} end: {err}") from None
-        faults += [f"{corner.name}, map {end} end: {p}" for p in problems]
+            raise TrialError(f"{corner.name}: modes at the map's {point}: {err}") from None
+        faults += [f"{corner.name}, map's {point}: {p}" for p in problems]
         margins = margins_v(op)
         least = min(margins, key=margins.get)
         if margins[least] < figures.get("least_margin_v", math.inf):
-            figures["least_margin_v"], figures["least_margin_device"] = margins[least], f"{least}, map {end} end"
+            figures["least_margin_v"], figures["least_margin_device"] = margins[least], f"{least}, map's {point}"
         short = {dev: m for dev, m in margins.items() if m <= 0}
         if short:
-            faults.append(f"{corner.name}, map {end} end: out of saturation: "
+            faults.append(f"{corner.name}, map's {point}: out of saturation: "
                           + ", ".join(f"{d} {m:.3f} V" for d, m in short.items()))
         f = found.get("f_predicted_ghz")
         if f is not None:
-            figures[f"f_predicted_{end}_ghz"] = f
-            if end == "low" and f > low_ghz * PREDICTED_LOW_SLACK:
+            figures[f"f_predicted_{point.split()[0]}_ghz"] = f
+            if point == "low end" and f > low_ghz * PREDICTED_LOW_SLACK:
                 faults.append(f"{corner.name}: predicted f0 at the map's low end {f:.3f} GHz is above "
                               f"{low_ghz * PREDICTED_LOW_SLACK:.3f} GHz")
-            if end == "high" and f < high_ghz:
+            if point == "high end" and f < high_ghz:
                 faults.append(f"{corner.name}: predicted f0 at the map's high end {f:.3f} GHz is below "
                               f"{high_ghz:g} GHz")
 
@@ -90,30 +97,36 @@ def cheap(corner, sz, source, folder, low_ghz, high_ghz):
         shortfalls += [-found.get("dm_pair_sigma_per_ns", -1.0) / SIGMA_SCALE_PER_NS,
                        found["cm_sigma_per_ns"] / SIGMA_SCALE_PER_NS,
                        -min(margins.values()) / MARGIN_SCALE_V]
-        if end == "low":
+        if point == "low end":
             shortfalls.append((f_pair - low_ghz * PREDICTED_LOW_SLACK) / low_ghz)
-        else:
+        elif point == "high end":
             shortfalls.append((high_ghz - f_pair) / high_ghz)
     figures["violation"] = float(sum(max(0.0, x) for x in shortfalls))
     return faults, figures
 
 
-def tran_deck(corner, sz, source, vctrl_points_v, vx_ic_v):
-    text = TRAN_DECK.read_text()
-    for line in ("* VCTRL steps", "* transient"):
-        if line not in text:
-            raise TrialError(f"{TRAN_DECK}: no '{line}' line")
+def _pwl(points):
+    """A held level at each point, the first held FIRST_HOLD_NS and each later HOLD_NS, with RAMP_NS ramps."""
     pwl, t_ns = [], 0.0
-    for i, v in enumerate(vctrl_points_v):
-        if i:
-            pwl.append(f"{t_ns + RAMP_NS:g}n {v:.6g}")
-        else:
-            pwl.append(f"0 {v:.6g}")
+    for i, v in enumerate(points):
+        pwl.append(f"{t_ns + RAMP_NS:g}n {v:.6g}" if i else f"0 {v:.6g}")
         t_ns += FIRST_HOLD_NS if i == 0 else HOLD_NS
         pwl.append(f"{t_ns:g}n {v:.6g}")
-    text = text.replace("* VCTRL steps", f"vctrl vctrl 0 pwl({' '.join(pwl)})")
+    return f"pwl({' '.join(pwl)})", t_ns
+
+
+def tran_deck(corner, sz, source, vctrl_points_v, vx_ic_v, vvar_points_v):
+    text = TRAN_DECK.read_text()
+    for line in ("* tuning steps", "* transient"):
+        if line not in text:
+            raise TrialError(f"{TRAN_DECK}: no '{line}' line")
+    if len(vvar_points_v) != len(vctrl_points_v):
+        raise TrialError(f"{len(vctrl_points_v)} VCTRL points against {len(vvar_points_v)} VVAR points")
+    vctrl, t_ns = _pwl(vctrl_points_v)
+    vvar, _ = _pwl(vvar_points_v)
+    text = text.replace("* tuning steps", f"vctrl vctrl 0 {vctrl}\nvvar vvar 0 {vvar}")
     text = text.replace("* transient", f"tran 5p {t_ns:g}n")
-    deck = core.deck(corner, sz, source, vctrl_points_v[0], text)
+    deck = core.deck(corner, sz, source, vctrl_points_v[0], text, vvar_points_v[0])
     # core.deck puts the core bench's .ic level in; this bench starts from the operating point's X
     return deck.replace(f".param vx_ic={core.VX_IC_V:g} ", f".param vx_ic={vx_ic_v:.6g} ", 1), t_ns
 
@@ -127,9 +140,9 @@ def windows_ns(count):
     return out
 
 
-def transient(corner, sz, source, folder, vctrl_points_v, vx_ic_v):
+def transient(corner, sz, source, folder, vctrl_points_v, vx_ic_v, vvar_points_v):
     """Each point's trace figures from one transient through the map."""
-    text, _ = tran_deck(corner, sz, source, vctrl_points_v, vx_ic_v)
+    text, _ = tran_deck(corner, sz, source, vctrl_points_v, vx_ic_v, vvar_points_v)
     try:
         spice.run(text, folder, ("i_core_mean_ma",))
         columns = trace.read(Path(folder) / "size_tran.dat")
@@ -206,13 +219,13 @@ def _tran_job(job):
         try:
             i_load_ma = load_current_ma(corner, sz, source, folder)
             swept = sweep(corner, with_load(sz, i_load_ma), source, folder)
-            vctrl = vctrl_for(swept, gm_targets_s(sz, swept["ref_ohm"], TRAN_VTUNE_V))
+            vctrl, vvar = map_at(sz, swept, TRAN_VTUNE_V)
         except ValueError:
             return None
-        mapped = {"tran_vctrl_v": vctrl, "i_load_ma": i_load_ma,
+        mapped = {"tran_vctrl_v": vctrl, "tran_vvar_v": vvar, "i_load_ma": i_load_ma,
                   "vx_ic_v": float(np.interp(vctrl[0], swept["vctrl_v"], swept["vx_v"]))}
     return transient(corner, with_load(sz, mapped["i_load_ma"]), source, folder, mapped["tran_vctrl_v"],
-                     mapped["vx_ic_v"])
+                     mapped["vx_ic_v"], mapped["tran_vvar_v"])
 
 
 class Evaluator:

@@ -18,17 +18,43 @@ LOAD_SWEEP_VCTRL_V = 0.5
 # the map's ends, held outside
 MAP_LOW_V, MAP_HIGH_V = 0.3, 0.9
 
+# The varactor's capacitance depends on its gate to well voltage alone, so a lone copy of it is swept
+# over this range once a corner and read at each point's V(X) - VVAR.
+VARACTOR_START_V, VARACTOR_STOP_V, VARACTOR_STEP_V = -1.2, 1.2, 0.01
+VARACTOR_PROBE = "xvaractor_probe"
+
 
 class TrialError(RuntimeError):
     """A simulation of the trial failed or printed no figure: a failed trial, never a score."""
 
 
+def _along_map(vtune_v, low, high):
+    v = np.clip(np.asarray(vtune_v, dtype=float), MAP_LOW_V, MAP_HIGH_V)
+    return low + (high - low) * (v - MAP_LOW_V) / (MAP_HIGH_V - MAP_LOW_V)
+
+
 def gm_targets_s(sz, ref_ohm, vtune_v):
     """M2's gm at each Vtune: ratio(Vtune) K / R, the ratio 1 at 0.3 V, ratio_top at 0.9 V, clamped outside."""
     tuning = sz["core"]["tuning"]
-    v = np.clip(np.asarray(vtune_v, dtype=float), MAP_LOW_V, MAP_HIGH_V)
-    ratio = 1 + (tuning["ratio_top"] - 1) * (v - MAP_LOW_V) / (MAP_HIGH_V - MAP_LOW_V)
-    return ratio * tuning["k"] / ref_ohm
+    return _along_map(vtune_v, 1.0, tuning["ratio_top"]) * tuning["k"] / ref_ohm
+
+
+def vvar_v(sz, vtune_v):
+    """VVAR at each Vtune, linear between the map's two levels and held outside."""
+    tuning = sz["core"]["tuning"]
+    return _along_map(vtune_v, tuning["vvar_map_low_v"], tuning["vvar_map_high_v"])
+
+
+def map_at(sz, swept, vtune_v):
+    """(VCTRL, VVAR) at each Vtune: VCTRL where M2's gm meets the map at this corner, VVAR from its levels."""
+    vctrl = vctrl_for(swept, gm_targets_s(sz, reference_ohm(sz, swept), vtune_v))
+    return vctrl, [float(v) for v in np.atleast_1d(vvar_v(sz, vtune_v))]
+
+
+def reference_ohm(sz, swept):
+    """The constant-gm reference's R at the swept corner: the rppd's, or the outside resistor's on RBIAS."""
+    tuning = sz["core"]["tuning"]
+    return tuning["rbias_ohm"] if tuning["reference"] == "pin" else swept["ref_ohm"]
 
 
 def _bench_params(sz):
@@ -54,27 +80,48 @@ SWEEP_NODES = {"vx_v": "v(xp)", "vy_v": "v(xcore.yp)", "vout_v": "v(outp)", "i_v
 SWEEP_PASSIVES = ("rf_ohm", "damping_ohm", "gate_ohm", "ref_ohm", "tank_f", "coupling_f", "decoupling_f")
 
 
+def _varactor_probe(sz):
+    """A lone copy of one varactor, gate on its own source, drain, source and well at ground."""
+    if "varactor" not in sz["core"]:
+        return "", "", ()
+    v = sz["core"]["varactor"]
+    vectors = tuple(f"@n.{VARACTOR_PROBE}.n{v['model']}[{q}]" for q in modes.VARACTOR_CHARGES)
+    instance = (f"{VARACTOR_PROBE} 0 varactor_gate 0 0 {v['model']} w={v['w_um']:g}u l={v['l_um']:g}u "
+                f"ng={v['ng']} m=1\nvvaractor_probe varactor_gate 0 0")
+    analysis = (f"dc vvaractor_probe {VARACTOR_START_V:g} {VARACTOR_STOP_V:g} {VARACTOR_STEP_V:g}\n"
+                f"wrdata size_varactor.dat {' '.join(vectors)}")
+    return instance, analysis, vectors
+
+
 def sweep(corner, sz, source, folder, swept_source="vctrl", start=VCTRL_START_V, stop=VCTRL_STOP_V,
           step=VCTRL_STEP_V, vctrl_v=VCTRL_START_V):
-    """{name: array over the swept source} of every device figure and node, and the corner's passives."""
+    """{name: array over the swept source} of every device figure and node, and the corner's passives.
+
+    A sweep of VCTRL with a varactor in the sizes also gives the varactor's capacitance against its gate to
+    well voltage, varactor_vgb_v and varactor_f.
+    """
     paths = _paths(sz)
     vectors = list(SWEEP_NODES.values()) + list(paths.values())
     if "isolbox" in sz["gyrator"]:
         vectors += list(modes.ISOLBOX_DIODES)
+    probe, probe_analysis, probe_vectors = _varactor_probe(sz) if swept_source == "vctrl" else ("", "", ())
     probes = "i(vrf_probe) i(vdamping_probe) i(vgate_probe) i(vref_probe)"
     text = SWEEP_DECK.read_text()
-    for line in ("* device figures", "* sweep output"):
+    for line in ("* device figures", "* sweep output", "* varactor probe"):
         if line not in text:
             raise TrialError(f"{SWEEP_DECK}: no '{line}' line")
-    text = text.replace("* device figures", f"save {' '.join(vectors)} {probes}")
+    text = text.replace("* varactor probe", probe)
+    text = text.replace("* device figures", f"save {' '.join(vectors + list(probe_vectors))} {probes}")
     text = text.replace("* sweep output", f"dc {swept_source} {start:g} {stop:g} {step:g}\n"
-                                          f"wrdata size_sweep.dat {' '.join(vectors)}")
+                                          f"wrdata size_sweep.dat {' '.join(vectors)}\n{probe_analysis}")
     deck = core.deck(corner, sz, source, vctrl_v, text)
     title, _, body = deck.partition("\n")
     scale = "v-sweep" if swept_source.startswith("v") else "i-sweep"
     try:
         found = spice.run(f"{title}\n{_bench_params(sz)}{body}", folder, SWEEP_PASSIVES)
         columns = read_columns(Path(folder) / "size_sweep.dat", [scale] + vectors)
+        if probe_vectors:
+            varactor = read_columns(Path(folder) / "size_varactor.dat", ["v-sweep"] + list(probe_vectors))
     except (spice.SpiceError, trace.TraceError) as err:
         raise TrialError(f"{corner.name}: sweep of {swept_source}: {err}") from None
     out = {name: found[name] for name in SWEEP_PASSIVES}
@@ -83,6 +130,9 @@ def sweep(corner, sz, source, folder, swept_source="vctrl", start=VCTRL_START_V,
         out[name] = columns[vector]
     if "isolbox" in sz["gyrator"]:
         out["isolbox_f"] = sum(columns[d] for d in modes.ISOLBOX_DIODES)
+    if probe_vectors:
+        out["varactor_vgb_v"] = varactor["v-sweep"]
+        out["varactor_f"] = sum(varactor[v] for v in probe_vectors)
     return out
 
 
@@ -99,7 +149,7 @@ def load_current_ma(corner, sz, source, folder):
     ratio = sz["core"]["load"]["w_um"] / sz["core"]["mirror"]["w_um"]
     swept = sweep(corner, sz, source, folder, "ibp", LOAD_START_MA * 1e-3 / ratio, LOAD_STOP_MA * 1e-3 / ratio,
                   (LOAD_STOP_MA - LOAD_START_MA) * 1e-3 / ratio / LOAD_STEPS, vctrl_v=LOAD_SWEEP_VCTRL_V)
-    target = sz["core"]["tuning"]["k_load"] / swept["ref_ohm"]
+    target = sz["core"]["tuning"]["k_load"] / reference_ohm(sz, swept)
     current, gm1 = rising(swept["swept_a"] * ratio, swept["m1.gm_s"])
     if not gm1[0] <= target <= gm1[-1]:
         raise ValueError(f"M1's gm target {target * 1e3:.3f} mS is outside {gm1[0] * 1e3:.3f} to "
@@ -146,12 +196,22 @@ def vctrl_for(swept, gm_s):
     return out
 
 
-def op_at(swept, vctrl_v):
-    """The operating point at one VCTRL, interpolated between the sweep's steps."""
+def op_at(swept, vctrl_v, vvar_v=None):
+    """The operating point at one VCTRL, interpolated between the sweep's steps, and the varactor's
+    capacitance at this V(X) with VVAR at vvar_v."""
     op = {name: float(np.interp(vctrl_v, swept["vctrl_v"], values))
-          for name, values in swept.items() if isinstance(values, np.ndarray)}
+          for name, values in swept.items() if isinstance(values, np.ndarray) and not name.startswith("varactor_")}
     op.update({name: swept[name] for name in SWEEP_PASSIVES})
     op["vctrl_v"] = vctrl_v
+    if "varactor_f" in swept:
+        if vvar_v is None:
+            raise TrialError("the sizes have a varactor, so its operating point needs VVAR")
+        vgb_v = op["vx_v"] - vvar_v
+        grid = swept["varactor_vgb_v"]
+        if not grid[0] <= vgb_v <= grid[-1]:
+            raise TrialError(f"the varactor's gate to well voltage {vgb_v:.3f} V is outside its sweep, "
+                             f"{grid[0]:g} to {grid[-1]:g} V")
+        op["varactor_f"] = float(np.interp(vgb_v, grid, swept["varactor_f"]))
     return op
 
 

@@ -100,7 +100,7 @@ def nmos_buffer(nmos_sz):
 # ports and heads
 
 @pytest.mark.parametrize("cell, ports", [
-    ("vco_core", ".subckt vco_core XP XN VCTRL IBP VDDC VSS"),
+    ("vco_core", ".subckt vco_core XP XN VCTRL VVAR IBP VDDC VSS"),
     ("vco_buf", ".subckt vco_buf XP XN OUTP OUTN VBB ITAIL VDD VSS"),
 ])
 def test_port_line(cells, cell, ports):
