@@ -196,7 +196,10 @@ def start_values(base, space):
             continue
         spec = base[cell][table]
         value = spec["w_um"] / spec["ng"] if key == "finger_w_um" else spec[key]
-        out[v.name] = value if v.choices else min(max(float(value), v.low), v.high)
+        if v.choices:
+            out[v.name] = value if value in v.choices else v.choices[0]
+        else:
+            out[v.name] = min(max(float(value), v.low), v.high)
     return out
 
 
