@@ -15,7 +15,7 @@ FIRST_SIZES = sizes/gyrator_first.toml
 CORE_FIRST_SIZES = sizes/vco_first.toml
 
 .PHONY: all netlists cells gds signoff test modes check run clean gyrator-op compare compare-parasitics core-runs \
-  modes-runs size size-isolbox size-compare
+  modes-runs size size-isolbox size-pin-varactor size-compare
 
 all: netlists gds
 
@@ -182,6 +182,19 @@ size-isolbox: $(VENV)/installed
 	grep -q '^choices = \["isolbox"\]' build/size_isolbox/space.toml
 	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --space build/size_isolbox/space.toml \
 	  --trials $(SIZE_ISOLBOX_TRIALS) --run-dir build/size_isolbox
+
+# the new design in every trial: the reference on the pin RBIAS and a varactor pair, since the search
+# above keeps to the first trial's choices
+SIZE_PIN_VARACTOR_TRIALS = 600
+size-pin-varactor: $(VENV)/installed
+	mkdir -p build/size_pin_varactor
+	sed -e 's/^choices = \["rppd", "pin"\]/choices = ["pin"]/' \
+	  -e 's/^choices = \["sg13_lv_pmos", "none"\]/choices = ["sg13_lv_pmos"]/' sizes/vco.space.toml \
+	  > build/size_pin_varactor/space.toml
+	grep -q '^choices = \["pin"\]' build/size_pin_varactor/space.toml
+	grep -q '^choices = \["sg13_lv_pmos"\]' build/size_pin_varactor/space.toml
+	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --space build/size_pin_varactor/space.toml \
+	  --trials $(SIZE_PIN_VARACTOR_TRIALS) --run-dir build/size_pin_varactor $(SIZE_ARGS)
 
 SIZE_COMPARE_TRIALS = 80
 size-compare: $(VENV)/installed
