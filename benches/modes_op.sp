@@ -23,6 +23,8 @@ vdamping_probe damping_probe 0 0.1
 xgate_probe gate_probe 0 0 rppd w={gate_w} l={gate_l} b={gate_b}
 vgate_probe gate_probe 0 0.1
 
+* varactor probe
+
 .control
 set num_threads=1
 option numdgt=9

@@ -100,9 +100,9 @@ def override(sz, settings):
     return sz
 
 
-def run(corner, sz, source, vctrl, folder, bench="core_tran"):
+def run(corner, sz, source, vctrl, folder, bench="core_tran", vvar=None):
     deck_path, printed, traced = BENCHES[bench]
-    text = deck(corner, sz, source, vctrl, deck_path.read_text())
+    text = deck(corner, sz, source, vctrl, deck_path.read_text(), vvar)
     found = spice.run(text, folder, printed)
     if traced:
         try:
@@ -120,6 +120,7 @@ def main(argv=None):
     ap.add_argument("--bench", choices=BENCHES, default="core_tran")
     ap.add_argument("--vctrl", type=float, required=True, action="append",
                     help="tuning sources' gate voltage in V; repeatable")
+    ap.add_argument("--vvar", type=float, help="the varactors' VVAR in V, the map's low end's level by default")
     ap.add_argument("--size", action="append", default=[], help="CELL.DEVICE.KEY=VALUE over the sizes file")
     ap.add_argument("--sizes", default=str(SIZES))
     ap.add_argument("--limits", default=str(corners.LIMITS))
@@ -133,8 +134,10 @@ def main(argv=None):
         sz = sizes_mod.check(override(sizes_mod.load(args.sizes), args.size), source)
         # one folder for each set of overrides, named by a digest so that long sets stay short
         tag = "size_" + hashlib.sha1(" ".join(args.size).encode()).hexdigest()[:8] if args.size else "sizes"
+        if args.vvar is not None:
+            tag += f"_vvar_{args.vvar:g}"
         folders = [Path(args.run_dir) / args.bench / corner.name / tag / f"vctrl_{v:g}" for v in args.vctrl]
-        results = _run_all(corner, sz, source, args.vctrl, folders, args.workers, args.bench)
+        results = _run_all(corner, sz, source, args.vctrl, folders, args.workers, args.bench, args.vvar)
     except (corners.CornerError, sizes_mod.SizesError, CoreError, spice.SpiceError) as err:
         print(f"hopline core: {err}", file=sys.stderr)
         return 2
@@ -161,8 +164,8 @@ def _job(job):
     return run(*job)
 
 
-def _run_all(corner, sz, source, vctrls, folders, workers, bench):
-    jobs = [(corner, sz, source, v, f, bench) for v, f in zip(vctrls, folders)]
+def _run_all(corner, sz, source, vctrls, folders, workers, bench, vvar=None):
+    jobs = [(corner, sz, source, v, f, bench, vvar) for v, f in zip(vctrls, folders)]
     if workers <= 1 or len(jobs) == 1:
         return [_job(j) for j in jobs]
     with ProcessPoolExecutor(max_workers=workers) as pool:

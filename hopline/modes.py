@@ -153,6 +153,8 @@ def half_circuit(op, mode, follower_pmos=True, c_load_f=C_LOAD_F):
         raise ModesError(f"mode {mode!r} is not one of {', '.join(MODES)}")
     dev = devices(op)
     nodes = ["x", "y", "z", "g", "o"] + (["mid", "load_gate", "tail_gate"] if mode == "common" else [])
+    if mode == "common" and "varactor_f" in op:
+        nodes.append("well")
     net = Network(nodes)
 
     # gyrator, VDDC at AC ground; in an isolbox M2's bulk is X and the p-well's junction hangs on X
@@ -167,11 +169,17 @@ def half_circuit(op, mode, follower_pmos=True, c_load_f=C_LOAD_F):
     # tuning source, its gate on the ideal VCTRL
     net.mos("x", "0", "0", "0", dev["tune"])
 
-    # varactor, its drain, source and well on the held VVAR
+    # varactor, its drain, source and well at VW, which is a virtual ground in differential mode and in
+    # common mode carries both sides' current through its rppd to the held VVAR
     if "varactor_f" in op:
-        if not op["varactor_f"] > 0:
-            raise ModesError(f"operating point: varactor_f = {op['varactor_f']} is not above zero")
-        net.capacitance("x", "0", op["varactor_f"])
+        for key in ("varactor_f", "varactor_damping_ohm"):
+            if not op.get(key, 0) > 0:
+                raise ModesError(f"operating point: {key} = {op.get(key)} is not above zero")
+        if mode == "differential":
+            net.capacitance("x", "0", op["varactor_f"])
+        else:
+            net.capacitance("x", "well", op["varactor_f"])
+            net.conductance("well", "0", 1 / (2 * op["varactor_damping_ohm"]))
 
     # The two sides share each mirror's diode. Its gate node is a virtual ground in differential mode;
     # in common mode each side sees half the diode and half the decoupling.
@@ -306,7 +314,19 @@ VARACTOR_CHARGES = ("cgg", "cgsol", "cgdol")
 
 def varactor_lines(path="xcore.xvp"):
     total = " + ".join(f"@n.{path}.nsg13_lv_pmos[{q}]" for q in VARACTOR_CHARGES)
-    return [f"let varactor_f = {total}", 'echo "varactor_f = $&varactor_f"']
+    return [f"let varactor_f = {total}", 'echo "varactor_f = $&varactor_f"'] + varactor_damping_lines()
+
+
+def varactor_damping_probe(sz):
+    """The varactors' well rppd alone, 0.1 V across it, to read its resistance at the corner."""
+    r = sz["core"]["varactor_damping"]
+    return (f"xvaractor_damping_probe varactor_damping_probe 0 0 {r['model']} w={r['w_um']:g}u l={r['l_um']:g}u "
+            f"b={r['b']}\nvvaractor_damping_probe varactor_damping_probe 0 0.1")
+
+
+def varactor_damping_lines():
+    return ["let varactor_damping_ohm = 0.1 / abs(i(vvaractor_damping_probe))",
+            'echo "varactor_damping_ohm = $&varactor_damping_ohm"']
 
 
 def isolbox_lines():
@@ -334,8 +354,10 @@ def deck(corner, sz, source, vctrl_v, bench_text=None, vvar_v=None):
         lines += isolbox_lines()
     if "varactor" in sz["core"]:
         lines += varactor_lines()
-    if "* device figures" not in bench_text:
-        raise ModesError(f"{DECK}: no '* device figures' line for the device figures to go under")
+    for line in ("* device figures", "* varactor probe"):
+        if line not in bench_text:
+            raise ModesError(f"{DECK}: no '{line}' line")
+    bench_text = bench_text.replace("* varactor probe", varactor_damping_probe(sz) if "varactor" in sz["core"] else "")
     rf, damping, gate = sz["gyrator"]["rf"], sz["core"]["damping"], sz["buffer"]["gate"]
     params = (f".param c_load={C_LOAD_F:g} rf_w={rf['w_um']:g}u rf_l={rf['l_um']:g}u rf_b={rf['b']}\n"
               f".param damping_w={damping['w_um']:g}u damping_l={damping['l_um']:g}u damping_b={damping['b']}\n"
@@ -369,7 +391,7 @@ def operating_point(corner, sz, source, folder, vctrl_v=None, i_tune_ma=None, vv
 
 def names(sz):
     return (NAMES + (("isolbox_f",) if "isolbox" in sz["gyrator"] else ())
-            + (("varactor_f",) if "varactor" in sz["core"] else ()))
+            + (("varactor_f", "varactor_damping_ohm") if "varactor" in sz["core"] else ()))
 
 
 def parse(text):
@@ -394,7 +416,8 @@ def report(op, roots, found, faults, out=sys.stdout):
       f"load {abs(dev['load']['ids_a']) * 1e3:.4f} mA, follower tail {abs(dev['tail']['ids_a']) * 1e3:.4f} mA\n")
     w(f"  Rf {op['rf_ohm']:.1f} Ohm, midpoint {op['damping_ohm']:.2f} Ohm, gate rppd {op['gate_ohm']:.0f} Ohm, "
       f"tank cap {op['tank_f'] * 1e15:.2f} fF, coupling cap {op['coupling_f'] * 1e15:.2f} fF"
-      + (f", varactor {op['varactor_f'] * 1e15:.2f} fF" if "varactor_f" in op else "") + "\n")
+      + (f", varactor {op['varactor_f'] * 1e15:.2f} fF, its well's rppd {op['varactor_damping_ohm']:.1f} Ohm"
+         if "varactor_f" in op else "") + "\n")
     w("  dev       gm_mS   gds_uS  gmb_uS  VDS-VDSAT_V\n")
     for name, d in dev.items():
         margin = abs(d["vds_v"]) - abs(d["vdss_v"])

@@ -76,7 +76,9 @@ CORE_DEVICES = {"load": (PMOS,), "mirror": (PMOS,), "decoupling": ("cap_cmim",),
 
 
 def core(sz, source):
-    c = _section(sz, source, "core", CORE_DEVICES, optional={"varactor": (PMOS,)})
+    c = _section(sz, source, "core", CORE_DEVICES, optional={"varactor": (PMOS,), "varactor_damping": ("rppd",)})
+    if ("varactor" in c) != ("varactor_damping" in c):
+        raise sizes_mod.SizesError(f"{source}: core.varactor and core.varactor_damping go together")
     lines = _head(source, "differential core: two gyrators, PMOS loads, tuning sources, series tank") + [
         ".subckt vco_core XP XN VCTRL VVAR IBP VDDC VSS",
         "XGP XP YP VDDC VSS gyrator",
@@ -98,9 +100,11 @@ def core(sz, source):
         _rppd("RMID", "MID", "VSS", "VSS", c["damping"]),
     ]
     if "varactor" in c:
-        lines += ["", "* varactors, gate on X, drain, source and n-well at VVAR",
-                  _mos("VP", "VVAR", "XP", "VVAR", "VVAR", c["varactor"]),
-                  _mos("VN", "VVAR", "XN", "VVAR", "VVAR", c["varactor"])]
+        # VW carries no differential current, so its rppd damps the common mode alone, as the tank's does
+        lines += ["", "* varactors, gate on X, drain, source and n-well at VW, fed from VVAR through an rppd",
+                  _mos("VP", "VW", "XP", "VW", "VW", c["varactor"]),
+                  _mos("VN", "VW", "XN", "VW", "VW", c["varactor"]),
+                  _rppd("RVW", "VW", "VVAR", "VSS", c["varactor_damping"])]
     else:
         lines.append("* no varactor; VVAR is left open")
     lines.append(".ends vco_core")

@@ -24,6 +24,8 @@ ISOLBOX_MARGIN_UM, ISOLBOX_PITCH_UM = 1.5, 0.5
 # file has none
 VARACTOR = "core.varactor.model"
 NO_VARACTOR = "none"
+# the well's rppd, which a trial sizes by its length
+VARACTOR_DAMPING = {"model": "rppd", "w_um": 4.0, "l_um": 2.0, "b": 0}
 
 # the constant-gm reference, the rppd or the outside resistor on RBIAS
 REFERENCE = "core.tuning.reference"
@@ -103,8 +105,9 @@ def apply(base, values, source="trial"):
     """The sizes with the variables' values put in, the derived sizes set, and checked."""
     sz = copy.deepcopy(base)
     fingers, bulk = {}, None
-    if any(name.startswith("core.varactor.") for name in values) and "varactor" not in sz["core"]:
+    if any(name.startswith("core.varactor") for name in values) and "varactor" not in sz["core"]:
         sz["core"]["varactor"] = {"model": netlist.PMOS, "w_um": 0.0, "l_um": 0.0, "ng": 1}
+        sz["core"]["varactor_damping"] = dict(VARACTOR_DAMPING)
     for name, value in values.items():
         if name == BULK:
             if value not in ("vss", "isolbox"):
@@ -146,6 +149,7 @@ def apply(base, values, source="trial"):
     # no varactor
     if sz["core"].get("varactor", {}).get("model") == NO_VARACTOR:
         del sz["core"]["varactor"]
+        sz["core"].pop("varactor_damping", None)
 
     # square caps
     for cell, cap in (("core", "tank"), ("buffer", "coupling")):

@@ -10,13 +10,23 @@ from hopline.tuning_map import (MAP_HIGH_V, MAP_LOW_V, TrialError, load_current_
 
 TRAN_DECK = Path("benches/size_tran.sp")
 
-# the transient's points through the map; 0.1 and 1.1 V carry the currents of 0.3 and 0.9 V
-TRAN_VTUNE_V = (0.1, 0.45, 0.6, 0.75, 1.1)
-CURVE_VTUNE_V = (0.1, 0.3, 0.45, 0.6, 0.75, 0.9, 1.1)
+# The map on sign-off's 0.05 V grid. A varactor's capacitance can fall steeply between two coarser points,
+# which hides a KVCO ratio over the row, and a large varactor at high current can grow a common mode
+# between them.
+GRID_STEP_V = 0.05
+MAP_GRID_V = tuple(round(MAP_LOW_V + i * GRID_STEP_V, 2)
+                   for i in range(round((MAP_HIGH_V - MAP_LOW_V) / GRID_STEP_V) + 1))
 
-# The cheap stage's points on the map. The middle is there for the common mode, which a large varactor
-# at high current can grow between the ends.
-CHEAP_POINTS_V = (("low end", MAP_LOW_V), ("middle", (MAP_LOW_V + MAP_HIGH_V) / 2), ("high end", MAP_HIGH_V))
+# the transient's points; 0.1 and 1.1 V carry the currents of 0.3 and 0.9 V, where the map is held
+TRAN_VTUNE_V = (0.1,) + MAP_GRID_V[1:-1] + (1.1,)
+CURVE_VTUNE_V = (0.1,) + MAP_GRID_V + (1.1,)
+
+# the cheap stage's points, every point of the map's grid
+CHEAP_POINTS_V = tuple((("low end" if v == MAP_LOW_V else "high end" if v == MAP_HIGH_V else f"Vtune {v:.2f} V"),
+                        v) for v in MAP_GRID_V)
+
+# a point whose swing moves by this much across its window has not settled
+SETTLE_LIMIT_PCT = 1.0
 
 # the transient: the first point held for R21's settling, then each later point
 FIRST_HOLD_NS, HOLD_NS, WINDOW_NS, RAMP_NS = 100.0, 30.0, 20.0, 1.0
@@ -43,9 +53,9 @@ ROWS = (("band_pump_low_ghz", "f_min_pump_ghz", "max"), ("band_pump_high_ghz", "
         ("kvco_ratio", "kvco_ratio", "max"), ("cm_ratio", "cm_ratio_max", "max"))
 
 
-def cheap(corner, sz, source, folder, low_ghz, high_ghz):
-    """The cheap stage at one corner: (faults, figures) from the sweeps and the modes at the map's ends and
-    middle.
+def cheap(corner, sz, source, folder, low_ghz, high_ghz, cm_decay_max_ns):
+    """The cheap stage at one corner: (faults, figures) from the sweeps and the modes at every point of
+    the map's grid.
 
     figures["violation"] sums each check's shortfall, normalised, so that a pruned trial tells the sampler
     how far it missed.
@@ -67,24 +77,30 @@ def cheap(corner, sz, source, folder, low_ghz, high_ghz):
                "i_load_ma": i_load_ma, "vx_ic_v": float(np.interp(tran_vctrl[0], swept["vctrl_v"], swept["vx_v"]))}
     for (point, _), v, w in zip(CHEAP_POINTS_V, vctrl, vvar):
         op = op_at(swept, v, w)
-        if "varactor_f" in op:
-            figures[f"varactor_{point.split()[0]}_ff"] = op["varactor_f"] * 1e15
+        end = point.split()[0] if point.endswith(" end") else None
+        if "varactor_f" in op and end:
+            figures[f"varactor_{end}_ff"] = op["varactor_f"] * 1e15
         try:
             _, found, problems = modes.solve(op, follower_pmos)
         except (modes.ModesError, np.linalg.LinAlgError) as err:
-            raise TrialError(f"{corner.name}: modes at the map's {point}: {err}") from None
-        faults += [f"{corner.name}, map's {point}: {p}" for p in problems]
+            raise TrialError(f"{corner.name}: modes at the {_at(point)}: {err}") from None
+        faults += [f"{corner.name}, {_at(point)}: {p}" for p in problems]
+        decay_ns = found["cm_decay_ns"]
+        figures["cm_decay_max_ns"] = max(figures.get("cm_decay_max_ns", 0.0), decay_ns)
+        if decay_ns > cm_decay_max_ns and not found["cm_sigma_per_ns"] >= 0:
+            faults.append(f"{corner.name}, {_at(point)}: common mode: decays tenfold in {decay_ns:.1f} ns, "
+                          f"over {cm_decay_max_ns:g} ns")
         margins = margins_v(op)
         least = min(margins, key=margins.get)
         if margins[least] < figures.get("least_margin_v", math.inf):
-            figures["least_margin_v"], figures["least_margin_device"] = margins[least], f"{least}, map's {point}"
+            figures["least_margin_v"], figures["least_margin_device"] = margins[least], f"{least}, {_at(point)}"
         short = {dev: m for dev, m in margins.items() if m <= 0}
         if short:
-            faults.append(f"{corner.name}, map's {point}: out of saturation: "
+            faults.append(f"{corner.name}, {_at(point)}: out of saturation: "
                           + ", ".join(f"{d} {m:.3f} V" for d, m in short.items()))
         f = found.get("f_predicted_ghz")
-        if f is not None:
-            figures[f"f_predicted_{point.split()[0]}_ghz"] = f
+        if f is not None and end:
+            figures[f"f_predicted_{end}_ghz"] = f
             if point == "low end" and f > low_ghz * PREDICTED_LOW_SLACK:
                 faults.append(f"{corner.name}: predicted f0 at the map's low end {f:.3f} GHz is above "
                               f"{low_ghz * PREDICTED_LOW_SLACK:.3f} GHz")
@@ -96,6 +112,7 @@ def cheap(corner, sz, source, folder, low_ghz, high_ghz):
         f_pair = found.get("dm_pair_ghz", 0.0)
         shortfalls += [-found.get("dm_pair_sigma_per_ns", -1.0) / SIGMA_SCALE_PER_NS,
                        found["cm_sigma_per_ns"] / SIGMA_SCALE_PER_NS,
+                       min(1.0, (decay_ns - cm_decay_max_ns) / cm_decay_max_ns),
                        -min(margins.values()) / MARGIN_SCALE_V]
         if point == "low end":
             shortfalls.append((f_pair - low_ghz * PREDICTED_LOW_SLACK) / low_ghz)
@@ -103,6 +120,10 @@ def cheap(corner, sz, source, folder, low_ghz, high_ghz):
             shortfalls.append((high_ghz - f_pair) / high_ghz)
     figures["violation"] = float(sum(max(0.0, x) for x in shortfalls))
     return faults, figures
+
+
+def _at(point):
+    return point if point.startswith("Vtune") else f"map's {point}"
 
 
 def _pwl(points):
@@ -163,7 +184,8 @@ def corner_figures(points):
            "swing_points_mvpp": [p["swing_mvpp"] for p in points],
            "swing_min_mvpp": min(p["swing_mvpp"] for p in points),
            "i_core_max_ma": max(p["i_core_ma"] for p in points),
-           "cm_ratio_max": max(p["cm_ratio"] for p in points)}
+           "cm_ratio_max": max(p["cm_ratio"] for p in points),
+           "settle_max_pct": max(abs(p["settle_pct"]) for p in points)}
     if oscillates:
         by_vtune = dict(zip(TRAN_VTUNE_V, f))
         by_vtune[MAP_LOW_V], by_vtune[MAP_HIGH_V] = by_vtune[0.1], by_vtune[1.1]
@@ -195,6 +217,9 @@ def score(per_corner, limits, weights):
             limit = limits[row]
             m = (limit - found[figure]) / limit if bound == "max" else (found[figure] - limit) / limit
             margins[name][row] = max(ROW_FLOOR, weights.get(row, 1.0) * m)
+
+        # the bench's own rule: a point still settling fails it
+        margins[name]["settled"] = max(ROW_FLOOR, (SETTLE_LIMIT_PCT - figures["settle_max_pct"]) / SETTLE_LIMIT_PCT)
     least = {name: min(m.values()) for name, m in margins.items()}
     worst = min(least, key=lambda name: (least[name], name))
     return least[worst], worst, margins
@@ -204,7 +229,8 @@ def limits(config=corners.CONFIG):
     found = band.limits(config)
     found.update({"swing_mvpp": corners.spec_bound("swing_mvpp", "min", config),
                   "core_current_ma": corners.spec_bound("core_current_ma", "max", config),
-                  "cm_ratio": corners.spec_bound("cm_ratio", "max", config)})
+                  "cm_ratio": corners.spec_bound("cm_ratio", "max", config),
+                  "cm_decay_ns": corners.spec_bound("cm_decay_ns", "max", config)})
     return found
 
 
@@ -249,7 +275,7 @@ class Evaluator:
 
     def cheap(self, sz):
         jobs = [(c, sz, self.source, self._folder(c), self.limits["band_pump_low_ghz"],
-                 self.limits["band_pump_high_ghz"]) for c in self.corners]
+                 self.limits["band_pump_high_ghz"], self.limits["cm_decay_ns"]) for c in self.corners]
         results = self._map(_cheap_job, jobs)
         faults = [f for problems, _ in results for f in problems]
         return faults, {c.name: fig for c, (_, fig) in zip(self.corners, results)}

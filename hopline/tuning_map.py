@@ -81,14 +81,17 @@ SWEEP_PASSIVES = ("rf_ohm", "damping_ohm", "gate_ohm", "ref_ohm", "tank_f", "cou
 
 
 def _varactor_probe(sz):
-    """A lone copy of one varactor, gate on its own source, drain, source and well at ground."""
+    """A lone copy of one varactor, gate on its own source, drain, source and well at ground, and its well's
+    rppd alone with 0.1 V across it."""
     if "varactor" not in sz["core"]:
-        return "", "", ()
+        return "", ("", ""), ()
     v = sz["core"]["varactor"]
     vectors = tuple(f"@n.{VARACTOR_PROBE}.n{v['model']}[{q}]" for q in modes.VARACTOR_CHARGES)
     instance = (f"{VARACTOR_PROBE} 0 varactor_gate 0 0 {v['model']} w={v['w_um']:g}u l={v['l_um']:g}u "
-                f"ng={v['ng']} m=1\nvvaractor_probe varactor_gate 0 0")
-    analysis = (f"dc vvaractor_probe {VARACTOR_START_V:g} {VARACTOR_STOP_V:g} {VARACTOR_STEP_V:g}\n"
+                f"ng={v['ng']} m=1\nvvaractor_probe varactor_gate 0 0\n" + modes.varactor_damping_probe(sz))
+    # the rppd is read at the operating point, before the sweeps
+    analysis = ("\n".join(modes.varactor_damping_lines()),
+                f"dc vvaractor_probe {VARACTOR_START_V:g} {VARACTOR_STOP_V:g} {VARACTOR_STEP_V:g}\n"
                 f"wrdata size_varactor.dat {' '.join(vectors)}")
     return instance, analysis, vectors
 
@@ -104,21 +107,24 @@ def sweep(corner, sz, source, folder, swept_source="vctrl", start=VCTRL_START_V,
     vectors = list(SWEEP_NODES.values()) + list(paths.values())
     if "isolbox" in sz["gyrator"]:
         vectors += list(modes.ISOLBOX_DIODES)
-    probe, probe_analysis, probe_vectors = _varactor_probe(sz) if swept_source == "vctrl" else ("", "", ())
-    probes = "i(vrf_probe) i(vdamping_probe) i(vgate_probe) i(vref_probe)"
+    probe, (probe_op, probe_analysis), probe_vectors = (_varactor_probe(sz) if swept_source == "vctrl"
+                                                         else ("", ("", ""), ()))
+    probes = "i(vrf_probe) i(vdamping_probe) i(vgate_probe) i(vref_probe)" + (
+        " i(vvaractor_damping_probe)" if probe_vectors else "")
     text = SWEEP_DECK.read_text()
     for line in ("* device figures", "* sweep output", "* varactor probe"):
         if line not in text:
             raise TrialError(f"{SWEEP_DECK}: no '{line}' line")
     text = text.replace("* varactor probe", probe)
     text = text.replace("* device figures", f"save {' '.join(vectors + list(probe_vectors))} {probes}")
-    text = text.replace("* sweep output", f"dc {swept_source} {start:g} {stop:g} {step:g}\n"
+    text = text.replace("* sweep output", f"{probe_op}\ndc {swept_source} {start:g} {stop:g} {step:g}\n"
                                           f"wrdata size_sweep.dat {' '.join(vectors)}\n{probe_analysis}")
     deck = core.deck(corner, sz, source, vctrl_v, text)
     title, _, body = deck.partition("\n")
     scale = "v-sweep" if swept_source.startswith("v") else "i-sweep"
     try:
-        found = spice.run(f"{title}\n{_bench_params(sz)}{body}", folder, SWEEP_PASSIVES)
+        found = spice.run(f"{title}\n{_bench_params(sz)}{body}", folder,
+                          SWEEP_PASSIVES + (("varactor_damping_ohm",) if probe_vectors else ()))
         columns = read_columns(Path(folder) / "size_sweep.dat", [scale] + vectors)
         if probe_vectors:
             varactor = read_columns(Path(folder) / "size_varactor.dat", ["v-sweep"] + list(probe_vectors))
@@ -131,6 +137,7 @@ def sweep(corner, sz, source, folder, swept_source="vctrl", start=VCTRL_START_V,
     if "isolbox" in sz["gyrator"]:
         out["isolbox_f"] = sum(columns[d] for d in modes.ISOLBOX_DIODES)
     if probe_vectors:
+        out["varactor_damping_ohm"] = found["varactor_damping_ohm"]
         out["varactor_vgb_v"] = varactor["v-sweep"]
         out["varactor_f"] = sum(varactor[v] for v in probe_vectors)
     return out
@@ -212,6 +219,7 @@ def op_at(swept, vctrl_v, vvar_v=None):
             raise TrialError(f"the varactor's gate to well voltage {vgb_v:.3f} V is outside its sweep, "
                              f"{grid[0]:g} to {grid[-1]:g} V")
         op["varactor_f"] = float(np.interp(vgb_v, grid, swept["varactor_f"]))
+        op["varactor_damping_ohm"] = swept["varactor_damping_ohm"]
     return op
 
 

@@ -22,9 +22,15 @@ KVCO_3_001 = [1.49, 1.49, 1.58, 1.67, 1.94009, 1.95, 1.95]
 KVCO_2_999 = [1.49, 1.49, 1.58, 1.67, 1.93991, 1.95, 1.95]
 
 
-def corner(curve=CURVE, swing=350.0, current=5.0, cm=0.01):
+def corner(curve=CURVE, swing=350.0, current=5.0, cm=0.01, settle=0.2):
     return {"oscillates": True, "curve": list(curve), "swing_min_mvpp": swing, "i_core_max_ma": current,
-            "cm_ratio_max": cm}
+            "cm_ratio_max": cm, "settle_max_pct": settle}
+
+
+@pytest.fixture(autouse=True)
+def coarse_curve(monkeypatch):
+    # the score's cases are written on seven points; the score reads the curve on whatever grid it is given
+    monkeypatch.setattr(stages, "CURVE_VTUNE_V", (0.1, 0.3, 0.45, 0.6, 0.75, 0.9, 1.1))
 
 
 def test_a_corner_inside_every_limit_scores_above_zero():
@@ -47,6 +53,8 @@ def test_a_corner_inside_every_limit_scores_above_zero():
     (corner(cm=0.0999), "cm_ratio", True),
     (corner(curve=KVCO_3_001), "kvco_ratio", False),
     (corner(curve=KVCO_2_999), "kvco_ratio", True),
+    (corner(settle=1.001), "settled", False),
+    (corner(settle=0.999), "settled", True),
 ])
 def test_each_limit_from_either_side(figures, row, inside):
     value, _, margins = stages.score({"tt": figures}, LIMITS, WEIGHTS)

@@ -28,6 +28,7 @@ def with_varactor(ref_ohm=5000.0):
     out = swept(ref_ohm)
     out["varactor_vgb_v"] = np.linspace(-1.0, 1.0, 21)
     out["varactor_f"] = varactor_f(out["varactor_vgb_v"])
+    out["varactor_damping_ohm"] = 120.0
     return out
 
 

@@ -6,6 +6,7 @@ import optuna
 import pytest
 
 from hopline import corners, modes, netlist, size, sizes, spice, tuning_map
+from test_modes import full_op
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizes" / "vco.toml"
@@ -53,10 +54,18 @@ def test_vvar_levels_on_the_rails_pass(value):
 
 # netlist
 
-def test_the_varactors_hang_on_x_with_drain_source_and_well_at_vvar():
+def test_the_varactors_hang_on_x_with_drain_source_and_well_on_an_rppd_to_vvar():
     lines = netlist.core(with_varactor(), "sizes/vco.toml").splitlines()
-    assert "XVP VVAR XP VVAR VVAR sg13_lv_pmos w=40u l=0.5u ng=20 m=1" in lines
-    assert "XVN VVAR XN VVAR VVAR sg13_lv_pmos w=40u l=0.5u ng=20 m=1" in lines
+    assert "XVP VW XP VW VW sg13_lv_pmos w=40u l=0.5u ng=20 m=1" in lines
+    assert "XVN VW XN VW VW sg13_lv_pmos w=40u l=0.5u ng=20 m=1" in lines
+    assert "XRVW VW VVAR VSS rppd w=4u l=2u b=0 m=1" in lines
+
+
+def test_a_varactor_without_its_well_rppd_fails():
+    sz = with_varactor()
+    del sz["core"]["varactor_damping"]
+    with pytest.raises(sizes.SizesError, match="core.varactor and core.varactor_damping go together"):
+        netlist.core(sz, "sizes/vco.toml")
 
 
 def test_a_core_without_a_varactor_has_no_varactor_line():
@@ -204,3 +213,37 @@ def test_the_varactor_in_the_circuit_against_the_probe(tmp_path, vctrl_v, vvar_v
     op, _ = modes.operating_point(corner, sz, "sizes/vco.toml", tmp_path / "op", vctrl_v=vctrl_v, vvar_v=vvar_v)
     probe_f = tuning_map.op_at(swept, vctrl_v, vvar_v)["varactor_f"]
     assert probe_f == pytest.approx(op["varactor_f"], rel=0.03, abs=0)
+
+
+# the varactor in the modes
+
+def op_with_varactor(varactor_f=50e-15, damping_ohm=100.0):
+    op = full_op()
+    op.update(varactor_f=varactor_f, varactor_damping_ohm=damping_ohm)
+    return op
+
+
+def test_in_differential_mode_the_varactor_adds_to_the_tank():
+    with_varactor_roots = modes.half_circuit(op_with_varactor(), "differential").roots()
+    op = full_op()
+    op["tank_f"] += 50e-15
+    assert with_varactor_roots == pytest.approx(modes.half_circuit(op, "differential").roots(), rel=1e-9)
+
+
+def test_the_well_rppd_moves_the_common_mode_alone():
+    low, high = op_with_varactor(damping_ohm=1.0), op_with_varactor(damping_ohm=1000.0)
+    assert modes.half_circuit(low, "differential").roots() == pytest.approx(
+        modes.half_circuit(high, "differential").roots(), rel=1e-12)
+    assert not np.allclose(modes.half_circuit(low, "common").roots(), modes.half_circuit(high, "common").roots())
+
+
+@pytest.mark.parametrize("key, value", [("varactor_f", 0.0), ("varactor_damping_ohm", 0.0),
+                                        ("varactor_damping_ohm", None)])
+def test_a_varactor_without_its_capacitance_or_rppd_fails(key, value):
+    op = op_with_varactor()
+    if value is None:
+        del op[key]
+    else:
+        op[key] = value
+    with pytest.raises(modes.ModesError, match=key):
+        modes.solve(op)

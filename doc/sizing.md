@@ -19,50 +19,77 @@ scored there is nothing to refine, and the command exits 1.
 | load W, L, finger width | 15 to 120 um, 0.2 to 0.6 um, 2 to 6 um | the load mirror's diode, one load finger |
 | load gm, k_load | 5 to 60 | each corner's load current |
 | tuning source W, L, finger width | 5 to 60 um, 0.13 to 0.5 um, 2 to 6 um | |
-| tank cap side | 5 to 30 um, square | |
+| tank cap side | 3 to 30 um, square | |
 | midpoint rppd length | 0.5 to 8 um, 4 um wide | |
+| varactor | a PMOS on each X, or none | |
+| varactor W, L, finger width | 10 to 160 um, 0.13 to 1 um, 1 to 5 um | the varactor's finger count |
 | follower type | PMOS in its own n-well, or NMOS | the tail's and mirror's type; VBB 0 V for PMOS, 1.2 V for NMOS |
 | follower W, L, finger width | 20 to 150 um, 0.13 to 0.3 um, 2 to 6 um | |
 | tail W, finger width | 40 to 250 um, 2 to 6 um, L 0.5 um | the tail mirror's diode, one tail finger |
 | tail current | 0.5 to 3 mA | |
 | coupling cap side | 10 to 25 um, square | |
 | tuning map, k and ratio_top | 4 to 40, 1.5 to 8 | each corner's VCTRL at each Vtune |
+| VVAR at the map's low and high ends | 0 to 1.2 V each, either way round | VVAR at each Vtune |
+| reference | the rppd on chip, or a resistor on the pin RBIAS | R of the map at each corner |
+| outside resistor | 4 to 6.5 kOhm | |
 
 Widths and lengths are rounded to 10 nm, each finger's width too, and the map's figures to three
-decimals before a trial is judged, so that the sizes written are the sizes judged.
+decimals before a trial is judged, so that the sizes written are the sizes judged. The first four
+attempts' spaces differ as their table says ("The runs"), and attempts 7 to 9 run over the whole
+table.
 
 ## The constant-gm map
 
-The bias cell will hold gm against an rppd, so the benches bias the core the same way with ideal
-sources. At each corner M2's gm is ratio(Vtune) k / R and M1's is k_load / R, with R the reference
-rppd's resistance at that corner (1 um x 20 um, about 5.2 kOhm at tt). The ratio is 1 at Vtune 0.3 V
-and ratio_top at 0.9 V, linear between and held outside, so Vtune 0.1 and 1.1 V give the currents of
-0.3 and 0.9 V. A sweep of the load current finds the one that gives M1 its gm; a sweep of VCTRL from
-0.2 to 1.2 V in 5 mV steps then finds each Vtune's VCTRL, on the rising part of M2's gm. A target
-that the sweep cannot reach fails the corner.
+The bias cell will hold gm against a reference resistor R, so the benches bias the core the same way
+with ideal sources. At each corner M2's gm is ratio(Vtune) k / R and M1's is k_load / R. The ratio is
+1 at Vtune 0.3 V and ratio_top at 0.9 V, linear between and held outside, so Vtune 0.1 and 1.1 V give
+the currents of 0.3 and 0.9 V. A sweep of the load current finds the one that gives M1 its gm; a
+sweep of VCTRL from 0.2 to 1.2 V in 5 mV steps then finds each Vtune's VCTRL, on the rising part of
+M2's gm. A target that the sweep cannot reach fails the corner.
+
+R is one of two references, a choice of the space.
+
+| reference | R at a corner | where it sits |
+|---|---|---|
+| rppd | the reference rppd's resistance at that corner (1 um x 20 um, about 5.2 kOhm at tt) | on chip |
+| pin | the outside resistor, the same at every corner | on the pin RBIAS, held in the benches by an ideal resistor that follows no corner |
+
+With the rppd the map follows the resistor corner, which moves the frequency the same way as Rf and
+the tank cap do. The outside resistor takes that part of the corners' spread away. In these benches
+only k / R and k_load / R count, so the outside resistor's range is narrow; its value matters to the
+bias cell.
+
+VVAR, the varactors' drain, source and n-well, runs linearly from one level at Vtune 0.3 V to another
+at 0.9 V and is held outside, as the ratio is. The two levels are variables and may fall or rise with
+Vtune. The varactor's capacitance depends on its gate to well voltage alone, so each corner's VCTRL
+sweep also sweeps a lone copy of one varactor from -1.2 to 1.2 V in 10 mV steps, and the modes read
+it at each point's V(X) - VVAR.
 
 ## The cheap stage
 
-Each corner gets the two sweeps (about 0.2 s each) and, at both ends of the map, the operating point
-interpolated from the VCTRL sweep and `hopline modes`' roots ("The oscillation modes of the core").
-A corner fails on any of these.
+Each corner gets the two sweeps (about 0.9 s together with the varactor's) and, at the map's low end,
+middle and high end (Vtune 0.3, 0.6 and 0.9 V), the operating point interpolated from the VCTRL sweep
+and `hopline modes`' roots ("The oscillation modes of the core"), with the varactor's capacitance on
+X. A corner fails on any of these.
 
-- No growing differential pair, or more than one.
-- A common-mode root that does not decay.
+- No growing differential pair, or more than one, at any of the three points.
+- A common-mode root that does not decay at any of the three points. A large varactor at high
+  current can grow a common mode in the middle of the map while both ends are quiet.
 - A device with VDS - VDSAT at or below zero (M1, M2, load, tuning source, follower, tail).
 - The predicted frequency at the map's high end under the band's 1.9 GHz. The settled oscillation
   runs below the small-signal frequency, so such a corner cannot reach 1.9 GHz.
 - The predicted frequency at the map's low end over 1.15 times 1.5 GHz, allowing for the settled
   oscillation's 3 to 13% below it.
 
-A pruned trial reports its shortfall to the sampler: the sum over corners and ends of each check's
+A pruned trial reports its shortfall to the sampler: the sum over corners and points of each check's
 miss, normalised (the differential pair's damping and the common mode's growth in 1/ns, saturation
 in 0.1 V, frequency by the band edge), so that a near miss ranks above a wide one.
 
 ## The transient stage and the score
 
 One transient a corner, benches/size_tran.sp, starts from `.ic` on XP and XN at the first point's
-operating point with 40 mV differential, and steps VCTRL through Vtune 0.1, 0.45, 0.6, 0.75 and 1.1 V:
+operating point with 40 mV differential, and steps VCTRL and VVAR through Vtune 0.1, 0.45, 0.6, 0.75
+and 1.1 V:
 100 ns at the first point, as design review R21 asks, and 30 ns at each later one, with 1 ns ramps.
 The last 20 ns of each point go through hopline.trace for f0, the smaller of the core's and the
 outputs' swing, the core current and the common-mode ratio. The curve goes to hopline.band for each
