@@ -72,7 +72,7 @@ def cheap(corner, sz, source, folder, low_ghz, high_ghz, cm_decay_max_ns):
         tran_vctrl, tran_vvar = map_at(sz, swept, TRAN_VTUNE_V)
     except ValueError as err:
         return [f"{corner.name}: {err}"], {"violation": UNREACHABLE_VIOLATION}
-    faults, shortfalls = [], []
+    faults, point_shortfalls, edge_shortfalls = [], [], []
     figures = {"vctrl_v": vctrl, "vvar_v": vvar, "tran_vctrl_v": tran_vctrl, "tran_vvar_v": tran_vvar,
                "i_load_ma": i_load_ma, "vx_ic_v": float(np.interp(tran_vctrl[0], swept["vctrl_v"], swept["vx_v"]))}
     for (point, _), v, w in zip(CHEAP_POINTS_V, vctrl, vvar):
@@ -108,17 +108,19 @@ def cheap(corner, sz, source, folder, low_ghz, high_ghz, cm_decay_max_ns):
                 faults.append(f"{corner.name}: predicted f0 at the map's high end {f:.3f} GHz is below "
                               f"{high_ghz:g} GHz")
 
-        # shortfalls: the differential pair's damping, the common mode's growth, saturation, frequency
+        # shortfalls: the differential pair's damping, the common mode's growth and decay, saturation, and
+        # the frequency at the ends
         f_pair = found.get("dm_pair_ghz", 0.0)
-        shortfalls += [-found.get("dm_pair_sigma_per_ns", -1.0) / SIGMA_SCALE_PER_NS,
-                       found["cm_sigma_per_ns"] / SIGMA_SCALE_PER_NS,
-                       min(1.0, (decay_ns - cm_decay_max_ns) / cm_decay_max_ns),
-                       -min(margins.values()) / MARGIN_SCALE_V]
+        point_shortfalls.append(sum(max(0.0, x) for x in (
+            -found.get("dm_pair_sigma_per_ns", -1.0) / SIGMA_SCALE_PER_NS, found["cm_sigma_per_ns"] / SIGMA_SCALE_PER_NS,
+            min(1.0, (decay_ns - cm_decay_max_ns) / cm_decay_max_ns), -min(margins.values()) / MARGIN_SCALE_V)))
         if point == "low end":
-            shortfalls.append((f_pair - low_ghz * PREDICTED_LOW_SLACK) / low_ghz)
+            edge_shortfalls.append((f_pair - low_ghz * PREDICTED_LOW_SLACK) / low_ghz)
         elif point == "high end":
-            shortfalls.append((high_ghz - f_pair) / high_ghz)
-    figures["violation"] = float(sum(max(0.0, x) for x in shortfalls))
+            edge_shortfalls.append((high_ghz - f_pair) / high_ghz)
+
+    # the points' shortfalls averaged, so that the grid's fineness does not outweigh the frequency
+    figures["violation"] = float(np.mean(point_shortfalls) + sum(max(0.0, x) for x in edge_shortfalls))
     return faults, figures
 
 

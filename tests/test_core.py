@@ -65,3 +65,11 @@ def test_the_bench_gets_the_corner_bias_and_cells_after_its_title():
     assert ".param vctrl=0.6" in text
     for cell in ("gyrator", "vco_core", "vco_buf"):
         assert f".subckt {cell} " in text
+
+
+def test_vvar_is_the_map_low_end_level_unless_given():
+    sz = sizes.load(ROOT / "sizes" / "vco.toml")
+    corner = corners.get("tt", ROOT / "signoff" / "vco.limits.toml")
+    level = sz["core"]["tuning"]["vvar_map_low_v"]
+    assert f" vvar={level:g} " in core.deck(corner, sz, "sizes/vco.toml", 0.5, "title\n")
+    assert " vvar=0.7 " in core.deck(corner, sz, "sizes/vco.toml", 0.5, "title\n", 0.7)

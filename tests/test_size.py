@@ -329,6 +329,23 @@ def test_show_writes_the_trial_it_ran_and_refuses_a_missing_one(tmp_path, capsys
     base = sizes.load(SIZES)
     assert tomllib.loads(path.read_text()) == size.apply(base, size.start_values(base, size.load_space(SPACE)))
 
+    # a setting over the trial needs --show and a key the sizes have
+    assert size.main(["--show", "0", "--size", "core.tuning.resistor=1"] + common) == 2
+    assert size.main(["--size", "core.tuning.reference=pin"] + common) == 2
+
+
+@pytest.mark.parametrize("reference", ["rppd", "pin"])
+def test_a_setting_over_a_trial_flips_its_reference(reference):
+    sz = size.trial_sizes(sizes.load(SIZES), {"gyrator.m1.w_um": 71.2},
+                          [f"core.tuning.reference={reference}", "core.tuning.k=15.5"])
+    assert sz["core"]["tuning"]["reference"] == reference and sz["core"]["tuning"]["k"] == 15.5
+    assert sz["gyrator"]["m1"]["w_um"] == 71.2
+
+
+def test_a_setting_outside_the_references_fails():
+    with pytest.raises(sizes.SizesError, match="'onchip' is not one of rppd, pin"):
+        size.trial_sizes(sizes.load(SIZES), {}, ["core.tuning.reference=onchip"])
+
 
 @pytest.mark.parametrize("w_um, finger_w_um", [(77.923, 4.443), (69.029, 3.142), (60.0, 4.0)])
 def test_every_finger_is_on_the_10_nm_grid(w_um, finger_w_um):

@@ -51,8 +51,8 @@ def test_a_common_mode_growing_at_the_middle_alone_is_a_fault(tmp_path, monkeypa
     faults, figures = cheap(tmp_path)
     assert len(faults) == 1
     assert faults[0].startswith("tt, Vtune 0.60 V: common mode: ")
-    # the growth itself, and the decay time held at one
-    assert figures["violation"] == pytest.approx(1 + 1e-6, rel=1e-9, abs=0)
+    # the growth itself and the decay time held at one, at one of the grid's points
+    assert figures["violation"] == pytest.approx((1 + 1e-6) / len(stages.CHEAP_POINTS_V), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("decay_ns, fails", [(30.001, True), (29.999, False)])

@@ -26,6 +26,7 @@ loop over the core's and buffers' sizes at every corner:
     python -m hopline.band POINTS.toml      # bands, overlaps and KVCO ratio from tuning points
     hopline size --refine --write          # the sizing loop over all fifteen corners, its best into sizes/vco.toml
     hopline size --show 722 --write        # one trial of the study through both stages, into sizes/vco.toml
+    hopline size --show 722 --size core.tuning.reference=rppd   # the same trial with a setting over it
 
 `hopline size` exits 1 when no trial was scored, so that there is nothing to refine or write.
 `hopline modes` exits 0 when the differential mode has one growing pair and the common mode no
@@ -55,15 +56,16 @@ into build/core/), `make modes` (`hopline modes` at tt and ss_cold, part of `mak
 modes-runs` (the runs behind "The oscillation modes of the core", into build/modes/), both on the
 core's first sizes in sizes/vco_first.toml, and `make size` (the sizing loop and its refinement,
 journals under build/size/, so that a stopped run resumes), `make size-isolbox` (the same with M2 in
-an isolbox in every trial) and `make size-compare` (the loop against plain TPE on one budget), the
-runs behind "The sizing loop".
+an isolbox in every trial), `make size-pin-varactor` (the same with the bias reference on the pin
+RBIAS and a varactor pair in every trial) and `make size-compare` (the loop against plain TPE on one
+budget), the runs behind "The sizing loop".
 
 ## What it needs from the machine
 
 | target | needs |
 |---|---|
 | all | python3 with venv and pip, and network access to the package index the first time; `PDK_ROOT` naming the folder of the kits, with ihp-sg13g2 in it |
-| `make test`, `make gyrator-op`, `make core-runs`, `make modes`, `make modes-runs`, `make size`, `make size-isolbox`, `make size-compare` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
+| `make test`, `make gyrator-op`, `make core-runs`, `make modes`, `make modes-runs`, `make size`, `make size-isolbox`, `make size-pin-varactor`, `make size-compare` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
 | `make gds` | KLayout (`klayout -zz`) with the kit's SG13_dev PCells |
 | `make run`, `make check` | all of the above, with Magic and netgen, which sign-off uses for extraction and LVS, and `signoff`, the project's sign-off command |
 

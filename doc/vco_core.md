@@ -15,6 +15,7 @@ tables below are the first sizes'. Neither cell has a layout yet.
 |---|---|
 | XP, XN | the tank nodes, each the X node of one gyrator |
 | VCTRL | gate of both tuning sources |
+| VVAR | the varactors' feed, through the rppd RVW to their drains, sources and n-wells; open when the sizes have no varactor |
 | IBP | the load mirror's diode; a current drawn out of it sets the loads |
 | VDDC | the core's supply |
 | VSS | ground and substrate |
@@ -31,6 +32,17 @@ tables below are the first sizes'. Neither cell has a layout yet.
 | XMTP, XMTN | sg13_lv_nmos | 17 um / 0.14 um | 4 | tuning sources on XP and XN |
 | XCTP, XCTN | cap_cmim | 10.2 um x 10.2 um | | tank, top plates on XP and XN |
 | XRMID | rppd | 4 um x 0.8 um | | midpoint to VSS, common-mode damping |
+
+The first sizes have no varactor. Where the sizes have one ("The sizing loop", "The band over
+corners"), the core adds these.
+
+| instance | device | what |
+|---|---|---|
+| XVP, XVN | sg13_lv_pmos | varactors, gate on XP and XN, drain, source and n-well on VW |
+| XRVW | rppd, 4 um wide | VW to VVAR, common-mode damping of the varactors |
+
+VW carries no differential current, as the tank midpoint does not, so XRVW damps the common mode
+alone.
 
 IBP's gate node is decoupled because the loads' Cgd would otherwise couple common-mode swing on Y
 back into the load currents. The two loads share that node, so their differential currents cancel
