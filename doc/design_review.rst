@@ -6,6 +6,12 @@ severity, the fix or the reason for none, and the test or run that covers it in 
 "Not built yet" means the part is not in the tree; its rule then stands in the reason of its row
 on the pending list, ``signoff/pending``, which every ``make check`` prints.
 
+The last row, S12, is the review of the design change of the architecture's section 12, "The band
+over corners": the bias reference on the pin RBIAS, the varactor pair and the sizing loop over them.
+One reviewer was given the specification (the architecture's section 2), section 12 and the change
+as built (its diff and sources), and nothing else. It ran small probes at tt on trial 722's sizes
+with a 40 um or 80 um varactor; the findings it reasoned without a run say so.
+
 Severity is *high* where the case lets a failing block sign off or fails a row of the
 specification, *medium* where it breaks a budget or hides a failure from one bench, and *low*
 where it costs margin or time only.
@@ -210,6 +216,35 @@ where it costs margin or time only.
      - The first point is held until its envelope changes under 1% over 20 ns; any point whose
        envelope moves 1% or more across its window fails the bench.
      - Not built yet: the rule is in plan:bench:tuning.
+   * - S12
+     - (a) The loop read the KVCO ratio on five transient points. A 40 um varactor with VVAR from
+       1.2 to 0 V at tt gave 4.41 on the 0.05 V grid and 2.52 on the loop's points, so a failing
+       row passed. (b) The cheap stage judged the common mode by its sign alone. With VVAR from
+       0.9 to 0.5 V the common mode at Vtune 0.6 V took 3542 ns to fall tenfold against the row's
+       30 ns, and trial 722 without a varactor takes 47 to 53 ns. (c) It judged three points of
+       the map, and the same design's common mode grows at Vtune 0.65 and 0.70 V alone. (d) VVAR
+       stepped by up to 0.3 V with 1 ns ramps kicked the common mode, cm_ratio 0.540 at Vtune
+       0.45 V against 0.076 with finer steps, and the settling of a point was not checked. (e) The
+       common-mode verdict hung on VVAR's source impedance: an ideal VVAR gave +0.089 1/ns at
+       Vtune 0.9 V, 30 Ohm in series -0.022 1/ns. (f) ``hopline core`` held VVAR at one level
+       (reasoned). (g) The swing was weighted as every other row (reasoned). (h) VVAR levels
+       could reach the rails, and the outside resistor repeats k (reasoned).
+     - (a), (b) high; (c), (d), (e), (f) medium; (g), (h) low
+     - (a) The transient steps through the map's 0.05 V grid, thirteen points. (b) The cheap
+       stage fails a point whose common mode takes over the row's 30 ns to fall tenfold, and adds
+       the miss to the shortfall. (c) It judges the modes at every point of the 0.05 V grid. (d)
+       VVAR steps with the grid, and a point whose swing moves 1% or more across its window
+       gives a negative margin. (e) The varactors' wells reach VVAR through an rppd in the core,
+       sized by the loop, which damps the common mode as the tank's midpoint rppd does; the
+       tuning amplifier's own output impedance stands for the issue that builds it. (f)
+       ``hopline core`` and ``hopline modes`` take ``--vvar``. (g) The swing's weight is 2. (h)
+       The space keeps VVAR 0.1 V inside the rails. The outside resistor stays a variable, in a
+       narrow range, since the bias cell needs its value.
+     - tests/test_stages.py (the grid, the decay just past 30 ns and just inside, the middle
+       point), tests/test_size.py (the settling margin just past 1%), tests/test_varactor.py (the
+       well rppd moves the common mode alone, the varactor's capacitance against an AC run and
+       the in-circuit reading), and the attempts of "The sizing loop", section "The band over
+       corners".
 
 Lesser points
 -------------

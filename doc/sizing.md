@@ -23,13 +23,14 @@ scored there is nothing to refine, and the command exits 1.
 | midpoint rppd length | 0.5 to 8 um, 4 um wide | |
 | varactor | a PMOS on each X, or none | |
 | varactor W, L, finger width | 10 to 160 um, 0.13 to 1 um, 1 to 5 um | the varactor's finger count |
+| the varactors' well rppd length | 0.5 to 8 um, 4 um wide | |
 | follower type | PMOS in its own n-well, or NMOS | the tail's and mirror's type; VBB 0 V for PMOS, 1.2 V for NMOS |
 | follower W, L, finger width | 20 to 150 um, 0.13 to 0.3 um, 2 to 6 um | |
 | tail W, finger width | 40 to 250 um, 2 to 6 um, L 0.5 um | the tail mirror's diode, one tail finger |
 | tail current | 0.5 to 3 mA | |
 | coupling cap side | 10 to 25 um, square | |
 | tuning map, k and ratio_top | 4 to 40, 1.5 to 8 | each corner's VCTRL at each Vtune |
-| VVAR at the map's low and high ends | 0 to 1.2 V each, either way round | VVAR at each Vtune |
+| VVAR at the map's low and high ends | 0.1 to 1.1 V each, either way round, 0.1 V inside the rails for the tuning amplifier's output | VVAR at each Vtune |
 | reference | the rppd on chip, or a resistor on the pin RBIAS | R of the map at each corner |
 | outside resistor | 4 to 6.5 kOhm | |
 
@@ -67,47 +68,59 @@ it at each point's V(X) - VVAR.
 
 ## The cheap stage
 
-Each corner gets the two sweeps (about 0.9 s together with the varactor's) and, at the map's low end,
-middle and high end (Vtune 0.3, 0.6 and 0.9 V), the operating point interpolated from the VCTRL sweep
-and `hopline modes`' roots ("The oscillation modes of the core"), with the varactor's capacitance on
-X. A corner fails on any of these.
+Each corner gets the two sweeps (about 0.9 s together with the varactor's) and, at every point of the
+map on sign-off's 0.05 V grid, Vtune 0.3 to 0.9 V, the operating point interpolated from the VCTRL
+sweep and `hopline modes`' roots ("The oscillation modes of the core"), with the varactor's
+capacitance on X. A corner fails on any of these.
 
-- No growing differential pair, or more than one, at any of the three points.
-- A common-mode root that does not decay at any of the three points. A large varactor at high
-  current can grow a common mode in the middle of the map while both ends are quiet.
+- No growing differential pair, or more than one, at any point.
+- A common-mode root that does not decay at any point. A large varactor at high current can grow a
+  common mode between the map's ends while both ends are quiet.
+- A common mode that decays, but takes longer than the own row cm_decay_ns allows (30 ns) to fall
+  tenfold, at any point. The row is measured at Vtune 0.1, 0.6 and 1.1 V on the extracted netlist;
+  the loop takes the whole grid.
 - A device with VDS - VDSAT at or below zero (M1, M2, load, tuning source, follower, tail).
 - The predicted frequency at the map's high end under the band's 1.9 GHz. The settled oscillation
   runs below the small-signal frequency, so such a corner cannot reach 1.9 GHz.
 - The predicted frequency at the map's low end over 1.15 times 1.5 GHz, allowing for the settled
   oscillation's 3 to 13% below it.
 
-A pruned trial reports its shortfall to the sampler: the sum over corners and points of each check's
-miss, normalised (the differential pair's damping and the common mode's growth in 1/ns, saturation
-in 0.1 V, frequency by the band edge), so that a near miss ranks above a wide one.
+A pruned trial reports its shortfall to the sampler, so that a near miss ranks above a wide one. At
+each point the misses of the differential pair's damping and the common mode's growth (in 1/ns), of
+the common mode's decay (by the row's 30 ns, at most 1) and of saturation (in 0.1 V) are added, and
+the points' sums are averaged over the grid. The frequency's misses at the two ends are added to that,
+each by its band edge. A map that M2 cannot reach counts 4 at that corner. The trial's shortfall is
+the mean over the corners.
 
 ## The transient stage and the score
 
 One transient a corner, benches/size_tran.sp, starts from `.ic` on XP and XN at the first point's
-operating point with 40 mV differential, and steps VCTRL and VVAR through Vtune 0.1, 0.45, 0.6, 0.75
-and 1.1 V:
-100 ns at the first point, as design review R21 asks, and 30 ns at each later one, with 1 ns ramps.
-The last 20 ns of each point go through hopline.trace for f0, the smaller of the core's and the
-outputs' swing, the core current and the common-mode ratio. The curve goes to hopline.band for each
-corner's band over both Vtune ranges and its KVCO ratio. Five points under-report the KVCO ratio
-against sign-off's 0.05 V grid (design review R5), so the loop's ratio is a screen only.
+operating point with 40 mV differential, and steps VCTRL and VVAR through Vtune 0.1 V, 0.35 to 0.85 V
+in 0.05 V steps, and 1.1 V, thirteen points: 100 ns at the first point, as design review R21 asks, and
+30 ns at each later one, with 1 ns ramps. The map is held outside 0.3 to 0.9 V, so the points at 0.1
+and 1.1 V stand for 0.3 and 0.9 V as well, and the curve has sign-off's 0.05 V grid over the whole map
+(design review R5). The last 20 ns of each point go through hopline.trace for f0, the smaller of the
+core's and the outputs' swing, the core current, the common-mode ratio and the change of the swing
+across the window. The curve goes to hopline.band for each corner's band over both Vtune ranges and
+its KVCO ratio.
 
 Each row gives a margin, (limit - figure) / limit for a maximum and (figure - limit) / limit for a
-minimum, times its weight in the space file (all 1). The rows are band_pump_low_ghz,
-band_pump_high_ghz, band_low_ghz, band_high_ghz, swing_mvpp, core_current_ma, kvco_ratio and
-cm_ratio, with the limits read from the rows. A row's margin is held at -1 or above, since a KVCO
-ratio of 1000 would otherwise give -332 and rank below a corner that does not oscillate, which gets -2.
-The score is the worst corner's least margin; a trial meets every row when it is 0 or more.
+minimum, times its weight in the space file (2 for swing_mvpp, the next row after the band, 1 for the
+rest). The rows are band_pump_low_ghz, band_pump_high_ghz, band_low_ghz, band_high_ghz, swing_mvpp,
+core_current_ma, kvco_ratio and cm_ratio, with the limits read from the rows. A point whose swing
+moves by 1% or more across its window has not settled and fails the tuning bench, so the largest
+such change gives one more margin, (1 - change) / 1 in percent. A row's margin is held at -1 or above,
+since a KVCO ratio of 1000 would otherwise give -332 and rank below a corner that does not oscillate,
+which gets -2. The score is the worst corner's least margin; a trial meets every row when it is 0 or
+more.
 
 A run that fails or prints no figure fails the trial (Optuna's FAIL), never a score.
 
 ## The runs
 
-Each attempt is one study over all fifteen corners. The first four ran on earlier states of the loop,
+Attempts 1 to 6 sized the core before the reference on the pin and the varactor pair, over the
+variables above less those two; "The band over corners" gives the attempts after them. Each attempt
+is one study over all fifteen corners. The first four ran on earlier states of the loop,
 and their journals were lost with build/ when the machine was restarted, so their figures are the
 ones their progress lines printed. Attempts 5 and 6 and the comparison below ran on the tree of the
 commit that adds this section, before the finger widths were put on the 10 nm grid, and attempts 5
