@@ -421,7 +421,7 @@ def main(argv=None):
         try:
             s = study(args.study, run_dir / f"{args.study}.journal", space.seed)
             code, value = show(s, args.show, base, evaluator, args.size)
-        except core.CoreError as err:
+        except (core.CoreError, TrialError) as err:
             print(f"hopline size: {err}", file=sys.stderr)
             return 2
         finally:
@@ -554,7 +554,7 @@ def show(s, number, base, evaluator, settings=()):
         return 1, None
     value, worst, margins, per_corner = evaluator.transient(sz, cheap_figures)
     print(f"score {value:+.4f}, worst corner {worst}")
-    print("corner f_min_ghz f_max_ghz f_min_pump_ghz f_max_pump_ghz swing_low_mvpp swing_high_mvpp "
+    print("corner f_min_ghz f_max_ghz f_min_pump_ghz f_max_pump_ghz swing_low_mvpp swing_high_mvpp swing_min_mvpp "
           "i_core_max_ma kvco_ratio cm_ratio_max least_vds_vdsat_v least_margin_row")
     for name, fig in per_corner.items():
         cheap_fig = cheap_figures[name]
@@ -569,7 +569,8 @@ def show(s, number, base, evaluator, settings=()):
         f_min_pump, f_max_pump = band.band(c, band.VTUNE_PUMP_V)
         kvco = band.kvco_ratio(c, evaluator.limits["band_low_ghz"], evaluator.limits["band_high_ghz"])
         print(f"{name} {f_min:.3f} {f_max:.3f} {f_min_pump:.3f} {f_max_pump:.3f} {fig['swing_points_mvpp'][0]:.0f} "
-              f"{fig['swing_points_mvpp'][-1]:.0f} {fig['i_core_max_ma']:.2f} {kvco:.3g} {fig['cm_ratio_max']:.2g} "
+              f"{fig['swing_points_mvpp'][-1]:.0f} {fig['swing_min_mvpp']:.0f} {fig['i_core_max_ma']:.2f} {kvco:.3g} "
+              f"{fig['cm_ratio_max']:.2g} "
               f"{cheap_fig['least_margin_v']:.3f} ({cheap_fig['least_margin_device']}) {row} {margins[name][row]:+.3f}")
     print({k: (round(v, 3) if isinstance(v, float) else v) for k, v in t.params.items()})
     return 0, value

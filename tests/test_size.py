@@ -324,6 +324,10 @@ def test_show_writes_the_trial_it_ran_and_refuses_a_missing_one(tmp_path, capsys
     assert size.main(["--show", "0", "--write"] + common) == 0
     out = capsys.readouterr().out
     assert "score " in out and "worst corner tt" in out
+    lines = out.splitlines()
+    at = next(i for i, line in enumerate(lines) if line.startswith("corner f_min_ghz"))
+    row = dict(zip(lines[at].split(), lines[at + 1].split()))
+    assert float(row["swing_min_mvpp"]) <= min(float(row["swing_low_mvpp"]), float(row["swing_high_mvpp"]))
     first = path.read_text().splitlines()[0]
     assert first.startswith("# sizes from hopline size: study method, seed 11, trial 0 through both stages, score ")
     base = sizes.load(SIZES)
@@ -332,6 +336,18 @@ def test_show_writes_the_trial_it_ran_and_refuses_a_missing_one(tmp_path, capsys
     # a setting over the trial needs --show and a key the sizes have
     assert size.main(["--show", "0", "--size", "core.tuning.resistor=1"] + common) == 2
     assert size.main(["--size", "core.tuning.reference=pin"] + common) == 2
+
+
+def test_show_with_a_run_that_prints_nothing_exits_2(tmp_path, monkeypatch, capsys):
+    common = ["--corners", "tt", "--workers", "1", "--run-dir", str(tmp_path),
+              "--limits", str(ROOT / "signoff" / "vco.limits.toml"), "--config", str(CONFIG)]
+    size.main(["--trials", "1"] + common)
+
+    def no_figure(self, sz):
+        raise tuning_map.TrialError("tt: sweep of ibp: the run printed no value for ref_ohm")
+    monkeypatch.setattr(size.Evaluator, "cheap", no_figure)
+    assert size.main(["--show", "0"] + common) == 2
+    assert "printed no value for ref_ohm" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("reference", ["rppd", "pin"])
