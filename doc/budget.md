@@ -55,5 +55,22 @@ Three of them shared the machine, so their times are upper bounds.
 | the same, the baseline's 80 trials, 544 transient runs, partly beside attempt 6 | 5 | 21 min 13 s | 15.9 s |
 | `hopline size --show 722 --write`, both stages at fifteen corners, beside the comparison | 2 | about 4 min | |
 
-A transient stage of fifteen corners is fifteen runs of benches/size_tran.sp, 220 ns each. `make
-test` runs a smoke study of two trials at tt only, never the search.
+A transient stage of fifteen corners is fifteen runs of benches/size_tran.sp. `make test` runs a
+smoke study of two trials at tt only, never the search.
+
+## The band over corners
+
+Runs of "The sizing loop", section "The band over corners", one each, on 8 cores shared two at a
+time, so their times are upper bounds. The cheap stage now judges thirteen points of the map at each
+corner, and the transient stage's run, benches/size_tran.sp, lasts 460 ns over thirteen points
+instead of 220 ns over five.
+
+| what | workers | wall clock | per trial |
+|---|---|---|---|
+| attempt 9, `make size-pin-varactor WORKERS=4`, 600 trials, all pruned, beside attempt 11 | 4 | 25 min 54 s | 2.6 s |
+| attempt 11, 400 trials, all pruned, beside attempt 9 | 4 | 17 min 59 s | 2.7 s |
+| attempt 10, 400 trials, all pruned, beside the comparison | 3 | 21 min 16 s | 3.2 s |
+| `make size-compare WORKERS=5`, the method's 80 trials, all pruned, beside attempt 10 | 5 | 2 min 34 s | 1.9 s |
+| the same, the baseline's 80 trials, 984 transient runs, beside attempt 10 for 20 minutes | 5 | 51 min 53 s | 38.9 s |
+| `hopline size --show 571 --write`, both stages at fifteen corners | 8 | 42 s | |
+| `hopline size --show 280 --write`, both stages at fifteen corners, beside the comparison | 3 | about 1.5 min | |

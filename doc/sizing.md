@@ -36,8 +36,9 @@ scored there is nothing to refine, and the command exits 1.
 
 Widths and lengths are rounded to 10 nm, each finger's width too, and the map's figures to three
 decimals before a trial is judged, so that the sizes written are the sizes judged. The first four
-attempts' spaces differ as their table says ("The runs"), and attempts 7 to 9 run over the whole
-table.
+attempts' spaces differ as their table says ("The runs"). Attempts 1 to 6 ran before the varactor,
+its well rppd, the reference and the outside resistor were variables; attempts 7 to 11 run over the
+whole table, some with a choice held ("The band over corners").
 
 ## The constant-gm map
 
@@ -257,3 +258,139 @@ no oscillation. The method spent no transient run, and its pruned trials rank by
 (the best, trial 55, at 0.281), where the baseline's score is -2 for every trial and ranks none.
 
 The method's 80 trials are the first 80 of attempt 5, since the seed is the same.
+
+## The band over corners
+
+The reference on the pin RBIAS and the varactor pair came into the space after attempt 6, and the
+loop was run again over them. Attempts 7 and 8 ran on earlier states of the loop: three points of the
+map in the cheap stage, no common-mode decay check, five transient points, and a shortfall summed
+over the points rather than averaged. Their journals were lost with build/ at a machine restart, so
+their figures are the ones their progress lines printed. Attempts 9 to 11 ran on commit b8929ad,
+whose loop is the one this document describes. The `--show` runs below ran on the tree of the commit
+that adds this section, which adds only the least swing to what `--show` prints. A first run of
+attempt 9 was stopped at 172 trials, since it still summed the shortfall and ranked maps that M2
+cannot reach above near misses. A second was cut off by a machine restart at about 165 trials, and
+attempt 9 was run again from its first trial.
+
+| attempt | space | seed | trials | workers | time | past the cheap stage | best near miss |
+|---|---|---|---|---|---|---|---|
+| 7 | sizes/vco.space.toml, both choices | 11 | 418 of 800, stopped | 8 | 11 min 33 s | 0 | trial 361, 6 faults, rppd and no varactor |
+| 8 | pin and varactor held, `make size-pin-varactor` | 11 | 353 of 600, stopped | 8 | 11 min 45 s | 0 | trial 169, 1 fault: no growing differential pair at the map's low end of ss_hot_bcs |
+| 9 | pin and varactor held, `make size-pin-varactor WORKERS=4` | 11 | 600 | 4 | 25 min 54 s | 0 | trial 571, shortfall 0.0051, 11 faults |
+| 10 | as 9, seed 12, from trial 571 of attempt 9 | 12 | 400 | 3 | 21 min 16 s | 0 | trial 280, shortfall 0.0005, 5 faults |
+| 11 | rppd and varactor held | 13 | 400 | 4 | 17 min 59 s | 0 | trial 350, shortfall 0.0144, 16 faults |
+
+Attempt 7's sampler kept to trial 0's choices, the rppd and no varactor, and drew the pin in 15
+trials and the varactor in 15, which is why attempts 8 to 11 hold them. Attempt 8's best held its
+varactors at 10 to 13 um with VVAR near 1.1 V at both ends of the map, so it tuned little. Attempts 9
+to 11 judge what the review of the change asked for (design review S12), which attempts 7 and 8 did
+not. Attempt 11 holds the rppd with the varactor, so that both references ran on the same loop and
+the same tree. Attempts 9 and 11 ran side by side on 4 workers each, and attempt 10 beside the
+comparison below, so their times are upper bounds.
+
+The first fault that each trial printed, by kind:
+
+| fault | 9 | 10 | 11 |
+|---|---|---|---|
+| predicted f0 at the map's high end under 1.9 GHz | 309 | 105 | 42 |
+| predicted f0 at the map's low end over 1.725 GHz | 78 | 50 | 7 |
+| no growing differential pair, or more than one | 74 | 135 | 266 |
+| common mode decaying tenfold in over 30 ns | 84 | 47 | 59 |
+| common mode growing | 4 | 8 | 6 |
+| a device out of saturation | 45 | 45 | 12 |
+| a gm target out of the sweep's reach | 6 | 10 | 8 |
+
+With the pin the sampler kept the map narrow in attempt 9 (ratio_top 1.5 to 2.0 among its best 50
+trials), with VVAR between 0.86 and 1.10 V at both ends, so the varactors added little span. Started
+from attempt 9's best, attempt 10's best 50 reach ratio_top 1.7 to 2.3 with VVAR rising with Vtune
+(0.73 to 1.07 V at the low end, 0.86 to 1.10 V at the high end). That drives the varactors deeper
+into inversion as the current rises, so their capacitance rises with Vtune and works against the
+span; the loop spends the varactor on the differential mode's growth at the map's low end, where
+gm is least, rather than on span. In all three attempts the best 50 keep the varactors at 10 to 22 um and
+the tank cap at 6 to 12.5 um. Of the 26 trials with varactors of 40 um or more, 12 lost the
+differential mode's growth first and 10 left the map out of the sweep's reach. Among the best 50 of
+each attempt the coupling cap sits at 23 to 25 um, near its 25 um top, for the buffers' gain.
+
+### The best of the new design
+
+Trial 280 of attempt 10 has the least shortfall of attempts 9 to 11. `hopline size --show 280` on
+attempt 10's journal runs it through both stages: the reference on the pin, RBIAS 6422 Ohm, k 23.20,
+ratio_top 2.13, tank cap 9.2 um, varactors 13.1 um at L 0.24 um, VVAR 0.795 V at Vtune 0.3 V rising
+to 1.065 V at 0.9 V, which takes each varactor from 32.6 to 37.6 fF at tt. Beside it, the
+same sizes with `--size core.tuning.reference=rppd --size core.tuning.k=18.814`, the rppd reference
+at the gm that the pin gives at tt (the reference rppd reads 5208 Ohm at tt). The swing is the least
+over the thirteen points, the row's figure.
+
+| corner | pin: f_min, f_max (GHz) | pin: swing (mVpp) | rppd: f_min, f_max (GHz) | rppd: swing (mVpp) |
+|---|---|---|---|---|
+| tt | 1.495, 1.896 | 161 | 1.525, 1.962 | 200 |
+| tt_cold | 1.532, 1.925 | 114 | 1.567, 1.973 | 179 |
+| tt_hot | 1.409, 1.846 | 232 | 1.456, 1.934 | 233 |
+| ss_cold | 1.516, 1.930 | 96 | 1.511, 1.925 | 127 |
+| ss_hot | 1.414, 1.869 | 222 | 1.417, 1.863 | 178 |
+| ff_cold | 1.558, 1.956 | 101 | 1.640, 2.064 | 213 |
+| ff_hot | 1.440, 1.887 | 214 | 1.526, 2.040 | 269 |
+| ss_cold_bcs | no oscillation from Vtune 0.1 to 0.45 V | 0 | no oscillation from Vtune 0.8 V up | 0 |
+| ss_hot_bcs | 1.549, 2.015 | 170 | no oscillation from Vtune 0.55 V up | 0 |
+| ff_cold_wcs | 1.411, 1.777 | 159 | 1.390, 1.736 | 166 |
+| ff_hot_wcs | 1.311, 1.737 | 253 | 1.290, 1.676 | 221 |
+| sf_cold | 1.547, 1.954 | 103 | 1.595, 2.039 | 165 |
+| sf_hot | 1.431, 1.879 | 225 | 1.504, 1.997 | 214 |
+| fs_cold | 1.510, 1.894 | 126 | 1.538, 1.923 | 186 |
+| fs_hot | 1.389, 1.822 | 236 | 1.421, 1.877 | 242 |
+
+The core current is at most 2.06 mA with the pin and 2.33 mA with the rppd. The KVCO ratio is 1000
+at every corner that oscillates but tt_hot with the rppd (1.27), since each band stops inside 1.5 to
+1.9 GHz. The common-mode ratio is at most 0.0086 with the pin; with the rppd it reaches 0.12 at
+ff_hot_wcs, over the row's 0.1. The cheap stage finds 5 faults with the pin and 94 with the rppd.
+
+The pin does what section 12 of the architecture foretold for the spread. Over the corners that
+oscillate, the bottom of the band spreads by 1.19 (1.311 to 1.558 GHz) and the top by 1.16 (1.737 to
+2.015 GHz), against 1.27 and 1.23 with the rppd. Each corner's own span is 1.25 to 1.33, against the
+1.27 of the band times that spread, about 1.5. The price of the pin is the corner at which gm Rf is
+least: the pin holds M2's gm while Rf falls with the rppd at bcs, and at ss_cold_bcs the differential
+pair does not grow at the bottom of the map. The rppd raises gm there, and loses ss_cold_bcs and
+ss_hot_bcs at the top of the map instead, where the load leaves saturation (VDS - VDSAT -0.042 and
+-0.087 V at the map's high end).
+
+Trial 280 is not better than trial 722 on the rows: it stops oscillating at ss_cold_bcs, which fails
+start-up, where trial 722 oscillates at every corner, so sizes/vco.toml keeps trial 722. Trial 571
+of attempt 9, the best before attempt 10 started from it, gives the same picture with a narrower
+map (ratio_top 1.73): no oscillation at ss_cold_bcs, a bottom of 1.424 to 1.695 GHz and a top of
+1.721 to 1.987 GHz.
+
+### The method against plain TPE on the new space
+
+`make size-compare WORKERS=5` on commit b8929ad: the committed space with both references and the
+varactor as choices, seed 11, 80 trials each, the baseline without the cheap stage. Neither reached a
+trial meeting every row, so there is again no ratio of transient runs.
+
+| study | trials scored | transient runs | best | time |
+|---|---|---|---|---|
+| method | 0 (80 pruned) | 0 | trial 43, shortfall 0.086, 49 faults, rppd and no varactor, M2 in an isolbox | 2 min 34 s |
+| baseline | 80 | 984 | -1.0 after 15 runs (trial 0, trial 722's sizes), never better | 51 min 53 s |
+
+Nine baseline trials score -1.0, the floor of a row's margin, and 71 score -2, a corner that stops
+oscillating, so the baseline ranks none of them above trial 0. Both studies drew the rppd in most
+trials (74 and 74 of 80) and the pin in 6, since trial 0 holds the rppd. The method's 80 trials are
+not the first 80 of attempt 9 or 11, whose spaces hold the choices.
+
+### What stops each row
+
+No trial of attempts 7 to 11 passed the cheap stage, so no row of the band was met at every corner on
+this design either. The figures below are trial 280's (the new design, "The best of the new design")
+and trial 722's (sizes/vco.toml, "The sizes"), through the transient stage.
+
+| row | limit | trial 280, worst corner | trial 722, worst corner | what holds it |
+|---|---|---|---|---|
+| band_low_ghz, band_pump_low_ghz | at most 1.5 GHz | ff_cold, 1.558 GHz; no oscillation at the bottom of ss_cold_bcs | ss_cold_bcs, 1.521 GHz | the differential pair's growth at the map's low end of ss_cold_bcs, where gm Rf is least |
+| band_high_ghz, band_pump_high_ghz | at least 1.9 GHz | ff_hot_wcs, 1.737 GHz | ff_hot_wcs, 1.587 GHz | the tuning source's saturation at the map's high end of ff_hot and ff_hot_wcs (VDS - VDSAT 0.001 V in trial 280's cheap stage) |
+| swing_mvpp | at least 300 mVpp | ss_cold, 96 mVpp | ss_cold, 20 mVpp | the least tuning current at the map's low end, and the load's headroom at the high end of the slow cold corners |
+| kvco_ratio | at most 3 | 1000 at every corner | 1000 at 13 corners | the band stops inside 1.5 to 1.9 GHz |
+
+The gm ratio of the map is held from above by the tuning source at the fast hot corners and the load
+at the slow ones, and from below by the differential mode's growth, so the loop keeps ratio_top
+at 2.3 or under with the pin. A varactor large enough to add span loses the growth at the map's low end
+first. The rows band_low_ghz, band_high_ghz, band_pump_low_ghz, band_pump_high_ghz, swing_mvpp and
+kvco_ratio are therefore out of reach on the schematic of this design after attempts 9 to 11, the
+three on the loop described here.
