@@ -15,7 +15,7 @@ FIRST_SIZES = sizes/gyrator_first.toml
 CORE_FIRST_SIZES = sizes/vco_first.toml
 
 .PHONY: all netlists cells gds signoff test modes check run clean gyrator-op compare compare-parasitics core-runs \
-  modes-runs size size-isolbox size-pin-varactor size-compare
+  modes-runs size size-isolbox size-pin-varactor size-compare vco-map
 
 all: netlists gds
 
@@ -200,3 +200,8 @@ SIZE_COMPARE_TRIALS = 80
 size-compare: $(VENV)/installed
 	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --compare --trials $(SIZE_COMPARE_TRIALS) \
 	  --run-dir build/size_compare
+
+# the real map from the bias and the tuning amplifier against the sizing benches' ideal one, every corner;
+# a corner off by more than the loop's grid exits 1, which is printed and not stopped on
+vco-map: $(VENV)/installed
+	-$(PYTHON) -m hopline.cli map --sizes $(SIZES) --workers $(WORKERS) --run-dir build/vco_map

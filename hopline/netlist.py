@@ -44,7 +44,7 @@ def _section(sz, source, cell, devices, optional=None):
             if dev in optional:
                 continue
             raise sizes_mod.SizesError(f"{source}: {cell}.{dev}: missing")
-        if dev != "bias" and section[dev]["model"] not in kinds:
+        if dev not in ("bias", "ladder") and section[dev]["model"] not in kinds:
             raise sizes_mod.SizesError(f"{source}: {cell}.{dev}.model: '{section[dev]['model']}' is not one of "
                                        f"{', '.join(kinds)}")
     return section
@@ -149,11 +149,185 @@ def buffer(sz, source):
 
 CELLS = {"gyrator": gyrator, "vco_core": core, "vco_buf": buffer}
 
+# The bias and the tuning amplifier are sized against one set of core sizes, so only a sizes file with
+# their tables makes them and the top cell.
+LOOP_DEVICES = {"a": (NMOS,), "b": (NMOS,), "r": ("rppd",)}
+BIAS_DEVICES = {"mirror": (PMOS,), "start_pull": (PMOS,), "start_sense": (NMOS,), "start_kick": (NMOS,),
+                "switch_p": (PMOS,), "switch_n": (NMOS,), "inverter_p": (PMOS,), "inverter_n": (NMOS,),
+                "load_copy": (PMOS,), "load_diode": (NMOS,), "load_sink": (NMOS,), "tail_source": (PMOS,),
+                "tune_copy": (PMOS,), "tune_diode": (NMOS,)}
+
+
+def _mos_m(name, d, g, s, b, dev, m):
+    return _mos(name, d, g, s, b, dev)[:-len("m=1")] + f"m={m}"
+
+
+def _loop(tag, loop, b, reference_r):
+    """A beta multiplier: gm of its diode A follows 1/R, R in the source of B; its start-up and enable."""
+    ng, pd, ns, su = f"NG{tag}", f"PD{tag}", f"NS{tag}", f"SU{tag}"
+    return [
+        _mos(f"MA{tag}", ng, ng, "VSS", "VSS", loop["a"]),
+        _mos(f"MB{tag}", pd, ng, ns, "VSS", loop["b"]),
+        reference_r,
+        _mos(f"MPA{tag}", ng, pd, "VDD", "VDD", b["mirror"]),
+        _mos(f"MPB{tag}", pd, pd, "VDD", "VDD", b["mirror"]),
+        "",
+        "* start-up: SU stays high until A conducts and pulls B's side down",
+        _mos(f"MSP{tag}", su, "ENB", "VDD", "VDD", b["start_pull"]),
+        _mos(f"MSN{tag}", su, ng, "VSS", "VSS", b["start_sense"]),
+        _mos(f"MSK{tag}", pd, su, "VSS", "VSS", b["start_kick"]),
+        "",
+        "* EN low holds the loop off",
+        _mos(f"MOP{tag}", pd, "EN", "VDD", "VDD", b["switch_p"]),
+        _mos(f"MON{tag}", ng, "ENB", "VSS", "VSS", b["switch_n"]),
+        _mos(f"MOS{tag}", su, "ENB", "VSS", "VSS", b["switch_n"]),
+    ]
+
+
+def bias(sz, source):
+    b = _section(sz, source, "bias", BIAS_DEVICES, optional={f"{loop}_{dev}": kinds for loop in ("tune", "load")
+                                                               for dev, kinds in LOOP_DEVICES.items()})
+    for loop in ("tune", "load"):
+        for dev in LOOP_DEVICES:
+            if f"{loop}_{dev}" not in b:
+                raise sizes_mod.SizesError(f"{source}: bias.{loop}_{dev}: missing")
+    if sz["buffer"]["follower"]["model"] != NMOS:
+        raise sizes_mod.SizesError(f"{source}: buffer.follower.model: the bias cell feeds the tails of NMOS "
+                                   f"followers only")
+    if sz["core"]["tuning"]["reference"] != "rppd":
+        raise sizes_mod.SizesError(f"{source}: core.tuning.reference: the bias cell is built for the rppd "
+                                   f"reference only; the pin needs both loops' resistors off chip")
+    loops = {name: {dev: b[f"{name}_{dev}"] for dev in LOOP_DEVICES} for name in ("tune", "load")}
+    lines = _head(source, "bias: two constant-gm loops, one a replica of M2 for the tuning current, one of M1 "
+                          "for the loads") + [
+        ".subckt bias EN RBIAS IBP ITAIL NBT VDD VSS",
+        "* RBIAS is the pin of the outside reference; with the rppd reference it is left open",
+        "",
+        "* enable",
+        _mos("MIP", "ENB", "EN", "VDD", "VDD", b["inverter_p"]),
+        _mos("MIN", "ENB", "EN", "VSS", "VSS", b["inverter_n"]),
+        "",
+        "* tuning loop, M2's replica",
+    ]
+    lines += _loop("T", loops["tune"], b, _rppd("RT", "NST", "VSS", "VSS", loops["tune"]["r"]))
+    lines += ["", "* load loop, M1's replica"]
+    lines += _loop("L", loops["load"], b, _rppd("RL", "NSL", "VSS", "VSS", loops["load"]["r"]))
+    lines += [
+        "",
+        "* tuning reference for the amplifier, NBT",
+        _mos("MTC", "NBT", "PDT", "VDD", "VDD", b["tune_copy"]),
+        _mos("MTD", "NBT", "NBT", "VSS", "VSS", b["tune_diode"]),
+        "",
+        "* the loads' current, drawn out of the core's diode at IBP",
+        _mos("MLC", "NBL", "PDL", "VDD", "VDD", b["load_copy"]),
+        _mos("MLD", "NBL", "NBL", "VSS", "VSS", b["load_diode"]),
+        _mos("MLS", "IBP", "NBL", "VSS", "VSS", b["load_sink"]),
+        "",
+        "* the buffers' tails, fed into their diode at ITAIL",
+        _mos("MTS", "ITAIL", "PDL", "VDD", "VDD", b["tail_source"]),
+        ".ends bias",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+TUNE_AMP_DEVICES = {"pair_n": (NMOS,), "pair_p": (PMOS,), "tail_n": (NMOS,), "tail_p": (PMOS,),
+                    "mirror_n": (NMOS,), "diode_p": (PMOS,), "base": (PMOS,), "sum_diode": (PMOS,),
+                    "sum_copy": (PMOS,), "replica": (NMOS,), "divider": ("rppd",), "switch_p": (PMOS,),
+                    "inverter_p": (PMOS,), "inverter_n": (NMOS,)}
+
+# The ladder's taps sit halfway between the points of the map's 0.05 V grid, 0.325 to 0.875 V, on a string
+# of DIVIDER_UNITS equal rppd from VDD; tap k is 13 + 2k units up.
+DIVIDER_UNITS = 48
+TAP_FIRST_UNIT, TAP_STEP_UNITS = 13, 2
+TAPS = 12
+# pairs on taps below this are PMOS, at and above it NMOS, for the input's headroom at each end
+TAP_SPLIT_V = 0.6
+
+
+def tap_v(k, vdd_v=1.2):
+    return vdd_v * (TAP_FIRST_UNIT + TAP_STEP_UNITS * k) / DIVIDER_UNITS
+
+
+def tune_amp(sz, source):
+    t = _section(sz, source, "tune_amp", TUNE_AMP_DEVICES, optional={"ladder": ()})
+    counts = t.get("ladder", {}).get("counts")
+    if counts is None:
+        raise sizes_mod.SizesError(f"{source}: tune_amp.ladder.counts: missing")
+    if len(counts) != TAPS:
+        raise sizes_mod.SizesError(f"{source}: tune_amp.ladder.counts: {len(counts)} counts, not one for each of "
+                                   f"the map grid's {TAPS} steps")
+    if "varactor" in sz["core"]:
+        raise sizes_mod.SizesError(f"{source}: core.varactor: the tuning amplifier has no VVAR driver yet")
+    lines = _head(source, "tuning amplifier: a ladder of pairs from VTUNE against the 0.05 V grid's taps, "
+                          "summed into the replica of the tuning source") + [
+        ".subckt tune_amp VTUNE VCTRL EN NBT VDD VSS",
+        "* enable",
+        _mos("MIP", "ENB", "EN", "VDD", "VDD", t["inverter_p"]),
+        _mos("MIN", "ENB", "EN", "VSS", "VSS", t["inverter_n"]),
+        "",
+        "* taps, a string of equal rppd from VDD, cut at the top by EN",
+        _mos("MSW", "D0", "ENB", "VDD", "VDD", t["switch_p"]),
+    ]
+    for unit in range(DIVIDER_UNITS):
+        top = f"D{unit}"
+        bottom = "VSS" if unit == DIVIDER_UNITS - 1 else f"D{unit + 1}"
+        lines.append(_rppd(f"RD{unit}", top, bottom, "VSS", t["divider"]))
+    lines += [
+        "",
+        "* the unit current from NBT, onto a PMOS diode at PBT",
+        _mos("MMN", "PBT", "NBT", "VSS", "VSS", t["mirror_n"]),
+        _mos("MDP", "PBT", "PBT", "VDD", "VDD", t["diode_p"]),
+        "",
+        "* the map's low end into the replica",
+        _mos("MBASE", "VCTRL", "PBT", "VDD", "VDD", t["base"]),
+        _mos("MREP", "VCTRL", "VCTRL", "VSS", "VSS", t["replica"]),
+        "",
+        "* the NMOS pairs' share, mirrored into the replica",
+        _mos("MSD", "SUM", "SUM", "VDD", "VDD", t["sum_diode"]),
+        _mos("MSC", "VCTRL", "SUM", "VDD", "VDD", t["sum_copy"]),
+        "",
+        "* ladder: each pair gives its tail to the replica once VTUNE is past its tap",
+    ]
+    for k, count in enumerate(counts):
+        node = f"D{DIVIDER_UNITS - TAP_FIRST_UNIT - TAP_STEP_UNITS * k}"
+        if tap_v(k) < TAP_SPLIT_V:
+            # PMOS: the tap's side carries the tail once VTUNE is above the tap
+            lines += [_mos_m(f"MTP{k}", f"CP{k}", "PBT", "VDD", "VDD", t["tail_p"], count),
+                      _mos(f"MPV{k}", "VSS", "VTUNE", f"CP{k}", "VDD", t["pair_p"]),
+                      _mos(f"MPT{k}", "VCTRL", node, f"CP{k}", "VDD", t["pair_p"])]
+        else:
+            lines += [_mos_m(f"MTN{k}", f"CN{k}", "NBT", "VSS", "VSS", t["tail_n"], count),
+                      _mos(f"MNV{k}", "SUM", "VTUNE", f"CN{k}", "VSS", t["pair_n"]),
+                      _mos(f"MNT{k}", "VDD", node, f"CN{k}", "VSS", t["pair_n"])]
+    lines.append(".ends tune_amp")
+    return "\n".join(lines) + "\n"
+
+
+def vco(sz, source):
+    follower_pmos = sz["buffer"]["follower"]["model"] == PMOS
+    lines = _head(source, "the VCO: core, buffers, bias and tuning amplifier") + [
+        ".subckt vco VDDC VDD VSS EN VTUNE RBIAS OUTP OUTN",
+        "XCORE XP XN VCTRL VSS IBP VDDC VSS vco_core",
+        f"XBUF XP XN OUTP OUTN {'VSS' if follower_pmos else 'VDD'} ITAIL VDD VSS vco_buf",
+        "XBIAS EN RBIAS IBP ITAIL NBT VDD VSS bias",
+        "XTUNE VTUNE VCTRL EN NBT VDD VSS tune_amp",
+        ".ends vco",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+TOP_CELLS = {"bias": bias, "tune_amp": tune_amp, "vco": vco}
+
+
+def cells_of(sz):
+    """The cells a sizes file makes: the top cell and its bias only where it has their tables."""
+    return {**CELLS, **TOP_CELLS} if "bias" in sz and "tune_amp" in sz else dict(CELLS)
+
 
 def write(sizes_path=SIZES, out_dirs=(Path("build/cells"),)):
     """Every cell, made before any is written, so that a sizes file that fails leaves no cell of it."""
     sz = sizes_mod.load(sizes_path)
-    texts = {name: make(sz, Path(sizes_path).as_posix()) for name, make in CELLS.items()}
+    texts = {name: make(sz, Path(sizes_path).as_posix()) for name, make in cells_of(sz).items()}
     written = []
     for out in out_dirs:
         out = Path(out)

@@ -66,6 +66,8 @@ def check(data, path):
                 _check_bias(path, key, spec)
             elif dev == "tuning":
                 _check_tuning(path, key, spec)
+            elif dev == "ladder":
+                _check_ladder(path, key, spec)
             else:
                 _check_device(path, key, kit, spec)
     return data
@@ -128,6 +130,19 @@ def _check_tuning(path, key, spec):
         _fail(path, f"{key}.{sorted(unknown)[0]}", "not a key of the tuning map")
     if spec["ratio_top"] < 1:
         _fail(path, f"{key}.ratio_top", f"{spec['ratio_top']} is below 1, so the map would fall with Vtune")
+
+
+def _check_ladder(path, key, spec):
+    """The tuning amplifier's ladder: each pair's tail, in units of its unit device."""
+    if not isinstance(spec, dict) or set(spec) != {"counts"}:
+        _fail(path, key, "expected a table with counts alone")
+    counts = spec["counts"]
+    if not isinstance(counts, list) or not counts:
+        _fail(path, f"{key}.counts", "expected a list of whole numbers")
+    for i, count in enumerate(counts):
+        _number(path, f"{key}.counts[{i}]", count, integer=True)
+        if count < 1:
+            _fail(path, f"{key}.counts[{i}]", f"{count} is below the least allowed, 1")
 
 
 def _check_device(path, key, kit, spec):

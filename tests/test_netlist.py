@@ -57,11 +57,17 @@ def test_gyrator_sizes_match_a_second_reading(tmp_path, case, make):
     assert int(p["b"]) == want["rf"]["b"]
 
 
-def test_write_leaves_the_three_cells_in_each_folder(tmp_path):
+def test_write_leaves_every_cell_in_each_folder(tmp_path):
     folders = [tmp_path / "a", tmp_path / "b"]
     paths = netlist.write(ROOT / "sizes" / "vco.toml", folders)
     assert sorted(p.relative_to(tmp_path).as_posix() for p in paths) == [
-        f"{folder}/{cell}.spice" for folder in ("a", "b") for cell in ("gyrator", "vco_buf", "vco_core")]
+        f"{folder}/{cell}.spice" for folder in ("a", "b")
+        for cell in ("bias", "gyrator", "tune_amp", "vco", "vco_buf", "vco_core")]
+
+
+def test_sizes_without_the_bias_tables_make_the_three_core_cells(tmp_path):
+    paths = netlist.write(ROOT / "sizes" / "vco_first.toml", [tmp_path])
+    assert sorted(p.name for p in paths) == ["gyrator.spice", "vco_buf.spice", "vco_core.spice"]
 
 
 def test_gyrator_wiring_is_the_papers_fig1():
