@@ -233,6 +233,7 @@ def bias(sz, source):
 TUNE_AMP_DEVICES = {"pair_n": (NMOS,), "pair_p": (PMOS,), "tail_n": (NMOS,), "tail_p": (PMOS,),
                     "mirror_n": (NMOS,), "diode_p": (PMOS,), "base": (PMOS,), "sum_diode": (PMOS,),
                     "sum_copy": (PMOS,), "replica": (NMOS,), "divider": ("rppd",), "switch_p": (PMOS,),
+                    "switch_n": (NMOS,),
                     "inverter_p": (PMOS,), "inverter_n": (NMOS,)}
 
 # The ladder's taps sit halfway between the points of the map's 0.05 V grid, 0.325 to 0.875 V, on a string
@@ -278,9 +279,10 @@ def tune_amp(sz, source):
         _mos("MMN", "PBT", "NBT", "VSS", "VSS", t["mirror_n"]),
         _mos("MDP", "PBT", "PBT", "VDD", "VDD", t["diode_p"]),
         "",
-        "* the map's low end into the replica",
+        "* the map's low end into the replica, which EN low pulls down",
         _mos("MBASE", "VCTRL", "PBT", "VDD", "VDD", t["base"]),
         _mos("MREP", "VCTRL", "VCTRL", "VSS", "VSS", t["replica"]),
+        _mos("MOFF", "VCTRL", "ENB", "VSS", "VSS", t["switch_n"]),
         "",
         "* the NMOS pairs' share, mirrored into the replica",
         _mos("MSD", "SUM", "SUM", "VDD", "VDD", t["sum_diode"]),

@@ -74,3 +74,10 @@ instead of 220 ns over five.
 | the same, the baseline's 80 trials, 984 transient runs, beside attempt 10 for 20 minutes | 5 | 51 min 53 s | 38.9 s |
 | `hopline size --show 571 --write`, both stages at fifteen corners | 8 | 42 s | |
 | `hopline size --show 280 --write`, both stages at fifteen corners, beside the comparison | 3 | about 1.5 min | |
+
+## The VCO's map
+
+`make vco-map` on the tree of the commit that adds "The VCO", on 8 cores with `WORKERS=8`, took 3.5 s:
+fifteen DC sweeps of the block over 21 points of VTUNE, and for each corner the sizing loop's two
+sweeps for the ideal map and one more for the real map's load current. tests/test_vco_map_grid.py runs
+the same fifteen corners one after another in about 17 s.
