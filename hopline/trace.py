@@ -110,6 +110,14 @@ def figures(columns):
         found["cm_ratio"] = NO_DIFFERENTIAL_RATIO
         return found
 
+    # Settling: each whole cycle's swing, and a straight line through them from the first cycle to the last,
+    # so that the change across the window is read whole and the sampled peaks' scatter averages out.
+    edges = np.searchsorted(t, up)
+    centres = (up[:-1] + up[1:]) / 2
+    cycles = np.array([np.ptp(diff[a:b]) for a, b in zip(edges[:-1], edges[1:])])
+    slope, start = np.polyfit(centres - centres[0], cycles, 1)
+    found["settle_pct"] = 100 * slope * (centres[-1] - centres[0]) / start
+
     f0 = (len(up) - 1) / (up[-1] - up[0])
     found["f0_ghz"] = f0 / 1e9
     fundamental = int(round(f0 / bin_hz))

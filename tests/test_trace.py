@@ -140,12 +140,12 @@ def test_a_common_mode_oscillation_is_found(tmp_path):
     assert "f0_ghz" not in found
 
 
-def test_a_growing_envelope_gives_its_growth_between_the_halves(tmp_path):
-    # the envelope grows by 1.05 every 20 ns, and each half holds 34 whole cycles
+def test_a_growing_envelope_gives_its_growth_across_the_window(tmp_path):
+    # the envelope grows by 1.05 every 20 ns, from the first whole cycle to the last
     found, want = figures(tmp_path, "growing"), expected("growing")
-    assert want["settle_pct"] == pytest.approx(100 * (1.05 - 1))
+    assert want["settle_pct"] == pytest.approx(100 * (1.05 ** (66 / 1.7 / 20) - 1), abs=0.005)
     assert found["oscillates"] == want["oscillates"] == 1
-    assert found["settle_pct"] == pytest.approx(want["settle_pct"], abs=0.01)
+    assert found["settle_pct"] == pytest.approx(want["settle_pct"], abs=0.05)
 
 
 # bad traces, made from the known one

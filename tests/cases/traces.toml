@@ -103,4 +103,5 @@ tones = [
     { signal = "supply", frequency_ghz = 3.4, amplitude_ma = 0.1, phase_rad = 0.3 },
     { signal = "yp", frequency_ghz = 1.7, amplitude_mv = 50.0, phase_rad = 1.3 },
 ]
-figures = { oscillates = 1, settle_pct = 5.0 }
+# the first and the last whole cycle are 66 periods apart, 38.82 ns, so the swing grows 1.05^1.941
+figures = { oscillates = 1, settle_pct = 9.93 }

@@ -30,6 +30,7 @@ with the comparison of the block's own tuning map against the sizing benches' id
     hopline size --show 722 --write        # one trial of the study through both stages, into sizes/vco.toml
     hopline size --show 722 --size core.tuning.reference=rppd   # the same trial with a setting over it
     hopline map --corners tt ss_cold   # the block's own map from its bias and tuning amplifier against the ideal one
+    hopline bench tuning --corner tt   # one of the block's sign-off benches and its post-script, outside sign-off
 
 `hopline size` exits 1 when no trial was scored, so that there is nothing to refine or write.
 `hopline modes` exits 0 when the differential mode has one growing pair and the common mode no

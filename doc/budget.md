@@ -81,3 +81,17 @@ instead of 220 ns over five.
 fifteen DC sweeps of the block over 21 points of VTUNE, and for each corner the sizing loop's two
 sweeps for the ideal map and one more for the real map's load current. tests/test_vco_map_grid.py runs
 the same fifteen corners one after another in about 17 s.
+
+## The block's sign-off benches on the schematic
+
+`signoff run signoff/vco.toml --only spec` on the tree of the commit that adds "Sign-off on the
+schematic", 8 cores, took 6 min 19 s: fifteen tuning runs and 45 common-mode runs.
+
+| deck run | one run at tt, one core |
+|---|---|
+| tuning (700 ns, 21 points, then the DC sweep of VTUNE) | 148 s with sign-off, 216 s through `hopline bench` beside sign-off's run |
+| cmkick (one Vtune point, operating point and 80 ns) | about 17 s |
+
+The block's transient runs at about 0.2 s a nanosecond, three times the core's with ideal bias. At
+that rate the start-up bench's 45 runs of up to 400 ns would take about an hour on one core, which is
+why it is not in sign-off yet. The whole sign-off was not timed on 2 cores.

@@ -125,3 +125,69 @@ uA from VDDC at tt (the same test holds it under 1 uA), against 4.4 mA and 1.2 m
 EN rises, VCTRL reaches 95% of its value in 84 ns at tt (the same test file's transient). A probe of
 the same transient at five more corners, not committed, gave 83 to 103 ns; this time counts against the
 start-up row's 200 ns once the start-up bench runs on the block.
+
+## Sign-off on the schematic
+
+`signoff run` measures the tuning bench's rows and the own row cm_decay_ns on the block's schematic
+(the items ROW/schematic) until the layout exists. The block and its parts are cells of the sign-off
+configuration with no layout yet.
+
+| bench | deck | post-script | runs | what it prints |
+|---|---|---|---|---|
+| tuning | benches/tuning.sp | `hopline.tuning_bench` | one a corner | f_min_ghz, f_max_ghz, f_min_pump_ghz, f_max_pump_ghz, swing_min_mvpp, kvco_ratio, i_core_max_ma, cm_ratio_max, settle_max_pct; the deck prints i_vtune_max_na |
+| cmkick | benches/cmkick.sp | `hopline.cmkick_bench` | at Vtune 0.1, 0.6 and 1.1 V at each corner | t_decay_ns, and the operating point's vx_op_v |
+
+The tuning bench starts from `.ic` with 40 mV across XP and XN about 0.5 V, holds Vtune 0.1 V for
+100 ns and steps through the 0.05 V grid to 1.1 V, 30 ns a point with 1 ns ramps, 700 ns in all. The
+post-script reads the last 20 ns of each point with hopline.trace: f0 from the upward crossings,
+the swing as the smaller of XP - XN and OUTP - OUTN, the mean VDDC current, the common-mode ratio and
+the settling, the change of the swing across the window from a line through each whole cycle's
+swing. A point that does not oscillate, or whose swing moves 1% or more across its window, fails the
+bench, which then prints each band row's figure past its limit (1000 GHz for a lowest frequency, 0
+for a highest, 0 mVpp, a KVCO ratio of 1000). VTUNE's current comes from a DC sweep over the same grid
+after the transient, since in the transient's windows the pairs' source nodes are still settling and
+their displacement current reads up to 146 nA at tt.
+
+The common-mode bench reads the enabled operating point, puts both XP and XN 5 mV over their level
+with `.ic`, and runs 80 ns. The core is an oscillator, so its differential mode grows out of the
+solver's rounding some tens of ns later and rings the common mode at 2 f0; the post-script reads the
+trace only up to where the differential reaches 10 mV. The figure is the last time the common mode
+stands 0.5 mV or more off its operating point, or 1000 if that is still so in the read part's last
+tenth.
+
+Run: `signoff run signoff/vco.toml --only spec` on the tree of the commit that adds this section, 8
+cores, 6 min 19 s.
+
+| corner | frequency over the points (GHz) | least swing (mVpp) | points settling by 1% or more | points with no oscillation | core current (mA) | cm_ratio | t_decay_ns at Vtune 0.1 / 0.6 / 1.1 V |
+|---|---|---|---|---|---|---|---|
+| tt | 1.363 to 1.808 | 85 | 7, 0.1 to 0.65 V | | 1.91 | 0.0002 | 45.0 / 45.0 / 45.1 |
+| tt_cold | 1.379 to 1.831 | 79 | 7, 0.1 to 0.65 V | | 1.67 | 0.031 | 48.6 / 48.6 / 48.4 |
+| tt_hot | 1.305 to 1.729 | 114 | 6, 0.15 to 0.65 V | | 2.31 | 0.0003 | 40.4 / 40.9 / 41.1 |
+| ss_cold | 1.516 to 1.712 | 30 | 3, 0.6 to 1.0 V | 0.1 to 0.55 V | 1.36 | 1000 | 57.0 / 56.5 / 55.7 |
+| ss_hot | 1.237 to 1.603 | 9 | 6, 0.25 to 0.65 V | 0.1 to 0.2 V | 1.97 | 1000 | 46.5 / 46.7 / 46.5 |
+| ff_cold | 1.472 to 1.980 | 131 | 1, 0.65 V | | 2.04 | 0.0001 | 40.9 / 1000 / 1000 |
+| ff_hot | 1.404 to 1.887 | 169 | 1, 0.6 V | | 2.72 | 0.045 | 34.7 / 1000 / 35.8 |
+| ss_cold_bcs | 1.624 to 2.008 | 89 | 4, 0.4 to 1.0 V | 0.1 to 0.35 V | 1.76 | 1000 | 45.0 / 44.1 / 42.8 |
+| ss_hot_bcs | 1.420 to 1.875 | 72 | 10, 0.1 to 0.9 V | | 2.48 | 0.0004 | 37.9 / 37.4 / 36.5 |
+| ff_cold_wcs | 1.273 to 1.698 | 107 | 2, 0.1 and 0.65 V | | 1.61 | 0.0003 | 50.2 / 1000 / 1000 |
+| ff_hot_wcs | 1.215 to 1.629 | 136 | 2, 0.6 and 0.65 V | | 2.18 | 0.0003 | 41.5 / 42.5 / 43.2 |
+| sf_cold | 1.393 to 1.861 | 73 | 7, 0.1 to 0.4 V | | 1.69 | 0.0002 | 49.4 / 49.1 / 48.6 |
+| sf_hot | 1.314 to 1.755 | 118 | 6, 0.15 to 0.65 V | | 2.39 | 0.0001 | 41.1 / 41.3 / 41.2 |
+| fs_cold | 1.362 to 1.806 | 87 | 7, 0.1 to 0.65 V | | 1.65 | 0.0003 | 47.5 / 47.7 / 1000 |
+| fs_hot | 1.293 to 1.703 | 116 | 6, 0.15 to 0.65 V | | 2.23 | 0.0003 | 39.5 / 40.2 / 40.6 |
+
+The frequencies and swings are read where the points oscillate, settled or not; sign-off sees the
+failed bench's figures. No corner passes the tuning bench: at the bottom of the map the core's excess
+gain is small, so its swing still grows by 1.5 to 2.5% across each 20 ns window, and the points past
+0.6 V, where the ladder hands over from the PMOS pairs to the NMOS ones, settle slowly too. ss_cold,
+ss_cold_bcs and ss_hot do not oscillate at the bottom of the map, where the real map runs low ("The
+real map against the ideal one"). The rows core_current_ma and vtune_current_na are met on the
+schematic at every corner. cm_decay_ns is missed everywhere: the common mode takes 34.7 to 57.0 ns to
+fall tenfold, and where the differential mode grows first the bench cannot tell and prints 1000.
+
+`hopline bench tuning --corner tt` and `hopline bench cmkick --corner tt --param vtune=0.6` run the
+same decks and post-scripts outside sign-off, with hopline's own header and cells. Their figures
+equal sign-off's at tt to the printed digits (i_core_max_ma 1.90849, cm_ratio_max 0.000167688,
+i_vtune_max_na 0.129477, the failed band figures, and vx_op_v 0.31922 V with t_decay_ns 45.0467). The
+common-mode decay agrees with `hopline modes` at tt and the block's VCTRL at Vtune 0.6 V (0.5846 V),
+whose bound on the envelope gives 57.9 ns against the bench's 45.0 ns.

@@ -121,7 +121,7 @@ with hopline.trace.
 | cm_ratio | | largest component of v(XP) + v(XN) that is no even harmonic of f0 (within 5%), over the fundamental of v(XP) - v(XN); 1000 with no differential oscillation |
 | cm_peak_ghz, swing_cm_mvpp | GHz, mVpp | that component's frequency, and the peak-to-peak of (v(XP) + v(XN)) / 2 |
 | i_core_ma | mA | magnitude of the mean current of pin VDDC |
-| settle_pct | % | change of the differential swing from the window's first half to its second |
+| settle_pct | % | change of the differential swing across the window, from a line through each whole cycle's swing |
 | load_margin_v, tune_margin_v, m1_margin_v, m2_margin_v, tail_margin_v | V | VDS - VDSAT at the operating point, of the P side's load, tuning source, M1, M2 and buffer tail |
 
 Spectra use a Blackman-Harris window, and a component's amplitude is summed over the window's
