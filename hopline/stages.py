@@ -33,7 +33,7 @@ FIRST_HOLD_NS, HOLD_NS, WINDOW_NS, RAMP_NS = 100.0, 30.0, 20.0, 1.0
 IC_MV = 40
 
 # the cheap stage: the predicted frequency runs about 1% above a kicked transient and up to 13% above
-# the settled oscillation (doc/modes.md), so the band's low edge is allowed that much
+# the settled oscillation ("The oscillation modes of the core"), so the band's low edge is allowed that much
 PREDICTED_LOW_SLACK = 1.15
 
 # a score for a trial that does not oscillate somewhere, below any row's margin

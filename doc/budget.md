@@ -94,4 +94,7 @@ schematic", 8 cores, took 6 min 19 s: fifteen tuning runs and 45 common-mode run
 
 The block's transient runs at about 0.2 s a nanosecond, three times the core's with ideal bias. At
 that rate the start-up bench's 45 runs of up to 400 ns would take about an hour on one core, which is
-why it is not in sign-off yet. The whole sign-off was not timed on 2 cores.
+why it is not in sign-off yet.
+
+`.ci/run` on a clean clone of the same tree, which ends in the whole sign-off, took 7 min 39 s on 8
+cores (sign-off's spec check 368 s) and 24 min 20 s on 2 (`taskset -c 0,1`, the spec check 1369 s).
