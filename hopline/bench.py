@@ -2,13 +2,11 @@ import argparse
 import contextlib
 import importlib
 import io
-import re
 import sys
 from pathlib import Path
 
 from hopline import corners, netlist, sizes as sizes_mod, spice
-
-PARAM = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+from hopline.deck_cli import PARAM
 
 # each sign-off bench of the block and its post-script's module
 POSTS = {"tuning": "hopline.tuning_bench", "cmkick": "hopline.cmkick_bench"}

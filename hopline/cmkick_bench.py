@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hopline import trace
+
 TRACE = "cmkick.dat"
 LOG = "run.log"
 COLUMNS = ("time", "v(xvco.xp)", "v(xvco.xn)")
@@ -28,13 +30,12 @@ class BenchError(RuntimeError):
 
 
 def read(folder):
-    """(time, common mode, its operating point) from the bench's trace and log."""
+    """(time, common mode, differential, the common mode's operating point) from the bench's trace and log."""
     folder = Path(folder)
     try:
         log = (folder / LOG).read_text(errors="replace")
-        lines = (folder / TRACE).read_text().splitlines()
-    except FileNotFoundError as err:
-        raise BenchError(f"{err.filename}: the bench wrote no such file") from None
+    except FileNotFoundError:
+        raise BenchError(f"{folder / LOG}: the bench wrote no such file") from None
     found = OP_LINE.findall(log)
     if len(found) != 1:
         raise BenchError(f"{folder / LOG}: {len(found)} lines of vx_op_v, not one")
@@ -42,29 +43,14 @@ def read(folder):
         vx_op_v = float(found[0])
     except ValueError:
         raise BenchError(f"{folder / LOG}: vx_op_v is not a number: {found[0]!r}") from None
-    if not lines:
-        raise BenchError(f"{folder / TRACE}: empty trace")
-    header = lines[0].split()
-    missing = [c for c in COLUMNS if c not in header]
-    if missing:
-        raise BenchError(f"{folder / TRACE}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise BenchError(f"{folder / TRACE}:{number}: {len(words)} values, the header names {len(header)}")
-        try:
-            rows.append([float(w) for w in words])
-        except ValueError:
-            raise BenchError(f"{folder / TRACE}:{number}: not a number in {line.strip()!r}") from None
-    if len(rows) < 100:
-        raise BenchError(f"{folder / TRACE}: {len(rows)} points, too few")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{folder / TRACE}: a value is not finite")
-    t = data[:, header.index("time")]
-    xp, xn = data[:, header.index("v(xvco.xp)")], data[:, header.index("v(xvco.xn)")]
-    return t, (xp + xn) / 2, xp - xn, vx_op_v
+    if not (folder / TRACE).is_file():
+        raise BenchError(f"{folder / TRACE}: the bench wrote no such file")
+    try:
+        columns = trace.read(folder / TRACE, COLUMNS)
+    except trace.TraceError as err:
+        raise BenchError(str(err)) from None
+    xp, xn = columns["v(xvco.xp)"], columns["v(xvco.xn)"]
+    return columns["time"], (xp + xn) / 2, xp - xn, vx_op_v
 
 
 def before_differential(t, common, differential):

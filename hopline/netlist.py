@@ -11,9 +11,9 @@ def _um(value):
     return f"{value:g}u"
 
 
-def _mos(name, d, g, s, b, dev):
+def _mos(name, d, g, s, b, dev, m=1):
     return (f"X{name} {d} {g} {s} {b} {dev['model']} w={_um(dev['w_um'])} "
-            f"l={_um(dev['l_um'])} ng={dev['ng']} m=1")
+            f"l={_um(dev['l_um'])} ng={dev['ng']} m={m}")
 
 
 def _rppd(name, a, b, bulk, dev):
@@ -158,10 +158,6 @@ BIAS_DEVICES = {"mirror": (PMOS,), "start_pull": (PMOS,), "start_sense": (NMOS,)
                 "tune_copy": (PMOS,), "tune_diode": (NMOS,)}
 
 
-def _mos_m(name, d, g, s, b, dev, m):
-    return _mos(name, d, g, s, b, dev)[:-len("m=1")] + f"m={m}"
-
-
 def _loop(tag, loop, b, reference_r):
     """A beta multiplier: gm of its diode A follows 1/R, R in the source of B; its start-up and enable."""
     ng, pd, ns, su = f"NG{tag}", f"PD{tag}", f"NS{tag}", f"SU{tag}"
@@ -185,12 +181,8 @@ def _loop(tag, loop, b, reference_r):
 
 
 def bias(sz, source):
-    b = _section(sz, source, "bias", BIAS_DEVICES, optional={f"{loop}_{dev}": kinds for loop in ("tune", "load")
-                                                               for dev, kinds in LOOP_DEVICES.items()})
-    for loop in ("tune", "load"):
-        for dev in LOOP_DEVICES:
-            if f"{loop}_{dev}" not in b:
-                raise sizes_mod.SizesError(f"{source}: bias.{loop}_{dev}: missing")
+    b = _section(sz, source, "bias", {**BIAS_DEVICES, **{f"{loop}_{dev}": kinds for loop in ("tune", "load")
+                                                          for dev, kinds in LOOP_DEVICES.items()}})
     if sz["buffer"]["follower"]["model"] != NMOS:
         raise sizes_mod.SizesError(f"{source}: buffer.follower.model: the bias cell feeds the tails of NMOS "
                                    f"followers only")
@@ -294,11 +286,11 @@ def tune_amp(sz, source):
         node = f"D{DIVIDER_UNITS - TAP_FIRST_UNIT - TAP_STEP_UNITS * k}"
         if tap_v(k) < TAP_SPLIT_V:
             # PMOS: the tap's side carries the tail once VTUNE is above the tap
-            lines += [_mos_m(f"MTP{k}", f"CP{k}", "PBT", "VDD", "VDD", t["tail_p"], count),
+            lines += [_mos(f"MTP{k}", f"CP{k}", "PBT", "VDD", "VDD", t["tail_p"], count),
                       _mos(f"MPV{k}", "VSS", "VTUNE", f"CP{k}", "VDD", t["pair_p"]),
                       _mos(f"MPT{k}", "VCTRL", node, f"CP{k}", "VDD", t["pair_p"])]
         else:
-            lines += [_mos_m(f"MTN{k}", f"CN{k}", "NBT", "VSS", "VSS", t["tail_n"], count),
+            lines += [_mos(f"MTN{k}", f"CN{k}", "NBT", "VSS", "VSS", t["tail_n"], count),
                       _mos(f"MNV{k}", "SUM", "VTUNE", f"CN{k}", "VSS", t["pair_n"]),
                       _mos(f"MNT{k}", "VDD", node, f"CN{k}", "VSS", t["pair_n"])]
     lines.append(".ends tune_amp")

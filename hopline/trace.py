@@ -19,8 +19,9 @@ class TraceError(ValueError):
     pass
 
 
-def read(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read(path, columns=COLUMNS):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames; each of columns must
+    be there."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -29,7 +30,7 @@ def read(path):
     if not lines:
         raise TraceError(f"{path}: empty trace")
     names = lines[0].split()
-    missing = [c for c in COLUMNS if c not in names]
+    missing = [c for c in columns if c not in names]
     if missing:
         raise TraceError(f"{path}: no column {', '.join(missing)} in the header")
     rows = []
@@ -48,11 +49,11 @@ def read(path):
         raise TraceError(f"{path}: {len(rows)} points, too few for a spectrum")
     if not np.all(np.isfinite(data)):
         raise TraceError(f"{path}: a value is not finite")
-    columns = {name: data[:, i] for i, name in enumerate(names)}
-    step = np.diff(columns["time"])
+    found = {name: data[:, i] for i, name in enumerate(names)}
+    step = np.diff(found["time"])
     if np.any(step <= 0) or np.ptp(step) > 1e-6 * step.mean():
         raise TraceError(f"{path}: time is not on an even, rising grid")
-    return columns
+    return found
 
 
 def crossings(t, v):

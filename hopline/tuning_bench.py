@@ -5,16 +5,15 @@ from pathlib import Path
 
 import numpy as np
 
-from hopline import band, corners, trace
+from hopline import band, corners, stages, trace
+from hopline.stages import GRID_STEP_V, SETTLE_LIMIT_PCT
 
 TRACE = "tuning.dat"
 
-# the bench's grid and its steps: the first point held for the start, each later point's last WINDOW_NS read
-VTUNE_V = tuple(round(0.1 + 0.05 * i, 2) for i in range(21))
-FIRST_HOLD_NS, HOLD_NS, WINDOW_NS = 100.0, 30.0, 20.0
-
-# a point whose swing moves by this much across its window has not settled
-SETTLE_LIMIT_PCT = 1.0
+# The bench steps through the grid over the whole control range with the sizing loop's holds and windows,
+# which benches/tuning.sp writes out in its PWL.
+VTUNE_V = tuple(round(band.VTUNE_FULL_V[0] + GRID_STEP_V * i, 2)
+                for i in range(round((band.VTUNE_FULL_V[1] - band.VTUNE_FULL_V[0]) / GRID_STEP_V) + 1))
 
 # the block's nets in the trace, under the names that hopline.trace reads
 NETS = {"v(xvco.xp)": "v(xp)", "v(xvco.xn)": "v(xn)", "v(outp)": "v(outp)", "v(outn)": "v(outn)",
@@ -31,37 +30,20 @@ class BenchError(RuntimeError):
 
 
 def windows_ns(count=len(VTUNE_V)):
-    out, t = [], 0.0
-    for i in range(count):
-        t += FIRST_HOLD_NS if i == 0 else HOLD_NS
-        out.append((t - WINDOW_NS, t))
-    return out
+    return stages.windows_ns(count)
 
 
 def read(path):
     """The trace's columns under hopline.trace's names, with the VTUNE current."""
-    path = Path(path)
+    if not Path(path).is_file():
+        raise BenchError(f"{path}: the bench wrote no trace")
     try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise BenchError(f"{path}: the bench wrote no trace") from None
+        columns = trace.read(path, ("time",) + tuple(NETS) + (VTUNE_CURRENT,))
+    except trace.TraceError as err:
+        raise BenchError(str(err)) from None
     except OSError as err:
         raise BenchError(f"{path}: {err.strerror}") from None
-    if not lines:
-        raise BenchError(f"{path}: empty trace")
-    header = lines[0].split()
-    missing = [n for n in list(NETS) + [VTUNE_CURRENT] if n not in header]
-    if missing:
-        raise BenchError(f"{path}: no column {', '.join(missing)}")
-    renamed = Path(path).with_name(path.stem + "_renamed.dat")
-    try:
-        renamed.write_text("\n".join([" ".join(NETS.get(n, n) for n in header)] + lines[1:]) + "\n")
-    except OSError as err:
-        raise BenchError(f"{renamed}: {err.strerror}") from None
-    try:
-        return trace.read(renamed)
-    except trace.TraceError as err:
-        raise BenchError(str(err).replace(str(renamed), str(path))) from None
+    return {NETS.get(name, name): values for name, values in columns.items()}
 
 
 def points(columns):

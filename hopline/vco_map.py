@@ -6,16 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from hopline import corners, modes, netlist, sizes as sizes_mod, spice, tuning_map
+from hopline import bench, corners, modes, netlist, sizes as sizes_mod, spice, tuning_bench, tuning_map
 from hopline.stages import GRID_STEP_V
 
 MAP_DECK = Path("benches/vco_map.sp")
 SIZES = Path("sizes/vco.toml")
 MAP_FILE = "map.txt"
 COLUMNS = ("vctrl_v", "i_load_ma", "i_tail_ma", "i_replica_ma", "i_vtune_na")
-
-# the bench's sweep of VTUNE, the sign-off grid over 0.1 to 1.1 V
-VTUNE_START_V, VTUNE_STOP_V = 0.1, 1.1
 
 # The loop judges the map on its 0.05 V grid, so the real map may stand off the ideal by less than one step
 # of Vtune; the load current by less than one step of the loop's sweep of it.
@@ -28,8 +25,7 @@ class MapError(RuntimeError):
 
 
 def vtune_grid():
-    count = round((VTUNE_STOP_V - VTUNE_START_V) / GRID_STEP_V) + 1
-    return np.round(VTUNE_START_V + GRID_STEP_V * np.arange(count), 3)
+    return np.array(tuning_bench.VTUNE_V)
 
 
 def read_map(path, extra=()):
@@ -111,12 +107,11 @@ def _predicted_ghz(corner, sz, source, folder, i_load_ma, vctrl_v, follower_pmos
 
 
 def deck(corner, sz, source, rbias_ohm, bench_text):
-    cells = "".join(make(sz, source) for make in netlist.cells_of(sz).values())
-    if "vco" not in netlist.cells_of(sz):
-        raise MapError(f"{source}: the sizes have no bias or tune_amp tables, so there is no top cell")
-    head = corners.header(corner) + f".param rbias={rbias_ohm:g} c_load={modes.C_LOAD_F:g}\n" + cells
-    title, _, body = bench_text.partition("\n")
-    return f"{title}\n{head}{body}"
+    try:
+        return bench.deck(corner, sz, source, bench_text,
+                          [("rbias", f"{rbias_ohm:g}"), ("c_load", f"{modes.C_LOAD_F:g}")])
+    except bench.BenchError as err:
+        raise MapError(str(err)) from None
 
 
 def compare_corner(job):

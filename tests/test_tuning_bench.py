@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hopline import band, corners, tuning_bench
+from hopline import band, corners, stages, tuning_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "vco.toml"
@@ -21,7 +21,7 @@ ROW_FIGURES = sorted({row["figure"].split(".", 1)[1] for row in corners.spec_row
 STEP_S = 20e-12
 BENCH_STEP_S = 5e-12
 STOP_NS = 700.0
-WINDOW_S = tuning_bench.WINDOW_NS * 1e-9
+WINDOW_S = stages.WINDOW_NS * 1e-9
 COMMON_V, OUTPUT_V = 0.5, 0.9
 I_VTUNE_A = -1e-9
 
