@@ -15,7 +15,7 @@ FIRST_SIZES = sizes/gyrator_first.toml
 CORE_FIRST_SIZES = sizes/vco_first.toml
 
 .PHONY: all netlists cells gds signoff test modes check run clean gyrator-op compare compare-parasitics core-runs \
-  modes-runs size size-isolbox size-pin-varactor size-compare vco-map
+  modes-runs size size-isolbox size-pin-varactor size-compare vco-map hand-runs
 
 all: netlists gds
 
@@ -100,17 +100,17 @@ NMOS_FOLLOWERS = --size buffer.follower.model=sg13_lv_nmos --size buffer.followe
 core-runs: $(VENV)/installed
 	@mkdir -p build/core
 	for corner in $(CORE_CORNERS); do \
-	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --corner $$corner $(VCTRL_STEPS) --workers $(WORKERS) > build/core/$$corner.txt || exit 1; \
+	  $(PYTHON) -m hopline.cli core --fixed-bias --sizes $(CORE_FIRST_SIZES) --corner $$corner $(VCTRL_STEPS) --workers $(WORKERS) > build/core/$$corner.txt || exit 1; \
 	  cat build/core/$$corner.txt; \
 	done
-	$(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --corner tt --vctrl 0.55 --vctrl 0.6 --vctrl 0.65 $(FLOATING_MIDPOINT) \
+	$(PYTHON) -m hopline.cli core --fixed-bias --sizes $(CORE_FIRST_SIZES) --corner tt --vctrl 0.55 --vctrl 0.6 --vctrl 0.65 $(FLOATING_MIDPOINT) \
 	  --workers $(WORKERS) > build/core/floating_midpoint.txt && cat build/core/floating_midpoint.txt
 	for corner in tt ss_cold ff_hot; do \
-	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --corner $$corner --vctrl 0.6 --vctrl 0.65 $(NMOS_FOLLOWERS) \
+	  $(PYTHON) -m hopline.cli core --fixed-bias --sizes $(CORE_FIRST_SIZES) --corner $$corner --vctrl 0.6 --vctrl 0.65 $(NMOS_FOLLOWERS) \
 	    --workers $(WORKERS) > build/core/nmos_followers_$$corner.txt || exit 1; \
-	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --bench buffer_ac --corner $$corner --vctrl 0.6 \
+	  $(PYTHON) -m hopline.cli core --fixed-bias --sizes $(CORE_FIRST_SIZES) --bench buffer_ac --corner $$corner --vctrl 0.6 \
 	    >> build/core/nmos_followers_$$corner.txt || exit 1; \
-	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --bench buffer_ac --corner $$corner --vctrl 0.6 $(NMOS_FOLLOWERS) \
+	  $(PYTHON) -m hopline.cli core --fixed-bias --sizes $(CORE_FIRST_SIZES) --bench buffer_ac --corner $$corner --vctrl 0.6 $(NMOS_FOLLOWERS) \
 	    >> build/core/nmos_followers_$$corner.txt || exit 1; \
 	  cat build/core/nmos_followers_$$corner.txt; \
 	done
@@ -128,11 +128,11 @@ modes-runs: $(VENV)/installed
 	    $(PYTHON) -m hopline.cli modes --sizes $(CORE_FIRST_SIZES) --corner $$corner --vctrl $$vctrl > build/modes/$${corner}_$$vctrl.txt \
 	      || test $$? -eq 3 || exit 1; \
 	  done; \
-	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --bench core_dmkick --corner $$corner $$steps --workers $(WORKERS) \
+	  $(PYTHON) -m hopline.cli core --fixed-bias --sizes $(CORE_FIRST_SIZES) --bench core_dmkick --corner $$corner $$steps --workers $(WORKERS) \
 	    > build/modes/dmkick_$$corner.txt || exit 1; \
-	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --bench core_cmkick --corner $$corner $$steps --workers $(WORKERS) \
+	  $(PYTHON) -m hopline.cli core --fixed-bias --sizes $(CORE_FIRST_SIZES) --bench core_cmkick --corner $$corner $$steps --workers $(WORKERS) \
 	    > build/modes/cmkick_$$corner.txt || exit 1; \
-	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --corner $$corner $$steps --workers $(WORKERS) > build/modes/tran_$$corner.txt \
+	  $(PYTHON) -m hopline.cli core --fixed-bias --sizes $(CORE_FIRST_SIZES) --corner $$corner $$steps --workers $(WORKERS) > build/modes/tran_$$corner.txt \
 	    || exit 1; \
 	done
 	for variant in first midpoint_147 floating; do \
@@ -141,7 +141,7 @@ modes-runs: $(VENV)/installed
 	    $(PYTHON) -m hopline.cli modes --sizes $(CORE_FIRST_SIZES) --corner tt --vctrl $$vctrl $$sizes \
 	      > build/modes/cm_$${variant}_$$vctrl.txt || test $$? -eq 3 || exit 1; \
 	  done; \
-	  $(PYTHON) -m hopline.cli core --sizes $(CORE_FIRST_SIZES) --bench core_cmkick --corner tt --vctrl 0.5 --vctrl 0.6 --vctrl 0.7 $$sizes \
+	  $(PYTHON) -m hopline.cli core --fixed-bias --sizes $(CORE_FIRST_SIZES) --bench core_cmkick --corner tt --vctrl 0.5 --vctrl 0.6 --vctrl 0.7 $$sizes \
 	    --workers $(WORKERS) > build/modes/cmkick_$$variant.txt || exit 1; \
 	done
 	rm -f build/modes/scan.txt
@@ -205,3 +205,30 @@ size-compare: $(VENV)/installed
 # a corner off by more than the loop's grid exits 1, which is printed and not stopped on
 vco-map: $(VENV)/installed
 	-$(PYTHON) -m hopline.cli map --sizes $(SIZES) --workers $(WORKERS) --run-dir build/vco_map
+
+# the hand-moved design and the same with the common mode's two levers moved, through the loop's two stages;
+# the modes with the cross-coupled pair against the small kick and the tied common mode, at fixed bias
+HAND_SIZES = sizes/vco_hand.toml
+HAND_CM_SIZES = sizes/vco_hand_cm.toml
+hand-runs: $(VENV)/installed
+	@mkdir -p build/hand
+	$(PYTHON) -m hopline.cli size --show $(HAND_SIZES) --workers $(WORKERS) --run-dir build/hand/show \
+	  > build/hand/show.txt || exit 1; cat build/hand/show.txt
+	$(PYTHON) -m hopline.cli size --show $(HAND_CM_SIZES) --workers $(WORKERS) --run-dir build/hand/show_cm \
+	  > build/hand/show_cm.txt || exit 1; cat build/hand/show_cm.txt
+	for vctrl in 0.35 0.6; do \
+	  $(PYTHON) -m hopline.cli modes --sizes $(HAND_SIZES) --corner tt --vctrl $$vctrl --run-dir build/hand/modes \
+	    > build/hand/modes_tt_$$vctrl.txt || test $$? -eq 3 || exit 1; \
+	done
+	$(PYTHON) -m hopline.cli core --fixed-bias --sizes $(HAND_SIZES) --bench core_dmkick_small --corner tt \
+	  --vctrl 0.35 --vctrl 0.6 --workers $(WORKERS) --run-dir build/hand/core > build/hand/dmkick_small_tt.txt || exit 1
+	$(PYTHON) -m hopline.cli core --fixed-bias --sizes $(HAND_SIZES) --bench core_dmkick --corner tt \
+	  --vctrl 0.35 --vctrl 0.6 --workers $(WORKERS) --run-dir build/hand/core > build/hand/dmkick_tt.txt || exit 1
+	for corner in tt tt_cold ff_cold; do \
+	  $(PYTHON) -m hopline.cli modes --sizes $(HAND_SIZES) --corner $$corner --vctrl 0.6 --run-dir build/hand/modes \
+	    > build/hand/modes_$${corner}_0.6.txt || test $$? -eq 3 || exit 1; \
+	  $(PYTHON) -m hopline.cli core --fixed-bias --sizes $(HAND_SIZES) --bench core_cmtied --corner $$corner \
+	    --vctrl 0.6 --run-dir build/hand/core > build/hand/cmtied_$$corner.txt || exit 1; \
+	done
+	grep -H -E '^(f_predicted_ghz|dm_growth_per_ns|cm_decay_ns) = ' build/hand/modes_*.txt
+	cat build/hand/dmkick_small_tt.txt build/hand/dmkick_tt.txt build/hand/cmtied_*.txt

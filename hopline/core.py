@@ -23,11 +23,18 @@ BENCHES = {
                     ()),
     "core_dmkick": (Path("benches/core_dmkick.sp"), ("dm_early_mv", "dm_late_mv", "dm_sigma_per_ns", "f_small_ghz"),
                     ()),
+    "core_dmkick_small": (Path("benches/core_dmkick_small.sp"),
+                          ("dm_early_mv", "dm_late_mv", "dm_sigma_per_ns", "f_small_ghz"), ()),
+    "core_cmtied": (Path("benches/core_cmtied.sp"), ("vx_op_v", "t_decay_ns"), ()),
 }
 
 # the .ic: X's common level and the differential offset
 VX_IC_V = 0.5
 IC_MV = 40
+
+# The kit's isolbox model has a false operating point far off (V(X) -0.43 V at ss_hot), so every deck that
+# holds it starts X here.
+ISOLBOX_NODESET_V = 0.4
 
 SIZE = re.compile(r"^(\w+)\.(\w+)\.(\w+)=(\S+)$")
 
@@ -71,6 +78,8 @@ def deck(corner, sz, source, vctrl, bench_text, vvar=None):
             + f".param vctrl={vctrl:g} vvar={vvar:g} vbb={b['vbb']:g} follower_pmos={b['follower_pmos']}\n"
             + f".param i_load_ref={b['i_load_ref']:g}m i_tail_ref={b['i_tail_ref']:g}m\n"
             + f".param vx_ic={VX_IC_V:g} ic_mv={IC_MV:g}\n"
+            + (f".nodeset v(xp)={ISOLBOX_NODESET_V:g} v(xn)={ISOLBOX_NODESET_V:g}\n"
+               if "isolbox" in sz.get("gyrator", {}) else "")
             + netlists)
     title, _, body = bench_text.partition("\n")
     return f"{title}\n{head}{body}"
@@ -126,7 +135,12 @@ def main(argv=None):
     ap.add_argument("--limits", default=str(corners.LIMITS))
     ap.add_argument("--run-dir", default="build/core")
     ap.add_argument("--workers", type=int, default=1)
+    ap.add_argument("--fixed-bias", action="store_true",
+                    help="the load current of the sizes file's core.bias, not the corner's from the constant-gm map")
     args = ap.parse_args(argv)
+
+    # the map's sweeps run the core's decks, so the map is taken here
+    from hopline import tuning_map
 
     try:
         corner = corners.get(args.corner, args.limits)
@@ -136,13 +150,24 @@ def main(argv=None):
         tag = "size_" + hashlib.sha1(" ".join(args.size).encode()).hexdigest()[:8] if args.size else "sizes"
         if args.vvar is not None:
             tag += f"_vvar_{args.vvar:g}"
+        if args.fixed_bias:
+            tag += "_fixed_bias"
+        else:
+            if "tuning" not in sz.get("core", {}):
+                raise CoreError(f"{source}: core.tuning: missing, so there is no map's load current; "
+                                f"give --fixed-bias for the sizes file's own")
+            i_load_ma = tuning_map.load_current_ma(corner, sz, source, Path(args.run_dir) / "load" / corner.name / tag)
+            sz = tuning_map.with_load(sz, i_load_ma)
         folders = [Path(args.run_dir) / args.bench / corner.name / tag / f"vctrl_{v:g}" for v in args.vctrl]
         results = _run_all(corner, sz, source, args.vctrl, folders, args.workers, args.bench, args.vvar)
-    except (corners.CornerError, sizes_mod.SizesError, CoreError, spice.SpiceError) as err:
+    except (corners.CornerError, sizes_mod.SizesError, CoreError, spice.SpiceError, tuning_map.TrialError,
+            ValueError) as err:
         print(f"hopline core: {err}", file=sys.stderr)
         return 2
 
-    print(f"hopline core: {args.bench} at {corner.name}, {source} {' '.join(args.size)}; run folders under "
+    load = "the sizes file's" if args.fixed_bias else "the map's"
+    print(f"hopline core: {args.bench} at {corner.name}, {source} {' '.join(args.size)}; load current "
+          f"{sz['core']['bias']['i_load_ma']:.4f} mA ({load}); run folders under "
           f"{Path(args.run_dir) / args.bench / corner.name / tag}")
     _, printed, traced = BENCHES[args.bench]
     names = printed + traced

@@ -20,14 +20,16 @@ DEVICES = {"m1": ("xcore.xgp.xm1", "gyrator.m1"), "m2": ("xcore.xgp.xm2", "gyrat
            "load": ("xcore.xmlp", "core.load"), "tune": ("xcore.xmtp", "core.tune"),
            "load_mirror": ("xcore.xmref", "core.mirror"),
            "follower": ("xbuf.xmfp", "buffer.follower"), "tail": ("xbuf.xmtp", "buffer.tail"),
-           "tail_mirror": ("xbuf.xmref", "buffer.mirror")}
+           "tail_mirror": ("xbuf.xmref", "buffer.mirror"), "pair": ("xcore.xmxp", "core.pair")}
+# devices that a sizes file may leave out
+OPTIONAL = ("pair",)
 TERMINALS = "dgsb"
 # PSP's intrinsic charge derivatives, cij being dQi/dVj on the diagonal and -dQi/dVj off it
 CHARGES = tuple(f"c{i}{j}_f" for i in TERMINALS for j in TERMINALS)
 SMALL_SIGNAL = ("gm_s", "gds_s", "gmb_s") + CHARGES + ("cgsol_f", "cgdol_f", "cjd_f", "cjs_f")
 QUANTITIES = ("ids_a", "vds_v", "vdss_v") + SMALL_SIGNAL
 PASSIVES = ("vctrl_v", "rf_ohm", "damping_ohm", "gate_ohm", "tank_f", "coupling_f", "decoupling_f")
-NAMES = PASSIVES + tuple(f"{dev}.{q}" for dev in DEVICES for q in QUANTITIES)
+NAMES = PASSIVES + tuple(f"{dev}.{q}" for dev in DEVICES if dev not in OPTIONAL for q in QUANTITIES)
 
 # generalised eigenvalues past this are the infinite ones of a singular C (a network with inductors)
 INFINITE_ROOT_PER_S = 1e15
@@ -121,6 +123,20 @@ class Network:
         self.capacitance(d, b, dev["cjd_f"])
         self.capacitance(s, b, dev["cjs_f"])
 
+    def fold(self, node, image, sign):
+        """Ties image to sign times node and drops image's own equation.
+
+        In a half circuit, image is the other side's node, which the mode holds at -v(node) or +v(node);
+        its own equation is the mirror of node's.
+        """
+        k, m = self.index[node], self.index[image]
+        self.g[:, k] += sign * self.g[:, m]
+        self.c[:, k] += sign * self.c[:, m]
+        keep = [i for i in range(len(self.g)) if i != m]
+        self.g, self.c = self.g[np.ix_(keep, keep)], self.c[np.ix_(keep, keep)]
+        self.nodes.remove(image)
+        self.index = {n: i for i, n in enumerate(self.nodes)}
+
     def roots(self):
         """The natural frequencies, s with det(G + sC) = 0, in 1/s, by rising frequency."""
         s = scipy.linalg.eig(self.g, -self.c, right=False)
@@ -155,6 +171,8 @@ def half_circuit(op, mode, follower_pmos=True, c_load_f=C_LOAD_F):
     nodes = ["x", "y", "z", "g", "o"] + (["mid", "load_gate", "tail_gate"] if mode == "common" else [])
     if mode == "common" and "varactor_f" in op:
         nodes.append("well")
+    if "pair" in dev:
+        nodes.append("x_image")
     net = Network(nodes)
 
     # gyrator, VDDC at AC ground; in an isolbox M2's bulk is X and the p-well's junction hangs on X
@@ -205,6 +223,13 @@ def half_circuit(op, mode, follower_pmos=True, c_load_f=C_LOAD_F):
     else:
         net.capacitance("x", "mid", op["tank_f"])
         net.conductance("mid", "0", 1 / (2 * op["damping_ohm"]))
+
+    # cross-coupled pair: this side's device and the gate of the other side's on X, the other X held at
+    # -v(x) in differential mode and +v(x) in common mode
+    if "pair" in dev:
+        net.mos("x", "x_image", "0", "0", dev["pair"])
+        net.mos("x_image", "x", "0", "0", dev["pair"])
+        net.fold("x", "x_image", -1.0 if mode == "differential" else 1.0)
     return net
 
 
@@ -217,6 +242,8 @@ def devices(op):
     """Each device's figures from the operating point, checked."""
     out = {}
     for dev in DEVICES:
+        if dev in OPTIONAL and f"{dev}.gm_s" not in op:
+            continue
         out[dev] = {}
         for q in QUANTITIES:
             key = f"{dev}.{q}"
@@ -347,7 +374,7 @@ def deck(corner, sz, source, vctrl_v, bench_text=None, vvar_v=None):
     bench_text = DECK.read_text() if bench_text is None else bench_text
     b = core.bias(sz, source)
     lines = []
-    for dev, (path, table) in DEVICES.items():
+    for dev, (path, table) in present(sz).items():
         cell, key = table.split(".")
         lines += figure_lines(dev, path, sz[cell][key]["model"])
     if "isolbox" in sz["gyrator"]:
@@ -389,8 +416,20 @@ def operating_point(corner, sz, source, folder, vctrl_v=None, i_tune_ma=None, vv
                      f"(last {vctrl_v:.4f} V, {op['tune.ids_a'] * 1e3:.4f} mA)")
 
 
+def present(sz):
+    """DEVICES that the sizes hold."""
+    out = {}
+    for dev, (path, table) in DEVICES.items():
+        cell, key = table.split(".")
+        if dev in OPTIONAL and key not in sz[cell]:
+            continue
+        out[dev] = (path, table)
+    return out
+
+
 def names(sz):
-    return (NAMES + (("isolbox_f",) if "isolbox" in sz["gyrator"] else ())
+    optional = tuple(f"{dev}.{q}" for dev in present(sz) if dev in OPTIONAL for q in QUANTITIES)
+    return (NAMES + optional + (("isolbox_f",) if "isolbox" in sz["gyrator"] else ())
             + (("varactor_f", "varactor_damping_ohm") if "varactor" in sz["core"] else ()))
 
 
@@ -401,11 +440,25 @@ def parse(text):
         raise ModesError(f"operating point: {err}") from None
 
 
+def amplitudes(net, root):
+    """|v(node) / v(x)| of each node in the natural mode at root."""
+    s, vectors = scipy.linalg.eig(net.g, -net.c)
+    vector = vectors[:, int(np.argmin(np.abs(s - root)))]
+    x = vector[net.index["x"]]
+    if x == 0:
+        raise ModesError(f"the mode at {root:.4g} 1/s does not show at X")
+    return {node: float(abs(vector[i] / x)) for node, i in net.index.items()}
+
+
 def solve(op, follower_pmos=True):
     nets = {mode: half_circuit(op, mode, follower_pmos) for mode in MODES}
     roots = {mode: net.roots() for mode, net in nets.items()}
     found, faults = verdict(roots["differential"], roots["common"])
     found["cm_decay_ns"] = decay_ns(nets["common"]) if found["cm_sigma_per_ns"] < 0 else NO_DECAY_NS
+    if "dm_pair_ghz" in found:
+        root = (found["dm_pair_sigma_per_ns"] + 2j * np.pi * found["dm_pair_ghz"]) * 1e9
+        ratios = amplitudes(nets["differential"], root)
+        found["dm_y_over_x"], found["dm_out_over_x"] = ratios["y"], ratios["o"]
     return roots, found, faults
 
 

@@ -76,7 +76,8 @@ CORE_DEVICES = {"load": (PMOS,), "mirror": (PMOS,), "decoupling": ("cap_cmim",),
 
 
 def core(sz, source):
-    c = _section(sz, source, "core", CORE_DEVICES, optional={"varactor": (PMOS,), "varactor_damping": ("rppd",)})
+    c = _section(sz, source, "core", CORE_DEVICES,
+                 optional={"varactor": (PMOS,), "varactor_damping": ("rppd",), "pair": (NMOS,)})
     if ("varactor" in c) != ("varactor_damping" in c):
         raise sizes_mod.SizesError(f"{source}: core.varactor and core.varactor_damping go together")
     lines = _head(source, "differential core: two gyrators, PMOS loads, tuning sources, series tank") + [
@@ -107,6 +108,11 @@ def core(sz, source):
                   _rppd("RVW", "VW", "VVAR", "VSS", c["varactor_damping"])]
     else:
         lines.append("* no varactor; VVAR is left open")
+    if "pair" in c:
+        # no tail: X sits at VGS1 and leaves no room for one
+        lines += ["", "* cross-coupled pair, drain on one X, gate on the other",
+                  _mos("MXP", "XP", "XN", "VSS", "VSS", c["pair"]),
+                  _mos("MXN", "XN", "XP", "VSS", "VSS", c["pair"])]
     lines.append(".ends vco_core")
     return "\n".join(lines) + "\n"
 

@@ -30,6 +30,17 @@ VARACTOR_DAMPING = {"model": "rppd", "w_um": 4.0, "l_um": 2.0, "b": 0}
 # the constant-gm reference, the rppd or the outside resistor on RBIAS
 REFERENCE = "core.tuning.reference"
 
+# the cross-coupled pair on XP and XN, or none; in the form "m1" it takes M1's length and finger width, so
+# that its current is a fixed share of the load current, and in the form "free" its own
+PAIR = "core.pair.model"
+PAIR_FORM = "core.pair.form"
+PAIR_FORMS = ("m1", "free")
+NO_PAIR = "none"
+
+# the loads' mirror diode in fingers of the load's; with the decoupling at its gate it sets the slowest
+# common-mode root
+LOAD_MIRROR_FINGERS = "core.mirror.ng"
+
 # follower type and the gate bias it needs
 FOLLOWER_VBB_V = {netlist.PMOS: 0.0, netlist.NMOS: 1.2}
 MOS_WITH_FINGERS = ("gyrator.m1", "gyrator.m2", "core.load", "core.tune", "buffer.follower", "buffer.tail")
@@ -104,15 +115,22 @@ def load_space(path=SPACE):
 def apply(base, values, source="trial"):
     """The sizes with the variables' values put in, the derived sizes set, and checked."""
     sz = copy.deepcopy(base)
-    fingers, bulk = {}, None
+    fingers, bulk, pair_form, mirror_fingers = {}, None, None, 1
     if any(name.startswith("core.varactor") for name in values) and "varactor" not in sz["core"]:
         sz["core"]["varactor"] = {"model": netlist.PMOS, "w_um": 0.0, "l_um": 0.0, "ng": 1}
         sz["core"]["varactor_damping"] = dict(VARACTOR_DAMPING)
+    if any(name.startswith("core.pair.") for name in values) and "pair" not in sz["core"]:
+        sz["core"]["pair"] = {"model": netlist.NMOS, "w_um": 0.0, "l_um": 0.0, "ng": 1}
     for name, value in values.items():
         if name == BULK:
             if value not in ("vss", "isolbox"):
                 raise SpaceError(f"variable {name}: {value!r} is not vss or isolbox")
             bulk = value
+            continue
+        if name == PAIR_FORM:
+            if value not in PAIR_FORMS:
+                raise SpaceError(f"variable {name}: {value!r} is not one of {', '.join(PAIR_FORMS)}")
+            pair_form = value
             continue
         parts = name.split(".")
         if len(parts) != 3:
@@ -127,7 +145,18 @@ def apply(base, values, source="trial"):
             raise SpaceError(f"variable {name}: the sizes have no {name}")
         if name == VARACTOR and value not in (netlist.PMOS, NO_VARACTOR):
             raise SpaceError(f"variable {name}: {value!r} is not {netlist.PMOS} or {NO_VARACTOR}")
+        if name == PAIR and value not in (netlist.NMOS, NO_PAIR):
+            raise SpaceError(f"variable {name}: {value!r} is not {netlist.NMOS} or {NO_PAIR}")
+        if name == LOAD_MIRROR_FINGERS:
+            mirror_fingers = max(1, round(value))
+            continue
         sz[cell][table][key] = _rounded(key, value)
+
+    # the pair in M1's form: M1's length, and its fingers of M1's finger width once M1's are set below
+    if pair_form == "m1" and "pair" in sz["core"]:
+        m1 = sz["gyrator"]["m1"]
+        sz["core"]["pair"]["l_um"] = m1["l_um"]
+        fingers.pop("core.pair", None)
 
     # finger counts from the finger widths, and each finger on the 10 nm grid: fingers off it put the
     # gyrator's PCell shapes off the 5 nm drawing grid (DRC rule 3.1)
@@ -136,6 +165,11 @@ def apply(base, values, source="trial"):
         d = sz[cell][table]
         d["ng"] = max(1, round(d["w_um"] / finger_w))
         d["w_um"] = round(d["ng"] * _rounded("w_um", d["w_um"] / d["ng"]), 2)
+    if pair_form == "m1" and "pair" in sz["core"]:
+        m1, pair = sz["gyrator"]["m1"], sz["core"]["pair"]
+        finger_w = round(m1["w_um"] / m1["ng"], 2)
+        pair["ng"] = max(1, round(pair["w_um"] / finger_w))
+        pair["w_um"] = round(pair["ng"] * finger_w, 2)
 
     # M2's bulk: at VSS, or at X in an isolbox sized round M2's fingers
     if bulk == "isolbox":
@@ -146,20 +180,24 @@ def apply(base, values, source="trial"):
     elif bulk == "vss":
         sz["gyrator"].pop("isolbox", None)
 
-    # no varactor
+    # no varactor, no pair
     if sz["core"].get("varactor", {}).get("model") == NO_VARACTOR:
         del sz["core"]["varactor"]
         sz["core"].pop("varactor_damping", None)
+    if sz["core"].get("pair", {}).get("model") == NO_PAIR:
+        del sz["core"]["pair"]
 
     # square caps
     for cell, cap in (("core", "tank"), ("buffer", "coupling")):
         sz[cell][cap]["l_um"] = sz[cell][cap]["w_um"]
 
-    # mirrors of one finger of their loads, so that the ratio is the finger count
-    for cell, load in (("core", "load"), ("buffer", "tail")):
+    # mirrors of their loads' fingers, one for the tails and as many as the variable gives for the loads, so
+    # that the ratio is a ratio of finger counts
+    for cell, load, count in (("core", "load", mirror_fingers), ("buffer", "tail", 1)):
         d = sz[cell][load]
         sz[cell]["mirror"].update(model=d["model"] if cell == "core" else sz[cell]["follower"]["model"],
-                                  w_um=_rounded("w_um", d["w_um"] / d["ng"]), l_um=d["l_um"], ng=1)
+                                  w_um=round(count * _rounded("w_um", d["w_um"] / d["ng"]), 2), l_um=d["l_um"],
+                                  ng=count)
 
     # the follower's type sets the tail's and the gate bias
     kind = sz["buffer"]["follower"]["model"]
@@ -195,8 +233,15 @@ def start_values(base, space):
             out[v.name] = option if option in v.choices else v.choices[0]
             continue
         if table not in base[cell]:
-            # a varactor that the sizes file does not have
+            # a varactor or a pair that the sizes file does not have
             out[v.name] = (NO_VARACTOR if NO_VARACTOR in v.choices else v.choices[0]) if v.choices else v.low
+            continue
+        if v.name == PAIR_FORM:
+            m1, pair = base["gyrator"]["m1"], base["core"]["pair"]
+            same = (pair["l_um"] == m1["l_um"]
+                    and abs(pair["w_um"] / pair["ng"] - m1["w_um"] / m1["ng"]) < 0.005)
+            option = "m1" if same else "free"
+            out[v.name] = option if option in v.choices else v.choices[0]
             continue
         spec = base[cell][table]
         value = spec["w_um"] / spec["ng"] if key == "finger_w_um" else spec[key]
@@ -392,9 +437,9 @@ def main(argv=None):
                     help="write the best into the sizes file, or with --show the trial shown")
     ap.add_argument("--compare", action="store_true",
                     help="run the same budget without the cheap stage, and compare transient runs")
-    ap.add_argument("--show", type=int, metavar="TRIAL",
-                    help="run both stages on a trial of the study, whatever the cheap stage says, and print "
-                         "each corner's figures")
+    ap.add_argument("--show", metavar="TRIAL|SIZES",
+                    help="run both stages on a trial of the study or on a sizes file as it stands, whatever the "
+                         "cheap stage says, and print each corner's figures")
     ap.add_argument("--size", action="append", default=[], metavar="CELL.TABLE.KEY=VALUE",
                     help="with --show, a setting put over the trial's sizes, such as core.tuning.reference=rppd")
     args = ap.parse_args(argv)
@@ -421,18 +466,24 @@ def main(argv=None):
         return 2
     if args.show is not None:
         try:
-            s = study(args.study, run_dir / f"{args.study}.journal", space.seed)
-            code, value = show(s, args.show, base, evaluator, args.size)
-        except (core.CoreError, TrialError) as err:
+            if args.show.isdigit():
+                s = study(args.study, run_dir / f"{args.study}.journal", space.seed)
+                code, value = show(s, int(args.show), base, evaluator, args.size)
+                what = f"study {args.study}, seed {space.seed}, trial {args.show}"
+            else:
+                shown = sizes_mod.check(core.override(sizes_mod.load(args.show), args.size), args.show)
+                code, value = show_sizes(shown, f"{args.show}", evaluator, args.size)
+                what = f"the sizes file {args.show}"
+        except (core.CoreError, TrialError, sizes_mod.SizesError) as err:
             print(f"hopline size: {err}", file=sys.stderr)
             return 2
         finally:
             evaluator.close()
         if code == 0 and args.write:
             # a near miss that the cheap stage pruned can still be the best reached when no trial was scored
-            note = (f"study {args.study}, seed {space.seed}, trial {args.show}"
-                    + (f" with {' '.join(args.size)}" if args.size else "") + f" through both stages, score {value:+.4f}")
-            write(args.sizes, trial_sizes(base, s.trials[args.show].params, args.size), note)
+            note = what + (f" with {' '.join(args.size)}" if args.size else "") + f" through both stages, score {value:+.4f}"
+            write(args.sizes, trial_sizes(base, s.trials[int(args.show)].params, args.size) if args.show.isdigit()
+                  else shown, note)
             print(f"wrote {args.sizes}; run `make cells` to rewrite the committed netlists")
         return code
 
@@ -480,7 +531,8 @@ def report(s, name):
     meeting = first_meeting(s)
     print(f"{name}: first trial meeting every row: "
           + (f"trial {meeting[0]} after {meeting[1]} transient runs" if meeting else "none"))
-    for variable, what in ((BULK, "M2's bulk at"), (REFERENCE, "the reference"), (VARACTOR, "the varactor")):
+    for variable, what in ((BULK, "M2's bulk at"), (REFERENCE, "the reference"), (VARACTOR, "the varactor"),
+                           (PAIR, "the pair")):
         for option, t in best_by(s, variable).items():
             print(f"{name}: best with {what} {option}: trial {t.number}, {value_of(t):+.4f}, "
                   + (f"worst corner {t.user_attrs.get('worst_corner')}"
@@ -540,17 +592,31 @@ def show(s, number, base, evaluator, settings=()):
         print(f"hopline size: the study has no trial {number}", file=sys.stderr)
         return 2, None
     t = s.trials[number]
-    sz = trial_sizes(base, t.params, settings)
+    code, value = show_sizes(trial_sizes(base, t.params, settings), f"trial {number}: {t.state.name.lower()}",
+                             evaluator, settings)
+    if code == 0:
+        print({k: (round(v, 3) if isinstance(v, float) else v) for k, v in t.params.items()})
+    return code, value
+
+
+def _margin(fig, kind, end):
+    value, device = fig.get(f"least_{kind}_{end}_v"), fig.get(f"least_{kind}_{end}_device")
+    return "-" if value is None else f"{value:.3f} ({device})"
+
+
+def show_sizes(sz, label, evaluator, settings=()):
+    """Both stages of one set of sizes, whatever the first says, with each corner's figures."""
     faults, cheap_figures = evaluator.cheap(sz)
-    print(f"trial {number}: {t.state.name.lower()}; cheap stage: {len(faults)} faults"
-          + (f"; with {' '.join(settings)}" if settings else ""))
+    print(f"{label}; cheap stage: {len(faults)} faults" + (f"; with {' '.join(settings)}" if settings else ""))
     for f in faults:
         print(f"  {f}")
-    print("corner f_predicted_low_ghz f_predicted_high_ghz varactor_low_ff varactor_high_ff least_vds_vdsat_v")
+    print("corner f_predicted_low_ghz f_predicted_high_ghz varactor_low_ff varactor_high_ff i_load_ma cm_decay_max_ns "
+          "vds_vdsat_low_v swung_low_v vds_vdsat_high_v swung_high_v")
     for name, fig in cheap_figures.items():
         print(f"{name} {fig.get('f_predicted_low_ghz', math.nan):.3f} {fig.get('f_predicted_high_ghz', math.nan):.3f} "
               f"{fig.get('varactor_low_ff', math.nan):.1f} {fig.get('varactor_high_ff', math.nan):.1f} "
-              f"{fig.get('least_margin_v', math.nan):.3f} ({fig.get('least_margin_device', '')})")
+              f"{fig.get('i_load_ma', math.nan):.4f} {fig.get('cm_decay_max_ns', math.nan):.1f} "
+              + " ".join(_margin(fig, kind, end) for end in ("low", "high") for kind in ("margin", "swung_margin")))
     if any("outside" in f for f in faults):
         print("hopline size: the map is out of reach at some corner, so there is no transient to run")
         return 1, None
@@ -574,5 +640,4 @@ def show(s, number, base, evaluator, settings=()):
               f"{fig['swing_points_mvpp'][-1]:.0f} {fig['swing_min_mvpp']:.0f} {fig['i_core_max_ma']:.2f} {kvco:.3g} "
               f"{fig['cm_ratio_max']:.2g} "
               f"{cheap_fig['least_margin_v']:.3f} ({cheap_fig['least_margin_device']}) {row} {margins[name][row]:+.3f}")
-    print({k: (round(v, 3) if isinstance(v, float) else v) for k, v in t.params.items()})
     return 0, value

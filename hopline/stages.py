@@ -6,7 +6,7 @@ import numpy as np
 
 from hopline import band, core, corners, modes, netlist, spice, trace
 from hopline.tuning_map import (MAP_HIGH_V, MAP_LOW_V, TrialError, load_current_ma, map_at, margins_v, op_at,
-                                sweep, with_load)
+                                sweep, swung_margins_v, with_load)
 
 TRAN_DECK = Path("benches/size_tran.sp")
 
@@ -32,8 +32,11 @@ SETTLE_LIMIT_PCT = 1.0
 FIRST_HOLD_NS, HOLD_NS, WINDOW_NS, RAMP_NS = 100.0, 30.0, 20.0, 1.0
 IC_MV = 40
 
-# the cheap stage: the predicted frequency runs about 1% above a kicked transient and up to 13% above
-# the settled oscillation ("The oscillation modes of the core"), so the band's low edge is allowed that much
+# The predicted frequency runs under 1% above a kicked transient in small signal and above the settled
+# oscillation by 13% on the first sizes ("The oscillation modes of the core") and by 21 to 29% at the map's
+# low end on a core with a cross-coupled pair ("The sizing loop"). A prediction above the band's low edge is
+# therefore no fault; past this slack it ranks a pruned trial lower. One below the high edge is a fault,
+# since the settled oscillation runs lower still.
 PREDICTED_LOW_SLACK = 1.15
 
 # a score for a trial that does not oscillate somewhere, below any row's margin
@@ -53,13 +56,17 @@ ROWS = (("band_pump_low_ghz", "f_min_pump_ghz", "max"), ("band_pump_high_ghz", "
         ("kvco_ratio", "kvco_ratio", "max"), ("cm_ratio", "cm_ratio_max", "max"))
 
 
-def cheap(corner, sz, source, folder, low_ghz, high_ghz, cm_decay_max_ns):
+def cheap(corner, sz, source, folder, low_ghz, high_ghz, cm_decay_max_ns, swing_min_mvpp):
     """The cheap stage at one corner: (faults, figures) from the sweeps and the modes at every point of
     the map's grid.
 
     figures["violation"] sums each check's shortfall, normalised, so that a pruned trial tells the sampler
-    how far it missed.
+    how far it missed. Saturation margins, at DC and less the peak swing at each device's node with the swing
+    row's least swing at X, are reported and count in the shortfall but are no fault: a design whose tuning
+    source is out of saturation at DC can meet every row of the transient stage.
     """
+    # the row's differential swing at XP - XN puts a quarter of it, peak, on each X
+    peak_x_v = swing_min_mvpp / 4 * 1e-3
     follower_pmos = sz["buffer"]["follower"]["model"] == netlist.PMOS
     try:
         i_load_ma = load_current_ma(corner, sz, source, folder)
@@ -91,29 +98,26 @@ def cheap(corner, sz, source, folder, low_ghz, high_ghz, cm_decay_max_ns):
             faults.append(f"{corner.name}, {_at(point)}: common mode: decays tenfold in {decay_ns:.1f} ns, "
                           f"over {cm_decay_max_ns:g} ns")
         margins = margins_v(op)
-        least = min(margins, key=margins.get)
-        if margins[least] < figures.get("least_margin_v", math.inf):
-            figures["least_margin_v"], figures["least_margin_device"] = margins[least], f"{least}, {_at(point)}"
-        short = {dev: m for dev, m in margins.items() if m <= 0}
-        if short:
-            faults.append(f"{corner.name}, {_at(point)}: out of saturation: "
-                          + ", ".join(f"{d} {m:.3f} V" for d, m in short.items()))
+        swung = swung_margins_v(margins, found, peak_x_v) if "dm_y_over_x" in found else margins
+        for kind, values in (("margin", margins), ("swung_margin", swung)):
+            least = min(values, key=values.get)
+            if values[least] < figures.get(f"least_{kind}_v", math.inf):
+                figures[f"least_{kind}_v"], figures[f"least_{kind}_device"] = values[least], f"{least}, {_at(point)}"
+            if end:
+                figures[f"least_{kind}_{end}_v"], figures[f"least_{kind}_{end}_device"] = values[least], least
         f = found.get("f_predicted_ghz")
         if f is not None and end:
             figures[f"f_predicted_{end}_ghz"] = f
-            if point == "low end" and f > low_ghz * PREDICTED_LOW_SLACK:
-                faults.append(f"{corner.name}: predicted f0 at the map's low end {f:.3f} GHz is above "
-                              f"{low_ghz * PREDICTED_LOW_SLACK:.3f} GHz")
             if point == "high end" and f < high_ghz:
                 faults.append(f"{corner.name}: predicted f0 at the map's high end {f:.3f} GHz is below "
                               f"{high_ghz:g} GHz")
 
-        # shortfalls: the differential pair's damping, the common mode's growth and decay, saturation, and
-        # the frequency at the ends
+        # shortfalls: the differential pair's damping, the common mode's growth and decay, saturation with
+        # the swing, and the frequency at the ends
         f_pair = found.get("dm_pair_ghz", 0.0)
         point_shortfalls.append(sum(max(0.0, x) for x in (
             -found.get("dm_pair_sigma_per_ns", -1.0) / SIGMA_SCALE_PER_NS, found["cm_sigma_per_ns"] / SIGMA_SCALE_PER_NS,
-            min(1.0, (decay_ns - cm_decay_max_ns) / cm_decay_max_ns), -min(margins.values()) / MARGIN_SCALE_V)))
+            min(1.0, (decay_ns - cm_decay_max_ns) / cm_decay_max_ns), -min(swung.values()) / MARGIN_SCALE_V)))
         if point == "low end":
             edge_shortfalls.append((f_pair - low_ghz * PREDICTED_LOW_SLACK) / low_ghz)
         elif point == "high end":
@@ -277,7 +281,8 @@ class Evaluator:
 
     def cheap(self, sz):
         jobs = [(c, sz, self.source, self._folder(c), self.limits["band_pump_low_ghz"],
-                 self.limits["band_pump_high_ghz"], self.limits["cm_decay_ns"]) for c in self.corners]
+                 self.limits["band_pump_high_ghz"], self.limits["cm_decay_ns"], self.limits["swing_mvpp"])
+                for c in self.corners]
         results = self._map(_cheap_job, jobs)
         faults = [f for problems, _ in results for f in problems]
         return faults, {c.name: fig for c, (_, fig) in zip(self.corners, results)}

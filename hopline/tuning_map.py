@@ -46,7 +46,8 @@ def vvar_v(sz, vtune_v):
 
 
 def map_at(sz, swept, vtune_v):
-    """(VCTRL, VVAR) at each Vtune: VCTRL where M2's gm meets the map at this corner, VVAR from its levels."""
+    """(VCTRL, VVAR) at each Vtune: VCTRL where the tuning source carries the map's current at this corner,
+    VVAR from its levels."""
     vctrl = vctrl_for(swept, gm_targets_s(sz, reference_ohm(sz, swept), vtune_v))
     return vctrl, [float(v) for v in np.atleast_1d(vvar_v(sz, vtune_v))]
 
@@ -68,7 +69,7 @@ def _bench_params(sz):
 
 def _paths(sz):
     out = {}
-    for dev, (path, table) in modes.DEVICES.items():
+    for dev, (path, table) in modes.present(sz).items():
         cell, key = table.split(".")
         model = sz[cell][key]["model"]
         for q in modes.QUANTITIES:
@@ -191,15 +192,31 @@ def read_columns(path, names):
     return {n: data[:, header.index(n)] for n in names}
 
 
-def vctrl_for(swept, gm_s):
-    """The VCTRL at which M2's gm reaches each target, on the rising part of the sweep."""
-    rising_v, rising_gm = rising(swept["vctrl_v"], swept["m2.gm_s"])
+def tune_current_a(swept, gm_s):
+    """The tuning current that the map sets for each gm target: the current at which M2 alone has that gm.
+
+    The hardware mirrors this current into the tuning source through its replica, so a cross-coupled pair's
+    current flows through M2 on top of it, as it does here.
+    """
+    rising_ids, rising_gm = rising(swept["m2.ids_a"], swept["m2.gm_s"])
     out = []
     for target in np.atleast_1d(gm_s):
         if not rising_gm[0] <= target <= rising_gm[-1]:
             raise ValueError(f"M2's gm target {target * 1e3:.3f} mS is outside {rising_gm[0] * 1e3:.3f} to "
                              f"{rising_gm[-1] * 1e3:.3f} mS over VCTRL {VCTRL_START_V:g} to {VCTRL_STOP_V:g} V")
-        out.append(float(np.interp(target, rising_gm, rising_v)))
+        out.append(float(np.interp(target, rising_gm, rising_ids)))
+    return out
+
+
+def vctrl_for(swept, gm_s):
+    """The VCTRL at which the tuning source carries the map's current for each gm target."""
+    rising_v, rising_ids = rising(swept["vctrl_v"], swept["tune.ids_a"])
+    out = []
+    for target_a in tune_current_a(swept, gm_s):
+        if not rising_ids[0] <= target_a <= rising_ids[-1]:
+            raise ValueError(f"the tuning current {target_a * 1e3:.4f} mA is outside {rising_ids[0] * 1e3:.4f} to "
+                             f"{rising_ids[-1] * 1e3:.4f} mA over VCTRL {VCTRL_START_V:g} to {VCTRL_STOP_V:g} V")
+        out.append(float(np.interp(target_a, rising_ids, rising_v)))
     return out
 
 
@@ -226,6 +243,17 @@ def op_at(swept, vctrl_v, vvar_v=None):
 def margins_v(op):
     """VDS - VDSAT of every device at an operating point."""
     return {dev: abs(op[f"{dev}.vds_v"]) - abs(op[f"{dev}.vdss_v"]) for dev in modes.DEVICES
-            if not dev.endswith("mirror")}
+            if not dev.endswith("mirror") and f"{dev}.vds_v" in op}
+
+
+# the half circuit's node whose swing takes from each device's VDS: M2's source, every other's drain
+SWING_NODE = {"m1": "y", "m2": "x", "load": "y", "tune": "x", "pair": "x", "follower": "o", "tail": "o"}
+
+
+def swung_margins_v(margins, found, peak_x_v):
+    """Each margin less the peak swing at its node, the swing at X given and the others' from the differential
+    mode's shape at the operating point."""
+    ratio = {"x": 1.0, "y": found["dm_y_over_x"], "o": found["dm_out_over_x"]}
+    return {dev: m - peak_x_v * ratio[SWING_NODE[dev]] for dev, m in margins.items()}
 
 

@@ -73,3 +73,23 @@ def test_vvar_is_the_map_low_end_level_unless_given():
     level = sz["core"]["tuning"]["vvar_map_low_v"]
     assert f" vvar={level:g} " in core.deck(corner, sz, "sizes/vco.toml", 0.5, "title\n")
     assert " vvar=0.7 " in core.deck(corner, sz, "sizes/vco.toml", 0.5, "title\n", 0.7)
+
+
+@pytest.mark.parametrize("case, nodeset", [("vco_hand.toml", True), ("vco.toml", False)])
+def test_x_is_started_only_with_the_isolbox(case, nodeset):
+    sz = sizes.load(ROOT / "sizes" / case)
+    assert ("isolbox" in sz["gyrator"]) == nodeset
+    text = core.deck(corners.get("tt", LIMITS), sz, f"sizes/{case}", 0.6, "title\n")
+    assert (".nodeset v(xp)=0.4 v(xn)=0.4" in text.splitlines()) == nodeset
+    assert ("nodeset" in text) == nodeset
+
+
+def test_sizes_without_a_map_need_the_fixed_bias(tmp_path, capsys):
+    text = (ROOT / "sizes" / "vco_first.toml").read_text()
+    table = re.search(r"^\[core\.tuning\]\n(?:\w+ = .*\n)+", text, re.M)
+    path = tmp_path / "no_map.toml"
+    path.write_text(text[:table.start()] + text[table.end():])
+    assert "tuning" not in sizes.load(path)["core"]
+    assert core.main(["--corner", "tt", "--vctrl", "0.6", "--sizes", str(path), "--limits", str(LIMITS),
+                      "--run-dir", str(tmp_path)]) == 2
+    assert "core.tuning: missing" in capsys.readouterr().err

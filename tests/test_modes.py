@@ -265,3 +265,155 @@ def test_an_isolbox_puts_m2_bulk_and_its_junction_on_x():
     figures["m2.cgb_f"] = figures["m2.cbg_f"] = 3e-15
     assert modes.half_circuit(figures, "differential").c[z, x] == pytest.approx(boxed.c[z, x] - 3e-15, rel=1e-9,
                                                                                  abs=0)
+
+
+def unequal_op():
+    """Every device with its own figures and overlaps, the pair's charge matrix not reciprocal."""
+    rng = np.random.default_rng(13)
+    figures = {"vctrl_v": 0.6, "rf_ohm": 3.1e3, "damping_ohm": 47.0, "gate_ohm": 22e3, "tank_f": 150e-15,
+               "coupling_f": 600e-15, "decoupling_f": 900e-15}
+    for dev in modes.DEVICES:
+        gm, gds, gmb, cgs, cgd, cgb, cdb, csb = rng.uniform(0.5, 2.0, 8) * (2e-3, 5e-5, 3e-4, 20e-15, 5e-15,
+                                                                             3e-15, 8e-15, 6e-15)
+        d = device(gm=gm, gds=gds, gmb=gmb, cgs=cgs, cgd=cgd, cgb=cgb, cdb=cdb, csb=csb)
+        d.update(zip(("cgsol_f", "cgdol_f", "cjd_f", "cjs_f"), rng.uniform(0.5, 2.0, 4) * 1e-15))
+        figures.update({f"{dev}.{q}": v for q, v in d.items()})
+    # with the pair's sources and bulks grounded, the Xs see only the sum of its cdg and cgd
+    figures["pair.cdg_f"] *= 1.7
+    figures["pair.csg_f"] *= 0.6
+    figures["pair.cds_f"] = 2e-15
+    return figures
+
+
+def two_sided(figures):
+    """Both sides of the core and their buffers, the mirror diodes, the midpoint and the pair in one network."""
+    dev = modes.devices(figures)
+    net = modes.Network([f"{n}{side}" for side in "pn" for n in "xyzgo"] + ["mid", "load_gate", "tail_gate"])
+
+    # shared mirror diodes and midpoint
+    net.mos("load_gate", "load_gate", "0", "0", dev["load_mirror"])
+    net.capacitance("load_gate", "0", figures["decoupling_f"])
+    net.mos("tail_gate", "tail_gate", "0", "0", dev["tail_mirror"])
+    net.conductance("mid", "0", 1 / figures["damping_ohm"])
+
+    for side in "pn":
+        x, y, z, g, o = (f"{n}{side}" for n in "xyzgo")
+        net.mos(y, x, "0", "0", dev["m1"])
+        net.mos("0", z, x, "0", dev["m2"])
+        net.conductance(y, z, 1 / figures["rf_ohm"])
+        net.mos(x, "0", "0", "0", dev["tune"])
+        net.mos(y, "load_gate", "0", "0", dev["load"])
+
+        # buffer
+        net.capacitance(x, g, figures["coupling_f"])
+        net.conductance(g, "0", 1 / figures["gate_ohm"])
+        net.mos("0", g, o, o, dev["follower"])
+        net.mos(o, "tail_gate", "0", "0", dev["tail"])
+        net.capacitance(o, "0", modes.C_LOAD_F)
+
+        net.capacitance(x, "mid", figures["tank_f"])
+
+    # cross-coupled pair
+    net.mos("xp", "xn", "0", "0", dev["pair"])
+    net.mos("xn", "xp", "0", "0", dev["pair"])
+    return net
+
+
+def test_the_half_circuits_with_a_pair_against_both_sides():
+    """The two-sided network's roots are those of the differential and the common half circuit together."""
+    figures = unequal_op()
+    halves = np.concatenate([modes.half_circuit(figures, mode).roots() for mode in modes.MODES])
+    full = two_sided(figures).roots()
+    assert len(full) == len(halves) == 13
+    for ours, theirs in ((halves, full), (full, halves)):
+        for r in ours:
+            assert np.min(np.abs(theirs - r)) <= 1e-6 * abs(r)
+
+
+def without_pair(figures):
+    return {k: v for k, v in figures.items() if not k.startswith("pair.")}
+
+
+@pytest.mark.parametrize("mode, sign", [("differential", -1), ("common", 1)])
+def test_the_pair_on_x(mode, sign):
+    """Two gate-drain capacitances between the Xs, each Miller-doubled in differential mode, none in common."""
+    figures = dict(full_op(), tank_f=150e-15, coupling_f=600e-15, decoupling_f=600e-15)
+    figures.update({f"pair.{q}": v for q, v in device(gm=2e-3, gds=1e-4, cgd=5e-15).items()})
+    plain = modes.half_circuit(without_pair(figures), mode)
+    paired = modes.half_circuit(figures, mode)
+    assert paired.nodes == plain.nodes
+    x = paired.index["x"]
+    g_step, c_step = paired.g - plain.g, paired.c - plain.c
+    assert g_step[x, x] == pytest.approx(1e-4 + sign * 2e-3, rel=1e-9)
+    assert c_step[x, x] == pytest.approx(2 * (1 - sign) * 5e-15, rel=1e-9, abs=1e-27)
+    g_step[x, x] = c_step[x, x] = 0.0
+    assert not g_step.any() and not c_step.any()
+
+
+def test_fold_moves_the_image_into_the_kept_column():
+    net = modes.Network(("a", "b", "c"))
+    net.g = np.arange(9.0).reshape(3, 3)
+    net.c = 10 * np.arange(9.0).reshape(3, 3)
+    net.fold("c", "b", -1.0)
+    assert net.nodes == ["a", "c"]
+    assert net.index == {"a": 0, "c": 1}
+    assert net.g.tolist() == [[0, 1], [6, 1]]
+    assert net.c.tolist() == [[0, 10], [60, 10]]
+
+    net = modes.Network(("a", "b"))
+    net.g = np.array([[1.0, 2.0], [3.0, 4.0]])
+    net.fold("a", "b", 1.0)
+    assert net.g.tolist() == [[3.0]]
+
+
+def test_without_the_pair_there_is_no_pair_and_no_image():
+    figures = without_pair(full_op())
+    assert "pair" not in modes.devices(figures)
+    for mode in modes.MODES:
+        assert "x_image" not in modes.half_circuit(figures, mode).nodes
+
+
+def tank(node_y=True):
+    """1 nH and 10 pF on x with -0.1 mS, and y at a quarter of x through 3 and 1 kOhm."""
+    net = modes.Network(("x", "y", "w") if node_y else ("x",))
+    net.inductor("x", "0", 1e-9)
+    net.capacitance("x", "0", 10e-12)
+    net.conductance("x", "0", -1e-4)
+    if node_y:
+        net.conductance("x", "y", 1 / 3e3)
+        net.conductance("y", "0", 1 / 1e3)
+        # w is a lone RC, a mode of its own that X does not see
+        net.conductance("w", "0", 1e-3)
+        net.capacitance("w", "0", 1e-12)
+    return net
+
+
+def test_amplitudes_of_a_tank_with_a_divider():
+    net = tank()
+    root = max(net.roots(), key=lambda r: r.imag)
+    assert root.imag == pytest.approx(1 / math.sqrt(1e-9 * 10e-12), rel=1e-3)
+    ratios = modes.amplitudes(net, root)
+    assert ratios["x"] == pytest.approx(1.0, rel=1e-12)
+    assert ratios["y"] == pytest.approx(0.25, rel=1e-9)
+    assert ratios["w"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_a_mode_that_does_not_show_at_x_fails():
+    with pytest.raises(modes.ModesError, match="does not show at X"):
+        modes.amplitudes(tank(), -1e9)
+
+
+@pytest.mark.parametrize("corner", [
+    "tt",
+    pytest.param("ff_cold", marks=pytest.mark.xfail(
+        strict=True, reason="the modes' decay is the sum of the modes' magnitudes at X, a bound that reads 45.2 ns "
+                            "where the tied transient falls tenfold in 33.7 ns (tests/misses.md)")),
+])
+def test_the_common_mode_decay_against_a_transient_with_x_tied(tmp_path, corner):
+    """The hand-moved design with its pair at VCTRL 0.6 V and the sizes file's load current, within 10%."""
+    sz = sizes.load(ROOT / "sizes" / "vco_hand.toml")
+    c = corners.get(corner, LIMITS)
+    op_found, follower_pmos = modes.operating_point(c, sz, "sizes/vco_hand.toml", tmp_path / "op", vctrl_v=0.6)
+    _, found, _ = modes.solve(op_found, bool(follower_pmos))
+    tied = core.run(c, sz, "sizes/vco_hand.toml", 0.6, tmp_path / "tied", bench="core_cmtied")
+    assert found["cm_decay_ns"] == pytest.approx(tied["t_decay_ns"], rel=0.1)

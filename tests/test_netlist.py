@@ -132,3 +132,24 @@ def test_cli_reports_the_error_and_exits_nonzero(tmp_path, capsys):
     assert rc != 0
     assert "sizes_nokit.toml: kit:" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
+
+
+def test_the_pair_crosses_drain_and_gate_over_vss():
+    case = ROOT / "sizes" / "vco_hand.toml"
+    devs = _devices(netlist.core(sizes.load(case), case.as_posix()))
+    assert devs["XMXP"][:2] == (["XP", "XN", "VSS", "VSS"], netlist.NMOS)
+    assert devs["XMXN"][:2] == (["XN", "XP", "VSS", "VSS"], netlist.NMOS)
+
+
+def test_no_pair_line_without_the_pair():
+    case = ROOT / "sizes" / "vco.toml"
+    text = netlist.core(sizes.load(case), case.as_posix())
+    assert not re.search(r"^XMX[PN] ", text, re.M)
+
+
+def test_a_pmos_pair_fails():
+    case = ROOT / "sizes" / "vco_hand.toml"
+    sz = sizes.load(case)
+    sz["core"]["pair"]["model"] = netlist.PMOS
+    with pytest.raises(sizes.SizesError, match=r"core\.pair\.model: 'sg13_lv_pmos' is not one of sg13_lv_nmos"):
+        netlist.core(sz, case.as_posix())

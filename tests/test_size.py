@@ -178,7 +178,10 @@ def test_the_map_is_linear_between_its_ends_and_held_outside():
 
 
 def test_vctrl_for_a_gm_in_and_out_of_the_sweep():
-    swept = {"vctrl_v": np.linspace(0.2, 1.2, 11), "m2.gm_s": np.array([0, 1, 2, 3, 4, 5, 6, 7, 8, 7.5, 7]) * 1e-3}
+    # no pair, so M2 and the tuning source carry one current
+    ids_a = np.linspace(0.0, 1e-3, 11)
+    swept = {"vctrl_v": np.linspace(0.2, 1.2, 11), "m2.gm_s": np.array([0, 1, 2, 3, 4, 5, 6, 7, 8, 7.5, 7]) * 1e-3,
+             "m2.ids_a": ids_a, "tune.ids_a": ids_a}
     assert tuning_map.vctrl_for(swept, [2.5e-3, 7e-3]) == pytest.approx([0.45, 0.9], rel=1e-12)
     with pytest.raises(ValueError, match="outside"):
         tuning_map.vctrl_for(swept, [8.5e-3])

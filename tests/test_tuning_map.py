@@ -10,11 +10,14 @@ def tuning(reference="rppd", low_v=1.2, high_v=0.3):
                                 "vvar_map_low_v": low_v, "vvar_map_high_v": high_v}}}
 
 
-def swept(ref_ohm=5000.0):
-    """M2's gm rising as 10 mS/V from VCTRL 0, and V(X) equal to VCTRL."""
+def swept(ref_ohm=5000.0, pair_a=0.0):
+    """M2's gm rising as 10 mS/V from VCTRL 0, and V(X) equal to VCTRL; M2 carries the tuning source's current
+    and the pair's, and its gm follows its own current as 10 mS/V times sqrt(ids / 1 mA)."""
     vctrl = np.linspace(0.0, 1.2, 241)
     out = {name: 1.0 for name in tuning_map.SWEEP_PASSIVES}
-    out.update({"ref_ohm": ref_ohm, "vctrl_v": vctrl, "m2.gm_s": 0.01 * vctrl, "vx_v": vctrl.copy()})
+    m2_ids_a = 1e-3 * vctrl ** 2
+    out.update({"ref_ohm": ref_ohm, "vctrl_v": vctrl, "m2.gm_s": 0.01 * vctrl, "vx_v": vctrl.copy(),
+                "m2.ids_a": m2_ids_a, "tune.ids_a": m2_ids_a - pair_a})
     return out
 
 
@@ -65,6 +68,26 @@ def test_the_rppd_map_scales_as_one_over_r():
     vctrl_b, _ = tuning_map.map_at(sz, swept(8000.0), [0.3, 0.6, 0.9])
     assert vctrl_a == pytest.approx([2 * v for v in vctrl_b], rel=1e-9)
     assert tuning_map.gm_targets_s(sz, tuning_map.reference_ohm(sz, swept(4000.0)), 0.3) == pytest.approx(2.5e-3, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("pair_a", [0.0, 50e-6])
+def test_the_map_sets_the_tuning_sources_current_whatever_the_pair_takes_through_m2(pair_a):
+    """k / rbias is 2 mS at the low end, where M2 alone carries 40 uA; the tuning source carries that, and a
+    pair's current flows through M2 on top of it."""
+    sz = tuning("pin")
+    alone = swept()
+    (vctrl,), _ = tuning_map.map_at(sz, swept(pair_a=pair_a), [0.3])
+    assert tuning_map.tune_current_a(swept(pair_a=pair_a), [2e-3]) == pytest.approx([40e-6], rel=1e-3)
+    expected = float(np.interp(40e-6, alone["tune.ids_a"] - pair_a, alone["vctrl_v"]))
+    assert vctrl == pytest.approx(expected, rel=1e-3)
+    if pair_a:
+        # M2's gm is over the target, by the pair's current through it
+        assert vctrl > 0.2 * 1.1
+
+
+def test_a_tuning_current_past_the_sweep_is_out_of_reach():
+    with pytest.raises(ValueError, match="tuning current .* is outside"):
+        tuning_map.vctrl_for(swept(pair_a=2e-3), [2e-3])
 
 
 def test_op_at_reads_the_varactor_between_grid_points():

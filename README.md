@@ -12,9 +12,10 @@ ngspice operating point at any corner of the specification; the model's comparis
 ngspice AC sweep of the schematic and the extracted cell; and the netlists of the differential core
 (`cells/vco_core.spice`: two gyrators, PMOS loads, tuning sources, a series tank with a damped
 midpoint) and its AC-coupled buffers (`cells/vco_buf.spice`), with a transient bench of the two;
-the core's small-signal roots in differential and common mode; the band tool, which takes each
-corner's tuning points to its band, the overlap of all corners and the KVCO ratio; the sizing loop
-over the core's and buffers' sizes at every corner; and the netlists of the bias cell
+the core's small-signal roots in differential and common mode, with a cross-coupled pair on the tank
+when the sizes hold one; the band tool, which takes each corner's tuning points to its band, the
+overlap of all corners and the KVCO ratio; the sizing loop over the core's and buffers' sizes at every
+corner, with the pair and M2's isolbox as choices; and the netlists of the bias cell
 (`cells/bias.spice`), the tuning amplifier (`cells/tune_amp.spice`) and the top cell (`cells/vco.spice`),
 with the comparison of the block's own tuning map against the sizing benches' ideal one:
 
@@ -22,17 +23,20 @@ with the comparison of the block's own tuning map against the sizing benches' id
     hopline compare                 # the model against an ngspice AC sweep, schematic and extracted
     hopline compare --band-search   # bias and Rf that hold (6) over 1.5 to 1.9 GHz
     hopline deck DECK --corner tt   # a gyrator bench at a corner, its figures printed
-    hopline core --corner tt --vctrl 0.6   # the core and buffers from .ic: f0, swing, common mode, current
+    hopline core --corner tt --vctrl 0.6   # the core and buffers from .ic at the map's load current: f0, swing, common mode, current
+    hopline core --fixed-bias --corner tt --vctrl 0.6   # the same at the sizes file's own load current
     hopline core --bench buffer_ac --corner tt --vctrl 0.6   # the buffers' gain and input load
     hopline modes --corner tt --tune 0.4   # roots of both modes, predicted f0, common-mode decay
     python -m hopline.band POINTS.toml      # bands, overlaps and KVCO ratio from tuning points
     hopline size --refine --write          # the sizing loop over all fifteen corners, its best into sizes/vco.toml
     hopline size --show 722 --write        # one trial of the study through both stages, into sizes/vco.toml
     hopline size --show 722 --size core.tuning.reference=rppd   # the same trial with a setting over it
+    hopline size --show sizes/vco_hand.toml   # a sizes file as it stands through both stages
     hopline map --corners tt ss_cold   # the block's own map from its bias and tuning amplifier against the ideal one
     hopline bench tuning --corner tt   # one of the block's sign-off benches and its post-script, outside sign-off
 
-`hopline size` exits 1 when no trial was scored, so that there is nothing to refine or write.
+`hopline size` takes the sizes file given with `--sizes` as its first trial, as near as the space's ranges
+allow, and exits 1 when no trial was scored, so that there is nothing to refine or write.
 `hopline modes` exits 0 when the differential mode has one growing pair and the common mode no
 root in the right half-plane, 3 when not, and 2 on input it cannot read. `hopline map` exits 1 when
 the real map leaves the ideal one by more than the sizing loop's grid at some corner.
@@ -63,7 +67,10 @@ core's first sizes in sizes/vco_first.toml, and `make size` (the sizing loop and
 journals under build/size/, so that a stopped run resumes), `make size-isolbox` (the same with M2 in
 an isolbox in every trial), `make size-pin-varactor` (the same with the bias reference on the pin
 RBIAS and a varactor pair in every trial) and `make size-compare` (the loop against plain TPE on one
-budget), the runs behind "The sizing loop", and `make vco-map` (`hopline map` at all fifteen corners,
+budget), the runs behind "The sizing loop", `make hand-runs` (the hand-moved design in
+sizes/vco_hand.toml and sizes/vco_hand_cm.toml through both stages, and the modes with the pair against
+a small kick and a common mode with XP and XN tied, into build/hand/, the runs behind "The pair and
+the isolbox in the loop" and "The cross-coupled pair"), and `make vco-map` (`hopline map` at all fifteen corners,
 into build/vco_map/, the run behind "The VCO").
 
 ## What it needs from the machine
@@ -71,7 +78,7 @@ into build/vco_map/, the run behind "The VCO").
 | target | needs |
 |---|---|
 | all | python3 with venv and pip, and network access to the package index the first time; `PDK_ROOT` naming the folder of the kits, with ihp-sg13g2 in it |
-| `make test`, `make gyrator-op`, `make core-runs`, `make modes`, `make modes-runs`, `make size`, `make size-isolbox`, `make size-pin-varactor`, `make size-compare`, `make vco-map` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
+| `make test`, `make gyrator-op`, `make core-runs`, `make modes`, `make modes-runs`, `make size`, `make size-isolbox`, `make size-pin-varactor`, `make size-compare`, `make hand-runs`, `make vco-map` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
 | `make gds` | KLayout (`klayout -zz`) with the kit's SG13_dev PCells |
 | `make run`, `make check` | all of the above, with Magic and netgen, which sign-off uses for extraction and LVS, and `signoff`, the project's sign-off command |
 
