@@ -176,6 +176,44 @@ and fs_cold at 0.7 V takes 60 to 466 ns at the two longer ones. The common-mode 
 gyrator is too strong there for a lossy tank branch to hold, which is the sizing loop's work
 (gyrator gm and Rf, the tank cap, the midpoint).
 
+## The cross-coupled pair
+
+When the sizes hold a cross-coupled pair on the tank (core.pair), each side has one device with its
+drain on this side's X and its gate on the other side's, and the gate of the other side's device on
+its X. The half circuit puts both devices in whole between X and a node for the other side's X, and
+then holds that node at -v(X) in differential mode and +v(X) in common mode, dropping its own
+equation, which is the mirror of X's. In differential mode the pair adds gds - gm at X and its
+gate-drain capacitance twice over; in common mode it adds gds + gm, which damps the common mode. A
+test builds both sides of the core as one nodal network, with the mirrors' shared diodes, and finds
+the union of the two half circuits' roots to 1.6e-14.
+
+Run: `make hand-runs` (build/hand/), the hand-moved design of sizes/vco_hand.toml at tt with the
+sizes file's load current of 0.25 mA. benches/core_dmkick_small.sp is benches/core_dmkick.sp with a
+fortieth of its kick, 0.01 fC, and the tolerances tightened (reltol 1e-6, vntol 1 nV), since with the
+pair the differential mode grows at 1 to 2 1/ns and carries the standard kick out of small signal
+inside the windows.
+
+| VCTRL (V) | predicted (GHz) | small kick (GHz) | difference | predicted growth (1/ns) | small kick (1/ns) | standard kick (GHz), its late window's swing |
+|---|---|---|---|---|---|---|
+| 0.35 | 1.3436 | 1.336 | +0.6% | 0.983 | 0.914 | 1.245, 85 mVpp |
+| 0.6 | 1.9986 | 1.984 | +0.7% | 2.006 | 1.983 | 1.776, 640 mVpp |
+
+The common mode cannot be kicked on its own on this core: the differential mode grows out of the
+solver's rounding within the run and puts its even harmonics on the common mode. benches/core_cmtied.sp
+therefore ties XP to XN through a 0 V source, which leaves the common mode alone, sets X 5 mV over its
+operating point as the row's bench does, and reads the last fall of the deviation through 0.5 mV.
+
+| corner, VCTRL 0.6 V | predicted cm_decay_ns | tied transient (ns) |
+|---|---|---|
+| tt | 26.81 | 26.71 |
+| tt_cold | 24.57 | 24.06 |
+| ff_cold | 45.20 | 33.73 |
+
+The prediction is the sum of the modes' magnitudes at X, a bound on the envelope. At ff_cold a
+lightly damped common-mode pair near 2.4 GHz sits beside the slow real root of the load mirror's gate,
+and the bound overstates the decay by a third; tests/misses.md lists the case. Both readings are over
+the row's 30 ns there.
+
 ## What was not run
 
 - The extracted netlist: the core has no layout yet.

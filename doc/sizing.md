@@ -16,11 +16,15 @@ scored there is nothing to refine, and the command exits 1.
 | M2 W, L, finger width | 10 to 100 um, 0.13 to 0.5 um, 1.5 to 5 um | M2's finger count |
 | M2's bulk | VSS, or X inside an isolbox | the isolbox's size, M2's finger width and fingers at L plus 0.5 um, with 1.5 um all round |
 | Rf length | 3 to 30 um, 1 um wide | |
-| load W, L, finger width | 15 to 120 um, 0.2 to 0.6 um, 2 to 6 um | the load mirror's diode, one load finger |
+| load W, L, finger width | 15 to 120 um, 0.2 to 0.6 um, 1.5 to 6 um | |
+| load mirror's fingers | 1 to 6, whole | the load mirror's diode, that many load fingers |
 | load gm, k_load | 5 to 60 | each corner's load current |
 | tuning source W, L, finger width | 5 to 60 um, 0.13 to 0.5 um, 2 to 6 um | |
 | tank cap side | 3 to 30 um, square | |
 | midpoint rppd length | 0.5 to 8 um, 4 um wide | |
+| cross-coupled pair | an NMOS pair on XP and XN, or none | |
+| the pair's form | M1's length and finger width, or its own | in M1's form its length and finger width, so that its current is a fixed share of the load's |
+| pair W, L, finger width | 5 to 80 um, 0.13 to 1 um, 1.5 to 10 um | the pair's finger count |
 | varactor | a PMOS on each X, or none | |
 | varactor W, L, finger width | 10 to 160 um, 0.13 to 1 um, 1 to 5 um | the varactor's finger count |
 | the varactors' well rppd length | 0.5 to 8 um, 4 um wide | |
@@ -29,6 +33,7 @@ scored there is nothing to refine, and the command exits 1.
 | tail W, finger width | 40 to 250 um, 2 to 6 um, L 0.5 um | the tail mirror's diode, one tail finger |
 | tail current | 0.5 to 3 mA | |
 | coupling cap side | 10 to 25 um, square | |
+| the followers' gate rppd length | 2 to 40 um, 0.5 um wide | |
 | tuning map, k and ratio_top | 4 to 40, 1.5 to 8 | each corner's VCTRL at each Vtune |
 | VVAR at the map's low and high ends | 0.1 to 1.1 V each, either way round, 0.1 V inside the rails for the tuning amplifier's output | VVAR at each Vtune |
 | reference | the rppd on chip, or a resistor on the pin RBIAS | R of the map at each corner |
@@ -38,16 +43,25 @@ Widths and lengths are rounded to 10 nm, each finger's width too, and the map's 
 decimals before a trial is judged, so that the sizes written are the sizes judged. The first four
 attempts' spaces differ as their table says ("The runs"). Attempts 1 to 6 ran before the varactor,
 its well rppd, the reference and the outside resistor were variables; attempts 7 to 11 run over the
-whole table, some with a choice held ("The band over corners").
+table without the pair, the load mirror's fingers and the gate rppd, some with a choice held ("The band
+over corners"). The load's finger width started at 2 um until the pair came in.
 
 ## The constant-gm map
 
-The bias cell will hold gm against a reference resistor R, so the benches bias the core the same way
-with ideal sources. At each corner M2's gm is ratio(Vtune) k / R and M1's is k_load / R. The ratio is
-1 at Vtune 0.3 V and ratio_top at 0.9 V, linear between and held outside, so Vtune 0.1 and 1.1 V give
-the currents of 0.3 and 0.9 V. A sweep of the load current finds the one that gives M1 its gm; a
-sweep of VCTRL from 0.2 to 1.2 V in 5 mV steps then finds each Vtune's VCTRL, on the rising part of
-M2's gm. A target that the sweep cannot reach fails the corner.
+The bias cell holds gm against a reference resistor R, so the benches bias the core the same way
+with ideal sources. At each corner M1's gm is k_load / R, and the tuning source carries the current at
+which M2 alone has the gm ratio(Vtune) k / R. The ratio is 1 at Vtune 0.3 V and ratio_top at 0.9 V,
+linear between and held outside, so Vtune 0.1 and 1.1 V give the currents of 0.3 and 0.9 V. A sweep
+of the load current finds the one that gives M1 its gm. A sweep of VCTRL from 0.2 to 1.2 V in 5 mV
+steps then reads each target's current off M2's gm against its own current, on the rising part of
+its gm, and each Vtune's VCTRL off the tuning source's current. A target that the sweep cannot reach
+fails the corner.
+
+The map sets the tuning source's current because the hardware does: the tuning amplifier mirrors
+its current into the tuning source through a replica. A cross-coupled pair's current flows through
+M2 on top of it, so M2's gm runs over the target by the pair's share, as it will on the chip. Before
+the pair came in the map set VCTRL where M2's own gm met the target, which is the same map when M2
+and the tuning source carry one current.
 
 R is one of two references, a choice of the space.
 
@@ -72,7 +86,8 @@ it at each point's V(X) - VVAR.
 Each corner gets the two sweeps (about 0.9 s together with the varactor's) and, at every point of the
 map on sign-off's 0.05 V grid, Vtune 0.3 to 0.9 V, the operating point interpolated from the VCTRL
 sweep and `hopline modes`' roots ("The oscillation modes of the core"), with the varactor's
-capacitance on X. A corner fails on any of these.
+capacitance on X and the cross-coupled pair in both modes. The cheap stage prunes only what the
+transient stage or the own row cm_decay_ns would fail. A corner fails on any of these.
 
 - No growing differential pair, or more than one, at any point.
 - A common-mode root that does not decay at any point. A large varactor at high current can grow a
@@ -80,18 +95,27 @@ capacitance on X. A corner fails on any of these.
 - A common mode that decays, but takes longer than the own row cm_decay_ns allows (30 ns) to fall
   tenfold, at any point. The row is measured at Vtune 0.1, 0.6 and 1.1 V on the extracted netlist;
   the loop takes the whole grid.
-- A device with VDS - VDSAT at or below zero (M1, M2, load, tuning source, follower, tail).
 - The predicted frequency at the map's high end under the band's 1.9 GHz. The settled oscillation
   runs below the small-signal frequency, so such a corner cannot reach 1.9 GHz.
-- The predicted frequency at the map's low end over 1.15 times 1.5 GHz, allowing for the settled
-  oscillation's 3 to 13% below it.
+
+Each device's saturation margin, VDS - VDSAT at DC (M1, M2, load, tuning source, pair, follower,
+tail), is reported, and so is the same margin less the peak swing at the node that takes from its VDS:
+X for M2 (its source), the tuning source and the pair, Y for M1 and the load, the output for the
+follower and the tail. The swing at X is a quarter of the swing row's 300 mVpp, 75 mV, and the swing
+at Y and at the output is that times the ratio of their amplitudes to X's in the least damped
+differential pair of the modes. Neither margin prunes: the hand-moved design ("The pair and the
+isolbox in the loop") meets every row of the transient stage with its tuning source 0.070 V out of
+saturation at DC (ff_hot_wcs) and its load 0.033 V out (ss_hot), both at the map's high end. The
+predicted frequency at the map's low end is no fault either. On the first sizes the settled
+oscillation ran 3 to 13% below it, and with the pair it runs 21 to 29% below, so a bound on it pruned
+designs that the transient stage passes.
 
 A pruned trial reports its shortfall to the sampler, so that a near miss ranks above a wide one. At
 each point the misses of the differential pair's damping and the common mode's growth (in 1/ns), of
-the common mode's decay (by the row's 30 ns, at most 1) and of saturation (in 0.1 V) are added, and
-the points' sums are averaged over the grid. The frequency's misses at the two ends are added to that,
-each by its band edge. A map that M2 cannot reach counts 4 at that corner. The trial's shortfall is
-the mean over the corners.
+the common mode's decay (by the row's 30 ns, at most 1) and of the least margin less the swing (in
+0.1 V) are added, and the points' sums are averaged over the grid. The frequency's misses at the two
+ends are added to that, each by its band edge, the low end's past 1.15 times 1.5 GHz. A map that M2
+cannot reach counts 4 at that corner. The trial's shortfall is the mean over the corners.
 
 ## The transient stage and the score
 
@@ -394,3 +418,148 @@ at 2.3 or under with the pin. A varactor large enough to add span loses the grow
 first. The rows band_low_ghz, band_high_ghz, band_pump_low_ghz, band_pump_high_ghz, swing_mvpp and
 kvco_ratio are therefore out of reach on the schematic of this design after attempts 9 to 11, the
 three on the loop described here.
+
+## The pair and the isolbox in the loop
+
+The architecture's section 13 ("The window of each corner") measured, on spike runs, that a
+cross-coupled NMOS pair on XP and XN and M2 in the isolbox together move all three walls of each
+corner's oscillating window, and gave a design moved by hand from trial 722 that met every row of the
+transient stage at 14 corners. The loop now holds what that design needs.
+
+- The pair is a choice of the space (core.pair), drain on one X, gate on the other, source and bulk at
+  VSS, with no tail since X sits at VGS1. In M1's form it takes M1's length and finger width, so that
+  its current is a fixed share of the load's and its gm follows the constant-gm map; in the free form
+  its length and finger width are its own. The netlist repeats the kit device on each side.
+- The map sets the tuning source's current ("The constant-gm map"), so that the pair's share flows
+  through M2 as it will on the chip.
+- The modes take the pair in both modes ("The oscillation modes of the core", section "The
+  cross-coupled pair"), and report the ratios of Y's and the output's amplitudes to X's.
+- The cheap stage reports the saturation margins at DC and less the swing, and prunes on neither,
+  and the predicted frequency at the map's low end no longer prunes ("The cheap stage").
+- Every deck that holds the isolbox sets `.nodeset` of 0.4 V on XP and XN, against the kit model's
+  false operating point that section 13's spikes met. On sizes/vco_hand.toml at a load current of
+  0.15 mA the map's sweep found the same points with and without it at tt, ss_cold and ss_cold_bcs
+  (a probe with the line taken out of the deck).
+- `hopline core` runs at the corner's load current from the map, and `--fixed-bias` at the sizes
+  file's own.
+- `hopline size --show` takes a sizes file, judged as it stands, and the sizes file given to
+  `hopline size` is its first trial.
+- Two levers of the common mode came into the space after the runs below: the load mirror's finger
+  count and the followers' gate rppd length.
+
+### The hand-moved design
+
+sizes/vco_hand.toml holds the design of section 13: trial 722 with these sizes moved.
+
+| device | trial 722 | hand-moved |
+|---|---|---|
+| M2's bulk | VSS | X, in an isolbox of 6.14 um x 17.3 um |
+| M1 | 77.94 um / 0.7 um, 18 fingers | 66.78 um / 0.6 um, 18 fingers |
+| loads | 76.3 um / 0.48 um, 35 fingers | 55.65 um / 0.35 um, 35 fingers |
+| load mirror | 2.18 um / 0.48 um | 1.59 um / 0.35 um |
+| tank cap | 8.88 um square | 7.5 um square |
+| cross-coupled pair | none | 30 um / 0.6 um, 4 fingers, each side |
+| followers | NMOS, trial 722's | PMOS, the first sizes' (sizes/vco_first.toml) |
+| reference, k, ratio_top | rppd, 17.322, 2.756 | pin (5.2 kOhm), 33, 2.6 |
+
+Section 13 gives M1 as 66.81 um and the loads as 55.64 um, whose fingers lie off the 10 nm grid ("The variables"), so the file
+takes 66.78 um and 55.65 um.
+
+Run: `make hand-runs WORKERS=8` on the tree of the commit that adds this section, 3 min 20 s, and
+beside it the same two stages with VCTRL found where M2's own gm meets the target, as the map did
+before the pair (hopline.tuning_map.vctrl_for patched in a copy of the process, not in the project).
+The third pair of columns is sizes/vco_hand_cm.toml, below. A star marks a corner that misses a row of
+the transient stage. The swing is the least over the thirteen points.
+
+| corner | band (GHz) | swing (mVpp) | VCTRL from M2's gm: band (GHz) | swing (mVpp) | levers moved: band (GHz) | swing (mVpp) |
+|---|---|---|---|---|---|---|
+| tt | 1.450 to 2.078 | 448 | 1.372 to 2.055 | 435 | 1.474 to 2.092 | 437 |
+| tt_cold | 1.464 to 2.063 | 374 | 1.404 to 2.044 | 371 | 1.489 to 2.078 | 363 |
+| tt_hot | 1.414 to 2.098 | 467 | 1.315 to 2.065 | 484 | 1.435 to 2.107 | 455 |
+| ss_cold | 1.441 to 2.084 | 309 | 1.376 to 2.064 | 319 | 1.462 to 2.095 * | 298 |
+| ss_hot | 1.427 to 2.108 | 328 | 1.325 to 2.081 | 360 | 1.446 to 2.116 | 312 |
+| ff_cold | 1.491 to 2.110 | 354 | 1.429 to 2.090 | 353 | 1.518 to 2.126 * | 345 |
+| ff_hot | 1.441 to 2.144 | 423 | 1.343 to 2.111 | 441 | 1.464 to 2.157 | 412 |
+| ss_cold_bcs | 1.555 to 2.255 * | 276 | 1.485 to 2.232 * | 282 | 1.582 to 2.270 * | 264 |
+| ss_hot_bcs | 1.521 to 2.262 * | 297 | 1.412 to 2.233 | 329 | 1.546 to 2.272 * | 277 |
+| ff_cold_wcs | 1.381 to 1.935 | 398 | 1.324 to 1.917 | 389 | 1.402 to 1.949 | 389 |
+| ff_hot_wcs | 1.346 to 1.985 | 465 | 1.255 to 1.955 | 483 | 1.363 to 1.995 | 456 |
+| sf_cold | 1.475 to 2.095 | 356 | 1.411 to 2.076 | 362 | 1.499 to 2.110 | 344 |
+| sf_hot | 1.435 to 2.131 | 435 | 1.332 to 2.101 | 457 | 1.456 to 2.140 | 422 |
+| fs_cold | 1.448 to 2.037 | 377 | 1.388 to 2.019 | 371 | 1.472 to 2.052 | 367 |
+| fs_hot | 1.397 to 2.068 | 462 | 1.301 to 2.037 | 479 | 1.418 to 2.079 | 452 |
+
+The cheap stage's figures and the transient's other rows on sizes/vco_hand.toml, the map setting the
+tuning source's current:
+
+| corner | load current (mA) | core current (mA) | KVCO ratio | cm_ratio | VDS - VDSAT at the map's high end (V) | less the swing (V) | slowest common-mode decay (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.1873 | 3.84 | 1.65 | 0.00024 | 0.058 (tune) | -0.023 (load) | 32.3 |
+| tt_cold | 0.1393 | 3.39 | 1.59 | 0.0006 | 0.098 (tune) | -0.020 (load) | 35.4 |
+| tt_hot | 0.2804 | 4.91 | 1.42 | 0.00094 | -0.017 (tune) | -0.092 (tune) | 28.3 |
+| ss_cold | 0.1453 | 3.40 | 1.44 | 0.00018 | 0.013 (load) | -0.113 (load) | 33.0 |
+| ss_hot | 0.2922 | 5.16 | 1.51 | 0.0018 | -0.033 (load) | -0.156 (load) | 30.5 |
+| ff_cold | 0.1328 | 3.31 | 1.57 | 0.0003 | 0.052 (tune) | -0.023 (tune) | 36.4 |
+| ff_hot | 0.2687 | 4.76 | 1.5 | 0.0087 | -0.069 (tune) | -0.144 (tune) | 28.6 |
+| ss_cold_bcs | 0.1453 | 3.41 | 1e+03 | 0.00012 | 0.013 (load) | -0.102 (load) | 31.0 |
+| ss_hot_bcs | 0.2922 | 5.19 | 1e+03 | 0.0015 | -0.033 (load) | -0.147 (load) | 25.4 |
+| ff_cold_wcs | 0.1328 | 3.27 | 1.46 | 0.00038 | 0.052 (tune) | -0.023 (tune) | 44.5 |
+| ff_hot_wcs | 0.2687 | 4.67 | 1.27 | 0.0039 | -0.069 (tune) | -0.144 (tune) | 31.4 |
+| sf_cold | 0.1406 | 3.39 | 1.52 | 0.0013 | 0.062 (load) | -0.066 (load) | 34.9 |
+| sf_hot | 0.2837 | 5.02 | 1.54 | 0.02 | 0.012 (tune) | -0.106 (load) | 28.1 |
+| fs_cold | 0.1374 | 3.34 | 1.61 | 0.00034 | 0.075 (tune) | 0.000 (tune) | 35.7 |
+| fs_hot | 0.2766 | 4.78 | 1.42 | 0.00027 | -0.043 (tune) | -0.118 (tune) | 28.6 |
+
+With the map that the hardware sets, 13 corners meet every row of the transient stage. ss_cold_bcs
+and ss_hot_bcs miss: their bands start at 1.555 and 1.521 GHz, over 1.5, so the KVCO ratio reads 1000,
+and their least swing is 276 and 297 mVpp at the top. Section 13 gave 14 corners and ss_cold_bcs
+283 mVpp at 2.232 GHz; with VCTRL found from M2's gm the loop's stages give 14 corners and
+ss_cold_bcs 282 mVpp at 2.232 GHz, section 13's figures. The difference is the map: with the pair,
+M2 carries the pair's current on top of the tuning source's, so its gm runs over the target and
+lifts the bottom of each band by 4.3 to 7.7% and the top by 0.9 to 1.6%. k and ratio_top were fitted
+by hand to the map that absorbed the pair's share, and are the loop's to fit again.
+
+The core current is at most 5.19 mA (ss_hot_bcs), the KVCO ratio 1.27 to 1.65 where the band holds
+1.5 to 1.9 GHz, and the common-mode ratio at most 0.02. The tuning source is up to 0.069 V out of
+saturation at DC at the map's high end (ff_hot, ff_hot_wcs) and the load up to 0.033 V (ss_hot,
+ss_hot_bcs), and every row of the transient stage still holds at those corners, so neither margin
+prunes.
+
+### The common mode of the hand-moved design
+
+The cheap stage prunes sizes/vco_hand.toml, and for one thing alone: its common mode falls tenfold in
+30.2 to 44.5 ns at some point of the map at ten corners, against the own row cm_decay_ns's 30 ns. The
+transient with XP and XN tied ("The cross-coupled pair") reads 26.7 ns at tt and 33.7 ns at ff_cold
+at VCTRL 0.6 V, so the miss is real, though the modes' bound overstates it at ff_cold. Two roots set
+it, as `hopline modes --sizes sizes/vco_hand.toml --vctrl 0.6 --size ...` shows at the sizes file's
+load current.
+
+| change at VCTRL 0.6 V | tt: cm_decay_ns | ff_cold_wcs: cm_decay_ns |
+|---|---|---|
+| none | 26.8 | 1000, a pair at 2.45 GHz growing at 0.010 1/ns |
+| load mirror at two fingers (core.mirror.w_um=3.18, core.mirror.ng=2) | 14.3 | |
+| decoupling cap 8 um square | 18.0 | |
+| gate rppd 20 um | | 392 |
+| gate rppd 10 um | 26.4 | 89.5 |
+| gate rppd 5 um | 26.4 | 39.2 |
+| gate rppd 2.5 um | 26.4 | 26.1 |
+| midpoint rppd 0.8 to 3 um (75 to 230 Ohm) | 27.0 to 37.0 | 1000 |
+
+At tt the slowest root is real, about -0.068 1/ns: the load mirror's gate, where the decoupling cap
+meets a diode of one load finger at about 7 uA. More fingers in the diode speed it. At ff_cold_wcs a
+common-mode pair near 2.4 GHz barely decays or grows, and the followers' gate rppd damps it through
+the coupling cap. A lower midpoint rppd makes both worse. sizes/vco_hand_cm.toml moves the two
+levers, the mirror to two fingers and the gate rppd to 10 um: the cheap stage passes it at all
+fifteen corners, with the slowest decay 27.6 ns (ff_cold_wcs), and a test holds that. The gate rppd's
+load on X lifts the bands by about 1.5% and takes 9 to 20 mVpp of swing, so 11 corners meet every row
+of the transient stage: ss_cold's swing is 298 mVpp, ff_cold's band starts at 1.518 GHz, and the two
+bcs corners miss as before. The space now holds both levers (the load mirror's fingers, 1 to 6, and
+the gate rppd's length, 2 to 40 um), and the hand-moved sizes are the loop's start.
+
+### Not run
+
+- No study of the loop on the new space. The isolbox design and its sign-off rows (LVS and pex on
+  'tool:' rows, the project's own isolation check and extracted netlist) come with the runs and the
+  core's layout.
+- The block: the bias cell is built for the rppd reference and NMOS followers only, so the
+  hand-moved sizes make no top cell, and the sign-off benches do not run on them.
