@@ -423,8 +423,8 @@ three on the loop described here.
 
 The architecture's section 13 ("The window of each corner") measured, on spike runs, that a
 cross-coupled NMOS pair on XP and XN and M2 in the isolbox together move all three walls of each
-corner's oscillating window, and gave a design moved by hand from trial 722 that met every row of the
-transient stage at 14 corners. The loop now holds what that design needs.
+corner's oscillating window. Its spikes moved sizes of trial 722 outside the loop into a design that
+met every row of the transient stage at 14 corners. The loop now holds what that design needs.
 
 - The pair is a choice of the space (core.pair), drain on one X, gate on the other, source and bulk at
   VSS, with no tail since X sits at VGS1. In M1's form it takes M1's length and finger width, so that
@@ -462,8 +462,8 @@ sizes/vco_hand.toml holds the design of section 13: trial 722 with these sizes m
 | followers | NMOS, trial 722's | PMOS, the first sizes' (sizes/vco_first.toml) |
 | reference, k, ratio_top | rppd, 17.322, 2.756 | pin (5.2 kOhm), 33, 2.6 |
 
-Section 13 gives M1 as 66.81 um and the loads as 55.64 um, whose fingers lie off the 10 nm grid ("The variables"), so the file
-takes 66.78 um and 55.65 um.
+Section 13 gives M1 as 66.81 um and the loads as 55.64 um, whose fingers lie off the 10 nm grid
+("The variables"), so the file takes 66.78 um and 55.65 um.
 
 Run: `make hand-runs WORKERS=8` on the tree of the commit that adds this section, 3 min 20 s, and
 beside it the same two stages with VCTRL found where M2's own gm meets the target, as the map did
@@ -516,14 +516,14 @@ and their least swing is 276 and 297 mVpp at the top. Section 13 gave 14 corners
 283 mVpp at 2.232 GHz; with VCTRL found from M2's gm the loop's stages give 14 corners and
 ss_cold_bcs 282 mVpp at 2.232 GHz, section 13's figures. The difference is the map: with the pair,
 M2 carries the pair's current on top of the tuning source's, so its gm runs over the target and
-lifts the bottom of each band by 4.3 to 7.7% and the top by 0.9 to 1.6%. k and ratio_top were fitted
-by hand to the map that absorbed the pair's share, and are the loop's to fit again.
+lifts the bottom of each band by 4.3 to 7.7% and the top by 0.9 to 1.6%. Section 13's spikes fitted
+k and ratio_top to the map that absorbed the pair's share; they are the loop's to fit again.
 
 The core current is at most 5.19 mA (ss_hot_bcs), the KVCO ratio 1.27 to 1.65 where the band holds
 1.5 to 1.9 GHz, and the common-mode ratio at most 0.02. The tuning source is up to 0.069 V out of
 saturation at DC at the map's high end (ff_hot, ff_hot_wcs) and the load up to 0.033 V (ss_hot,
-ss_hot_bcs), and every row of the transient stage still holds at those corners, so neither margin
-prunes.
+ss_hot_bcs). ff_hot, ff_hot_wcs and ss_hot meet every row of the transient stage all the same, so
+neither margin prunes.
 
 ### The common mode of the hand-moved design
 
@@ -563,3 +563,9 @@ the gate rppd's length, 2 to 40 um), and the hand-moved sizes are the loop's sta
   core's layout.
 - The block: the bias cell is built for the rppd reference and NMOS followers only, so the
   hand-moved sizes make no top cell, and the sign-off benches do not run on them.
+- The block's common-mode bench with the pair. It reads its trace only until the differential
+  reaches 10 mV, and with the pair the differential grows out of the solver's rounding at 1 to
+  2.7 1/ns: `hopline core --fixed-bias --sizes sizes/vco_hand.toml --bench core_cmkick --corner tt
+  --vctrl 0.6` shows 643 mVpp of differential 14 to 18 ns after a common-mode kick. A common mode that
+  takes 27 ns to fall tenfold cannot be read before that, so the bench would print 1000 on such a
+  design. Tying XP to XN, as benches/core_cmtied.sp does, reads it.
