@@ -98,3 +98,23 @@ why it is not in sign-off yet.
 
 `.ci/run` on a clean clone of the same tree, which ends in the whole sign-off, took 7 min 39 s on 8
 cores (sign-off's spec check 368 s) and 24 min 20 s on 2 (`taskset -c 0,1`, the spec check 1369 s).
+
+## The pair and the isolbox in the loop
+
+On the tree of the commit that adds "The pair and the isolbox in the loop" to "The sizing loop", one
+run each.
+
+| what | 8 cores | 2 cores |
+|---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, whole | 15 min 7 s | 39 min 55 s |
+| its pytest (559 passed, 14 strict xfails) | 154 s | 162 s |
+| its sign-off spec check | 694 s | 2179 s |
+| `make hand-runs WORKERS=8`, both stages on two sizes files and the modes' cross-checks | 3 min 20 s | not run |
+
+The change adds about 45 s of tests, most of it the cheap stage of the two hand-moved sizes files at
+fifteen corners on two workers (about 22 s) and two transients with XP and XN tied (about 24 s). The
+sign-off decks and the cells they run are the same as on the tree of "Sign-off on the schematic", and
+its spec check took 694 s here against 368 s there: the machine ran slower. One cmkick run at tt,
+VTUNE 0.6 V, through `hopline bench` on a free core took 29.7 s, against about 17 s in the table of
+"The block's sign-off benches on the schematic". The 2-core run stays inside CI's 60 minutes with 20
+to spare at this speed.
