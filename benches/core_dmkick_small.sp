@@ -39,5 +39,19 @@ echo "dm_early_mv = $&dm_early_mv"
 echo "dm_late_mv = $&dm_late_mv"
 echo "dm_sigma_per_ns = $&dm_sigma_per_ns"
 echo "f_small_ghz = $&f_small_ghz"
+
+* Y's and the output's amplitudes against X's over the seven cycles; rms, since a growing swing's peaks at
+* nodes of another phase fall at other points of the envelope
+let dm_y = v(xcore.yp) - v(xcore.yn)
+let dm_out = v(outp) - v(outn)
+meas tran t_start when dm=0 rise=1 td=2n
+meas tran t_end when dm=0 rise=7 td=2n
+meas tran dm_x_rms rms dm from=$&t_start to=$&t_end
+meas tran dm_y_rms rms dm_y from=$&t_start to=$&t_end
+meas tran dm_out_rms rms dm_out from=$&t_start to=$&t_end
+let y_over_x = dm_y_rms / dm_x_rms
+let out_over_x = dm_out_rms / dm_x_rms
+echo "y_over_x = $&y_over_x"
+echo "out_over_x = $&out_over_x"
 .endc
 .end

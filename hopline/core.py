@@ -24,7 +24,8 @@ BENCHES = {
     "core_dmkick": (Path("benches/core_dmkick.sp"), ("dm_early_mv", "dm_late_mv", "dm_sigma_per_ns", "f_small_ghz"),
                     ()),
     "core_dmkick_small": (Path("benches/core_dmkick_small.sp"),
-                          ("dm_early_mv", "dm_late_mv", "dm_sigma_per_ns", "f_small_ghz"), ()),
+                          ("dm_early_mv", "dm_late_mv", "dm_sigma_per_ns", "f_small_ghz", "y_over_x", "out_over_x"),
+                          ()),
     "core_cmtied": (Path("benches/core_cmtied.sp"), ("vx_op_v", "t_decay_ns"), ()),
 }
 

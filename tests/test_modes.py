@@ -417,3 +417,16 @@ def test_the_common_mode_decay_against_a_transient_with_x_tied(tmp_path, corner)
     _, found, _ = modes.solve(op_found, bool(follower_pmos))
     tied = core.run(c, sz, "sizes/vco_hand.toml", 0.6, tmp_path / "tied", bench="core_cmtied")
     assert found["cm_decay_ns"] == pytest.approx(tied["t_decay_ns"], rel=0.1)
+
+
+def test_the_amplitudes_at_y_and_the_output_against_a_small_kick(tmp_path):
+    """The hand-moved design at tt, VCTRL 0.35 V and the sizes file's load current, where the small kick stays
+    small-signal: the modes' ratios of Y's and the output's amplitudes to X's within 10% of the transient's."""
+    sz = sizes.load(ROOT / "sizes" / "vco_hand.toml")
+    c = corners.get("tt", LIMITS)
+    op_found, follower_pmos = modes.operating_point(c, sz, "sizes/vco_hand.toml", tmp_path / "op", vctrl_v=0.35)
+    _, found, _ = modes.solve(op_found, bool(follower_pmos))
+    kicked = core.run(c, sz, "sizes/vco_hand.toml", 0.35, tmp_path / "kick", bench="core_dmkick_small")
+    assert found["dm_y_over_x"] == pytest.approx(kicked["y_over_x"], rel=0.1)
+    assert found["dm_out_over_x"] == pytest.approx(kicked["out_over_x"], rel=0.1)
+    assert found["f_predicted_ghz"] == pytest.approx(kicked["f_small_ghz"], rel=0.02)

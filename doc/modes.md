@@ -198,6 +198,16 @@ inside the windows.
 | 0.35 | 1.3436 | 1.336 | +0.6% | 0.983 | 0.914 | 1.245, 85 mVpp |
 | 0.6 | 1.9986 | 1.984 | +0.7% | 2.006 | 1.983 | 1.776, 640 mVpp |
 
+The modes also give the amplitudes of Y and of the output against X's in that pair, which the cheap
+stage takes for the swing at each device's node. The small kick reads them as the ratio of the
+differential's rms at each node over six cycles from 2 ns; rms rather than peaks, since a growing
+swing's peaks at nodes of another phase fall at other points of its envelope.
+
+| VCTRL (V) | Y / X predicted | small kick | output / X predicted | small kick |
+|---|---|---|---|---|
+| 0.35 | 3.19 | 3.31 | 0.828 | 0.843 |
+| 0.6 | 2.32 | 2.40 | 0.790 | 0.820 |
+
 The common mode cannot be kicked on its own on this core: the differential mode grows out of the
 solver's rounding within the run and puts its even harmonics on the common mode. benches/core_cmtied.sp
 therefore ties XP to XN through a 0 V source, which leaves the common mode alone, sets X 5 mV over its

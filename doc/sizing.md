@@ -103,7 +103,8 @@ tail), is reported, and so is the same margin less the peak swing at the node th
 X for M2 (its source), the tuning source and the pair, Y for M1 and the load, the output for the
 follower and the tail. The swing at X is a quarter of the swing row's 300 mVpp, 75 mV, and the swing
 at Y and at the output is that times the ratio of their amplitudes to X's in the least damped
-differential pair of the modes. Neither margin prunes: the hand-moved design ("The pair and the
+differential pair of the modes, which a small kicked transient reads within 4% ("The oscillation modes
+of the core", section "The cross-coupled pair"). Neither margin prunes: the hand-moved design ("The pair and the
 isolbox in the loop") meets every row of the transient stage with its tuning source 0.070 V out of
 saturation at DC (ff_hot_wcs) and its load 0.033 V out (ss_hot), both at the map's high end. The
 predicted frequency at the map's low end is no fault either. On the first sizes the settled
