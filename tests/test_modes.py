@@ -222,13 +222,18 @@ def test_the_nodal_gyrator_against_ngspice_ac(tmp_path, sizes_name):
         assert z.imag == pytest.approx(found[f"zi{k}"], rel=0.1)
 
 
+def modes_and_bench(folder, name, corner, vctrl_v, bench):
+    """The modes' figures and a core bench's, on one sizes file at one corner and VCTRL."""
+    sz = sizes.load(ROOT / "sizes" / name)
+    c = corners.get(corner, LIMITS)
+    figures, follower_pmos = modes.operating_point(c, sz, f"sizes/{name}", folder / "op", vctrl_v=vctrl_v)
+    _, found, _ = modes.solve(figures, bool(follower_pmos))
+    return found, core.run(c, sz, f"sizes/{name}", vctrl_v, folder / bench, bench=bench)
+
+
 def test_the_predicted_frequency_against_a_kicked_transient(tmp_path):
     """tt, VCTRL 0.6 V: the growing pair's frequency and rate against the core kicked differentially."""
-    sz = sizes.check(sizes.load(SIZES), "sizes/vco.toml")
-    corner = corners.get("tt", LIMITS)
-    figures, follower_pmos = modes.operating_point(corner, sz, "sizes/vco.toml", tmp_path / "op", vctrl_v=0.6)
-    _, found, _ = modes.solve(figures, bool(follower_pmos))
-    kicked = core.run(corner, sz, "sizes/vco.toml", 0.6, tmp_path / "kick", bench="core_dmkick")
+    found, kicked = modes_and_bench(tmp_path, "vco.toml", "tt", 0.6, "core_dmkick")
     assert found["f_predicted_ghz"] == pytest.approx(kicked["f_small_ghz"], rel=0.03)
     assert found["dm_growth_per_ns"] == pytest.approx(kicked["dm_sigma_per_ns"], rel=0.15)
 
@@ -411,22 +416,14 @@ def test_a_mode_that_does_not_show_at_x_fails():
 ])
 def test_the_common_mode_decay_against_a_transient_with_x_tied(tmp_path, corner):
     """The hand-moved design with its pair at VCTRL 0.6 V and the sizes file's load current, within 10%."""
-    sz = sizes.load(ROOT / "sizes" / "vco_hand.toml")
-    c = corners.get(corner, LIMITS)
-    op_found, follower_pmos = modes.operating_point(c, sz, "sizes/vco_hand.toml", tmp_path / "op", vctrl_v=0.6)
-    _, found, _ = modes.solve(op_found, bool(follower_pmos))
-    tied = core.run(c, sz, "sizes/vco_hand.toml", 0.6, tmp_path / "tied", bench="core_cmtied")
+    found, tied = modes_and_bench(tmp_path, "vco_hand.toml", corner, 0.6, "core_cmtied")
     assert found["cm_decay_ns"] == pytest.approx(tied["t_decay_ns"], rel=0.1)
 
 
 def test_the_amplitudes_at_y_and_the_output_against_a_small_kick(tmp_path):
     """The hand-moved design at tt, VCTRL 0.35 V and the sizes file's load current, where the small kick stays
     small-signal: the modes' ratios of Y's and the output's amplitudes to X's within 10% of the transient's."""
-    sz = sizes.load(ROOT / "sizes" / "vco_hand.toml")
-    c = corners.get("tt", LIMITS)
-    op_found, follower_pmos = modes.operating_point(c, sz, "sizes/vco_hand.toml", tmp_path / "op", vctrl_v=0.35)
-    _, found, _ = modes.solve(op_found, bool(follower_pmos))
-    kicked = core.run(c, sz, "sizes/vco_hand.toml", 0.35, tmp_path / "kick", bench="core_dmkick_small")
+    found, kicked = modes_and_bench(tmp_path, "vco_hand.toml", "tt", 0.35, "core_dmkick_small")
     assert found["dm_y_over_x"] == pytest.approx(kicked["y_over_x"], rel=0.1)
     assert found["dm_out_over_x"] == pytest.approx(kicked["out_over_x"], rel=0.1)
     assert found["f_predicted_ghz"] == pytest.approx(kicked["f_small_ghz"], rel=0.02)
