@@ -152,21 +152,22 @@ def apply(base, values, source="trial"):
             continue
         sz[cell][table][key] = _rounded(key, value)
 
-    # the pair in M1's form: M1's length, and its fingers of M1's finger width once M1's are set below
-    if pair_form == "m1" and "pair" in sz["core"]:
-        m1 = sz["gyrator"]["m1"]
-        sz["core"]["pair"]["l_um"] = m1["l_um"]
-        fingers.pop("core.pair", None)
 
     # finger counts from the finger widths, and each finger on the 10 nm grid: fingers off it put the
     # gyrator's PCell shapes off the 5 nm drawing grid (DRC rule 3.1)
+    m1_form = pair_form == "m1" and "pair" in sz["core"]
     for dev, finger_w in fingers.items():
+        if m1_form and dev == "core.pair":
+            continue
         cell, table = dev.split(".")
         d = sz[cell][table]
         d["ng"] = max(1, round(d["w_um"] / finger_w))
         d["w_um"] = round(d["ng"] * _rounded("w_um", d["w_um"] / d["ng"]), 2)
-    if pair_form == "m1" and "pair" in sz["core"]:
+
+    # the pair in M1's form: M1's length, and fingers of M1's finger width as set above
+    if m1_form:
         m1, pair = sz["gyrator"]["m1"], sz["core"]["pair"]
+        pair["l_um"] = m1["l_um"]
         finger_w = round(m1["w_um"] / m1["ng"], 2)
         pair["ng"] = max(1, round(pair["w_um"] / finger_w))
         pair["w_um"] = round(pair["ng"] * finger_w, 2)
