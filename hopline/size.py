@@ -115,7 +115,8 @@ def load_space(path=SPACE):
 def apply(base, values, source="trial"):
     """The sizes with the variables' values put in, the derived sizes set, and checked."""
     sz = copy.deepcopy(base)
-    fingers, bulk, pair_form, mirror_fingers = {}, None, None, 1
+    # a space without the load mirror's fingers keeps the sizes' own
+    fingers, bulk, pair_form, mirror_fingers = {}, None, None, sz["core"]["mirror"]["ng"]
     if any(name.startswith("core.varactor") for name in values) and "varactor" not in sz["core"]:
         sz["core"]["varactor"] = {"model": netlist.PMOS, "w_um": 0.0, "l_um": 0.0, "ng": 1}
         sz["core"]["varactor_damping"] = dict(VARACTOR_DAMPING)
@@ -379,6 +380,9 @@ def write(sizes_path, sz, note):
         if m:
             table = m.group(1).split(".")
             if len(table) == 2 and table[1] not in sz.get(table[0], {}):
+                # the table's own comment goes with it
+                while len(out) > 1 and out[-1].startswith("#"):
+                    out.pop()
                 table = ["dropped"]
                 continue
         if table == ["dropped"]:
@@ -470,7 +474,7 @@ def main(argv=None):
             if args.show.isdigit():
                 s = study(args.study, run_dir / f"{args.study}.journal", space.seed)
                 code, value = show(s, int(args.show), base, evaluator, args.size)
-                what = f"study {args.study}, seed {space.seed}, trial {args.show}"
+                what = f"study {args.study} in {run_dir}, seed {space.seed}, trial {args.show}"
             else:
                 shown = sizes_mod.check(core.override(sizes_mod.load(args.show), args.size), args.show)
                 code, value = show_sizes(shown, f"{args.show}", evaluator, args.size)
@@ -508,7 +512,7 @@ def main(argv=None):
         if not scored:
             print("hopline size: no trial was scored, so there is no best to refine or write")
             return 1
-        best_value, best_values, note = s.best_value, s.best_params, f"study {args.study}, seed {space.seed}, " \
+        best_value, best_values, note = s.best_value, s.best_params, f"study {args.study} in {run_dir}, seed {space.seed}, " \
                                                                      f"trial {s.best_trial.number}"
         if args.refine:
             value, values = refine(s, space, base, evaluator, space.refine_maxfev)

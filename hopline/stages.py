@@ -54,6 +54,7 @@ ROWS = (("band_pump_low_ghz", "f_min_pump_ghz", "max"), ("band_pump_high_ghz", "
         ("band_low_ghz", "f_min_ghz", "max"), ("band_high_ghz", "f_max_ghz", "min"),
         ("swing_mvpp", "swing_min_mvpp", "min"), ("core_current_ma", "i_core_max_ma", "max"),
         ("kvco_ratio", "kvco_ratio", "max"), ("cm_ratio", "cm_ratio_max", "max"))
+BAND_ROWS = ("band_pump_low_ghz", "band_pump_high_ghz", "band_low_ghz", "band_high_ghz")
 
 
 def cheap(corner, sz, source, folder, low_ghz, high_ghz, cm_decay_max_ns, swing_min_mvpp):
@@ -223,6 +224,13 @@ def score(per_corner, limits, weights):
             limit = limits[row]
             m = (limit - found[figure]) / limit if bound == "max" else (found[figure] - limit) / limit
             margins[name][row] = max(ROW_FLOOR, weights.get(row, 1.0) * m)
+
+        # A band that stops inside 1.5 to 1.9 GHz has a flat piece there, so its KVCO ratio reads 1000 however
+        # near the edge it stops. It takes the band's own miss instead, so that the sampler can rank near misses.
+        covered = band.covers((found["f_min_ghz"], found["f_max_ghz"]), limits["band_low_ghz"],
+                              limits["band_high_ghz"])
+        if found["kvco_ratio"] == band.NO_RATIO and not covered:
+            margins[name]["kvco_ratio"] = min(margins[name][row] for row in BAND_ROWS)
 
         # the bench's own rule: a point still settling fails it
         margins[name]["settled"] = max(ROW_FLOOR, (SETTLE_LIMIT_PCT - figures["settle_max_pct"]) / SETTLE_LIMIT_PCT)

@@ -63,19 +63,33 @@ def test_each_limit_from_either_side(figures, row, inside):
         assert value < 0
 
 
-def test_a_low_edge_above_the_band_also_fails_kvco():
-    """The map is held below 0.3 V, so a flat piece at 1.5001 GHz lies inside the band: a zero slope."""
+def test_a_low_edge_above_the_band_fails_kvco_by_the_band_s_miss():
+    """The map is held below 0.3 V, so a flat piece at 1.5001 GHz lies inside the band: a zero slope, ratio 1000."""
     _, _, margins = stages.score({"tt": corner(curve=[1.5001, 1.5001, 1.58, 1.7, 1.82, 1.95, 1.95])}, LIMITS,
                                WEIGHTS)
+    assert margins["tt"]["kvco_ratio"] == margins["tt"]["band_low_ghz"] == pytest.approx(-0.0001 / 1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_band_short_at_both_ends_takes_the_larger_miss_for_kvco(order):
+    short = [(1.53, 1.53, 1.6, 1.7, 1.8, 1.88, 1.88), (1.51, 1.51, 1.6, 1.7, 1.8, 1.85, 1.85)][::order]
+    for curve in short:
+        _, _, margins = stages.score({"tt": corner(curve=curve)}, LIMITS, WEIGHTS)
+        misses = min((1.5 - curve[0]) / 1.5, (curve[-1] - 1.9) / 1.9)
+        assert margins["tt"]["kvco_ratio"] == pytest.approx(misses, rel=1e-9)
+
+
+def test_a_fold_inside_a_covered_band_still_floors_kvco():
+    _, _, margins = stages.score({"tt": corner(curve=[1.45, 1.45, 1.7, 1.6, 1.82, 1.95, 1.95])}, LIMITS, WEIGHTS)
     assert margins["tt"]["kvco_ratio"] == stages.ROW_FLOOR
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_a_kvco_of_1000_ranks_above_no_oscillation(order):
+def test_a_band_short_of_its_edge_ranks_above_no_oscillation(order):
     flat = {"tt": corner(curve=[1.5001, 1.5001, 1.58, 1.7, 1.82, 1.95, 1.95])}
     silent = {"tt": corner(), "ss_cold": {"oscillates": False}}
     values = [stages.score(trial, LIMITS, WEIGHTS)[0] for trial in (flat, silent)[::order]]
-    assert values[::order] == [stages.ROW_FLOOR, stages.NO_OSCILLATION]
+    assert values[::order] == [pytest.approx(-0.0001 / 1.5, rel=1e-6), stages.NO_OSCILLATION]
 
 
 def test_a_row_missed_by_less_than_its_limit_keeps_its_margin():
@@ -281,6 +295,18 @@ def test_write_adds_and_drops_the_isolbox(tmp_path):
     assert path.read_text().count("\n\n\n") == SIZES.read_text().count("\n\n\n")
 
 
+def test_write_drops_the_isolbox_with_its_comment(tmp_path):
+    path = tmp_path / "vco.toml"
+    path.write_text((ROOT / "sizes" / "vco_hand_cm.toml").read_text())
+    hand = sizes.load(path)
+    assert "# M2 in the isolated p-well, its bulk at X" in path.read_text()
+    plain = size.apply(hand, {"gyrator.m2.bulk": "vss"})
+    size.write(path, plain, "without")
+    assert tomllib.loads(path.read_text()) == plain
+    assert "isolated p-well" not in path.read_text()
+    assert "# bias of the gyrator bench alone" in path.read_text()
+
+
 def _trial(bulk, value, pruned=False):
     dist = {size.BULK: optuna.distributions.CategoricalDistribution(["vss", "isolbox"])}
     if pruned:
@@ -332,7 +358,8 @@ def test_show_writes_the_trial_it_ran_and_refuses_a_missing_one(tmp_path, capsys
     row = dict(zip(lines[at].split(), lines[at + 1].split()))
     assert float(row["swing_min_mvpp"]) <= min(float(row["swing_low_mvpp"]), float(row["swing_high_mvpp"]))
     first = path.read_text().splitlines()[0]
-    assert first.startswith("# sizes from hopline size: study method, seed 11, trial 0 through both stages, score ")
+    assert first.startswith(f"# sizes from hopline size: study method in {tmp_path}, seed 11, trial 0 through both "
+                            f"stages, score ")
     base = sizes.load(SIZES)
     assert tomllib.loads(path.read_text()) == size.apply(base, size.start_values(base, size.load_space(SPACE)))
 
