@@ -154,12 +154,22 @@ class Network:
         return np.array(out)
 
 
-def gyrator(m1, m2, rf_ohm):
-    """The grounded gyrator alone: nodes X, Y, Z, with VDDC at AC ground."""
+def gyrator(m1, m2, rf_ohm, isolbox_f=None, load=None):
+    """The grounded gyrator alone: nodes X, Y, Z, with VDDC at AC ground.
+
+    With isolbox_f, M2 sits in an isolbox as in half_circuit: its bulk on X and the junction isolbox_f on X.
+    With load, the PMOS load sits on Y as in half_circuit's differential mode, its gate at AC ground.
+    """
     net = Network(("x", "y", "z"))
     net.mos("y", "x", "0", "0", m1)
-    net.mos("0", "z", "x", "0", m2)
+    if isolbox_f is None:
+        net.mos("0", "z", "x", "0", m2)
+    else:
+        net.mos("0", "z", "x", "x", m2)
+        net.capacitance("x", "0", isolbox_f)
     net.conductance("y", "z", 1 / rf_ohm)
+    if load is not None:
+        net.mos("y", "0", "0", "0", load)
     return net
 
 
