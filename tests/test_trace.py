@@ -148,6 +148,15 @@ def test_a_growing_envelope_gives_its_growth_across_the_window(tmp_path):
     assert found["settle_pct"] == pytest.approx(want["settle_pct"], abs=0.05)
 
 
+@pytest.mark.xfail(strict=True, reason="a trace over 10 mVpp with ten crossings counts as oscillating however fast it "
+                                       "decays (tests/misses.md)")
+def test_a_dying_kick_is_no_oscillation(tmp_path):
+    found = figures(tmp_path, "dying")
+    assert found["swing_core_mvpp"] > 1e3 * trace.LEAST_SWING_V
+    assert found["settle_pct"] < -50
+    assert found["oscillates"] == expected("dying")["oscillates"] == 0
+
+
 # bad traces, made from the known one
 
 @pytest.fixture

@@ -105,3 +105,12 @@ tones = [
 ]
 # the first and the last whole cycle are 66 periods apart, 38.82 ns, so the swing grows 1.05^1.941
 figures = { oscillates = 1, settle_pct = 9.93 }
+
+# a kick dying away, 20 mV at the window's start and a quarter of that 40 ns later, as a point below the
+# gyrator's start-up edge leaves it
+[cases.dying]
+tones = [
+    { signal = "differential", frequency_ghz = 2.1, amplitude_mv = 20.0, phase_rad = 0.3, growth = 0.25, growth_period_ns = 40.0 },
+    { signal = "output", frequency_ghz = 2.1, amplitude_mv = 16.0, phase_rad = 0.3, growth = 0.25, growth_period_ns = 40.0 },
+]
+figures = { oscillates = 0 }
