@@ -15,7 +15,7 @@ FIRST_SIZES = sizes/gyrator_first.toml
 CORE_FIRST_SIZES = sizes/vco_first.toml
 
 .PHONY: all netlists cells gds signoff test modes check run clean gyrator-op compare compare-parasitics core-runs \
-  modes-runs size size-isolbox size-pin-varactor size-compare vco-map hand-runs
+  modes-runs size size-isolbox size-pin-varactor size-window-vss size-window size-window-refine size-window-map rf-cut-runs size-compare vco-map hand-runs
 
 all: netlists gds
 
@@ -195,6 +195,49 @@ size-pin-varactor: $(VENV)/installed
 	grep -q '^choices = \["sg13_lv_pmos"\]' build/size_pin_varactor/space.toml
 	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --space build/size_pin_varactor/space.toml \
 	  --trials $(SIZE_PIN_VARACTOR_TRIALS) --run-dir build/size_pin_varactor $(SIZE_ARGS)
+
+# the window attempts from sizes/vco_hand_cm.toml: the whole space with the pair held and M2's bulk at VSS, then
+# the window space round the hand-moved design with the isolbox, then the better of the two refined
+WINDOW_VSS_TRIALS = 400
+size-window-vss: $(VENV)/installed
+	mkdir -p build/size_window_vss
+	sed -e 's/^choices = \["vss", "isolbox"\]/choices = ["vss"]/' \
+	  -e 's/^choices = \["sg13_lv_nmos", "none"\]/choices = ["sg13_lv_nmos"]/' sizes/vco.space.toml \
+	  > build/size_window_vss/space.toml
+	grep -q '^choices = \["vss"\]' build/size_window_vss/space.toml
+	grep -q '^choices = \["sg13_lv_nmos"\]' build/size_window_vss/space.toml
+	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --space build/size_window_vss/space.toml \
+	  --sizes $(HAND_CM_SIZES) --trials $(WINDOW_VSS_TRIALS) --run-dir build/size_window_vss
+
+size-window: $(VENV)/installed
+	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --space sizes/vco_window.space.toml \
+	  --sizes $(HAND_CM_SIZES) --run-dir build/size_window
+
+# Nelder-Mead from the window study's best, written into a copy of the hand-moved sizes less their comments
+size-window-refine: $(VENV)/installed
+	sed '/^#/d' $(HAND_CM_SIZES) > sizes/vco_window_refined.toml
+	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --space sizes/vco_window.space.toml \
+	  --sizes sizes/vco_window_refined.toml --run-dir build/size_window --refine --write
+
+# a fourth attempt over the map, the tank and the pair alone, from the refined best
+size-window-map: $(VENV)/installed
+	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --space sizes/vco_window_map.space.toml \
+	  --sizes sizes/vco_window_refined.toml --run-dir build/size_window_map
+
+# the fault rf_cut against the pair: each corner's and map point's cut from the tool, then the window's best with
+# Rf at 0.98 of the least cut with the load on Y, on the 10 nm grid, through both stages at tt and ss_cold_bcs;
+# hopline negative exits 3 when a cut of the gyrator alone is under the rppd's end resistance, which is a reading
+WINDOW_SIZES = sizes/vco_window_refined.toml
+rf-cut-runs: $(VENV)/installed
+	@mkdir -p build/rf_cut
+	$(PYTHON) -m hopline.cli negative --sizes $(WINDOW_SIZES) --workers $(WORKERS) --run-dir build/rf_cut/negative \
+	  > build/rf_cut/negative.txt || test $$? -eq 3 || exit 1; cat build/rf_cut/negative.txt
+	cut=$$(sed -n 's/^rf_cut_loaded_least_l_um = \([0-9.]*\) .*/\1/p' build/rf_cut/negative.txt); \
+	test -n "$$cut" || exit 1; \
+	length=$$($(PYTHON) -c "import math; print(f'{math.floor(98 * $$cut) / 100:.2f}')"); \
+	echo "Rf length $$length um"; \
+	$(PYTHON) -m hopline.cli size --show $(WINDOW_SIZES) --corners tt ss_cold_bcs --size gyrator.rf.l_um=$$length \
+	  --workers $(WORKERS) --run-dir build/rf_cut/show > build/rf_cut/show.txt || exit 1; cat build/rf_cut/show.txt
 
 SIZE_COMPARE_TRIALS = 80
 size-compare: $(VENV)/installed

@@ -32,6 +32,7 @@ with the comparison of the block's own tuning map against the sizing benches' id
     hopline size --show 722 --write        # one trial of the study through both stages, into sizes/vco.toml
     hopline size --show 722 --size core.tuning.reference=rppd   # the same trial with a setting over it
     hopline size --show sizes/vco_hand.toml   # a sizes file as it stands through both stages
+    hopline negative --sizes sizes/vco_window_refined.toml   # the Rf that cuts the gyrator's negative Re(Zin), the pair's share
     hopline map --corners tt ss_cold   # the block's own map from its bias and tuning amplifier against the ideal one
     hopline bench tuning --corner tt   # one of the block's sign-off benches and its post-script, outside sign-off
 
@@ -70,7 +71,10 @@ RBIAS and a varactor pair in every trial) and `make size-compare` (the loop agai
 budget), the runs behind "The sizing loop", `make hand-runs` (the hand-moved design in
 sizes/vco_hand.toml and sizes/vco_hand_cm.toml through both stages, and the modes with the pair against
 a small kick and a common mode with XP and XN tied, into build/hand/, the runs behind "The pair and
-the isolbox in the loop" and "The cross-coupled pair"), and `make vco-map` (`hopline map` at all fifteen corners,
+the isolbox in the loop" and "The cross-coupled pair"), `make size-window-vss`, `make size-window` and
+`make size-window-refine` (the three window attempts from sizes/vco_hand_cm.toml), `make size-window-map`
+(a fourth over the map, the tank and the pair) and `make rf-cut-runs` (the rf_cut study on the window's
+best, into build/rf_cut/), the runs behind "The window attempts", and `make vco-map` (`hopline map` at all fifteen corners,
 into build/vco_map/, the run behind "The VCO").
 
 ## What it needs from the machine
