@@ -12,6 +12,11 @@ One reviewer was given the specification (the architecture's section 2), section
 as built (its diff and sources), and nothing else. It ran small probes at tt on trial 722's sizes
 with a 40 um or 80 um varactor; the findings it reasoned without a run say so.
 
+Row S13 carries the findings S13a to S13e of the review of the architecture's section 13, "The
+window of each corner": the cross-coupled pair, M2 in the isolbox and the map that sets the tuning
+source's current. Its failing cases are the review's own probes on trial 722's sizes with a pair
+added; the last column names what covers each in this project.
+
 Severity is *high* where the case lets a failing block sign off or fails a row of the
 specification, *medium* where it breaks a budget or hides a failure from one bench, and *low*
 where it costs margin or time only.
@@ -285,3 +290,33 @@ Lesser points
      - the gyrator with ideal bias leaves 0.107 V at ss_cold (``make gyrator-op``, "The gyrator's first
        sizes");
        the PMOS load is not built yet
+   * - S13
+     - (a) The pair's figures were taken at a fixed load current of 0.25 mA, where the map gives
+       0.122 mA at ss_cold. The pair sits at V(X) = VGS1, so its current per device fell from
+       31.5 to 11.6 uA, and a 20 um / 0.35 um pair gave 183 mVpp at ss_cold against the row's 300.
+       (b) The pair does nothing for the top of the band at ff_hot_wcs (1.861 GHz with it, 1.859
+       without), where V(X) is 0.24 V and the tuning source leaves saturation. (c) The rf_cut
+       argument took the wrong corner: at ss_cold_bcs Rf at 3 um no longer oscillates, while at tt
+       2 um still oscillates with the pair, and such runs last 400 ns, not the 200 ns of a stopped
+       run. (d) The bias cell and the tuning amplifier copy the tuning source alone, while the
+       pair's 12.5 to 84.5 uA per device flows through M2. (e) cm_ratio 0.2 at ff_cold, VCTRL
+       0.45 V, below the band, was left out of the summary.
+     - (a), (b), (c), (d) high; (e) low
+     - (a) ``hopline core`` runs at the corner's load current from the map, ``--fixed-bias`` at
+       the sizes file's. (b) The isolbox and the pair are choices of the sizing space, and the
+       cheap stage reports each device's margin less the peak swing at its node; the transient
+       stage judges the headroom walls. (c) ``hopline negative`` takes the Rf at which the
+       gyrator's own Re(Zin) turns positive across the band at the core's operating point at
+       every corner and point of the map, alone and with the load on Y. On the window attempts'
+       best the least loaded cut is 1.229 um (ff_hot_wcs), and at 1.20 um neither tt nor
+       ss_cold_bcs starts. The start-up bench is not built yet, so the fault stays pending with
+       these figures. (d) The map of the sizing benches sets
+       the tuning source's current; the bias cell and the tuning amplifier are built for the rppd
+       reference and NMOS followers only, so their replica of the pair's share is not built yet.
+       (e) None needed: the cheap stage judges every point of the 0.05 V grid.
+     - (a) tests/test_core.py (sizes without a map need ``--fixed-bias``). (b) tests/test_pair_space.py,
+       tests/test_stages.py (margins rank and are no fault, each margin loses the swing at its
+       own node). (c) tests/test_negative.py and the rf_cut study of "The sizing loop", section
+       "The window attempts". (d) tests/test_tuning_map.py (the map sets the tuning source's
+       current whatever the pair takes through M2). (e) tests/test_stages.py (every point of the
+       grid).

@@ -137,8 +137,11 @@ core_current_ma, kvco_ratio and cm_ratio, with the limits read from the rows. A 
 moves by 1% or more across its window has not settled and fails the tuning bench, so the largest
 such change gives one more margin, (1 - change) / 1 in percent. A row's margin is held at -1 or above,
 since a KVCO ratio of 1000 would otherwise give -332 and rank below a corner that does not oscillate,
-which gets -2. The score is the worst corner's least margin; a trial meets every row when it is 0 or
-more.
+which gets -2. A band that stops inside 1.5 to 1.9 GHz has a flat piece there, where the map is held,
+and its KVCO ratio reads 1000 however near the edge it stops; its KVCO margin is then the least of the
+band rows' margins, so that a band 1% short ranks above one 10% short. A KVCO ratio of 1000 from a
+fold inside a band that covers 1.5 to 1.9 GHz keeps the floor. The score is the worst corner's least
+margin; a trial meets every row when it is 0 or more.
 
 A run that fails or prints no figure fails the trial (Optuna's FAIL), never a score.
 
@@ -559,9 +562,7 @@ the gate rppd's length, 2 to 40 um), and the hand-moved sizes are the loop's sta
 
 ### Not run
 
-- No study of the loop on the new space. The isolbox design and its sign-off rows (LVS and pex on
-  'tool:' rows, the project's own isolation check and extracted netlist) come with the runs and the
-  core's layout.
+- No study of the loop on the new space in the runs above; "The window attempts" below runs it.
 - The block: the bias cell is built for the rppd reference and NMOS followers only, so the
   hand-moved sizes make no top cell, and the sign-off benches do not run on them.
 - The block's common-mode bench with the pair. It reads its trace only until the differential
@@ -570,3 +571,181 @@ the gate rppd's length, 2 to 40 um), and the hand-moved sizes are the loop's sta
   --vctrl 0.6` shows 643 mVpp of differential 14 to 18 ns after a common-mode kick. A common mode that
   takes 27 ns to fall tenfold cannot be read before that, so the bench would print 1000 on such a
   design. Tying XP to XN, as benches/core_cmtied.sp does, reads it.
+
+## The window attempts
+
+Attempts 12 to 14 start from sizes/vco_hand_cm.toml, the hand-moved design with the common mode's two
+levers moved ("The pair and the isolbox in the loop"), whose values are each study's trial 0. They
+ran on the tree of the commit that adds this section. Before them the score took one change: a band
+that stops short of 1.5 or 1.9 GHz gives its KVCO row the band's own miss ("The transient stage and
+the score"), since with the floor of -1 every near miss of the hand-moved design scored the same.
+
+- Attempt 12, `make size-window-vss`: the whole space of sizes/vco.space.toml with the pair held and
+  M2's bulk at VSS. The plan runs the bulk at VSS first, since sign-off then checks all of the block.
+- Attempt 13, `make size-window`: sizes/vco_window.space.toml, every size of the hand-moved design
+  within about a quarter of its value, M2 in the isolbox and the pair held, the reference on the pin.
+  The buffers, the decoupling cap and the pin's resistor stay as they are.
+- Attempt 14, `make size-window-refine`: Nelder-Mead from attempt 13's best, the better of the two, in
+  at most 40 evaluations over attempt 13's continuous variables.
+
+| attempt | seed | trials | workers | time | past the cheap stage | best | first faults by kind |
+|---|---|---|---|---|---|---|---|
+| 12 | 11 | 400 | 3 | 34 min 6 s | 0 | trial 374, shortfall 0.361, 71 faults | predicted f0 at the map's high end under 1.9 GHz (219), no growing differential pair (168), a gm target out of reach (10), common mode too slow (2) or growing (1) |
+| 13 | 13 | 60 | 5 | 56 min 32 s | 36 | trial 22, score -0.0336 | common mode too slow (20), no growing differential pair (3), common mode growing (1) |
+| 14 | 13 | 40 evaluations | 8 | 34 min 5 s | 40 | score -0.0316 | none |
+
+Attempts 12 and 13 ran side by side on the machine's eight cores, so their times are not those of a
+run alone. Trial 0 of attempt 12, the hand-moved design with M2's bulk at VSS, has a shortfall of 0.840
+and 26 faults, the first of them no growing differential pair at the map's high end of tt_hot. The
+study then left the hand-moved design's region: its best, trial 374, holds the rppd reference, a
+65 um varactor and a 12 um pair, and oscillates at every point of seven corners only (tt_hot, ff_cold,
+ff_hot, ff_cold_wcs, ff_hot_wcs, fs_cold, fs_hot), at 0.99 to 1.44 GHz with at most 179 mVpp. Its
+cheap stage finds no growing differential pair at any point of ss_cold, ss_hot and the two bcs corners,
+and the predicted frequency at the map's high end 1.19 to 1.47 GHz wherever it has one. None of the
+400 trials passed the cheap stage. The architecture's section 13 found the same on its spikes: with
+the bulk at VSS the swing held 300 mVpp over 1.5 to 1.9 GHz at one corner of fifteen.
+
+Each best is a sizes file of its own, written by `hopline size --show N --write` on a copy of the
+hand-moved sizes without their comments, so that it can be run again without its journal:
+
+| file | from | score |
+|---|---|---|
+| sizes/vco_window_vss.toml | attempt 12, trial 374 (`--space build/size_window_vss/space.toml --run-dir build/size_window_vss --show 374`) | -2.0, seven corners do not oscillate |
+| sizes/vco_window.toml | attempt 13, trial 22 (`--space sizes/vco_window.space.toml --show 22`, the journal copied to build/size_window_show) | -0.0336 |
+| sizes/vco_window_refined.toml | attempt 14 (`make size-window-refine`) | -0.0316 |
+
+`hopline size --show` on each of the three files (2 workers each, 3 min 16 s to 3 min 33 s). A star
+marks a corner that misses a row of the transient stage; the swing is the least over the thirteen
+points.
+
+| corner | attempt 12: band (GHz) | swing (mVpp) | attempt 13: band (GHz) | swing (mVpp) | attempt 14: band (GHz) | swing (mVpp) |
+|---|---|---|---|---|---|---|
+| tt | no oscillation at some point * | | 1.436 to 1.986 | 432 | 1.433 to 1.983 | 432 |
+| tt_cold | no oscillation at some point * | | 1.447 to 1.965 | 362 | 1.444 to 1.962 | 362 |
+| tt_hot | 1.097 to 1.300 * | 17 | 1.425 to 2.012 | 520 | 1.422 to 2.009 | 520 |
+| ss_cold | no oscillation at some point * | | 1.427 to 1.968 | 357 | 1.424 to 1.965 | 357 |
+| ss_hot | no oscillation at some point * | | 1.451 to 2.024 | 432 | 1.448 to 2.020 | 432 |
+| ff_cold | 1.200 to 1.435 * | 64 | 1.476 to 2.011 | 344 | 1.474 to 2.008 | 344 |
+| ff_hot | 1.188 to 1.410 * | 99 | 1.445 to 2.038 | 487 | 1.442 to 2.035 | 487 |
+| ss_cold_bcs | no oscillation at some point * | | 1.540 to 2.131 * | 326 | 1.538 to 2.128 * | 326 |
+| ss_hot_bcs | no oscillation at some point * | | 1.550 to 2.174 * | 403 | 1.547 to 2.169 * | 401 |
+| ff_cold_wcs | 0.998 to 1.193 * | 9 | 1.364 to 1.844 * | 377 | 1.362 to 1.841 * | 377 |
+| ff_hot_wcs | 0.989 to 1.173 * | 14 | 1.349 to 1.893 * | 514 | 1.346 to 1.890 * | 514 |
+| sf_cold | no oscillation at some point * | | 1.457 to 1.992 | 357 | 1.455 to 1.989 | 357 |
+| sf_hot | no oscillation at some point * | | 1.453 to 2.048 | 513 | 1.450 to 2.044 | 513 |
+| fs_cold | 1.102 to 1.318 * | 15 | 1.431 to 1.942 | 362 | 1.429 to 1.939 | 362 |
+| fs_hot | 1.091 to 1.292 * | 38 | 1.402 to 1.980 | 513 | 1.400 to 1.977 | 513 |
+
+Attempt 14 moved attempt 13's trial 22 by little: Nelder-Mead's best is 0.002 better (M1 63.24 um
+against 63.07, the loads at L 0.33 um against 0.32), and none of its 40 evaluations moved the worst
+corner off the band's edges. Beside the band, the best of
+attempt 14 holds every row at every corner: a swing of 326 to 520 mVpp, a core current of at most
+4.35 mA (ss_hot_bcs), a common-mode ratio of at most 0.066 (ff_hot_wcs) and a KVCO ratio of 1.48 to
+1.85 where the band covers 1.5 to 1.9 GHz. Its cheap stage finds no fault; the common mode falls
+tenfold in at most 21.0 ns (ff_cold_wcs), against the own row's 30 ns. Its sizes against the
+hand-moved design's:
+
+| device | sizes/vco_hand_cm.toml | sizes/vco_window_refined.toml |
+|---|---|---|
+| M1 | 66.78 um / 0.6 um, 18 fingers | 63.24 um / 0.6 um, 17 fingers |
+| M2, in the isolbox | 69.08 um / 0.15 um, 22 fingers, box 6.14 x 17.3 um | 78.12 um / 0.17 um, 28 fingers, box 5.79 x 21.76 um |
+| Rf | 6.17 um | 5.67 um |
+| loads | 55.65 um / 0.35 um, 35 fingers, mirror 2 fingers | 54.06 um / 0.33 um, 34 fingers, mirror 3 fingers |
+| tuning sources | 28.73 um / 0.13 um, 13 fingers | 31.07 um / 0.14 um, 13 fingers |
+| tank cap, midpoint rppd | 7.5 um square, 6.8 um | 8.12 um square, 7.04 um |
+| cross-coupled pair | 30 um / 0.6 um, 4 fingers | 24.78 um / 0.56 um, 3 fingers |
+| followers' gate rppd | 10 um | 11.89 um |
+| k, ratio_top, k_load | 33, 2.6, 14.434 | 30.078, 2.448, 16.344 |
+
+### What stops the best
+
+Four corners miss, each at one edge of the band and by 0.5 to 3.1%:
+
+| corner | row | figure | limit | where |
+|---|---|---|---|---|
+| ss_cold_bcs | band_low_ghz, band_pump_low_ghz | 1.538 GHz | at most 1.5 | Vtune 0.1 to 0.3 V, the map's low end |
+| ss_hot_bcs | band_low_ghz, band_pump_low_ghz | 1.547 GHz | at most 1.5 | the map's low end |
+| ff_cold_wcs | band_high_ghz, band_pump_high_ghz | 1.841 GHz | at least 1.9 | Vtune 0.9 to 1.1 V, the map's high end |
+| ff_hot_wcs | band_high_ghz, band_pump_high_ghz | 1.890 GHz | at least 1.9 | the map's high end |
+
+Each of the four bands stops inside 1.5 to 1.9 GHz, so its KVCO ratio reads 1000 as well. The wall
+is the passives' corner. The reference on the pin holds M2's gm over the corners, so the map no longer
+spreads the band, but the tank cmim and the rppd of Rf still do: the bottoms run from 1.346 GHz
+(ff_hot_wcs) to 1.547 GHz (ss_hot_bcs), and the tops from 1.841 GHz (ff_cold_wcs) to 2.169 GHz
+(ss_hot_bcs). A change of k moves every corner's band by about the same factor, so the band holds at
+every corner only when the least top over the greatest bottom reaches 1.9 / 1.5 = 1.267. The best
+gives 1.841 / 1.547 = 1.190, 6.5% short. Each corner's own span, from the bottom of its band to its
+top, is 1.35 (ff_cold_wcs) to 1.41 (tt_hot, fs_hot), and it is the map's ratio_top's (2.448 in the
+best): the frequency grows here as about the 0.36th power of the gm ratio, so a ratio_top near 2.9
+would give the 6.5%. The swing does not stop it: the least swing at the top of the band is 365 mVpp
+(ss_cold_bcs). What a wider ratio costs is judged in attempt 15 below.
+
+### The share of the negative conductance
+
+`hopline negative` takes, at every corner and point of the map, the conductance at X in the
+differential mode at the modes' predicted frequency: the gyrator's Re(1/Zin) and the pair's gds - gm
+(the other X at -v(X)). On sizes/vco_window_refined.toml (`make rf-cut-runs WORKERS=2`, 1 min 15 s
+with the runs of the next section):
+
+| point | predicted f0 (GHz) | gyrator (mS) | pair (mS) | the gyrator's share |
+|---|---|---|---|---|
+| the map's low end | 1.736 to 1.869 | -1.84 to -2.80 | -1.21 to -1.23 | 0.60 (ff_cold) to 0.70 (ss_hot) |
+| the map's high end | 2.144 to 2.388 | -4.86 to -6.42 | -1.14 to -1.18 | 0.81 (ss_cold_bcs, ff_cold) to 0.85 (ss_hot) |
+
+The pair gives about a third of the negative conductance at the bottom of the band and a sixth at the
+top. Its gm follows the load current through V(X) = VGS1, and the gyrator's part grows with M2's gm
+along the map. A test holds the pair's figure to gds - gm from the operating point, and the gyrator's
+Zin to a three-node solve written apart from the tool.
+
+### The fault rf_cut against the pair
+
+The fault cuts Rf below the value at which the gyrator's own Re(Zin) turns positive across the band.
+`hopline negative` finds that Rf at the core's operating point at every corner and point of the map,
+by bisection on the least Re(Zin) over 1.5 to 1.9 GHz, and turns it into the rppd's length at that
+corner from two ngspice readings of the rppd (its end resistance is 63 to 74 Ohm, so a length is not
+proportional to Rf). It takes the cut twice: the gyrator alone (M1, M2, Rf, and in the isolbox M2's
+bulk and junction on X), and loaded, with the load device on Y as it sits in the core. On the same
+run:
+
+| cut | least length (um) | at | Rf there | the length's Rf at tt, ss_cold_bcs |
+|---|---|---|---|---|
+| the gyrator alone | 0.344 | ff_hot_wcs, the map's high end | 162.7 Ohm | 158 Ohm, 153 Ohm |
+| loaded | 1.229 | ff_hot_wcs, the map's high end | 417.9 Ohm | 386 Ohm, 356 Ohm |
+
+The gyrator alone keeps a negative Re(Zin) down to a few hundred Ohm, and its least cut lies under
+the rppd's least length of 0.5 um, so no rppd of Rf's 1 um width draws it. On sizes/vco_hand_cm.toml
+the gyrator-alone cut falls under the rppd's end resistance at five points (ff_hot, ff_hot_wcs and
+fs_hot at the map's top), where no length at all gives it. The loaded cut can be drawn everywhere, so
+it is the one the fault takes.
+
+With Rf at 1.20 um, 0.98 of the least loaded cut, the best does not start: `hopline size --show
+sizes/vco_window_refined.toml --corners tt ss_cold_bcs --size gyrator.rf.l_um=1.20` gives no
+oscillation at any of the thirteen points of either corner (0 mVpp after the 40 mV kick), and its cheap
+stage finds no growing differential pair at 19 points. The pair, about -1.2 mS, does not start the
+core by itself at that Rf. On sizes/vco_hand_cm.toml `hopline size --show ... --size gyrator.rf.l_um=L`
+over 2.0 to 3.0 um, with the map's high end held to 660 ns in reruns of the same deck outside the
+project, put the edge of start-up at about 473 Ohm at tt and 614 Ohm at ss_cold_bcs, 0.90 of each
+corner's own least loaded cut; the high end of the map stops first. As Rf falls the oscillation moves
+up, to 2.2 to 3.1 GHz near the edge, out of the band in which the cut is taken.
+
+The fault is not in signoff/vco.toml: it must fail spec:startup_ns, and the start-up bench is not
+built, so it stays on the pending list with these figures.
+
+### Where the best stands
+
+The best of the three attempts, sizes/vco_window_refined.toml, is better than trial 722 on every row
+of the transient stage (trial 722 misses the band at 13 corners and the swing at all 15), but it is not
+in sizes/vco.toml. The block's netlist cannot be built from it: the bias cell and the tuning amplifier
+are built for the rppd reference and NMOS followers only (`hopline.netlist` writes the core, the
+buffers and the gyrator and leaves the block out), and their replica does not carry the pair's share.
+With sizes/vco.toml on trial 722 the block, its sign-off benches and the pending reasons stay as they
+are, and the pending reasons of the band's rows carry the best's figures.
+
+Since sizes/vco.toml holds no isolbox, sign-off checks no cell that holds one. Put in a scratch clone
+with the isolbox in the gyrator's sizes, `signoff run signoff/vco.toml --only lvs,pex` stops on it with
+"in the schematic, XISO uses isolbox, which is neither a defined subcircuit nor a device of the kit"
+(lvs) and "Magic can't extract the isolbox of gyrator: name the project's own netlist as its
+'extracted'" (pex). The pending list takes these under 'tool:' rows once a signed-off cell holds the
+isolbox, since a row with nothing failing under it must go.
+
+`make size-compare` on the new space waits for a trial that meets every row; none has.
