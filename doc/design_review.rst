@@ -308,9 +308,10 @@ Lesser points
        stage judges the headroom walls. (c) ``hopline negative`` takes the Rf at which the
        gyrator's own Re(Zin) turns positive across the band at the core's operating point at
        every corner and point of the map, alone and with the load on Y. On the window attempts'
-       best the least loaded cut is 1.229 um (ff_hot_wcs), and at 1.20 um neither tt nor
-       ss_cold_bcs starts. The start-up bench is not built yet, so the fault stays pending with
-       these figures. (d) The map of the sizing benches sets
+       best the least loaded cut is 1.179 um (ff_hot_wcs); at 1.15 um ss_cold_bcs does not
+       oscillate and tt does, out of the band with an envelope under 75 mV, as the review
+       foresaw. The start-up bench is not built yet, so the fault stays pending with these
+       figures. (d) The map of the sizing benches sets
        the tuning source's current; the bias cell and the tuning amplifier are built for the rppd
        reference and NMOS followers only, so their replica of the pair's share is not built yet.
        (e) None needed: the cheap stage judges every point of the 0.05 V grid.

@@ -512,8 +512,8 @@ def main(argv=None):
         if not scored:
             print("hopline size: no trial was scored, so there is no best to refine or write")
             return 1
-        best_value, best_values, note = s.best_value, s.best_params, f"study {args.study} in {run_dir}, seed {space.seed}, " \
-                                                                     f"trial {s.best_trial.number}"
+        best_value, best_values = s.best_value, s.best_params
+        note = f"study {args.study} in {run_dir}, seed {space.seed}, trial {s.best_trial.number}"
         if args.refine:
             value, values = refine(s, space, base, evaluator, space.refine_maxfev)
             if value > best_value:

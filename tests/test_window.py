@@ -10,7 +10,9 @@ HAND_CM = ROOT / "sizes" / "vco_hand_cm.toml"
 WINDOW_SPACE = ROOT / "sizes" / "vco_window.space.toml"
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
 CONFIG = ROOT / "signoff" / "vco.toml"
-BESTS = ("vco_window_vss.toml", "vco_window.toml", "vco_window_refined.toml")
+BESTS = ("vco_window_vss.toml", "vco_window.toml", "vco_window_refined.toml", "vco_window_map.toml",
+         "vco_window_map_refined.toml")
+BEST = "vco_window_map_refined.toml"
 
 
 def test_the_window_space_starts_from_the_hand_moved_design():
@@ -50,17 +52,17 @@ def test_the_window_bests_hold_the_isolbox_and_the_vss_best_does_not():
 
 
 @pytest.fixture(scope="module")
-def refined_cheap(tmp_path_factory):
+def best_cheap(tmp_path_factory):
     _, all_corners = corners.load(LIMITS)
-    evaluator = stages.Evaluator(list(all_corners.values()), "sizes/vco_window_refined.toml",
-                                 tmp_path_factory.mktemp("refined"), workers=2, config=CONFIG)
+    evaluator = stages.Evaluator(list(all_corners.values()), f"sizes/{BEST}", tmp_path_factory.mktemp("best"),
+                                 workers=2, config=CONFIG)
     try:
-        return evaluator.cheap(sizes.load(ROOT / "sizes" / "vco_window_refined.toml"))
+        return evaluator.cheap(sizes.load(ROOT / "sizes" / BEST))
     finally:
         evaluator.close()
 
 
-def test_the_refined_window_design_passes_the_cheap_stage_at_every_corner(refined_cheap):
-    faults, figures = refined_cheap
+def test_the_window_attempts_best_passes_the_cheap_stage_at_every_corner(best_cheap):
+    faults, figures = best_cheap
     assert len(figures) == 15
     assert faults == []

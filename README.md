@@ -32,7 +32,7 @@ with the comparison of the block's own tuning map against the sizing benches' id
     hopline size --show 722 --write        # one trial of the study through both stages, into sizes/vco.toml
     hopline size --show 722 --size core.tuning.reference=rppd   # the same trial with a setting over it
     hopline size --show sizes/vco_hand.toml   # a sizes file as it stands through both stages
-    hopline negative --sizes sizes/vco_window_refined.toml   # the Rf that cuts the gyrator's negative Re(Zin), the pair's share
+    hopline negative --sizes sizes/vco_window_map_refined.toml   # the Rf that cuts the gyrator's negative Re(Zin), the pair's share
     hopline map --corners tt ss_cold   # the block's own map from its bias and tuning amplifier against the ideal one
     hopline bench tuning --corner tt   # one of the block's sign-off benches and its post-script, outside sign-off
 

@@ -118,3 +118,24 @@ its spec check took 694 s here against 368 s there: the machine ran slower. One 
 VTUNE 0.6 V, through `hopline bench` on a free core took 29.7 s, against about 17 s in the table of
 "The block's sign-off benches on the schematic". The 2-core run stays inside CI's 60 minutes with 20
 to spare at this speed.
+
+## The window attempts
+
+The runs behind "The window attempts" in "The sizing loop", one each, on the tree of the commit that
+adds that section. The studies shared the machine, as the table says, so a time is that of its run
+beside the others and not alone.
+
+| what | workers | wall clock | per trial |
+|---|---|---|---|
+| attempt 12, `make size-window-vss WORKERS=3`, 400 trials, all pruned, beside attempt 13 | 3 | 34 min 6 s | 5.1 s |
+| attempt 13, `make size-window WORKERS=5`, 60 trials, 36 through the transient stage (540 transient runs), beside attempt 12 | 5 | 56 min 32 s | 56.5 s |
+| attempt 14, `make size-window-refine WORKERS=8`, 40 evaluations, all through the transient stage | 8 | 34 min 5 s | 51.1 s |
+| attempt 15, `make size-window-map WORKERS=6`, 40 trials, 36 through the transient stage, beside the pytest run and the shows | 6 | 47 min 5 s | 70.6 s |
+| attempt 16, `make size-window-map-refine WORKERS=8`, 20 evaluations, all through the transient stage | 8 | 18 min 2 s | 54.1 s |
+| `hopline size --show` on each best, both stages at fifteen corners, beside a study | 2 | 3 min 16 s to 3 min 33 s | |
+| `make rf-cut-runs WORKERS=2`, `hopline negative` at fifteen corners and the best at tt and ss_cold_bcs with Rf cut | 2 | 1 min 15 s on attempt 14's best beside attempt 15, 1 min 23 s on attempt 16's beside a show | |
+
+A transient stage costs 15 transient runs of 20 to 45 s each on one core. The change adds 24 s of
+tests on 8 cores (tests/test_window.py and tests/test_negative.py together): the cheap stage of
+sizes/vco_window_map_refined.toml at fifteen corners on two workers takes 7 s, and one run of `hopline
+negative` at tt 11 s.

@@ -575,10 +575,11 @@ the gate rppd's length, 2 to 40 um), and the hand-moved sizes are the loop's sta
 ## The window attempts
 
 Attempts 12 to 14 start from sizes/vco_hand_cm.toml, the hand-moved design with the common mode's two
-levers moved ("The pair and the isolbox in the loop"), whose values are each study's trial 0. They
-ran on the tree of the commit that adds this section. Before them the score took one change: a band
-that stops short of 1.5 or 1.9 GHz gives its KVCO row the band's own miss ("The transient stage and
-the score"), since with the floor of -1 every near miss of the hand-moved design scored the same.
+levers moved ("The pair and the isolbox in the loop"), whose values are each study's trial 0, and
+attempts 15 and 16 from attempt 14's best. They ran on the tree of the commit that adds this section.
+Before them the score took one change: a band that stops short of 1.5 or 1.9 GHz gives its KVCO row
+the band's own miss ("The transient stage and the score"), since with the floor of -1 every near miss
+of the hand-moved design scored the same.
 
 - Attempt 12, `make size-window-vss`: the whole space of sizes/vco.space.toml with the pair held and
   M2's bulk at VSS. The plan runs the bulk at VSS first, since sign-off then checks all of the block.
@@ -587,16 +588,25 @@ the score"), since with the floor of -1 every near miss of the hand-moved design
   The buffers, the decoupling cap and the pin's resistor stay as they are.
 - Attempt 14, `make size-window-refine`: Nelder-Mead from attempt 13's best, the better of the two, in
   at most 40 evaluations over attempt 13's continuous variables.
+- Attempt 15, `make size-window-map`: sizes/vco_window_map.space.toml, the map (k, ratio_top, k_load),
+  the tank cap and the pair alone, from attempt 14's best, since its misses call for a wider span at
+  each corner ("What stops the best" below).
+- Attempt 16, `make size-window-map-refine`: Nelder-Mead from attempt 15's best in at most 20
+  evaluations.
 
 | attempt | seed | trials | workers | time | past the cheap stage | best | first faults by kind |
 |---|---|---|---|---|---|---|---|
 | 12 | 11 | 400 | 3 | 34 min 6 s | 0 | trial 374, shortfall 0.361, 71 faults | predicted f0 at the map's high end under 1.9 GHz (219), no growing differential pair (168), a gm target out of reach (10), common mode too slow (2) or growing (1) |
 | 13 | 13 | 60 | 5 | 56 min 32 s | 36 | trial 22, score -0.0336 | common mode too slow (20), no growing differential pair (3), common mode growing (1) |
 | 14 | 13 | 40 evaluations | 8 | 34 min 5 s | 40 | score -0.0316 | none |
+| 15 | 17 | 40 | 6 | 47 min 5 s | 36 | trial 39, score -0.0167 | common mode too slow (2), no growing differential pair (2) |
+| 16 | 17 | 20 evaluations | 8 | 18 min 2 s | 20 | score -0.0108 | none |
 
 Attempts 12 and 13 ran side by side on the machine's eight cores, so their times are not those of a
-run alone. Trial 0 of attempt 12, the hand-moved design with M2's bulk at VSS, has a shortfall of 0.840
-and 26 faults, the first of them no growing differential pair at the map's high end of tt_hot. The
+run alone. The score is the worst corner's least margin ("The transient stage and the score"), and a
+pruned trial's value is -2 less its shortfall. Trial 0 of attempt 12, the hand-moved design with M2's
+bulk at VSS, has a shortfall of 0.840 and 26 faults, the first of them no growing differential pair at
+the map's high end of tt_hot. The
 study then left the hand-moved design's region: its best, trial 374, holds the rppd reference, a
 65 um varactor and a 12 um pair, and oscillates at every point of seven corners only (tt_hot, ff_cold,
 ff_hot, ff_cold_wcs, ff_hot_wcs, fs_cold, fs_hot), at 0.99 to 1.44 GHz with at most 179 mVpp. Its
@@ -605,16 +615,19 @@ and the predicted frequency at the map's high end 1.19 to 1.47 GHz wherever it h
 400 trials passed the cheap stage. The architecture's section 13 found the same on its spikes: with
 the bulk at VSS the swing held 300 mVpp over 1.5 to 1.9 GHz at one corner of fifteen.
 
-Each best is a sizes file of its own, written by `hopline size --show N --write` on a copy of the
-hand-moved sizes without their comments, so that it can be run again without its journal:
+Each best is a sizes file of its own, written by `hopline size --show N --write` or by the
+refinement's `--write` into a copy of the study's first sizes without their comments, so that it can be
+run again without its journal:
 
 | file | from | score |
 |---|---|---|
-| sizes/vco_window_vss.toml | attempt 12, trial 374 (`--space build/size_window_vss/space.toml --run-dir build/size_window_vss --show 374`) | -2.0, seven corners do not oscillate |
+| sizes/vco_window_vss.toml | attempt 12, trial 374 (`--space build/size_window_vss/space.toml --run-dir build/size_window_vss --show 374`) | -2.0, eight corners stop oscillating at some point |
 | sizes/vco_window.toml | attempt 13, trial 22 (`--space sizes/vco_window.space.toml --show 22`, the journal copied to build/size_window_show) | -0.0336 |
 | sizes/vco_window_refined.toml | attempt 14 (`make size-window-refine`) | -0.0316 |
+| sizes/vco_window_map.toml | attempt 15, trial 39 (`--space sizes/vco_window_map.space.toml --run-dir build/size_window_map --show 39`) | -0.0167 |
+| sizes/vco_window_map_refined.toml | attempt 16 (`make size-window-map-refine`) | -0.0108 |
 
-`hopline size --show` on each of the three files (2 workers each, 3 min 16 s to 3 min 33 s). A star
+`hopline size --show` on the first three files (2 workers each, 3 min 16 s to 3 min 33 s). A star
 marks a corner that misses a row of the transient stage; the swing is the least over the thirteen
 points.
 
@@ -638,64 +651,91 @@ points.
 
 Attempt 14 moved attempt 13's trial 22 by little: Nelder-Mead's best is 0.002 better (M1 63.24 um
 against 63.07, the loads at L 0.33 um against 0.32), and none of its 40 evaluations moved the worst
-corner off the band's edges. Beside the band, the best of
-attempt 14 holds every row at every corner: a swing of 326 to 520 mVpp, a core current of at most
-4.35 mA (ss_hot_bcs), a common-mode ratio of at most 0.066 (ff_hot_wcs) and a KVCO ratio of 1.48 to
-1.85 where the band covers 1.5 to 1.9 GHz. Its cheap stage finds no fault; the common mode falls
-tenfold in at most 21.0 ns (ff_cold_wcs), against the own row's 30 ns. Its sizes against the
-hand-moved design's:
+corner off the band's edges. Attempt 15 then widened each corner's span with the map's ratio_top, and
+attempt 16 refined it. The best of all, sizes/vco_window_map_refined.toml, through `hopline size
+--show` (6 workers, 1 min 15 s), a star marking a corner that misses a row:
 
-| device | sizes/vco_hand_cm.toml | sizes/vco_window_refined.toml |
+| corner | band (GHz) | swing (mVpp) | core current (mA) | KVCO ratio | cm_ratio |
+|---|---|---|---|---|---|
+| tt | 1.414 to 2.029 | 471 | 3.80 | 1.63 | 0.002 |
+| tt_cold | 1.422 to 2.004 | 392 | 3.28 | 1.63 | 0.0044 |
+| tt_hot | 1.402 to 2.064 | 520 | 5.01 | 1.5 | 0.00053 |
+| ss_cold | 1.401 to 2.010 | 382 | 3.30 | 1.5 | 0.0002 |
+| ss_hot | 1.421 to 2.071 | 357 | 5.27 | 1.49 | 0.0012 |
+| ff_cold | 1.450 to 2.052 | 373 | 3.19 | 1.79 | 0.00052 |
+| ff_hot | 1.424 to 2.100 | 506 | 4.81 | 1.42 | 0.0029 |
+| ss_cold_bcs * | 1.510 to 2.178 | 344 | 3.31 | 1e+03 | 0.015 |
+| ss_hot_bcs * | 1.516 to 2.225 | 327 | 5.30 | 1e+03 | 0.1 |
+| ff_cold_wcs * | 1.343 to 1.881 | 408 | 3.15 | 1e+03 | 0.0015 |
+| ff_hot_wcs | 1.331 to 1.948 | 544 | 4.72 | 1.38 | 0.00033 |
+| sf_cold | 1.432 to 2.033 | 388 | 3.29 | 1.75 | 0.00015 |
+| sf_hot | 1.427 to 2.098 | 480 | 5.13 | 1.58 | 0.05 |
+| fs_cold | 1.408 to 1.980 | 392 | 3.23 | 1.66 | 0.00093 |
+| fs_hot | 1.382 to 2.035 | 528 | 4.87 | 1.5 | 0.0079 |
+
+It meets every row of the transient stage at twelve corners. Its cheap stage finds no fault, and the
+common mode falls tenfold in at most 13.9 ns (ff_hot_wcs) against the own row's 30 ns. The swing is
+327 to 544 mVpp, the core current at most 5.30 mA, and the KVCO ratio 1.38 to 1.79 where the band
+covers 1.5 to 1.9 GHz. The common-mode ratio reaches 0.10 at ss_hot_bcs, at the row's limit of 0.1,
+where attempt 14's best gave 0.00036; the larger pair's common mode is the cost. The load is 0.044 V
+out of saturation at DC at the map's high end of ss_hot and ss_hot_bcs, and the tuning source 0.036 V
+at ff_hot and ff_hot_wcs, and those corners meet every row of the transient stage but ss_hot_bcs's
+band. Its sizes against the hand-moved design's:
+
+| device | sizes/vco_hand_cm.toml | sizes/vco_window_map_refined.toml |
 |---|---|---|
 | M1 | 66.78 um / 0.6 um, 18 fingers | 63.24 um / 0.6 um, 17 fingers |
 | M2, in the isolbox | 69.08 um / 0.15 um, 22 fingers, box 6.14 x 17.3 um | 78.12 um / 0.17 um, 28 fingers, box 5.79 x 21.76 um |
 | Rf | 6.17 um | 5.67 um |
 | loads | 55.65 um / 0.35 um, 35 fingers, mirror 2 fingers | 54.06 um / 0.33 um, 34 fingers, mirror 3 fingers |
 | tuning sources | 28.73 um / 0.13 um, 13 fingers | 31.07 um / 0.14 um, 13 fingers |
-| tank cap, midpoint rppd | 7.5 um square, 6.8 um | 8.12 um square, 7.04 um |
-| cross-coupled pair | 30 um / 0.6 um, 4 fingers | 24.78 um / 0.56 um, 3 fingers |
+| tank cap, midpoint rppd | 7.5 um square, 6.8 um | 8.47 um square, 7.04 um |
+| cross-coupled pair | 30 um / 0.6 um, 4 fingers | 30.33 um / 0.52 um, 3 fingers |
 | followers' gate rppd | 10 um | 11.89 um |
-| k, ratio_top, k_load | 33, 2.6, 14.434 | 30.078, 2.448, 16.344 |
+| k, ratio_top, k_load | 33, 2.6, 14.434 | 31.712, 2.687, 15.828 |
 
 ### What stops the best
 
-Four corners miss, each at one edge of the band and by 0.5 to 3.1%:
+Three corners miss, each at one edge of the band and by 0.7 to 1.1%:
 
-| corner | row | figure | limit | where |
+| corner | rows | figure | limit | where |
 |---|---|---|---|---|
-| ss_cold_bcs | band_low_ghz, band_pump_low_ghz | 1.538 GHz | at most 1.5 | Vtune 0.1 to 0.3 V, the map's low end |
-| ss_hot_bcs | band_low_ghz, band_pump_low_ghz | 1.547 GHz | at most 1.5 | the map's low end |
-| ff_cold_wcs | band_high_ghz, band_pump_high_ghz | 1.841 GHz | at least 1.9 | Vtune 0.9 to 1.1 V, the map's high end |
-| ff_hot_wcs | band_high_ghz, band_pump_high_ghz | 1.890 GHz | at least 1.9 | the map's high end |
+| ss_cold_bcs | band_low_ghz, band_pump_low_ghz | 1.510 GHz | at most 1.5 | Vtune 0.1 to 0.3 V, the map's low end |
+| ss_hot_bcs | band_low_ghz, band_pump_low_ghz | 1.516 GHz | at most 1.5 | the map's low end |
+| ff_cold_wcs | band_high_ghz, band_pump_high_ghz | 1.881 GHz | at least 1.9 | Vtune 0.9 to 1.1 V, the map's high end |
 
-Each of the four bands stops inside 1.5 to 1.9 GHz, so its KVCO ratio reads 1000 as well. The wall
+Each of the three bands stops inside 1.5 to 1.9 GHz, so its KVCO ratio reads 1000 as well. The wall
 is the passives' corner. The reference on the pin holds M2's gm over the corners, so the map no longer
-spreads the band, but the tank cmim and the rppd of Rf still do: the bottoms run from 1.346 GHz
-(ff_hot_wcs) to 1.547 GHz (ss_hot_bcs), and the tops from 1.841 GHz (ff_cold_wcs) to 2.169 GHz
+spreads the band, but the tank cmim and the rppd of Rf still do: the bottoms run from 1.331 GHz
+(ff_hot_wcs) to 1.516 GHz (ss_hot_bcs), and the tops from 1.881 GHz (ff_cold_wcs) to 2.225 GHz
 (ss_hot_bcs). A change of k moves every corner's band by about the same factor, so the band holds at
-every corner only when the least top over the greatest bottom reaches 1.9 / 1.5 = 1.267. The best
-gives 1.841 / 1.547 = 1.190, 6.5% short. Each corner's own span, from the bottom of its band to its
-top, is 1.35 (ff_cold_wcs) to 1.41 (tt_hot, fs_hot), and it is the map's ratio_top's (2.448 in the
-best): the frequency grows here as about the 0.36th power of the gm ratio, so a ratio_top near 2.9
-would give the 6.5%. The swing does not stop it: the least swing at the top of the band is 365 mVpp
-(ss_cold_bcs). What a wider ratio costs is judged in attempt 15 below.
+every corner only when the least top over the greatest bottom reaches 1.9 / 1.5 = 1.267. Attempt 14's
+best gave 1.841 / 1.547 = 1.190, 6.5% short, with each corner spanning 1.35 to 1.41 at ratio_top 2.448.
+Attempts 15 and 16 raised ratio_top to 2.687 and the pair to 30 um, and the best gives 1.881 / 1.516 =
+1.241, 2.1% short. A wider ratio costs the common mode at ss_hot_bcs (cm_ratio 0.10, at its limit)
+and the load's headroom at the top of the slow hot corners (swing 327 mVpp at ss_hot_bcs, 9% over
+the row). The rows band_low_ghz, band_high_ghz, band_pump_low_ghz, band_pump_high_ghz and
+kvco_ratio are therefore unmet on the schematic after attempts 12 to 16, by 0.7 to 1.1%, at
+ss_cold_bcs, ss_hot_bcs and ff_cold_wcs. Extraction will lower every frequency (other SG13G2
+oscillators lost 21 to 26%), which the map's k can take back, but not the spread.
 
 ### The share of the negative conductance
 
 `hopline negative` takes, at every corner and point of the map, the conductance at X in the
 differential mode at the modes' predicted frequency: the gyrator's Re(1/Zin) and the pair's gds - gm
-(the other X at -v(X)). On sizes/vco_window_refined.toml (`make rf-cut-runs WORKERS=2`, 1 min 15 s
-with the runs of the next section):
+(the other X at -v(X)). On the best, sizes/vco_window_map_refined.toml (`make rf-cut-runs
+WORKERS=2`, 1 min 23 s with the runs of the next section):
 
 | point | predicted f0 (GHz) | gyrator (mS) | pair (mS) | the gyrator's share |
 |---|---|---|---|---|
-| the map's low end | 1.736 to 1.869 | -1.84 to -2.80 | -1.21 to -1.23 | 0.60 (ff_cold) to 0.70 (ss_hot) |
-| the map's high end | 2.144 to 2.388 | -4.86 to -6.42 | -1.14 to -1.18 | 0.81 (ss_cold_bcs, ff_cold) to 0.85 (ss_hot) |
+| the map's low end | 1.722 to 1.853 | -2.02 to -3.05 | -1.53 to -1.57 | 0.57 (ff_cold) to 0.66 (ss_hot) |
+| the map's high end | 2.161 to 2.424 | -5.41 to -7.24 | -1.43 to -1.49 | 0.79 (ss_cold_bcs) to 0.83 (ss_hot) |
 
-The pair gives about a third of the negative conductance at the bottom of the band and a sixth at the
-top. Its gm follows the load current through V(X) = VGS1, and the gyrator's part grows with M2's gm
-along the map. A test holds the pair's figure to gds - gm from the operating point, and the gyrator's
-Zin to a three-node solve written apart from the tool.
+The pair gives about 40% of the negative conductance at the bottom of the band and a fifth at the
+top; on attempt 14's best, with a 25 um pair, it gave 30 to 40% and 15 to 19%. Its gm follows the load
+current through V(X) = VGS1, and the gyrator's part grows with M2's gm along the map. A test holds the
+pair's figure to gds - gm from the operating point, and the gyrator's Zin to a three-node solve
+written apart from the tool.
 
 ### The fault rf_cut against the pair
 
@@ -704,25 +744,35 @@ The fault cuts Rf below the value at which the gyrator's own Re(Zin) turns posit
 by bisection on the least Re(Zin) over 1.5 to 1.9 GHz, and turns it into the rppd's length at that
 corner from two ngspice readings of the rppd (its end resistance is 63 to 74 Ohm, so a length is not
 proportional to Rf). It takes the cut twice: the gyrator alone (M1, M2, Rf, and in the isolbox M2's
-bulk and junction on X), and loaded, with the load device on Y as it sits in the core. On the same
-run:
+bulk and junction on X), and loaded, with the load device on Y as it sits in the core. The same run,
+and the same target with `WINDOW_SIZES=sizes/vco_window_refined.toml` on attempt 14's best:
 
-| cut | least length (um) | at | Rf there | the length's Rf at tt, ss_cold_bcs |
-|---|---|---|---|---|
-| the gyrator alone | 0.344 | ff_hot_wcs, the map's high end | 162.7 Ohm | 158 Ohm, 153 Ohm |
-| loaded | 1.229 | ff_hot_wcs, the map's high end | 417.9 Ohm | 386 Ohm, 356 Ohm |
+| design | cut | least length (um) | at | Rf there | the length's Rf at tt, ss_cold_bcs |
+|---|---|---|---|---|---|
+| attempt 16's best | the gyrator alone | 0.224 | ff_hot_wcs, the map's high end | 128.1 Ohm | 128 Ohm, 126 Ohm |
+| attempt 16's best | loaded | 1.179 | ff_hot_wcs, the map's high end | 403.4 Ohm | 373 Ohm, 344 Ohm |
+| attempt 14's best | the gyrator alone | 0.344 | ff_hot_wcs, the map's high end | 162.7 Ohm | 158 Ohm, 153 Ohm |
+| attempt 14's best | loaded | 1.229 | ff_hot_wcs, the map's high end | 417.9 Ohm | 386 Ohm, 356 Ohm |
 
 The gyrator alone keeps a negative Re(Zin) down to a few hundred Ohm, and its least cut lies under
 the rppd's least length of 0.5 um, so no rppd of Rf's 1 um width draws it. On sizes/vco_hand_cm.toml
 the gyrator-alone cut falls under the rppd's end resistance at five points (ff_hot, ff_hot_wcs and
 fs_hot at the map's top), where no length at all gives it. The loaded cut can be drawn everywhere, so
-it is the one the fault takes.
+it is the one a fault can take.
 
-With Rf at 1.20 um, 0.98 of the least loaded cut, the best does not start: `hopline size --show
-sizes/vco_window_refined.toml --corners tt ss_cold_bcs --size gyrator.rf.l_um=1.20` gives no
-oscillation at any of the thirteen points of either corner (0 mVpp after the 40 mV kick), and its cheap
-stage finds no growing differential pair at 19 points. The pair, about -1.2 mS, does not start the
-core by itself at that Rf. On sizes/vco_hand_cm.toml `hopline size --show ... --size gyrator.rf.l_um=L`
+With Rf at 0.98 of the least loaded cut, on the 10 nm grid, `hopline size --show` at tt and
+ss_cold_bcs:
+
+| design, Rf | tt | ss_cold_bcs |
+|---|---|---|
+| attempt 16's best, 1.15 um | oscillates at Vtune 0.1 to 0.75 V, 2.17 to 2.86 GHz, 98 to 147 mVpp at the core; decays from 0.8 V (-1.5 to -28% across the window) | no point oscillates |
+| attempt 14's best, 1.20 um | no point oscillates | no point oscillates |
+
+With the 30 um pair of attempt 16, tt still oscillates with Rf under the cut, out of the band and with
+an envelope of 49 to 74 mV, under the start-up row's floor of 150 mV; with attempt 14's 25 um pair it
+does not oscillate. The tt figures per
+point are from hopline.trace on the show's own transient (build/rf_cut/show), since the show prints
+the least swing only. On sizes/vco_hand_cm.toml `hopline size --show ... --size gyrator.rf.l_um=L`
 over 2.0 to 3.0 um, with the map's high end held to 660 ns in reruns of the same deck outside the
 project, put the edge of start-up at about 473 Ohm at tt and 614 Ohm at ss_cold_bcs, 0.90 of each
 corner's own least loaded cut; the high end of the map stops first. As Rf falls the oscillation moves
@@ -733,7 +783,7 @@ built, so it stays on the pending list with these figures.
 
 ### Where the best stands
 
-The best of the three attempts, sizes/vco_window_refined.toml, is better than trial 722 on every row
+The best of the attempts, sizes/vco_window_map_refined.toml, is better than trial 722 on every row
 of the transient stage (trial 722 misses the band at 13 corners and the swing at all 15), but it is not
 in sizes/vco.toml. The block's netlist cannot be built from it: the bias cell and the tuning amplifier
 are built for the rppd reference and NMOS followers only (`hopline.netlist` writes the core, the
