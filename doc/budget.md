@@ -139,3 +139,13 @@ A transient stage costs 15 transient runs of 20 to 45 s each on one core. The ch
 tests on 8 cores (tests/test_window.py and tests/test_negative.py together): the cheap stage of
 sizes/vco_window_map_refined.toml at fifteen corners on two workers takes 7 s, and one run of `hopline
 negative` at tt 11 s.
+
+`.ci/run` on a clean clone with an empty HOME, on the tree with attempt 16's best, one run each:
+
+| what | 8 cores | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| `.ci/run`, whole | 12 min 43 s | 39 min 41 s |
+| its pytest (610 passed, 15 strict xfails) | 122 s | 166 s |
+| its sign-off spec check | 605 s | 2166 s |
+
+The 2-core run stays inside CI's 60 minutes with 20 to spare.
