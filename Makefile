@@ -15,7 +15,8 @@ FIRST_SIZES = sizes/gyrator_first.toml
 CORE_FIRST_SIZES = sizes/vco_first.toml
 
 .PHONY: all netlists cells gds signoff test modes check run clean gyrator-op compare compare-parasitics core-runs \
-  modes-runs size size-isolbox size-pin-varactor size-window-vss size-window size-window-refine size-window-map size-window-map-refine rf-cut-runs size-compare vco-map hand-runs
+  modes-runs size size-isolbox size-pin-varactor size-window-vss size-window size-window-refine size-window-map \
+  size-window-map-refine rf-cut-runs size-compare vco-map hand-runs
 
 all: netlists gds
 
@@ -229,9 +230,10 @@ size-window-map-refine: $(VENV)/installed
 	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --space sizes/vco_window_map.space.toml \
 	  --sizes sizes/vco_window_map_refined.toml --run-dir build/size_window_map --refine --write
 
-# the fault rf_cut against the pair: each corner's and map point's cut from the tool, then the window attempts' best with
-# Rf at 0.98 of the least cut with the load on Y, on the 10 nm grid, through both stages at tt and ss_cold_bcs;
-# hopline negative exits 3 when a cut of the gyrator alone is under the rppd's end resistance, which is a reading
+# the fault rf_cut against the pair: each corner's and map point's cut from the tool, then the window attempts'
+# best with Rf at 0.98 of the least cut with the load on Y, on the 10 nm grid, through both stages at tt and
+# ss_cold_bcs; hopline negative exits 3 when a cut of the gyrator alone is under the rppd's end resistance, which
+# is a reading
 WINDOW_SIZES = sizes/vco_window_map_refined.toml
 rf-cut-runs: $(VENV)/installed
 	@mkdir -p build/rf_cut

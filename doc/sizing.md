@@ -771,8 +771,8 @@ ss_cold_bcs:
 With the 30 um pair of attempt 16, tt still oscillates with Rf under the cut, out of the band and with
 an envelope of 49 to 74 mV, under the start-up row's floor of 150 mV; with attempt 14's 25 um pair it
 does not oscillate. The tt figures per
-point are from hopline.trace on the show's own transient (build/rf_cut/show), since the show prints
-the least swing only. On sizes/vco_hand_cm.toml `hopline size --show ... --size gyrator.rf.l_um=L`
+point were read with hopline.trace from the show's own transient (build/rf_cut/show of `make
+rf-cut-runs`) by a script outside the project, since the show prints the least swing only. On sizes/vco_hand_cm.toml `hopline size --show ... --size gyrator.rf.l_um=L`
 over 2.0 to 3.0 um, with the map's high end held to 660 ns in reruns of the same deck outside the
 project, put the edge of start-up at about 473 Ohm at tt and 614 Ohm at ss_cold_bcs, 0.90 of each
 corner's own least loaded cut; the high end of the map stops first. As Rf falls the oscillation moves
