@@ -14,9 +14,9 @@ FIRST_SIZES = sizes/gyrator_first.toml
 # the core's first sizes, behind the core's runs and the modes' runs
 CORE_FIRST_SIZES = sizes/vco_first.toml
 
-.PHONY: all netlists cells gds signoff test modes check run clean gyrator-op compare compare-parasitics core-runs \
-  modes-runs size size-isolbox size-pin-varactor size-window-vss size-window size-window-refine size-window-map \
-  size-window-map-refine rf-cut-runs size-compare vco-map hand-runs
+.PHONY: all netlists cells gds signoff test modes check run clean model-coefficients gyrator-op compare \
+  compare-parasitics core-runs modes-runs size size-isolbox size-pin-varactor size-window-vss size-window \
+  size-window-refine size-window-map size-window-map-refine rf-cut-runs size-compare vco-map hand-runs
 
 all: netlists gds
 
@@ -24,7 +24,7 @@ all: netlists gds
 # The stamp follows the sources, so that the installed `hopline` command never runs stale code.
 $(VENV)/installed: pyproject.toml $(wildcard hopline/*.py)
 	test -x $(PYTHON) || python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet ".[test]"
+	$(PYTHON) -m pip install --quiet ".[test,dev]"
 	touch $@
 
 # netlists that sign-off reads
@@ -69,6 +69,12 @@ run: netlists gds
 clean:
 	rm -rf build
 
+# Zin's coefficients for Fig. 2 with each device's own capacitances
+model-coefficients: $(VENV)/installed
+	@mkdir -p build
+	$(PYTHON) -m hopline.model_derive > build/model_coefficients.py
+	mv build/model_coefficients.py hopline/model_coefficients.py
+
 # operating point and model behind doc/gyrator.md and doc/model.md
 gyrator-op: $(VENV)/installed
 	$(PYTHON) -m hopline.cli model --corner tt --sizes $(FIRST_SIZES)
@@ -78,7 +84,7 @@ gyrator-op: $(VENV)/installed
 # model against ngspice AC, on the schematic and the extracted gyrator
 compare: $(VENV)/installed netlists gds
 	signoff extract signoff/vco.toml gyrator
-	$(PYTHON) -m hopline.cli compare --workers $(WORKERS) --plots doc/model_vs_ac
+	$(PYTHON) -m hopline.cli compare --workers $(WORKERS) --plots doc/model_vs_ac/core
 	$(PYTHON) -m hopline.cli compare --band-search --workers $(WORKERS)
 
 # the extracted gyrator without its wiring capacitance, its wiring resistance, and both

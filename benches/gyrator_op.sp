@@ -59,6 +59,28 @@ let xm1_cjd = @n.xdut.xm1.nsg13_lv_nmos[cjd]
 echo "xm1.cjd_f = $&xm1_cjd"
 let xm1_cjs = @n.xdut.xm1.nsg13_lv_nmos[cjs]
 echo "xm1.cjs_f = $&xm1_cjs"
+let xm1_cdd = @n.xdut.xm1.nsg13_lv_nmos[cdd]
+echo "xm1.cdd_f = $&xm1_cdd"
+let xm1_cdg = @n.xdut.xm1.nsg13_lv_nmos[cdg]
+echo "xm1.cdg_f = $&xm1_cdg"
+let xm1_cds = @n.xdut.xm1.nsg13_lv_nmos[cds]
+echo "xm1.cds_f = $&xm1_cds"
+let xm1_cgg = @n.xdut.xm1.nsg13_lv_nmos[cgg]
+echo "xm1.cgg_f = $&xm1_cgg"
+let xm1_csd = @n.xdut.xm1.nsg13_lv_nmos[csd]
+echo "xm1.csd_f = $&xm1_csd"
+let xm1_csg = @n.xdut.xm1.nsg13_lv_nmos[csg]
+echo "xm1.csg_f = $&xm1_csg"
+let xm1_css = @n.xdut.xm1.nsg13_lv_nmos[css]
+echo "xm1.css_f = $&xm1_css"
+let xm1_cbd = @n.xdut.xm1.nsg13_lv_nmos[cbd]
+echo "xm1.cbd_f = $&xm1_cbd"
+let xm1_cbg = @n.xdut.xm1.nsg13_lv_nmos[cbg]
+echo "xm1.cbg_f = $&xm1_cbg"
+let xm1_cbs = @n.xdut.xm1.nsg13_lv_nmos[cbs]
+echo "xm1.cbs_f = $&xm1_cbs"
+let xm1_cbb = @n.xdut.xm1.nsg13_lv_nmos[cbb]
+echo "xm1.cbb_f = $&xm1_cbb"
 let xm2_ids = @n.xdut.xm2.nsg13_lv_nmos[ids]
 echo "xm2.ids_a = $&xm2_ids"
 let xm2_vgs = @n.xdut.xm2.nsg13_lv_nmos[vgs]
@@ -93,5 +115,28 @@ let xm2_cjd = @n.xdut.xm2.nsg13_lv_nmos[cjd]
 echo "xm2.cjd_f = $&xm2_cjd"
 let xm2_cjs = @n.xdut.xm2.nsg13_lv_nmos[cjs]
 echo "xm2.cjs_f = $&xm2_cjs"
+let xm2_cdd = @n.xdut.xm2.nsg13_lv_nmos[cdd]
+echo "xm2.cdd_f = $&xm2_cdd"
+let xm2_cdg = @n.xdut.xm2.nsg13_lv_nmos[cdg]
+echo "xm2.cdg_f = $&xm2_cdg"
+let xm2_cds = @n.xdut.xm2.nsg13_lv_nmos[cds]
+echo "xm2.cds_f = $&xm2_cds"
+let xm2_cgg = @n.xdut.xm2.nsg13_lv_nmos[cgg]
+echo "xm2.cgg_f = $&xm2_cgg"
+let xm2_csd = @n.xdut.xm2.nsg13_lv_nmos[csd]
+echo "xm2.csd_f = $&xm2_csd"
+let xm2_csg = @n.xdut.xm2.nsg13_lv_nmos[csg]
+echo "xm2.csg_f = $&xm2_csg"
+let xm2_css = @n.xdut.xm2.nsg13_lv_nmos[css]
+echo "xm2.css_f = $&xm2_css"
+let xm2_cbd = @n.xdut.xm2.nsg13_lv_nmos[cbd]
+echo "xm2.cbd_f = $&xm2_cbd"
+let xm2_cbg = @n.xdut.xm2.nsg13_lv_nmos[cbg]
+echo "xm2.cbg_f = $&xm2_cbg"
+let xm2_cbs = @n.xdut.xm2.nsg13_lv_nmos[cbs]
+echo "xm2.cbs_f = $&xm2_cbs"
+let xm2_cbb = @n.xdut.xm2.nsg13_lv_nmos[cbb]
+echo "xm2.cbb_f = $&xm2_cbb"
+* isolbox figures
 .endc
 .end

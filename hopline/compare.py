@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hopline import corners, kit, model, netlist, op, sizes as sizes_mod, spice
+from hopline import corners, kit, model, modes, netlist, op, sizes as sizes_mod, spice
 
 AC_DECK = Path("benches/gyrator_ac.sp")
 SIZES = Path("sizes/vco.toml")
@@ -136,22 +136,22 @@ def read_sweep(path, f_hz):
     return data[:, 1] + 1j * data[:, 2]
 
 
-def zin_per_device(op_figures, f_hz):
-    """Zin of Fig. 2 with each device's own Cin, Cgd and Cout, by a nodal solve over X, Y and Z."""
-    t = op.device_terms(op_figures)
-    m1, m2 = t["m1"], t["m2"]
-    g = 1 / op_figures["rf_ohm"]
-    out = []
-    for f in np.atleast_1d(f_hz):
-        s = 2j * np.pi * f
-        y = np.array([
-            [s * (m1["cin"] + m1["cgd"] + m2["cin"] + m2["cout"]) + m2["gout"] + m2["gm"],
-             -s * m1["cgd"], -s * m2["cin"] - m2["gm"]],
-            [-s * m1["cgd"] + m1["gm"], s * (m1["cgd"] + m1["cout"]) + m1["gout"] + g, -g],
-            [-s * m2["cin"], -g, g + s * (m2["cgd"] + m2["cin"])],
-        ])
-        out.append(np.linalg.solve(y, np.array([1, 0, 0], dtype=complex))[0])
-    return np.array(out)
+def zin_shared(p, f_hz):
+    """Zin with each capacitance the mean of M1's and M2's, as the paper's equal devices take it."""
+    shared = model.GyratorParams.equal(p.gm1, p.gm2, p.gout1, p.gout2, (p.cin1 + p.cin2) / 2,
+                                       (p.cout1 + p.cout2) / 2, (p.cgd1 + p.cgd2) / 2, p.rf)
+    return model.zin(shared, f_hz)
+
+
+def zin_charges(op_figures, f_hz):
+    """Zin by a nodal solve of the gyrator with PSP's whole charge matrix of each device, transcapacitances
+    included, which Fig. 2 leaves out."""
+    try:
+        devices = {d: {q: op_figures[f"x{d}.{q}"] for q in modes.SMALL_SIGNAL} for d in ("m1", "m2")}
+    except KeyError as err:
+        raise CompareError(f"operating point: no value for {err.args[0]}") from None
+    net = modes.gyrator(devices["m1"], devices["m2"], op_figures["rf_ohm"], op_figures.get("isolbox_f"))
+    return net.impedance("x", f_hz)
 
 
 def sized(sz, rf_l_um, i_m1_ma, i_m2_ma):
@@ -222,7 +222,7 @@ def print_wiring(pairs, out=sys.stdout):
 
 
 def _op_job(corner, sz, source):
-    return (Path(op.DECK).read_text(), op.NAMES, op.files(corner, sz, source))
+    return (op.deck_text(sz, Path(op.DECK).read_text()), op.names(sz), op.files(corner, sz, source))
 
 
 def _ac_job(corner, sz, cell, sweep, job, postsim):
@@ -351,16 +351,20 @@ def print_table(results, out=sys.stdout):
     w = out.write
     w(f"\npoints above {LIMIT:.2f} and the worst point of each case; bands where (6) holds (GHz)\n")
     w(f"  {'study':<5} {'netlist':<10} {'corner':<12} {'Rf_kOhm':>7} {'Rf_run':>7} {'I1_mA':>6} {'I2_mA':>6} "
-      f"{'over':>7} {'worst_GHz':>9} {'error':>6} {'per_dev':>13} {'(6) ngspice':<14} {'(6) model':<14}\n")
+      f"{'over':>7} {'worst_GHz':>9} {'error':>6} {'shared':>13} {'charges':>13} {'(6) ngspice':<14} "
+      f"{'(6) model':<14}\n")
     for r in results:
         c, e = r.case, r.error
         i = worst(e)
-        per_device = relative_error(zin_per_device(r.op, r.f_hz), r.zs)
+        shared = relative_error(zin_shared(op.to_params(r.op), r.f_hz), r.zs)
+        charges = relative_error(zin_charges(r.op, r.f_hz), r.zs)
         w(f"  {c.study:<5} {c.netlist:<10} {c.corner:<12} {c.rf_ohm / 1e3:7g} {r.rf_ohm / 1e3:7.3f} "
           f"{c.i_m1_ma:6.3g} {c.i_m2_ma:6.3g} {len(over_limit(e)):3d}/{e.size:<3d} {r.f_hz[i] / 1e9:9.2f} "
-          f"{e[i]:6.3f} {len(over_limit(per_device)):3d}/{e.size:<3d} {per_device[worst(per_device)]:5.3f} {_bands(r.f_hz, r.zs):<14} {_bands(r.f_hz, r.zm):<14}\n")
-    w("  over: points above the limit of the model; per_dev: the points above it and the worst error with each device's\n"
-      "  own capacitances in the nodal solve\n")
+          f"{e[i]:6.3f} {len(over_limit(shared)):3d}/{e.size:<3d} {shared[worst(shared)]:5.3f} "
+          f"{len(over_limit(charges)):3d}/{e.size:<3d} {charges[worst(charges)]:5.3f} "
+          f"{_bands(r.f_hz, r.zs):<14} {_bands(r.f_hz, r.zm):<14}\n")
+    w("  over: points above the limit of the model; shared: the points above it and the worst error with Cin, Cout\n"
+      "  and Cgd each the mean of M1's and M2's; charges: the same for a nodal solve with PSP's whole charge matrix\n")
 
 
 def band_verdict(f_hz, z, band=BAND_HZ):

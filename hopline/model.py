@@ -2,37 +2,39 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from hopline import model_coefficients
+
 
 @dataclass(frozen=True)
 class GyratorParams:
-    """The gyrator paper's Fig. 2, in S, F and Ohm."""
+    """The gyrator paper's Fig. 2 with each device's own capacitances, in S, F and Ohm.
+
+    M1: Cin1 from X to ground, Cgd1 from X to Y, Cout1 from Y to ground.
+    M2: Cin2 from Z to X, Cgd2 from Z to ground, Cout2 from X to ground.
+    """
     gm1: float
     gm2: float
     gout1: float
     gout2: float
-    cin: float
-    cout: float
-    cgd: float
+    cin1: float
+    cin2: float
+    cout1: float
+    cout2: float
+    cgd1: float
+    cgd2: float
     rf: float
+
+    @classmethod
+    def equal(cls, gm1, gm2, gout1, gout2, cin, cout, cgd, rf):
+        """The paper's case: Cin, Cout and Cgd the same for both devices."""
+        return cls(gm1=gm1, gm2=gm2, gout1=gout1, gout2=gout2, cin1=cin, cin2=cin, cout1=cout, cout2=cout,
+                   cgd1=cgd, cgd2=cgd, rf=rf)
 
 
 def coefficients(p):
-    """Table I, as (a0, a1, a2), (b0, b1, b2, b3)."""
-    rf, cin, cout, cgd = p.rf, p.cin, p.cout, p.cgd
-    a2 = rf * (cgd + cin) * (cgd + cout)
-    a1 = rf * p.gout1 * (cgd + cin) + 2 * cgd + cin + cout
-    a0 = p.gout1
-    b3 = rf * (2 * cgd**2 * (cin + cout) + cin**2 * (cgd + cout) + cout**2 * (cgd + cin)
-               + 4 * cgd * cin * cout)
-    b2 = (rf * (cgd * (p.gm1 * (cgd + cin) + p.gm2 * (cgd + cout))
-                + p.gout1 * (cgd * cin + (cgd + cin) * (cgd + cin + cout))
-                + p.gout2 * (cgd + cin) * (cgd + cout))
-          + 3 * (cgd * cin + cin * cout + cgd * cout) + cgd**2 + cin**2 + cout**2)
-    b1 = (rf * p.gout1 * (p.gout2 * (cgd + cin) + p.gm2 * cgd)
-          + p.gm1 * (cgd + cin) + p.gm2 * (cgd + cout)
-          + p.gout1 * (cgd + 2 * cin + cout) + p.gout2 * (2 * cgd + cin + cout))
-    b0 = p.gout1 * p.gout2 + p.gm1 * p.gm2 + p.gout1 * p.gm2
-    return (a0, a1, a2), (b0, b1, b2, b3)
+    """(a0, a1, a2), (b0, b1, b2, b3); with equal devices they are Table I's."""
+    return model_coefficients.coefficients(p.gm1, p.gm2, p.gout1, p.gout2, p.cin1, p.cin2, p.cout1, p.cout2,
+                                           p.cgd1, p.cgd2, p.rf)
 
 
 def zin(p, f_hz):

@@ -22,12 +22,13 @@ def report(corner_name, op_figures, params, out=sys.stdout):
           f"{g('vdss_v'):<7.4f} {g('gm_s') * 1e3:<7.3f} {g('gds_s') * 1e6:<7.1f} {g('gmb_s') * 1e6:<7.1f} "
           f"{t[dev.lower()]['cin'] * 1e15:<7.2f} {t[dev.lower()]['cgd'] * 1e15:<7.2f} {t[dev.lower()]['cout'] * 1e15:.2f}\n")
     p = params
-    w("model parameters (the gyrator paper, Fig. 2; Cin, Cout, Cgd the mean of M1 and M2):\n")
+    w("model parameters (the gyrator paper, Fig. 2, each device with its own capacitances):\n")
     w(f"  gm1 {p.gm1 * 1e3:.4f} mS, gm2 {p.gm2 * 1e3:.4f} mS, gout1 {p.gout1 * 1e6:.2f} uS, "
-      f"gout2 {p.gout2 * 1e6:.2f} uS\n")
-    w(f"  Cin {p.cin * 1e15:.2f} fF, Cout {p.cout * 1e15:.2f} fF, Cgd {p.cgd * 1e15:.2f} fF, Rf {p.rf:.1f} Ohm\n")
+      f"gout2 {p.gout2 * 1e6:.2f} uS, Rf {p.rf:.1f} Ohm\n")
+    w(f"  Cin1 {p.cin1 * 1e15:.2f} fF, Cout1 {p.cout1 * 1e15:.2f} fF, Cgd1 {p.cgd1 * 1e15:.2f} fF; "
+      f"Cin2 {p.cin2 * 1e15:.2f} fF, Cout2 {p.cout2 * 1e15:.2f} fF, Cgd2 {p.cgd2 * 1e15:.2f} fF\n")
     (a0, a1, a2), (b0, b1, b2, b3) = model.coefficients(p)
-    w(f"  Table I: a0 {a0:.5e}, a1 {a1:.5e}, a2 {a2:.5e}; b0 {b0:.5e}, b1 {b1:.5e}, b2 {b2:.5e}, b3 {b3:.5e}\n")
+    w(f"  coefficients: a0 {a0:.5e}, a1 {a1:.5e}, a2 {a2:.5e}; b0 {b0:.5e}, b1 {b1:.5e}, b2 {b2:.5e}, b3 {b3:.5e}\n")
     w(f"  Zin(0) = a0/b0 = {a0 / b0:.4f} Ohm\n")
     f = np.logspace(np.log10(F_LO_HZ), np.log10(F_HI_HZ), POINTS)
     re, im = model.re_im(p, f)

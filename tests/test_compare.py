@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hopline import compare, corners, netlist, op, sizes as sizes_mod, spice
+from hopline import compare, corners, model, netlist, op, sizes as sizes_mod, spice
 from hopline.compare import CompareError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,6 +12,7 @@ SIZES = ROOT / "sizes" / "vco.toml"
 # the sizes the extracted gyrator below was drawn from, and the hand solve's 2.4% was measured on
 FIRST_SIZES = ROOT / "sizes" / "gyrator_first.toml"
 LIMITS = ROOT / "signoff" / "vco.limits.toml"
+CASE_OP = ROOT / "tests" / "cases" / "op_tt.out"
 CASE = compare.Case("rf", "schematic", "tt", 4000, 0.35, 0.35)
 
 
@@ -204,11 +205,46 @@ def test_the_ac_bench_at_1_ghz_against_a_hand_solve_of_the_operating_point(tmp_p
     zs = compare.read_sweep(tmp_path / "ac" / "zin_0", f_hz)[1]
 
     hand = zin_by_hand(figures, 1e9)
-    assert compare.zin_per_device(figures, [1e9])[0] == pytest.approx(hand, rel=1e-9)
+    assert model.zin(op.to_params(figures), [1e9])[0] == pytest.approx(hand, rel=1e-9)
 
     # 5% holds the measured 2.4%, most of it the rppd's capacitance to VSS that the hand solve leaves out,
     # and catches a factor of 2 (49%) or a flipped Im (200%)
     assert abs(zs - hand) / abs(hand) < 0.05
+
+
+def test_shared_capacitances_are_the_means_and_change_zin_only_for_unequal_devices():
+    equal = model.GyratorParams.equal(5e-3, 7e-3, 2e-4, 4e-4, 70e-15, 25e-15, 45e-15, 8000.0)
+    f_hz = np.array([1e9, 2e9])
+    assert compare.zin_shared(equal, f_hz) == pytest.approx(model.zin(equal, f_hz), rel=1e-12)
+    unequal = model.GyratorParams(5e-3, 7e-3, 2e-4, 4e-4, 110e-15, 30e-15, 20e-15, 30e-15, 40e-15, 50e-15, 8000.0)
+    means = model.GyratorParams.equal(5e-3, 7e-3, 2e-4, 4e-4, 70e-15, 25e-15, 45e-15, 8000.0)
+    assert compare.zin_shared(unequal, f_hz) == pytest.approx(model.zin(means, f_hz), rel=1e-12)
+    assert not np.allclose(compare.zin_shared(unequal, f_hz), model.zin(unequal, f_hz), rtol=1e-2)
+
+
+@pytest.mark.parametrize("sizes_name", ["vco.toml", "vco_window_map_refined.toml"])
+def test_the_charge_matrix_solve_against_the_ac_bench(tmp_path, monkeypatch, sizes_name):
+    """The nodal solve with PSP's whole charge matrix, a second simulation beside the model, at the core's sizes."""
+    monkeypatch.chdir(ROOT)
+    sizes = ROOT / "sizes" / sizes_name
+    figures = op.run("tt", tmp_path / "op", sizes, LIMITS)
+    sz = sizes_mod.load(sizes)
+    sweep = (1e9, 2e9, 3)
+    deck, names, files = compare._ac_job(corners.get("tt", LIMITS), sz, netlist.gyrator(sz, "sizes"), sweep, 0, 0)
+    spice.run(deck, tmp_path / "ac", names, files)
+    f_hz = compare.grid(sweep)
+    zs = compare.read_sweep(tmp_path / "ac" / "zin_0", f_hz)
+    zc = compare.zin_charges(figures, f_hz)
+    # at 1 and 2 GHz 1.1 and 2.7% at vco.toml, 0.9 and 2.0% in the isolbox when this test was written; a factor
+    # of 2 or a flipped Re is far past 5%
+    assert np.all(np.abs(zc - zs) / np.abs(zs) < 0.05)
+    assert np.all(np.sign(zc.real) == np.sign(zs.real))
+
+
+def test_a_charge_matrix_with_an_entry_missing_fails():
+    figures = op.parse(CASE_OP.read_text())
+    with pytest.raises(CompareError, match="no value for xm1.cdd_f"):
+        compare.zin_charges(figures, [1e9])
 
 
 def test_wiring_capacitance_is_summed_by_net_pair_in_either_order():

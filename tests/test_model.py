@@ -1,28 +1,35 @@
-"""Tests of the small-signal model: Table I against a nodal solve of Fig. 2, Re and Im, test (6), bands."""
+"""Tests of the small-signal model: the coefficients against a nodal solve of Fig. 2 and Table I, Re and Im,
+test (6), bands."""
+from fractions import Fraction
+
 import numpy as np
 import pytest
+import sympy as sp
 
-from hopline import model
+from hopline import model, model_coefficients, model_derive
 from hopline.model import GyratorParams
 
-# Unequal gm1, gm2 and gout1, gout2 everywhere, so that an index swap shows.
-P = GyratorParams(gm1=5.0e-3, gm2=7.0e-3, gout1=0.2e-3, gout2=0.4e-3,
-                  cin=70e-15, cout=25e-15, cgd=45e-15, rf=8000.0)
-SWAPPED = GyratorParams(gm1=P.gm2, gm2=P.gm1, gout1=P.gout2, gout2=P.gout1,
-                        cin=P.cin, cout=P.cout, cgd=P.cgd, rf=P.rf)
+# Unequal gm1, gm2, gout1, gout2 and unequal capacitances of the two devices, so that an index swap shows.
+P = GyratorParams(gm1=5.0e-3, gm2=7.0e-3, gout1=0.2e-3, gout2=0.4e-3, cin1=120e-15, cin2=30e-15,
+                  cout1=25e-15, cout2=40e-15, cgd1=45e-15, cgd2=60e-15, rf=8000.0)
+SWAPPED = GyratorParams(gm1=P.gm2, gm2=P.gm1, gout1=P.gout2, gout2=P.gout1, cin1=P.cin1, cin2=P.cin2,
+                        cout1=P.cout1, cout2=P.cout2, cgd1=P.cgd1, cgd2=P.cgd2, rf=P.rf)
+CAPS_SWAPPED = GyratorParams(gm1=P.gm1, gm2=P.gm2, gout1=P.gout1, gout2=P.gout2, cin1=P.cin2, cin2=P.cin1,
+                             cout1=P.cout2, cout2=P.cout1, cgd1=P.cgd2, cgd2=P.cgd1, rf=P.rf)
 F_HZ = np.array([1e6, 0.3e9, 1.0e9, 1.7e9, 3.1e9, 7.0e9])
+NAMES = ("a0", "a1", "a2", "b0", "b1", "b2", "b3")
 
 
 def nodal_matrix(p, s):
     """Admittance matrix of Fig. 2 (nodes X, Y, Z), as the architecture's section 4 draws it."""
     g = 1 / p.rf
     return np.array([
-        # X: Cin (M1) to ground, Cgd to Y, Cin (M2) to Z, Cout and gout2 to ground, gm2 (vZ - vX) in
-        [s * p.cin + s * p.cgd + s * p.cin + s * p.cout + p.gout2 + p.gm2, -s * p.cgd, -s * p.cin - p.gm2],
-        # Y: Cgd to X, Cout and gout1 to ground, gm1 vX drawn out, Rf to Z
-        [-s * p.cgd + p.gm1, s * p.cgd + s * p.cout + p.gout1 + g, -g],
-        # Z: Rf to Y, Cgd to ground, Cin to X
-        [-s * p.cin, -g, g + s * p.cgd + s * p.cin],
+        # X: Cin1 (M1) to ground, Cgd1 to Y, Cin2 (M2) to Z, Cout2 and gout2 to ground, gm2 (vZ - vX) in
+        [s * p.cin1 + s * p.cgd1 + s * p.cin2 + s * p.cout2 + p.gout2 + p.gm2, -s * p.cgd1, -s * p.cin2 - p.gm2],
+        # Y: Cgd1 to X, Cout1 and gout1 to ground, gm1 vX drawn out, Rf to Z
+        [-s * p.cgd1 + p.gm1, s * p.cgd1 + s * p.cout1 + p.gout1 + g, -g],
+        # Z: Rf to Y, Cgd2 to ground, Cin2 to X
+        [-s * p.cin2, -g, g + s * p.cgd2 + s * p.cin2],
     ], dtype=complex)
 
 
@@ -34,13 +41,58 @@ def zin_nodal(p, f_hz):
     return np.array(out)
 
 
-def test_zin_by_1_equals_the_nodal_solve():
-    assert np.allclose(model.zin(P, F_HZ), zin_nodal(P, F_HZ), rtol=1e-9, atol=0)
+def table_i(gm1, gm2, gout1, gout2, cin, cout, cgd, rf):
+    """The gyrator paper's Table I, for two devices of equal Cin, Cout and Cgd."""
+    a2 = rf * (cgd + cin) * (cgd + cout)
+    a1 = rf * gout1 * (cgd + cin) + 2 * cgd + cin + cout
+    a0 = gout1
+    b3 = rf * (2 * cgd**2 * (cin + cout) + cin**2 * (cgd + cout) + cout**2 * (cgd + cin) + 4 * cgd * cin * cout)
+    b2 = (rf * (cgd * (gm1 * (cgd + cin) + gm2 * (cgd + cout))
+                + gout1 * (cgd * cin + (cgd + cin) * (cgd + cin + cout))
+                + gout2 * (cgd + cin) * (cgd + cout))
+          + 3 * (cgd * cin + cin * cout + cgd * cout) + cgd**2 + cin**2 + cout**2)
+    b1 = (rf * gout1 * (gout2 * (cgd + cin) + gm2 * cgd)
+          + gm1 * (cgd + cin) + gm2 * (cgd + cout)
+          + gout1 * (cgd + 2 * cin + cout) + gout2 * (2 * cgd + cin + cout))
+    b0 = gout1 * gout2 + gm1 * gm2 + gout1 * gm2
+    return (a0, a1, a2), (b0, b1, b2, b3)
+
+
+def random_params(rng):
+    """Each figure drawn log-uniformly over a decade and a half around the core's, the two devices apart."""
+    def draw(centre):
+        return centre * 10 ** rng.uniform(-0.75, 0.75)
+    return GyratorParams(gm1=draw(6e-3), gm2=draw(6e-3), gout1=draw(3e-4), gout2=draw(6e-4), cin1=draw(100e-15),
+                         cin2=draw(100e-15), cout1=draw(30e-15), cout2=draw(30e-15), cgd1=draw(40e-15),
+                         cgd2=draw(40e-15), rf=draw(5e3))
+
+
+RANDOM = [random_params(np.random.default_rng(seed)) for seed in range(40)]
+
+
+@pytest.mark.parametrize("p", [P, SWAPPED, CAPS_SWAPPED])
+def test_zin_by_1_equals_the_nodal_solve(p):
+    assert np.allclose(model.zin(p, F_HZ), zin_nodal(p, F_HZ), rtol=1e-9, atol=0)
+
+
+def test_zin_equals_the_nodal_solve_at_random_unequal_devices():
+    for p in RANDOM:
+        assert np.allclose(model.zin(p, F_HZ), zin_nodal(p, F_HZ), rtol=1e-9, atol=0), p
 
 
 def test_swapped_devices_give_another_zin():
-    assert np.allclose(model.zin(SWAPPED, F_HZ), zin_nodal(SWAPPED, F_HZ), rtol=1e-9, atol=0)
     assert not np.allclose(model.zin(SWAPPED, F_HZ), model.zin(P, F_HZ), rtol=1e-3)
+
+
+def test_swapping_the_two_devices_capacitances_gives_another_zin():
+    moved = np.abs(model.zin(CAPS_SWAPPED, F_HZ[1:]) / model.zin(P, F_HZ[1:]) - 1)
+    assert np.all(moved > 0.01)
+    for p in RANDOM[:10]:
+        swapped = GyratorParams(gm1=p.gm1, gm2=p.gm2, gout1=p.gout1, gout2=p.gout2, cin1=p.cin2, cin2=p.cin1,
+                                cout1=p.cout2, cout2=p.cout1, cgd1=p.cgd2, cgd2=p.cgd1, rf=p.rf)
+        z, z_swapped = model.zin(p, [1.7e9]), model.zin(swapped, [1.7e9])
+        assert np.allclose(z_swapped, zin_nodal(swapped, [1.7e9]), rtol=1e-9, atol=0)
+        assert abs(z_swapped[0] / z[0] - 1) > 1e-3
 
 
 def _poly_from_nodal(p, which, degree):
@@ -55,11 +107,53 @@ def _poly_from_nodal(p, which, degree):
     return c / scale ** np.arange(degree + 1)
 
 
-@pytest.mark.parametrize("p", [P, SWAPPED])
+@pytest.mark.parametrize("p", [P, SWAPPED, CAPS_SWAPPED] + RANDOM[:5])
 def test_each_coefficient_equals_the_nodal_derivation(p):
     a, b = model.coefficients(p)
     assert np.allclose(a, _poly_from_nodal(p, "num", 2), rtol=1e-9, atol=0)
     assert np.allclose(b, _poly_from_nodal(p, "den", 3), rtol=1e-9, atol=0)
+
+
+EQUAL = dict(gm1=Fraction(5, 1000), gm2=Fraction(7, 1000), gout1=Fraction(2, 10000), gout2=Fraction(4, 10000),
+             cin=Fraction(70, 10**15), cout=Fraction(25, 10**15), cgd=Fraction(45, 10**15), rf=Fraction(8000))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_equal_devices_give_table_i_exactly(swap):
+    e = dict(EQUAL)
+    if swap:
+        e["gm1"], e["gm2"], e["gout1"], e["gout2"] = e["gm2"], e["gm1"], e["gout2"], e["gout1"]
+    # rational arithmetic, so that the two agree to the last digit or not at all
+    p = GyratorParams.equal(**e)
+    assert model.coefficients(p) == table_i(**e)
+
+
+def test_table_i_is_not_symmetric_in_gm1_and_gm2():
+    e = dict(EQUAL)
+    swapped = dict(e, gm1=e["gm2"], gm2=e["gm1"])
+    assert model.coefficients(GyratorParams.equal(**e)) != table_i(**swapped)
+
+
+def test_equal_devices_give_table_i_for_every_value():
+    v = {name: sp.Symbol(name, positive=True) for name in ("gm1", "gm2", "gout1", "gout2", "cin", "cout", "cgd", "rf")}
+    a, b = model.coefficients(GyratorParams.equal(**v))
+    want_a, want_b = table_i(**v)
+    for got, want in zip(a + b, want_a + want_b):
+        assert sp.expand(got - want) == 0
+
+
+def test_the_committed_coefficients_are_the_derivation():
+    v = model_derive.symbols()
+    derived = model_derive.derive()
+    a, b = model_coefficients.coefficients(*(v[name] for name in model_derive.PARAMETERS))
+    for name, got in zip(NAMES, a + b):
+        assert sp.expand(got - derived[name]) == 0, name
+
+
+def test_the_committed_file_is_what_its_generator_writes():
+    path = model_derive.__file__.replace("model_derive.py", "model_coefficients.py")
+    with open(path) as committed:
+        assert committed.read() == model_derive.module_text()
 
 
 def test_re_and_im_by_4_and_5_equal_zin_by_1():
@@ -78,6 +172,22 @@ def test_zin_at_dc_against_a_hand_calculation():
     assert a0 == pytest.approx(0.2e-3, rel=1e-12)
     assert b0 == pytest.approx(3.648e-5, rel=1e-12)
     assert model.zin(P, [0.0])[0].real == pytest.approx(5.48246, rel=1e-5)
+
+
+@pytest.mark.parametrize("p, c_eff_f", [
+    # Rf open, X sees Cin1 + Cout2 + Cgd1 in series with Cout1 + Cin2 in series with Cgd2:
+    # 120 + 40 + 45 * 25 / 70 + 30 * 60 / 90 = 160 + 16.0714 + 20 = 196.0714 fF
+    (P, 196.0714e-15),
+    # the same with the two devices' capacitances swapped: 30 + 25 + 60 * 40 / 100 + 120 * 45 / 165
+    # = 55 + 24 + 32.7273 = 111.7273 fF
+    (CAPS_SWAPPED, 111.7273e-15),
+])
+def test_zin_far_above_the_band_against_a_hand_calculation(p, c_eff_f):
+    (_, _, a2), (_, _, _, b3) = model.coefficients(p)
+    assert b3 / a2 == pytest.approx(c_eff_f, rel=1e-6)
+    f_hz = 1e13
+    z = model.zin(p, [f_hz])[0]
+    assert z.imag == pytest.approx(-1 / (2 * np.pi * f_hz * c_eff_f), rel=1e-3)
 
 
 def test_series_l_and_r():

@@ -19,7 +19,7 @@ def _report():
 def test_the_band_is_printed_with_its_least_resistance():
     found, text = _report()
     assert len(found) == 1
-    assert "0.415 to 1.149 GHz; the least Re(Zin)" in text
+    assert "0.444 to 1.151 GHz; the least Re(Zin)" in text
     assert "reaches an end" not in text
 
 

@@ -23,18 +23,29 @@ def device(gm=0.0, gds=1e-6, gmb=0.0, cgs=0.0, cgd=0.0, cgb=0.0, cdb=0.0, csb=0.
     return out
 
 
-PAPER = model.GyratorParams(gm1=6.7e-3, gm2=6.7e-3, gout1=2.8e-4, gout2=9.2e-4, cin=68e-15, cout=23e-15,
-                            cgd=50e-15, rf=7.76e3)
+PAPER = model.GyratorParams.equal(gm1=6.7e-3, gm2=6.7e-3, gout1=2.8e-4, gout2=9.2e-4, cin=68e-15, cout=23e-15,
+                                  cgd=50e-15, rf=7.76e3)
+# the core's devices at tt are far apart in size, M1's Cin several times M2's
+UNEQUAL = model.GyratorParams(gm1=5.9e-3, gm2=7.4e-3, gout1=2.1e-4, gout2=8.8e-4, cin1=227e-15, cin2=34e-15,
+                              cout1=41e-15, cout2=19e-15, cgd1=62e-15, cgd2=23e-15, rf=3.9e3)
 
 
 def test_shared_capacitances_give_table_1():
     """Fig. 2 of the gyrator paper, built as a nodal network from two devices, against Table I's Zin."""
     p = PAPER
-    m1 = device(gm=p.gm1, gds=p.gout1, cgs=p.cin, cgd=p.cgd, cdb=p.cout)
-    m2 = device(gm=p.gm2, gds=p.gout2, cgs=p.cin, cgd=p.cgd, csb=p.cout)
+    m1 = device(gm=p.gm1, gds=p.gout1, cgs=p.cin1, cgd=p.cgd1, cdb=p.cout1)
+    m2 = device(gm=p.gm2, gds=p.gout2, cgs=p.cin2, cgd=p.cgd2, csb=p.cout2)
     f_hz = np.array([0.1e9, 1e9, 1.9e9, 5e9])
     nodal = modes.gyrator(m1, m2, p.rf).impedance("x", f_hz)
     assert nodal == pytest.approx(model.zin(p, f_hz), rel=1e-9)
+
+
+def test_unequal_devices_give_the_model_with_each_devices_capacitances():
+    p = UNEQUAL
+    m1 = device(gm=p.gm1, gds=p.gout1, cgs=p.cin1, cgd=p.cgd1, cdb=p.cout1)
+    m2 = device(gm=p.gm2, gds=p.gout2, cgs=p.cin2, cgd=p.cgd2, csb=p.cout2)
+    f_hz = np.array([0.1e9, 1e9, 1.7e9, 5e9])
+    assert modes.gyrator(m1, m2, p.rf).impedance("x", f_hz) == pytest.approx(model.zin(p, f_hz), rel=1e-9)
 
 
 @pytest.mark.parametrize("cin1, cin2", [(200e-15, 30e-15), (30e-15, 200e-15)])

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hopline import model, op, spice
+from hopline import model, op, sizes as sizes_mod, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "op_tt.out"
@@ -22,8 +22,39 @@ def test_a_recorded_operating_point_maps_onto_the_model():
     assert t["m1"]["cin"] == pytest.approx(f["xm1.cgs_f"] + f["xm1.cgsol_f"] + f["xm1.cgb_f"], rel=1e-12, abs=0)
     assert t["m2"]["cgd"] == pytest.approx(f["xm2.cgd_f"] + f["xm2.cgdol_f"] + f["xm2.cgb_f"], rel=1e-12, abs=0)
     assert t["m2"]["cout"] == pytest.approx(f["xm2.csb_f"] + f["xm2.cjs_f"], rel=1e-12, abs=0)
-    assert p.cin == pytest.approx((t["m1"]["cin"] + t["m2"]["cin"]) / 2, rel=1e-12, abs=0)
+    assert (p.cin1, p.cout1, p.cgd1) == (t["m1"]["cin"], t["m1"]["cout"], t["m1"]["cgd"])
+    assert (p.cin2, p.cout2, p.cgd2) == (t["m2"]["cin"], t["m2"]["cout"], t["m2"]["cgd"])
     assert p.rf == figures["rf_ohm"]
+
+
+def test_m2_in_an_isolbox_has_its_bulk_on_x():
+    figures = op.parse(CASE.read_text())
+    bulk_at_vss = op.device_terms(figures)["m2"]
+    figures["isolbox_f"] = 60e-15
+    t = op.device_terms(figures)["m2"]
+    f = figures
+    assert t["gout"] == f["xm2.gds_s"] and bulk_at_vss["gout"] == pytest.approx(f["xm2.gds_s"] + f["xm2.gmb_s"])
+    assert t["cin"] == pytest.approx(f["xm2.cgs_f"] + f["xm2.cgsol_f"] + f["xm2.cgb_f"], rel=1e-12, abs=0)
+    assert t["cgd"] == pytest.approx(f["xm2.cgd_f"] + f["xm2.cgdol_f"], rel=1e-12, abs=0)
+    assert t["cout"] == pytest.approx(f["xm2.cdb_f"] + f["xm2.cjd_f"] + 60e-15, rel=1e-12, abs=0)
+    assert op.device_terms(figures)["m1"] == op.device_terms(op.parse(CASE.read_text()))["m1"]
+
+
+def test_the_isolbox_figures_go_in_only_where_the_sizes_hold_an_isolbox():
+    text = (ROOT / op.DECK).read_text()
+    plain = sizes_mod.load(ROOT / "sizes" / "vco.toml")
+    boxed = sizes_mod.load(ROOT / "sizes" / "vco_window_map_refined.toml")
+    assert "isolbox_f" not in op.deck_text(plain, text) and "isolbox_f" not in op.names(plain)
+    assert "@d.xdut.xiso.xdpwdnw.dinner[cd]" in op.deck_text(boxed, text) and "isolbox_f" in op.names(boxed)
+    with pytest.raises(op.OpError, match="isolbox figures"):
+        op.deck_text(boxed, text.replace("* isolbox figures", ""))
+
+
+def test_an_op_run_in_an_isolbox_reads_its_junction(tmp_path):
+    figures = op.run("tt", tmp_path / "op", ROOT / "sizes" / "vco_window_map_refined.toml",
+                     ROOT / "signoff" / "vco.limits.toml")
+    # 126 um2 of p-well, which read 68.7 fF when this test was written
+    assert 20e-15 < figures["isolbox_f"] < 200e-15
 
 
 def test_the_run_simulates_the_cell_of_the_sizes_file_given(tmp_path):
@@ -59,7 +90,8 @@ def test_a_capacitance_at_zero_fails_clearly():
 
 def test_an_op_run_that_prints_nothing_fails(tmp_path):
     deck = tmp_path / "silent.sp"
-    deck.write_text((ROOT / op.DECK).read_text().split(".control")[0] + ".control\nop\n.endc\n.end\n")
+    head = (ROOT / op.DECK).read_text().split(".control")[0]
+    deck.write_text(head + ".control\nop\n* isolbox figures\n.endc\n.end\n")
     with pytest.raises(spice.SpiceError, match="no value for"):
         op.run("tt", tmp_path / "run", ROOT / "sizes" / "vco.toml", ROOT / "signoff" / "vco.limits.toml", deck=deck)
 
@@ -90,13 +122,19 @@ echo "zi2_ohm = $&zi2"
 
 VCO_MODEL_MISS = pytest.mark.xfail(
     strict=True,
-    reason="one shared Cin, the mean of M1's 227 fF and M2's 34 fF, gives Re > 0 at 1 GHz where the AC gives -5 Ohm",
+    reason="Fig. 2 has no transcapacitance: M1's cdg of 93 fF against its cgd of 0.2 fF leaves Re > 0 at 1 GHz "
+           "where the AC gives -5.8 Ohm",
+)
+ISOLBOX_MODEL_MISS = pytest.mark.xfail(
+    strict=True,
+    reason="Fig. 2 has no transcapacitance: M1's cdg of 64 fF leaves Re > 0 at 1 GHz where the AC gives -3.3 Ohm",
 )
 
 
 @pytest.mark.parametrize(
     "sizes_name",
-    ["gyrator_first.toml", pytest.param("vco.toml", marks=VCO_MODEL_MISS)],
+    ["gyrator_first.toml", pytest.param("vco.toml", marks=VCO_MODEL_MISS),
+     pytest.param("vco_window_map_refined.toml", marks=ISOLBOX_MODEL_MISS)],
 )
 def test_model_against_ngspice_ac_at_two_points(tmp_path, sizes_name):
     """The model from the OP against ngspice's own AC of the gyrator at tt, 1 and 2 GHz."""
