@@ -27,6 +27,14 @@ def report(corner_name, op_figures, params, out=sys.stdout):
       f"gout2 {p.gout2 * 1e6:.2f} uS, Rf {p.rf:.1f} Ohm\n")
     w(f"  Cin1 {p.cin1 * 1e15:.2f} fF, Cout1 {p.cout1 * 1e15:.2f} fF, Cgd1 {p.cgd1 * 1e15:.2f} fF; "
       f"Cin2 {p.cin2 * 1e15:.2f} fF, Cout2 {p.cout2 * 1e15:.2f} fF, Cgd2 {p.cgd2 * 1e15:.2f} fF\n")
+    # M1's drain against its gate, M2's source against its gate: the pairs whose charge Fig. 2 takes as one capacitor
+    pairs = (("M1", "xm1", "cdg", "cgd"), ("M2", "xm2", "csg", "cgs"))
+    try:
+        text = "; ".join(f"{dev} {a} {op_figures[f'{key}.{a}_f'] * 1e15:.2f} fF against "
+                         f"{b} {op_figures[f'{key}.{b}_f'] * 1e15:.2f} fF" for dev, key, a, b in pairs)
+    except KeyError:
+        text = "not in the operating point"
+    w(f"  left out of Fig. 2, PSP's transcapacitances: {text}\n")
     (a0, a1, a2), (b0, b1, b2, b3) = model.coefficients(p)
     w(f"  coefficients: a0 {a0:.5e}, a1 {a1:.5e}, a2 {a2:.5e}; b0 {b0:.5e}, b1 {b1:.5e}, b2 {b2:.5e}, b3 {b3:.5e}\n")
     w(f"  Zin(0) = a0/b0 = {a0 / b0:.4f} Ohm\n")

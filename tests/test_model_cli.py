@@ -35,3 +35,13 @@ def test_no_band_says_so_with_the_numbers(monkeypatch):
     found, text = _report()
     assert found == []
     assert "none: the least Re(Zin) is" in text
+
+
+def test_the_transcapacitances_are_printed_where_the_operating_point_has_them():
+    _, text = _report()
+    assert "transcapacitances: not in the operating point" in text
+    figures = op.parse(CASE.read_text())
+    figures.update({"xm1.cdg_f": 92.6e-15, "xm1.cgd_f": 0.2e-15, "xm2.csg_f": 12.1e-15, "xm2.cgs_f": 19.1e-15})
+    out = io.StringIO()
+    model_cli.report("tt", figures, op.to_params(figures), out)
+    assert "M1 cdg 92.60 fF against cgd 0.20 fF; M2 csg 12.10 fF against cgs 19.10 fF" in out.getvalue()
