@@ -7,8 +7,8 @@ in `signoff/vco.limits.toml` and `signoff/chargepump.limits.toml`, locked copies
 
 Built so far: the grounded gyrator cell (the gyrator paper, Fig. 1), from its sizes (`sizes/vco.toml`)
 to its netlist (`cells/gyrator.spice`), its layout (`layout/gyrator.py`) and sign-off of its DRC, LVS
-and extraction; the gyrator's small-signal model (the paper's Table I and test (6)) fed from the
-ngspice operating point at any corner of the specification; the model's comparison with an
+and extraction; the gyrator's small-signal model (the paper's Fig. 2 with each device's own
+capacitances, and test (6)) fed from the ngspice operating point at any corner of the specification; the model's comparison with an
 ngspice AC sweep of the schematic and the extracted cell; and the netlists of the differential core
 (`cells/vco_core.spice`: two gyrators, PMOS loads, tuning sources, a series tank with a damped
 midpoint) and its AC-coupled buffers (`cells/vco_buf.spice`), with a transient bench of the two;
@@ -50,7 +50,7 @@ What is not built yet is listed in `signoff/pending`.
     make check    # the tests: pytest, every netlist and layout from source, the whole sign-off, the pending list
 
 Both make a venv in `.venv` when there is none and install the package into it with
-`pip install ".[test]"`, then use it. They are run from the project's root and need nothing else
+`pip install ".[test,dev]"`, then use it. They are run from the project's root and need nothing else
 typed. `make run` ends with sign-off's last line. It leaves the netlists in build/cells/, the
 layouts in build/gds/ and sign-off's folders in build/; it never rewrites the committed cells/.
 
@@ -60,7 +60,8 @@ resize, the one explicit resize step), `make gds` (build/gds/), `make test` (pyt
 sizes/gyrator_first.toml, the runs behind "The gyrator's first sizes" and "The gyrator's
 small-signal model"), `make compare` and `make compare-parasitics` (the runs behind "The gyrator's
 model against an ngspice AC sweep", which extract the gyrator and rewrite the plots in
-doc/model_vs_ac/), and `make core-runs` (the core and buffers over VCTRL at five corners, the
+doc/model_vs_ac/core/), `make model-coefficients` (rewrites hopline/model_coefficients.py from its
+derivation in sympy), and `make core-runs` (the core and buffers over VCTRL at five corners, the
 floating midpoint and the NMOS followers, the runs behind "The differential core and its buffers",
 into build/core/), `make modes` (`hopline modes` at tt and ss_cold, part of `make check`) and `make
 modes-runs` (the runs behind "The oscillation modes of the core", into build/modes/), both on the

@@ -29,6 +29,16 @@ model against an ngspice AC sweep", one run each, the 2-core figures under `task
 | its run B, `hopline compare --band-search` (1140 cases of 491 points) | 57.9 s | 211.5 s |
 | each of the three extracted variants of `make compare-parasitics` | 2.5 to 2.7 s | not run |
 
+The same study at the core's sizes and the rerun at the first sizes, with each device's own
+capacitances, on the tree of commit c4047ea, one run each on 8 cores with `WORKERS=8`; 2 cores were
+not run:
+
+| what | 8 cores |
+|---|---|
+| `make compare` at sizes/vco.toml, all of it (netlists, layout, extraction and both runs) | 47 s |
+| `hopline compare` at sizes/gyrator_first.toml, schematic and extracted | 5 s |
+| `hopline compare --band-search` at sizes/gyrator_first.toml | 39 s |
+
 ## The core's runs
 
 `make core-runs` on the tree of the commit that adds "The differential core and its buffers", one
