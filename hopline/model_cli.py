@@ -15,6 +15,8 @@ def report(corner_name, op_figures, params, out=sys.stdout):
     w(f"operating point at {corner_name}:\n")
     w(f"  VX {op_figures['vx_v']:.4f} V, VY {op_figures['vy_v']:.4f} V, headroom VDDC - VY "
       f"{op_figures['headroom_v']:.4f} V, Rf {op_figures['rf_ohm']:.1f} Ohm\n")
+    if "isolbox_f" in op_figures:
+        w(f"  M2 in an isolbox, its bulk on X; the isolbox's junction on X {op_figures['isolbox_f'] * 1e15:.2f} fF\n")
     w("  dev  ids_mA  vgs_V   vds_V   vth_V   vdss_V  gm_mS   gds_uS  gmb_uS  Cin_fF  Cgd_fF  Cout_fF\n")
     for dev, key in (("M1", "xm1"), ("M2", "xm2")):
         g = lambda q: op_figures[f"{key}.{q}"]

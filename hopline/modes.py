@@ -7,7 +7,7 @@ import numpy as np
 import scipy.linalg
 import scipy.optimize
 
-from hopline import core, corners, sizes as sizes_mod, spice
+from hopline import core, corners, netlist, sizes as sizes_mod, spice
 
 DECK = Path("benches/modes_op.sp")
 SIZES = Path("sizes/vco.toml")
@@ -340,9 +340,7 @@ def decay_ns(net, node="x"):
     return scipy.optimize.brentq(above, 0.0, t_hi_ns, xtol=1e-12)
 
 
-# the isolbox's p-well to n-well diodes, whose capacitances add up to the junction on X
-ISOLBOX_DIODES = tuple(f"@d.xcore.xgp.xiso.xdpwdnw.{d}[cd]" for d in
-                       ("dinner", "dinneredge", "dinrevl", "dinrevlside", "dinrevh", "dincaparea"))
+ISOLBOX_DIODES = netlist.isolbox_diodes("xcore.xgp.xiso")
 
 
 # the varactor's gate capacitance with drain, source and bulk at AC ground, overlaps included

@@ -7,6 +7,13 @@ from hopline import sizes as sizes_mod
 SIZES = Path("sizes/vco.toml")
 
 
+def isolbox_diodes(path):
+    """ngspice vectors of the capacitances of the kit isolbox's p-well to n-well diodes, whose sum is its
+    junction on X, for the isolbox instance at path."""
+    return tuple(f"@d.{path}.xdpwdnw.{d}[cd]" for d in
+                 ("dinner", "dinneredge", "dinrevl", "dinrevlside", "dinrevh", "dincaparea"))
+
+
 def _um(value):
     return f"{value:g}u"
 

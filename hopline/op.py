@@ -13,9 +13,7 @@ NAMES = NODE_FIGURES + tuple(f"{d}.{q}" for d in DEVICES for q in DEVICE_FIGURES
 # the rest of PSP's intrinsic charge matrix, for a nodal solve beside the model
 CHARGE_FIGURES = ("cdd_f", "cdg_f", "cds_f", "cgg_f", "csd_f", "csg_f", "css_f", "cbd_f", "cbg_f", "cbs_f", "cbb_f")
 CHARGE_NAMES = tuple(f"{d}.{q}" for d in DEVICES for q in CHARGE_FIGURES)
-# the isolbox's p-well to n-well diodes, whose capacitances add up to its junction on X
-ISOLBOX_DIODES = tuple(f"@d.xdut.xiso.xdpwdnw.{d}[cd]" for d in
-                       ("dinner", "dinneredge", "dinrevl", "dinrevlside", "dinrevh", "dincaparea"))
+ISOLBOX_DIODES = netlist.isolbox_diodes("xdut.xiso")
 
 
 class OpError(ValueError):

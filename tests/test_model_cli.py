@@ -45,3 +45,13 @@ def test_the_transcapacitances_are_printed_where_the_operating_point_has_them():
     out = io.StringIO()
     model_cli.report("tt", figures, op.to_params(figures), out)
     assert "M1 cdg 92.60 fF against cgd 0.20 fF; M2 csg 12.10 fF against cgs 19.10 fF" in out.getvalue()
+
+
+def test_an_isolbox_is_named_with_its_junction():
+    figures = op.parse(CASE.read_text())
+    _, text = _report()
+    assert "isolbox" not in text
+    figures["isolbox_f"] = 68.7e-15
+    out = io.StringIO()
+    model_cli.report("tt", figures, op.to_params(figures), out)
+    assert "M2 in an isolbox, its bulk on X; the isolbox's junction on X 68.70 fF" in out.getvalue()

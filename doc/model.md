@@ -30,11 +30,11 @@ symbolically for every value.
 
 tests/test_model.py also solves the circuit by its nodal matrix, written out apart from the script,
 at several frequencies and fits each coefficient from its determinant and cofactor. The model agrees
-with both to 1e-9 at 40 random parameter sets with unequal devices, with gm and gout swapped
-between the devices, and with their capacitances swapped, which moves the test's own set's Zin by more
-than 1% at each frequency from 0.3 to 7 GHz. Far above the band, where Rf is open beside the capacitors, the test checks
-b3/a2 against the capacitance seen at X by hand, Cin1 + Cout2 + Cgd1 in series with Cout1 + Cin2 in
-series with Cgd2, for both orders of the capacitances.
+with both to 1e-9 at 40 random parameter sets with unequal devices, with gm and gout swapped between
+the devices, and with their capacitances swapped. That swap moves the test's own set's Zin by more
+than 1% at each frequency from 0.3 to 7 GHz. Far above the band, where Rf is open beside the
+capacitors, b3/a2 is the capacitance seen at X: Cin1 + Cout2, Cgd1 in series with Cout1, and Cin2 in
+series with Cgd2. The test writes that sum out in numbers for both orders of the capacitances.
 
 ## From the operating point to the model
 
