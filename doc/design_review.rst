@@ -140,8 +140,10 @@ where it costs margin or time only.
        rejects a trial with a growing common-mode root; the own row cm_ratio, at most 0.1.
      - Run. In the gyrator paper's model with the case's values, 100 fF on X gives a growing
        pair at 3.35 GHz (+0.58e9 1/s) and 0.8 pF one at 2.02 GHz. The gyrator of the first sizes at tt
-       (model from tests/cases/op_tt.out) is stable with 100 fF (-1.05e9 1/s) and grows with
-       0.8 pF (+0.12e9 1/s at 1.10 GHz). ``hopline deck benches/gyrator_kick.sp --param
+       (model from tests/cases/op_tt.out, each device with its own capacitances, the roots read by
+       a script outside the project) is stable with 100 fF (-1.13e9 1/s) and grows with 0.8 pF
+       (+0.07e9 1/s at 1.12 GHz); with the two devices' mean capacitances it gave -1.05e9 1/s and
+       +0.12e9 1/s at 1.10 GHz. ``hopline deck benches/gyrator_kick.sp --param
        cload=...`` at tt agrees: a 4 fC kick decays with 100 fF (late/early 9.4e-11) and grows
        with 0.8 pF (10.7, to 76 mVpp). 100 fF also decays at tt_cold, ff_cold, ff_hot and
        ss_cold_bcs. Those kick runs used the first sizes. The core's netlist now exists: with its
