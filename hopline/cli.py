@@ -1,9 +1,9 @@
 import sys
 
-from hopline import bench, compare, core, deck_cli, model_cli, modes, negative, netlist, size, vco_map
+from hopline import bench, compare, core_cli, deck_cli, model_cli, modes, negative, netlist, size, vco_map
 
 COMMANDS = {"netlist": netlist.main, "model": model_cli.main, "deck": deck_cli.main, "compare": compare.main,
-            "core": core.main, "modes": modes.main, "size": size.main, "map": vco_map.main,
+            "core": core_cli.main, "modes": modes.main, "size": size.main, "map": vco_map.main,
             "bench": bench.main, "negative": negative.main}
 
 

@@ -167,17 +167,21 @@ CELLS = {"gyrator": gyrator, "vco_core": core, "vco_buf": buffer}
 LOOP_DEVICES = {"a": (NMOS,), "b": (NMOS,), "r": ("rppd",)}
 BIAS_DEVICES = {"mirror": (PMOS,), "start_pull": (PMOS,), "start_sense": (NMOS,), "start_kick": (NMOS,),
                 "switch_p": (PMOS,), "switch_n": (NMOS,), "inverter_p": (PMOS,), "inverter_n": (NMOS,),
-                "load_copy": (PMOS,), "load_diode": (NMOS,), "load_sink": (NMOS,), "tail_source": (PMOS,),
+                "load_copy": (PMOS,), "load_diode": (NMOS,), "load_sink": (NMOS,),
                 "tune_copy": (PMOS,), "tune_diode": (NMOS,)}
+# NMOS followers' tails take a current into their diode at ITAIL, PMOS followers' give one out of it
+TAIL_DEVICES = {NMOS: {"tail_source": (PMOS,)}, PMOS: {"tail_sink": (NMOS,)}}
+# the pair's share: M1's replica at the loads' current density sets the pair replica's gate, NPR
+PAIR_DEVICES = {"pair_copy": (PMOS,), "m1_replica": (NMOS,)}
 
 
-def _loop(tag, loop, b, reference_r):
+def _loop(tag, loop, b, source_node, reference_r=None):
     """A beta multiplier: gm of its diode A follows 1/R, R in the source of B; its start-up and enable."""
-    ng, pd, ns, su = f"NG{tag}", f"PD{tag}", f"NS{tag}", f"SU{tag}"
+    ng, pd, su = f"NG{tag}", f"PD{tag}", f"SU{tag}"
     return [
         _mos(f"MA{tag}", ng, ng, "VSS", "VSS", loop["a"]),
-        _mos(f"MB{tag}", pd, ng, ns, "VSS", loop["b"]),
-        reference_r,
+        _mos(f"MB{tag}", pd, ng, source_node, "VSS", loop["b"]),
+        *([reference_r] if reference_r else []),
         _mos(f"MPA{tag}", ng, pd, "VDD", "VDD", b["mirror"]),
         _mos(f"MPB{tag}", pd, pd, "VDD", "VDD", b["mirror"]),
         "",
@@ -193,45 +197,68 @@ def _loop(tag, loop, b, reference_r):
     ]
 
 
+def bias_ports(sz):
+    return "EN RBIAS IBP ITAIL NBT" + (" NPR" if "pair" in sz["core"] else "") + " VDD VSS"
+
+
+# With the rppd reference each of M1 and M2 has its loop. The pin takes one resistor, and two loops whose B
+# meet on it share its voltage and fight for it (one starves at some corners), so one loop of M1's length
+# feeds every copy.
+LOOPS = {"rppd": (("tune", "T", "* tuning loop, M2's replica"), ("load", "L", "* load loop, M1's replica")),
+         "pin": (("ref", "R", "* reference loop, M1's length, against the outside resistor on RBIAS"),)}
+
+
 def bias(sz, source):
-    b = _section(sz, source, "bias", {**BIAS_DEVICES, **{f"{loop}_{dev}": kinds for loop in ("tune", "load")
-                                                          for dev, kinds in LOOP_DEVICES.items()}})
-    if sz["buffer"]["follower"]["model"] != NMOS:
-        raise sizes_mod.SizesError(f"{source}: buffer.follower.model: the bias cell feeds the tails of NMOS "
-                                   f"followers only")
-    if sz["core"]["tuning"]["reference"] != "rppd":
-        raise sizes_mod.SizesError(f"{source}: core.tuning.reference: the bias cell is built for the rppd "
-                                   f"reference only; the pin needs both loops' resistors off chip")
-    loops = {name: {dev: b[f"{name}_{dev}"] for dev in LOOP_DEVICES} for name in ("tune", "load")}
-    lines = _head(source, "bias: two constant-gm loops, one a replica of M2 for the tuning current, one of M1 "
-                          "for the loads") + [
-        ".subckt bias EN RBIAS IBP ITAIL NBT VDD VSS",
-        "* RBIAS is the pin of the outside reference; with the rppd reference it is left open",
+    reference = sz["core"]["tuning"]["reference"]
+    pin = reference == "pin"
+    follower = sz["buffer"]["follower"]["model"]
+    loop_devices = {dev: kinds for dev, kinds in LOOP_DEVICES.items() if not (pin and dev == "r")}
+    devices = {**BIAS_DEVICES, **TAIL_DEVICES[follower],
+               **{f"{loop}_{dev}": kinds for loop, _, _ in LOOPS[reference] for dev, kinds in loop_devices.items()},
+               **(PAIR_DEVICES if "pair" in sz["core"] else {})}
+    b = _section(sz, source, "bias", devices)
+    tune_gate, load_gate = ("PDR", "PDR") if pin else ("PDT", "PDL")
+    title = ("bias: one constant-gm loop against the outside resistor on RBIAS" if pin else
+             "bias: two constant-gm loops, one a replica of M2 for the tuning current, one of M1 for the loads")
+    lines = _head(source, title) + [f".subckt bias {bias_ports(sz)}"]
+    if not pin:
+        lines.append("* RBIAS is the pin of the outside reference; with the rppd reference it is left open")
+    lines += [
         "",
         "* enable",
         _mos("MIP", "ENB", "EN", "VDD", "VDD", b["inverter_p"]),
         _mos("MIN", "ENB", "EN", "VSS", "VSS", b["inverter_n"]),
-        "",
-        "* tuning loop, M2's replica",
     ]
-    lines += _loop("T", loops["tune"], b, _rppd("RT", "NST", "VSS", "VSS", loops["tune"]["r"]))
-    lines += ["", "* load loop, M1's replica"]
-    lines += _loop("L", loops["load"], b, _rppd("RL", "NSL", "VSS", "VSS", loops["load"]["r"]))
+    for name, tag, comment in LOOPS[reference]:
+        loop = {dev: b[f"{name}_{dev}"] for dev in loop_devices}
+        lines += ["", comment]
+        if pin:
+            lines += _loop(tag, loop, b, "RBIAS")
+        else:
+            lines += _loop(tag, loop, b, f"NS{tag}", _rppd(f"R{tag}", f"NS{tag}", "VSS", "VSS", loop["r"]))
     lines += [
         "",
         "* tuning reference for the amplifier, NBT",
-        _mos("MTC", "NBT", "PDT", "VDD", "VDD", b["tune_copy"]),
+        _mos("MTC", "NBT", tune_gate, "VDD", "VDD", b["tune_copy"]),
         _mos("MTD", "NBT", "NBT", "VSS", "VSS", b["tune_diode"]),
         "",
         "* the loads' current, drawn out of the core's diode at IBP",
-        _mos("MLC", "NBL", "PDL", "VDD", "VDD", b["load_copy"]),
+        _mos("MLC", "NBL", load_gate, "VDD", "VDD", b["load_copy"]),
         _mos("MLD", "NBL", "NBL", "VSS", "VSS", b["load_diode"]),
         _mos("MLS", "IBP", "NBL", "VSS", "VSS", b["load_sink"]),
         "",
-        "* the buffers' tails, fed into their diode at ITAIL",
-        _mos("MTS", "ITAIL", "PDL", "VDD", "VDD", b["tail_source"]),
-        ".ends bias",
     ]
+    if follower == NMOS:
+        lines += ["* the buffers' tails, fed into their diode at ITAIL",
+                  _mos("MTS", "ITAIL", load_gate, "VDD", "VDD", b["tail_source"])]
+    else:
+        lines += ["* the buffers' tails, drawn out of their diode at ITAIL",
+                  _mos("MTS", "ITAIL", "NBL", "VSS", "VSS", b["tail_sink"])]
+    if "pair" in sz["core"]:
+        lines += ["", "* M1's replica at the loads' current density: its gate, NPR, is the pair's VGS",
+                  _mos("MPC", "NPR", load_gate, "VDD", "VDD", b["pair_copy"]),
+                  _mos("MMR", "NPR", "NPR", "VSS", "VSS", b["m1_replica"])]
+    lines.append(".ends bias")
     return "\n".join(lines) + "\n"
 
 
@@ -240,6 +267,7 @@ TUNE_AMP_DEVICES = {"pair_n": (NMOS,), "pair_p": (PMOS,), "tail_n": (NMOS,), "ta
                     "sum_copy": (PMOS,), "replica": (NMOS,), "divider": ("rppd",), "switch_p": (PMOS,),
                     "switch_n": (NMOS,),
                     "inverter_p": (PMOS,), "inverter_n": (NMOS,)}
+TUNE_AMP_PAIR_DEVICES = {"pair_replica": (NMOS,)}
 
 # The ladder's taps sit halfway between the points of the map's 0.05 V grid, 0.325 to 0.875 V, on a string
 # of DIVIDER_UNITS equal rppd from VDD; tap k is 13 + 2k units up.
@@ -254,8 +282,14 @@ def tap_v(k, vdd_v=1.2):
     return vdd_v * (TAP_FIRST_UNIT + TAP_STEP_UNITS * k) / DIVIDER_UNITS
 
 
+def tune_amp_ports(sz):
+    return "VTUNE VCTRL EN NBT" + (" NPR" if "pair" in sz["core"] else "") + " VDD VSS"
+
+
 def tune_amp(sz, source):
-    t = _section(sz, source, "tune_amp", TUNE_AMP_DEVICES, optional={"ladder": ()})
+    pair = "pair" in sz["core"]
+    t = _section(sz, source, "tune_amp", {**TUNE_AMP_DEVICES, **(TUNE_AMP_PAIR_DEVICES if pair else {})},
+                 optional={"ladder": ()})
     counts = t.get("ladder", {}).get("counts")
     if counts is None:
         raise sizes_mod.SizesError(f"{source}: tune_amp.ladder.counts: missing")
@@ -266,7 +300,7 @@ def tune_amp(sz, source):
         raise sizes_mod.SizesError(f"{source}: core.varactor: the tuning amplifier has no VVAR driver yet")
     lines = _head(source, "tuning amplifier: a ladder of pairs from VTUNE against the 0.05 V grid's taps, "
                           "summed into the replica of the tuning source") + [
-        ".subckt tune_amp VTUNE VCTRL EN NBT VDD VSS",
+        f".subckt tune_amp {tune_amp_ports(sz)}",
         "* enable",
         _mos("MIP", "ENB", "EN", "VDD", "VDD", t["inverter_p"]),
         _mos("MIN", "ENB", "EN", "VSS", "VSS", t["inverter_n"]),
@@ -289,6 +323,8 @@ def tune_amp(sz, source):
         _mos("MREP", "VCTRL", "VCTRL", "VSS", "VSS", t["replica"]),
         _mos("MOFF", "VCTRL", "ENB", "VSS", "VSS", t["switch_n"]),
         "",
+        *(["* the cross-coupled pair's share, a copy of its current at NPR taken out of the replica's",
+            _mos("MPR", "VCTRL", "NPR", "VSS", "VSS", t["pair_replica"]), ""] if pair else []),
         "* the NMOS pairs' share, mirrored into the replica",
         _mos("MSD", "SUM", "SUM", "VDD", "VDD", t["sum_diode"]),
         _mos("MSC", "VCTRL", "SUM", "VDD", "VDD", t["sum_copy"]),
@@ -316,8 +352,8 @@ def vco(sz, source):
         ".subckt vco VDDC VDD VSS EN VTUNE RBIAS OUTP OUTN",
         "XCORE XP XN VCTRL VSS IBP VDDC VSS vco_core",
         f"XBUF XP XN OUTP OUTN {'VSS' if follower_pmos else 'VDD'} ITAIL VDD VSS vco_buf",
-        "XBIAS EN RBIAS IBP ITAIL NBT VDD VSS bias",
-        "XTUNE VTUNE VCTRL EN NBT VDD VSS tune_amp",
+        f"XBIAS {bias_ports(sz)} bias",
+        f"XTUNE {tune_amp_ports(sz)} tune_amp",
         ".ends vco",
     ]
     return "\n".join(lines) + "\n"

@@ -14,6 +14,10 @@ LOBE_BINS = 4
 EVEN_HARMONIC_BAND = 0.05
 NO_DIFFERENTIAL_RATIO = 1000.0
 
+# A common-mode tone under half its first half's amplitude in the second half falls tenfold within 33 ns, the
+# ringing of a Vtune step and not an oscillation.
+HELD_SHARE = 0.5
+
 
 class TraceError(ValueError):
     pass
@@ -79,6 +83,49 @@ def amplitude(power, scale, at):
     return math.sqrt(scale * power[lo:hi].sum())
 
 
+def hann(n):
+    return np.sin(np.pi * (np.arange(n) + 0.5) / n) ** 2
+
+
+def fit(t, v, frequencies_hz):
+    """Amplitude of each frequency's sine in a least-squares fit beside a level and a slope, the rows weighted to
+    a Hann window against leakage from the tones the fit leaves out."""
+    elapsed = t - t.mean()
+    columns = [np.ones_like(elapsed), elapsed / np.ptp(elapsed)]
+    for f in frequencies_hz:
+        columns += [np.cos(2 * np.pi * f * elapsed), np.sin(2 * np.pi * f * elapsed)]
+    root = np.sqrt(hann(len(t)))
+    weighted = np.column_stack(columns) * root[:, None]
+
+    # Normal equations summed by einsum: a BLAS product of this size starts every thread of the machine, which
+    # on a loaded machine took eight times as long.
+    gram = np.einsum("ij,ik->jk", weighted, weighted)
+    coefficients = np.linalg.solve(gram, np.einsum("ij,i->j", weighted, v * root))
+    return np.hypot(coefficients[2::2], coefficients[3::2])
+
+
+def without_even_harmonics(t, v, f0_hz):
+    """v less each even harmonic of f0, taken by its projection on the Hann-windowed trace."""
+    weight = hann(len(t))
+    elapsed = t - t[0]
+    out = v.copy()
+
+    # up to a quarter of the sampling rate, so that each harmonic stays clear of its image
+    for f in f0_hz * np.arange(2, 0.25 / ((t[1] - t[0]) * f0_hz), 2):
+        turn = np.exp(2j * np.pi * f * elapsed)
+        out -= 2 * np.real(np.sum(weight * v * turn.conj()) / weight.sum() * turn)
+    return out
+
+
+def half_amplitudes(t, v, f_hz, f0_hz):
+    """Amplitudes of the tone at f_hz over the first and the second half of the window."""
+    # 2 f0 is strong in the common mode and may lie within a half's resolution of the tone
+    below = 2 * math.floor(f_hz / (2 * f0_hz))
+    harmonics = [k * f0_hz for k in (below, below + 2) if k > 0]
+    half = len(t) // 2
+    return [fit(t[part], v[part], [f_hz, *harmonics])[0] for part in (slice(0, half), slice(half, None))]
+
+
 def figures(columns):
     t = columns["time"]
     step_s = t[1] - t[0]
@@ -99,13 +146,13 @@ def figures(columns):
 
     freq, power_diff, scale = spectrum(diff, step_s)
     _, power_out, _ = spectrum(out, step_s)
-    _, power_cm, _ = spectrum(common * 2, step_s)
     bin_hz = freq[1]
 
     up = crossings(t, diff - diff.mean())
     oscillates = np.ptp(diff) >= LEAST_SWING_V and len(up) >= LEAST_CROSSINGS
     found["oscillates"] = 1.0 if oscillates else 0.0
     if not oscillates:
+        _, power_cm, _ = spectrum(common * 2, step_s)
         cm_peak = int(np.argmax(np.where(freq > LOBE_BINS * bin_hz, power_cm, 0)))
         found["cm_peak_ghz"] = freq[cm_peak] / 1e9
         found["cm_ratio"] = NO_DIFFERENTIAL_RATIO
@@ -125,16 +172,24 @@ def figures(columns):
     core_amplitude = amplitude(power_diff, scale, fundamental)
     found["buffer_gain"] = amplitude(power_out, scale, fundamental) / core_amplitude
 
-    # common mode: the largest tone off DC and off every even harmonic of f0, judged by its peak
-    cm_peak, cm_power = 0, 0.0
+    # Common mode without its even harmonics, so that a tone beside 2 f0 is read without the harmonic's lobe.
+    # Its largest tone off DC and off every even harmonic that holds its amplitude across the window counts.
+    cm = without_even_harmonics(t, common * 2, f0)
+    _, power_cm, _ = spectrum(cm, step_s)
+    peaks = []
     for i in range(LOBE_BINS + 1, len(power_cm) - 1):
         if not (power_cm[i] > power_cm[i - 1] and power_cm[i] >= power_cm[i + 1]):
             continue
         k = 2 * round(freq[i] / (2 * f0))
         if k > 0 and abs(freq[i] - k * f0) <= max(EVEN_HARMONIC_BAND * k * f0, bin_hz):
             continue
-        if power_cm[i] > cm_power:
-            cm_peak, cm_power = i, power_cm[i]
+        peaks.append(i)
+    cm_peak = 0
+    for i in sorted(peaks, key=lambda i: power_cm[i], reverse=True):
+        first, second = half_amplitudes(t, cm, freq[i], f0)
+        if second >= HELD_SHARE * first:
+            cm_peak = i
+            break
     found["cm_peak_ghz"] = freq[cm_peak] / 1e9
-    found["cm_ratio"] = amplitude(power_cm, scale, cm_peak) / core_amplitude if cm_power > 0 else 0.0
+    found["cm_ratio"] = amplitude(power_cm, scale, cm_peak) / core_amplitude if cm_peak else 0.0
     return found

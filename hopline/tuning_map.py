@@ -46,8 +46,8 @@ def vvar_v(sz, vtune_v):
 
 
 def map_at(sz, swept, vtune_v):
-    """(VCTRL, VVAR) at each Vtune: VCTRL where the tuning source carries the map's current at this corner,
-    VVAR from its levels."""
+    """(VCTRL, VVAR) at each Vtune: VCTRL where M2's own gm meets the map's target at this corner, VVAR from its
+    levels."""
     vctrl = vctrl_for(swept, gm_targets_s(sz, reference_ohm(sz, swept), vtune_v))
     return vctrl, [float(v) for v in np.atleast_1d(vvar_v(sz, vtune_v))]
 
@@ -192,32 +192,53 @@ def read_columns(path, names):
     return {n: data[:, header.index(n)] for n in names}
 
 
-def tune_current_a(swept, gm_s):
-    """The tuning current that the map sets for each gm target: the current at which M2 alone has that gm.
-
-    The hardware mirrors this current into the tuning source through its replica, so a cross-coupled pair's
-    current flows through M2 on top of it, as it does here.
-    """
-    rising_ids, rising_gm = rising(swept["m2.ids_a"], swept["m2.gm_s"])
-    out = []
-    for target in np.atleast_1d(gm_s):
-        if not rising_gm[0] <= target <= rising_gm[-1]:
-            raise ValueError(f"M2's gm target {target * 1e3:.3f} mS is outside {rising_gm[0] * 1e3:.3f} to "
-                             f"{rising_gm[-1] * 1e3:.3f} mS over VCTRL {VCTRL_START_V:g} to {VCTRL_STOP_V:g} V")
-        out.append(float(np.interp(target, rising_gm, rising_ids)))
-    return out
+def _column(swept, name):
+    if name not in swept:
+        raise TrialError(f"the sweep has no column {name}")
+    return np.asarray(swept[name], float)
 
 
 def vctrl_for(swept, gm_s):
-    """The VCTRL at which the tuning source carries the map's current for each gm target."""
-    rising_v, rising_ids = rising(swept["vctrl_v"], swept["tune.ids_a"])
+    """The VCTRL at which M2's own gm meets each target, with whatever current the cross-coupled pair sends
+    through M2 on top of the tuning source's.
+
+    Up to its peak M2's gm may dip where the tuning source starts and the pair gives way; a target that it
+    meets more than once there has no single VCTRL and fails.
+    """
+    vctrl, gm = _column(swept, "vctrl_v"), _column(swept, "m2.gm_s")
+    peak = int(np.argmax(gm))
+    vctrl, gm = vctrl[:peak + 1], gm[:peak + 1]
     out = []
-    for target_a in tune_current_a(swept, gm_s):
-        if not rising_ids[0] <= target_a <= rising_ids[-1]:
-            raise ValueError(f"the tuning current {target_a * 1e3:.4f} mA is outside {rising_ids[0] * 1e3:.4f} to "
-                             f"{rising_ids[-1] * 1e3:.4f} mA over VCTRL {VCTRL_START_V:g} to {VCTRL_STOP_V:g} V")
-        out.append(float(np.interp(target_a, rising_ids, rising_v)))
+    for target in np.atleast_1d(gm_s):
+        if not gm[0] <= target <= gm[-1]:
+            raise ValueError(f"M2's gm target {target * 1e3:.4f} mS is outside {gm[0] * 1e3:.4f} to "
+                             f"{gm[-1] * 1e3:.4f} mS over VCTRL {vctrl[0]:g} to {vctrl[-1]:g} V")
+        below = gm - target
+        up = np.nonzero((below[:-1] <= 0) & (below[1:] > 0))[0]
+        down = np.nonzero((below[:-1] > 0) & (below[1:] <= 0))[0]
+        if len(up) + len(down) > 1:
+            raise TrialError(f"M2's gm falls and rises again through {target * 1e3:.4f} mS, near VCTRL "
+                             f"{', '.join(f'{vctrl[i]:.3f}' for i in sorted(np.concatenate([up, down])))} V")
+        if not len(up):
+            out.append(float(vctrl[-1]))
+            continue
+        i = up[0]
+        out.append(float(vctrl[i] + (vctrl[i + 1] - vctrl[i]) * -below[i] / (gm[i + 1] - gm[i])))
     return out
+
+
+def tune_current_a(swept, vctrl_v):
+    """The tuning source's current at each VCTRL, which the hardware's replica must carry: M2's current less
+    the pair's."""
+    vctrl, ids = _column(swept, "vctrl_v"), _column(swept, "tune.ids_a")
+    return [float(np.interp(v, vctrl, ids)) for v in np.atleast_1d(vctrl_v)]
+
+
+def pair_share(swept, vctrl_v):
+    """The pair's share of M2's current at each VCTRL."""
+    vctrl = _column(swept, "vctrl_v")
+    m2, tune = _column(swept, "m2.ids_a"), _column(swept, "tune.ids_a")
+    return [1.0 - float(np.interp(v, vctrl, tune)) / float(np.interp(v, vctrl, m2)) for v in np.atleast_1d(vctrl_v)]
 
 
 def op_at(swept, vctrl_v, vvar_v=None):

@@ -12,7 +12,8 @@ from hopline.stages import GRID_STEP_V
 MAP_DECK = Path("benches/vco_map.sp")
 SIZES = Path("sizes/vco.toml")
 MAP_FILE = "map.txt"
-COLUMNS = ("vctrl_v", "i_load_ma", "i_tail_ma", "i_replica_ma", "i_vtune_na")
+COLUMNS = ("vctrl_v", "i_load_ma", "i_tail_ma", "i_replica_ma", "i_vtune_na", "i_load_sink_ma", "i_pair_copy_ma")
+PAIR_COPY = "@n.xvco.xtune.xmpr.nsg13_lv_nmos[ids]"
 
 # The loop judges the map on its 0.05 V grid, so the real map may stand off the ideal by less than one step
 # of Vtune; the load current by less than one step of the loop's sweep of it.
@@ -106,6 +107,26 @@ def _predicted_ghz(corner, sz, source, folder, i_load_ma, vctrl_v, follower_pmos
     return np.array(out)
 
 
+def map_bench(sz, bench_text):
+    """The map's bench for these sizes: the tails' device, the loads' loop and the pair's copy follow them."""
+    markers = ("* pair copy\n", "* pair copy current\n", "@n.xvco.xbuf.xmtp.nsg13_lv_nmos", "@n.xvco.xbias.xmal.")
+    for marker in markers:
+        if marker not in bench_text:
+            raise MapError(f"the map's deck has no {marker.strip()!r}")
+    bench_text = bench_text.replace("@n.xvco.xbuf.xmtp.nsg13_lv_nmos",
+                                    f"@n.xvco.xbuf.xmtp.n{sz['buffer']['tail']['model']}")
+    # the pin's one loop feeds the loads
+    if sz["core"]["tuning"]["reference"] == "pin":
+        bench_text = bench_text.replace("@n.xvco.xbias.xmal.", "@n.xvco.xbias.xmar.")
+    if "pair" in sz["core"]:
+        bench_text = bench_text.replace("* pair copy\n", f"+ {PAIR_COPY}\n")
+        bench_text = bench_text.replace("* pair copy current\n", f"let i_pair_copy_ma = abs({PAIR_COPY}) * 1e3\n")
+    else:
+        bench_text = bench_text.replace("* pair copy\n", "")
+        bench_text = bench_text.replace("* pair copy current\n", "let i_pair_copy_ma = vctrl_v * 0\n")
+    return bench_text
+
+
 def deck(corner, sz, source, rbias_ohm, bench_text):
     try:
         return bench.deck(corner, sz, source, bench_text,
@@ -119,7 +140,8 @@ def compare_corner(job):
     corner, sz, source, folder = job
     folder = Path(folder)
     grid = vtune_grid()
-    spice.run(deck(corner, sz, source, sz["core"]["tuning"]["rbias_ohm"], MAP_DECK.read_text()), folder / "real",
+    spice.run(deck(corner, sz, source, sz["core"]["tuning"]["rbias_ohm"], map_bench(sz, MAP_DECK.read_text())),
+              folder / "real",
               ("map_points",))
     real = read_map(folder / "real" / MAP_FILE)
 
@@ -133,12 +155,15 @@ def compare_corner(job):
     error_v = equivalent_vtune(real["vctrl_v"], ideal_vctrl, map_vtune) - np.clip(grid, tuning_map.MAP_LOW_V,
                                                                                   tuning_map.MAP_HIGH_V)
     vtune_error_v, vtune_error_at_v = worst(error_v, grid)
-    load_error_ma, load_error_at_v = worst(real["i_load_ma"] - i_load_ma, grid)
+    # The bias sets the loads' current through the core's mirror; the load device's own current falls once it
+    # leaves saturation at the top of the map, as it does in the ideal benches.
+    i_load_set_ma = real["i_load_sink_ma"] * sz["core"]["load"]["w_um"] / sz["core"]["mirror"]["w_um"]
+    load_error_ma, load_error_at_v = worst(i_load_set_ma - i_load_ma, grid)
 
     # frequency each map predicts
     follower_pmos = sz["buffer"]["follower"]["model"] == netlist.PMOS
     f_ideal = _predicted_ghz(corner, sz, source, folder / "ideal", i_load_ma, ideal_full, follower_pmos)
-    f_real = _predicted_ghz(corner, sz, source, folder / "real_op", float(np.mean(real["i_load_ma"])),
+    f_real = _predicted_ghz(corner, sz, source, folder / "real_op", float(np.mean(i_load_set_ma)),
                             real["vctrl_v"], follower_pmos)
     both = np.isfinite(f_real) & np.isfinite(f_ideal)
     df_mhz, df_at_v = worst((f_real - f_ideal)[both] * 1e3, grid[both]) if both.any() else (math.nan, math.nan)

@@ -139,9 +139,9 @@ def test_en_low_holds_each_loop_off(bias_cell, tag):
     assert find(instances, NMOS, nmos_gate, "ENB", "VSS", "VSS")
 
 
-def test_bias_fails_with_the_pin_reference(sz):
+def test_the_pin_reference_wants_its_one_loop(sz):
     sz["core"]["tuning"]["reference"] = "pin"
-    with pytest.raises(sizes.SizesError, match=r"core\.tuning\.reference"):
+    with pytest.raises(sizes.SizesError, match=r"bias\.(load|tune)_a: not a device of this cell"):
         netlist.bias(sz, SOURCE)
 
 
@@ -255,20 +255,24 @@ def test_vco_joins_the_cells_by_their_ports(loaded):
     assert (net["vco_buf", "OUTP"], net["vco_buf", "OUTN"]) == ("OUTP", "OUTN")
 
 
-# With PMOS followers the buffer's tail diode at ITAIL is a PMOS from VDD, and the bias still sources into
-# it from a PMOS, so nothing sinks the tails' reference current.
+# With PMOS followers the buffer's tail diode at ITAIL is a PMOS from VDD, so the bias must sink its current.
 def test_pmos_followers_get_a_tail_current_they_can_mirror(sz):
     for dev in ("follower", "tail", "mirror"):
         sz["buffer"][dev]["model"] = PMOS
-    try:
-        _, instances = read_cell(netlist.bias(sz, SOURCE))
-        netlist.vco(sz, SOURCE)
-    except sizes.SizesError as err:
-        assert "buffer" in str(err)
-        return
+    sz["bias"]["tail_sink"] = dict(sz["bias"]["load_sink"])
+    del sz["bias"]["tail_source"]
+    _, instances = read_cell(netlist.bias(sz, SOURCE))
+    netlist.vco(sz, SOURCE)
     feeds = [i for i in instances.values() if i.is_mos() and "ITAIL" in (i.nodes[0], i.nodes[2])]
     assert feeds
     assert all(i.model == NMOS and "VSS" in (i.nodes[0], i.nodes[2]) for i in feeds)
+
+
+def test_pmos_followers_without_a_tail_sink_fail(sz):
+    for dev in ("follower", "tail", "mirror"):
+        sz["buffer"][dev]["model"] = PMOS
+    with pytest.raises(sizes.SizesError, match=r"bias\.(tail_sink: missing|tail_source: not a device)"):
+        netlist.bias(sz, SOURCE)
 
 
 # only kit devices

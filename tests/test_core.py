@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hopline import core, corners, sizes
+from hopline import core, core_cli, corners, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "sizes" / "vco.toml"
@@ -18,7 +18,7 @@ def _figure(text, name):
 
 def test_the_core_oscillates_in_band_at_tt(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
-    assert core.main(["--corner", "tt", "--vctrl", "0.6", "--run-dir", str(tmp_path)]) == 0
+    assert core_cli.main(["--corner", "tt", "--vctrl", "0.6", "--run-dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert 1.5 < _figure(out, "f0_ghz") < 2.0
     assert _figure(out, "swing_mvpp") == min(_figure(out, "swing_core_mvpp"), _figure(out, "swing_out_mvpp"))
@@ -28,13 +28,13 @@ def test_the_core_oscillates_in_band_at_tt(tmp_path, capsys, monkeypatch):
 
 def test_an_unknown_corner_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
-    assert core.main(["--corner", "tt_warm", "--vctrl", "0.6", "--run-dir", str(tmp_path)]) == 2
+    assert core_cli.main(["--corner", "tt_warm", "--vctrl", "0.6", "--run-dir", str(tmp_path)]) == 2
     assert "tt_warm" in capsys.readouterr().err
 
 
 def test_a_garbled_size_setting_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
-    assert core.main(["--corner", "tt", "--vctrl", "0.6", "--size", "core.tank.w_um",
+    assert core_cli.main(["--corner", "tt", "--vctrl", "0.6", "--size", "core.tank.w_um",
                       "--run-dir", str(tmp_path)]) == 2
     assert "CELL.DEVICE.KEY=VALUE" in capsys.readouterr().err
 
@@ -90,6 +90,6 @@ def test_sizes_without_a_map_need_the_fixed_bias(tmp_path, capsys):
     path = tmp_path / "no_map.toml"
     path.write_text(text[:table.start()] + text[table.end():])
     assert "tuning" not in sizes.load(path)["core"]
-    assert core.main(["--corner", "tt", "--vctrl", "0.6", "--sizes", str(path), "--limits", str(LIMITS),
+    assert core_cli.main(["--corner", "tt", "--vctrl", "0.6", "--sizes", str(path), "--limits", str(LIMITS),
                       "--run-dir", str(tmp_path)]) == 2
     assert "core.tuning: missing" in capsys.readouterr().err

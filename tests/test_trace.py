@@ -23,18 +23,25 @@ def tone(spec, elapsed_s):
     return wave
 
 
+def grid(name):
+    """The case's grid, its own keys over the shared ones, and the time from the window's start."""
+    found = TRACES["grid"] | TRACES["cases"][name].get("grid", {})
+    points = round((found["t_stop_ns"] - found["t_start_ns"]) * 1e3 / found["step_ps"]) + 1
+    return found, found["step_ps"] * 1e-12 * np.arange(points)
+
+
 def synthesise(name):
     """Bench columns of one case in traces.toml, each a level and the sum of its tones."""
-    grid, levels = TRACES["grid"], TRACES["levels"]
-    points = round((grid["t_stop_ns"] - grid["t_start_ns"]) * 1e3 / grid["step_ps"]) + 1
-    elapsed_s = grid["step_ps"] * 1e-12 * np.arange(points)
+    levels = TRACES["levels"]
+    grid_ns, elapsed_s = grid(name)
+    points = len(elapsed_s)
     waves = {signal: np.zeros(points) for signal in ("differential", "output", "common", "supply", "yp")}
     for spec in TRACES["cases"][name]["tones"]:
         waves[spec["signal"]] += tone(spec, elapsed_s)
 
     common = levels["common_v"] + waves["common"]
     return {
-        "time": grid["t_start_ns"] * 1e-9 + elapsed_s,
+        "time": grid_ns["t_start_ns"] * 1e-9 + elapsed_s,
         "v(xp)": common + waves["differential"] / 2,
         "v(xn)": common - waves["differential"] / 2,
         "v(outp)": levels["output_v"] + waves["output"] / 2,
@@ -155,6 +162,104 @@ def test_a_dying_kick_is_no_oscillation(tmp_path):
     assert found["swing_core_mvpp"] > 1e3 * trace.LEAST_SWING_V
     assert found["settle_pct"] < -50
     assert found["oscillates"] == expected("dying")["oscillates"] == 0
+
+
+# common-mode tones that hold or decay across the window
+
+HOLD_CASES = ("cm_ringing", "cm_steady_above", "cm_steady_below", "cm_growing", "cm_ringing_over_steady",
+              "cm_steady_over_ringing", "cm_held_above", "cm_held_below")
+
+
+def common_tones(name):
+    """The case's common-mode tones off 2 f0, and the fundamental's amplitude in mV."""
+    tones = TRACES["cases"][name]["tones"]
+    fundamental = next(t for t in tones if t["signal"] == "differential")
+    return [t for t in tones if t["signal"] == "common"
+            and abs(t["frequency_ghz"] - 2 * fundamental["frequency_ghz"]) > 0.01], fundamental["amplitude_mv"]
+
+
+def share(spec):
+    """The tone's second half over its first: its growth over half the 20 ns window."""
+    return spec["growth"] ** (10.0 / spec["growth_period_ns"]) if "growth" in spec else 1.0
+
+
+@pytest.mark.parametrize("name", HOLD_CASES)
+def test_a_hold_case_has_the_loop_s_window_and_2f0_beside_its_tones(name):
+    grid_ns, _ = grid(name)
+    assert grid_ns["t_stop_ns"] - grid_ns["t_start_ns"] == 20.0
+    common = [t for t in TRACES["cases"][name]["tones"] if t["signal"] == "common"]
+    assert common[0]["frequency_ghz"] == pytest.approx(2 * 1.4915, abs=0.001)
+    assert len(common_tones(name)[0]) == len(common) - 1 >= 1
+
+
+def test_the_ringing_alone_would_fail_the_row_on_the_whole_window():
+    # the ringing's own lobe, as the window's spectrum reads it with no hold rule
+    (ringing,), fundamental_mv = common_tones("cm_ringing")
+    grid_ns, elapsed_s = grid("cm_ringing")
+    freq, power, scale = trace.spectrum(2 * tone(ringing, elapsed_s), grid_ns["step_ps"] * 1e-12)
+    ratio = trace.amplitude(power, scale, int(np.argmax(power))) / (fundamental_mv * 1e-3)
+    assert ratio == pytest.approx(0.124, abs=0.001)
+    assert ratio > CM_RATIO_MAX
+
+
+@pytest.mark.parametrize("name", HOLD_CASES)
+def test_the_halves_read_each_tone_s_growth_over_10_ns(tmp_path, name):
+    columns = trace.read(write_trace(tmp_path, name))
+    found = trace.figures(columns)
+    common = columns["v(xp)"] + columns["v(xn)"]
+    for spec in common_tones(name)[0]:
+        first, second = trace.half_amplitudes(columns["time"], common, spec["frequency_ghz"] * 1e9,
+                                              found["f0_ghz"] * 1e9)
+        assert second / first == pytest.approx(share(spec), abs=0.01), spec["frequency_ghz"]
+
+
+def test_a_ringing_common_mode_is_not_counted(tmp_path):
+    found = figures(tmp_path, "cm_ringing")
+    assert found["oscillates"] == 1
+    assert found["cm_ratio"] == pytest.approx(expected("cm_ringing")["cm_ratio"], abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["cm_steady_above", "cm_steady_below"])
+def test_a_steady_common_mode_tone_beside_2f0_is_counted_whole(tmp_path, name):
+    found, want = figures(tmp_path, name), expected(name)
+    assert found["cm_peak_ghz"] == pytest.approx(want["cm_peak_ghz"], abs=0.025)
+    assert found["cm_ratio"] == pytest.approx(want["cm_ratio"], rel=0.01)
+    assert (found["cm_ratio"] > CM_RATIO_MAX) == (want["cm_ratio"] > CM_RATIO_MAX)
+
+
+def test_the_steady_cases_lie_either_side_of_the_limit():
+    assert expected("cm_steady_above")["cm_ratio"] > CM_RATIO_MAX > expected("cm_steady_below")["cm_ratio"]
+
+
+def test_a_growing_common_mode_tone_is_counted(tmp_path):
+    found, want = figures(tmp_path, "cm_growing"), expected("cm_growing")
+    (growing,), fundamental_mv = common_tones("cm_growing")
+    start = 2 * growing["amplitude_mv"] / fundamental_mv
+    end = start * growing["growth"] ** (20.0 / growing["growth_period_ns"])
+    assert found["cm_peak_ghz"] == pytest.approx(want["cm_peak_ghz"], abs=0.025)
+    assert start < found["cm_ratio"] < end
+    assert found["cm_ratio"] > CM_RATIO_MAX
+
+
+@pytest.mark.parametrize("name", ["cm_ringing_over_steady", "cm_steady_over_ringing"])
+def test_the_steady_tone_beside_a_ringing_is_the_figure(tmp_path, name):
+    found, want = figures(tmp_path, name), expected(name)
+    assert found["cm_peak_ghz"] == pytest.approx(want["cm_peak_ghz"], abs=0.025)
+    assert found["cm_ratio"] == pytest.approx(want["cm_ratio"], rel=0.01)
+
+
+def test_tones_just_either_side_of_the_held_share(tmp_path):
+    (above,), _ = common_tones("cm_held_above")
+    (below,), _ = common_tones("cm_held_below")
+    assert share(above) > trace.HELD_SHARE > share(below)
+    assert share(above) == pytest.approx(trace.HELD_SHARE, abs=0.021)
+    assert share(below) == pytest.approx(trace.HELD_SHARE, abs=0.021)
+
+    counted = figures(tmp_path, "cm_held_above")
+    assert counted["cm_peak_ghz"] == pytest.approx(expected("cm_held_above")["cm_peak_ghz"], abs=0.025)
+    assert counted["cm_ratio"] == pytest.approx(expected("cm_held_above")["cm_ratio"], abs=0.001)
+    left_out = figures(tmp_path, "cm_held_below")
+    assert left_out["cm_ratio"] == pytest.approx(expected("cm_held_below")["cm_ratio"], abs=0.01)
 
 
 # bad traces, made from the known one

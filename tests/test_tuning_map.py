@@ -70,24 +70,74 @@ def test_the_rppd_map_scales_as_one_over_r():
     assert tuning_map.gm_targets_s(sz, tuning_map.reference_ohm(sz, swept(4000.0)), 0.3) == pytest.approx(2.5e-3, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("pair_a", [0.0, 50e-6])
-def test_the_map_sets_the_tuning_sources_current_whatever_the_pair_takes_through_m2(pair_a):
-    """k / rbias is 2 mS at the low end, where M2 alone carries 40 uA; the tuning source carries that, and a
-    pair's current flows through M2 on top of it."""
+@pytest.mark.parametrize("pair_a", [0.0, 10e-6])
+def test_the_map_holds_m2s_own_gm_whatever_the_pair_takes_through_it(pair_a):
+    """k / rbias is 2 mS at the low end, at VCTRL 0.2 V, where M2 carries 40 uA; the tuning source carries the
+    rest of it once the pair has its share."""
     sz = tuning("pin")
-    alone = swept()
     (vctrl,), _ = tuning_map.map_at(sz, swept(pair_a=pair_a), [0.3])
-    assert tuning_map.tune_current_a(swept(pair_a=pair_a), [2e-3]) == pytest.approx([40e-6], rel=1e-3)
-    expected = float(np.interp(40e-6, alone["tune.ids_a"] - pair_a, alone["vctrl_v"]))
-    assert vctrl == pytest.approx(expected, rel=1e-3)
-    if pair_a:
-        # M2's gm is over the target, by the pair's current through it
-        assert vctrl > 0.2 * 1.1
+    assert vctrl == pytest.approx(0.2, rel=1e-9)
+    assert tuning_map.tune_current_a(swept(pair_a=pair_a), [vctrl]) == pytest.approx([40e-6 - pair_a], rel=1e-3)
+    assert tuning_map.pair_share(swept(pair_a=pair_a), [vctrl]) == pytest.approx([pair_a / 40e-6], abs=1e-3)
 
 
-def test_a_tuning_current_past_the_sweep_is_out_of_reach():
-    with pytest.raises(ValueError, match="tuning current .* is outside"):
-        tuning_map.vctrl_for(swept(pair_a=2e-3), [2e-3])
+def gm_curve(gm_ms):
+    """M2's gm over VCTRL 0.2 to 1.2 V in 0.1 V steps; it starts at the pair's share, not at zero."""
+    vctrl = np.linspace(0.2, 1.2, len(gm_ms))
+    return {"vctrl_v": vctrl, "m2.gm_s": np.array(gm_ms) * 1e-3, "m2.ids_a": vctrl * 1e-3,
+            "tune.ids_a": vctrl * 1e-3 - 0.1e-3}
+
+
+RISING_MS = [1, 2, 3, 4, 5, 6, 7, 8, 7.5, 7, 6.5]
+
+
+@pytest.mark.parametrize("target_ms, inside", [
+    (1.0 * (1 + 1e-6), True), (1.0 * (1 - 1e-6), False),
+    (8.0 * (1 - 1e-6), True), (8.0 * (1 + 1e-6), False),
+])
+def test_a_gm_target_just_past_each_end_of_the_rising_curve(target_ms, inside):
+    if inside:
+        (vctrl,) = tuning_map.vctrl_for(gm_curve(RISING_MS), [target_ms * 1e-3])
+        assert vctrl == pytest.approx(0.2 + (target_ms - 1) * 0.1, abs=1e-6)
+    else:
+        with pytest.raises(ValueError, match="gm target .* is outside"):
+            tuning_map.vctrl_for(gm_curve(RISING_MS), [target_ms * 1e-3])
+
+
+def test_a_target_under_the_pairs_own_gm_is_out_of_reach():
+    """Under the pair's share the tuning source would have to carry a negative current."""
+    with pytest.raises(ValueError, match="outside 1.0000 to"):
+        tuning_map.vctrl_for(gm_curve(RISING_MS), [0.5e-3])
+
+
+DIPPING_MS = [1, 3, 2, 3.5, 4, 5, 6, 7, 8, 7, 6]
+
+
+@pytest.mark.parametrize("target_ms", [2.5, 2.9])
+def test_a_target_that_the_gm_meets_twice_before_its_peak_fails(target_ms):
+    with pytest.raises(tuning_map.TrialError, match="falls and rises again"):
+        tuning_map.vctrl_for(gm_curve(DIPPING_MS), [target_ms * 1e-3])
+
+
+def test_a_target_above_the_dip_is_read_on_the_last_rise():
+    """The pair gives way as the tuning source starts, so M2's gm can dip at the sweep's start."""
+    assert tuning_map.vctrl_for(gm_curve(DIPPING_MS), [3.2e-3, 5.5e-3]) == pytest.approx([0.48, 0.75], abs=1e-9)
+
+
+@pytest.mark.parametrize("column", ["m2.gm_s", "vctrl_v"])
+def test_a_sweep_with_no_gm_or_vctrl_fails(column):
+    curve = gm_curve(RISING_MS)
+    del curve[column]
+    with pytest.raises(tuning_map.TrialError, match=f"no column {column}"):
+        tuning_map.vctrl_for(curve, [5e-3])
+
+
+@pytest.mark.parametrize("column", ["tune.ids_a", "m2.ids_a"])
+def test_the_pair_share_with_no_current_column_fails(column):
+    curve = gm_curve(RISING_MS)
+    del curve[column]
+    with pytest.raises(tuning_map.TrialError, match=f"no column {column}"):
+        tuning_map.pair_share(curve, [0.5])
 
 
 def test_op_at_reads_the_varactor_between_grid_points():

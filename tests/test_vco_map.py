@@ -7,13 +7,14 @@ import pytest
 from hopline import vco_map
 
 ROOT = Path(__file__).resolve().parents[1]
-HEADER = "v-sweep vctrl_v i_load_ma i_tail_ma i_replica_ma i_vtune_na"
+HEADER = "v-sweep vctrl_v i_load_ma i_tail_ma i_replica_ma i_vtune_na i_load_sink_ma i_pair_copy_ma"
 GRID_V = [round(0.1 + 0.05 * k, 3) for k in range(21)]
 
 
 def rows(grid_v=GRID_V):
     """One row a grid point, each column its own figure so that a swapped column reads another value."""
-    return [[v, 0.4 + 0.2 * v, 0.18 - 0.001 * v, 2.02, 0.01 + 0.05 * v, 0.1 + v] for v in grid_v]
+    return [[v, 0.4 + 0.2 * v, 0.18 - 0.001 * v, 2.02, 0.01 + 0.05 * v, 0.1 + v, 0.016 - 0.0001 * v, 0.009 + 0.001 * v]
+            for v in grid_v]
 
 
 def write_map(folder, lines):
@@ -192,3 +193,20 @@ def test_map_runs_at_tt(tmp_path, monkeypatch, capsys):
     assert [row[0] for row in table] == ["tt"]
     assert all(math.isfinite(float(x)) for x in table[0][1:-1])
     assert len(vco_map.read_map(tmp_path / "tt" / "real" / vco_map.MAP_FILE)["vctrl_v"]) == 21
+
+
+@pytest.mark.parametrize("marker", ["* pair copy\n", "@n.xvco.xbias.xmal."])
+def test_a_map_bench_without_a_line_the_sizes_need_fails(marker):
+    sz = {"core": {"tuning": {"reference": "pin"}, "pair": {}}, "buffer": {"tail": {"model": "sg13_lv_pmos"}}}
+    text = (ROOT / vco_map.MAP_DECK).read_text()
+    assert marker in text
+    with pytest.raises(vco_map.MapError, match="has no"):
+        vco_map.map_bench(sz, text.replace(marker, ""))
+
+
+def test_the_map_bench_reads_the_pins_loop_the_pmos_tails_and_the_pairs_copy():
+    sz = {"core": {"tuning": {"reference": "pin"}, "pair": {}}, "buffer": {"tail": {"model": "sg13_lv_pmos"}}}
+    text = vco_map.map_bench(sz, (ROOT / vco_map.MAP_DECK).read_text())
+    assert "xbias.xmal." not in text and "@n.xvco.xbias.xmar.nsg13_lv_nmos[ids]" in text
+    assert "@n.xvco.xbuf.xmtp.nsg13_lv_pmos[ids]" in text
+    assert f"let i_pair_copy_ma = abs({vco_map.PAIR_COPY}) * 1e3" in text

@@ -18,7 +18,7 @@ def tt_map(tmp_path_factory):
     sz = sizes.load(SIZES)
     corner = corners.get("tt", ROOT / "signoff" / "vco.limits.toml")
     deck = vco_map.deck(corner, sz, SIZES.as_posix(), sz["core"]["tuning"]["rbias_ohm"],
-                        (ROOT / vco_map.MAP_DECK).read_text())
+                        vco_map.map_bench(sz, (ROOT / vco_map.MAP_DECK).read_text()))
     spice.run(deck, folder, ("map_points",))
     return sz, vco_map.read_map(folder / vco_map.MAP_FILE, extra=("i_load_loop_ma",))
 

@@ -114,3 +114,99 @@ tones = [
     { signal = "output", frequency_ghz = 2.1, amplitude_mv = 16.0, phase_rad = 0.3, growth = 0.25, growth_period_ns = 40.0 },
 ]
 figures = { oscillates = 0 }
+
+# the common-mode hold cases, on the sizing loop's 20 ns window, each with 2 f0 in the common mode (README.md)
+
+# a Vtune step's ringing
+[cases.cm_ringing]
+grid = { t_stop_ns = 140.0 }
+tones = [
+    { signal = "differential", frequency_ghz = 1.4915, amplitude_mv = 200.0, phase_rad = 0.3 },
+    { signal = "output", frequency_ghz = 1.4915, amplitude_mv = 160.0, phase_rad = 0.3 },
+    { signal = "common", frequency_ghz = 2.983, amplitude_mv = 30.0, phase_rad = 1.1 },
+    { signal = "common", frequency_ghz = 2.75, amplitude_mv = 100.0, phase_rad = 0.7, growth = 0.1, growth_period_ns = 10.0 },
+    { signal = "supply", frequency_ghz = 2.983, amplitude_ma = 0.1, phase_rad = 0.3 },
+]
+figures = { cm_ratio = 0.0 }
+
+[cases.cm_steady_above]
+grid = { t_stop_ns = 140.0 }
+tones = [
+    { signal = "differential", frequency_ghz = 1.4915, amplitude_mv = 200.0, phase_rad = 0.3 },
+    { signal = "output", frequency_ghz = 1.4915, amplitude_mv = 160.0, phase_rad = 0.3 },
+    { signal = "common", frequency_ghz = 2.983, amplitude_mv = 30.0, phase_rad = 1.1 },
+    { signal = "common", frequency_ghz = 2.75, amplitude_mv = 11.0, phase_rad = 0.7 },
+    { signal = "supply", frequency_ghz = 2.983, amplitude_ma = 0.1, phase_rad = 0.3 },
+]
+figures = { cm_ratio = 0.11, cm_peak_ghz = 2.75 }
+
+[cases.cm_steady_below]
+grid = { t_stop_ns = 140.0 }
+tones = [
+    { signal = "differential", frequency_ghz = 1.4915, amplitude_mv = 200.0, phase_rad = 0.3 },
+    { signal = "output", frequency_ghz = 1.4915, amplitude_mv = 160.0, phase_rad = 0.3 },
+    { signal = "common", frequency_ghz = 2.983, amplitude_mv = 30.0, phase_rad = 1.1 },
+    { signal = "common", frequency_ghz = 2.75, amplitude_mv = 9.0, phase_rad = 0.7 },
+    { signal = "supply", frequency_ghz = 2.983, amplitude_ma = 0.1, phase_rad = 0.3 },
+]
+figures = { cm_ratio = 0.09, cm_peak_ghz = 2.75 }
+
+[cases.cm_growing]
+grid = { t_stop_ns = 140.0 }
+tones = [
+    { signal = "differential", frequency_ghz = 1.4915, amplitude_mv = 200.0, phase_rad = 0.3 },
+    { signal = "output", frequency_ghz = 1.4915, amplitude_mv = 160.0, phase_rad = 0.3 },
+    { signal = "common", frequency_ghz = 2.983, amplitude_mv = 30.0, phase_rad = 1.1 },
+    { signal = "common", frequency_ghz = 2.75, amplitude_mv = 8.0, phase_rad = 0.7, growth = 2.0, growth_period_ns = 10.0 },
+    { signal = "supply", frequency_ghz = 2.983, amplitude_ma = 0.1, phase_rad = 0.3 },
+]
+figures = { cm_peak_ghz = 2.75 }
+
+# the ringing the largest peak, beside a smaller steady tone
+[cases.cm_ringing_over_steady]
+grid = { t_stop_ns = 140.0 }
+tones = [
+    { signal = "differential", frequency_ghz = 1.4915, amplitude_mv = 200.0, phase_rad = 0.3 },
+    { signal = "output", frequency_ghz = 1.4915, amplitude_mv = 160.0, phase_rad = 0.3 },
+    { signal = "common", frequency_ghz = 2.983, amplitude_mv = 30.0, phase_rad = 1.1 },
+    { signal = "common", frequency_ghz = 3.3, amplitude_mv = 100.0, phase_rad = 0.7, growth = 0.1, growth_period_ns = 10.0 },
+    { signal = "common", frequency_ghz = 2.75, amplitude_mv = 5.0, phase_rad = 0.2 },
+    { signal = "supply", frequency_ghz = 2.983, amplitude_ma = 0.1, phase_rad = 0.3 },
+]
+figures = { cm_ratio = 0.05, cm_peak_ghz = 2.75 }
+
+# the steady tone the largest peak, beside a smaller ringing
+[cases.cm_steady_over_ringing]
+grid = { t_stop_ns = 140.0 }
+tones = [
+    { signal = "differential", frequency_ghz = 1.4915, amplitude_mv = 200.0, phase_rad = 0.3 },
+    { signal = "output", frequency_ghz = 1.4915, amplitude_mv = 160.0, phase_rad = 0.3 },
+    { signal = "common", frequency_ghz = 2.983, amplitude_mv = 30.0, phase_rad = 1.1 },
+    { signal = "common", frequency_ghz = 3.3, amplitude_mv = 7.0, phase_rad = 0.7 },
+    { signal = "common", frequency_ghz = 2.75, amplitude_mv = 12.0, phase_rad = 0.2, growth = 0.1, growth_period_ns = 10.0 },
+    { signal = "supply", frequency_ghz = 2.983, amplitude_ma = 0.1, phase_rad = 0.3 },
+]
+figures = { cm_ratio = 0.07, cm_peak_ghz = 3.3 }
+
+# tones falling to just over and just under trace.HELD_SHARE in 10 ns, 0.4 of a bin off the window's grid
+[cases.cm_held_above]
+grid = { t_stop_ns = 140.0 }
+tones = [
+    { signal = "differential", frequency_ghz = 1.4915, amplitude_mv = 200.0, phase_rad = 0.3 },
+    { signal = "output", frequency_ghz = 1.4915, amplitude_mv = 160.0, phase_rad = 0.3 },
+    { signal = "common", frequency_ghz = 2.983, amplitude_mv = 30.0, phase_rad = 1.1 },
+    { signal = "common", frequency_ghz = 3.32, amplitude_mv = 20.0, phase_rad = 0.7, growth = 0.52, growth_period_ns = 10.0 },
+    { signal = "supply", frequency_ghz = 2.983, amplitude_ma = 0.1, phase_rad = 0.3 },
+]
+figures = { cm_ratio = 0.106, cm_peak_ghz = 3.32 }
+
+[cases.cm_held_below]
+grid = { t_stop_ns = 140.0 }
+tones = [
+    { signal = "differential", frequency_ghz = 1.4915, amplitude_mv = 200.0, phase_rad = 0.3 },
+    { signal = "output", frequency_ghz = 1.4915, amplitude_mv = 160.0, phase_rad = 0.3 },
+    { signal = "common", frequency_ghz = 2.983, amplitude_mv = 30.0, phase_rad = 1.1 },
+    { signal = "common", frequency_ghz = 3.32, amplitude_mv = 20.0, phase_rad = 0.7, growth = 0.48, growth_period_ns = 10.0 },
+    { signal = "supply", frequency_ghz = 2.983, amplitude_ma = 0.1, phase_rad = 0.3 },
+]
+figures = { cm_ratio = 0.0 }

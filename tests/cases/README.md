@@ -7,9 +7,12 @@ reads, and the figures `hopline.trace.figures` is expected to give from each. Fo
 tones to the levels, writes the trace into its temporary folder in the form the bench's `wrdata` leaves, and reads it
 back with `hopline.trace.read`. That form is a header line of names,
 `time v(xp) v(xn) v(outp) v(outn) i(vddc) v(xcore.yp)`, then one row a time point on the grid of the `[grid]` table.
+A case's own `grid` table replaces the keys it names, as the common-mode hold cases do to take the sizing loop's
+20 ns window.
 
 A tone is a sine on one signal. Its amplitude is its peak, in mV or for the supply in mA, and its phase is taken at
-the window's start. The envelope of a growing tone is multiplied by `growth` every `growth_period_ns`.
+the window's start. A tone with `growth` has its envelope multiplied by `growth` every `growth_period_ns`, so that a
+growth under 1 makes a decaying tone.
 
 | Signal | Where the tone goes |
 |--------|---------------------|
@@ -32,6 +35,23 @@ beside a `differential` tone of 200 mV gives 0.2.
 | `quiet` | A differential swing too small to count as oscillation |
 | `cm_oscillation` | A common-mode oscillation at 2.6 GHz with next to no differential |
 | `growing` | An envelope that grows by the same factor in each half of the window |
+| `dying` | A differential kick falling to a quarter across the window |
+
+The common-mode hold cases put a differential of 200 mV at 1.4915 GHz, and its 2 f0 in the common mode at 0.3 of
+it, beside the tones below. A common-mode tone counts only where its amplitude over the second half of the window
+is at least `hopline.trace.HELD_SHARE` (0.5) of that over the first, and for these tones that share is the growth
+over 10 ns.
+
+| Case | Common-mode tones | cm_ratio |
+|------|-------------------|----------|
+| `cm_ringing` | 2.75 GHz falling tenfold in 10 ns from 1.0, whose lobe alone reads 0.124 on the whole window | under 0.01 |
+| `cm_steady_above` | 2.75 GHz steady at 0.11 | 0.11 |
+| `cm_steady_below` | 2.75 GHz steady at 0.09 | 0.09 |
+| `cm_growing` | 2.75 GHz growing from 0.08 to 0.32 | between the two |
+| `cm_ringing_over_steady` | The ringing of `cm_ringing` at 3.3 GHz, and 2.75 GHz steady at 0.05 | 0.05 |
+| `cm_steady_over_ringing` | 3.3 GHz steady at 0.07, and a smaller ringing at 2.75 GHz | 0.07 |
+| `cm_held_above` | 3.32 GHz from 0.2, falling to 0.52 in 10 ns | 0.106 |
+| `cm_held_below` | 3.32 GHz from 0.2, falling to 0.48 in 10 ns | under 0.01 |
 
 `band_three_corners.toml` holds the tuning points of three corners in the form `hopline.band.read` takes, one table a
 corner with arrays `vtune_v`, `f_ghz`, `swing_mvpp` and `i_core_ma` of equal length on six Vtune points.
