@@ -16,7 +16,7 @@ CORE_FIRST_SIZES = sizes/vco_first.toml
 
 .PHONY: all netlists cells gds signoff test modes check run clean model-coefficients gyrator-op compare \
   compare-parasitics core-runs modes-runs size size-isolbox size-pin-varactor size-window-vss size-window \
-  size-window-refine size-window-map size-window-map-refine rf-cut-runs size-compare vco-map hand-runs
+  size-window-refine size-window-map size-window-map-refine rf-cut-runs size-compare vco-map window-runs hand-runs
 
 all: netlists gds
 
@@ -259,8 +259,22 @@ size-compare: $(VENV)/installed
 
 # the real map from the bias and the tuning amplifier against the sizing benches' ideal one, every corner;
 # a corner off by more than the loop's grid exits 1, which is printed and not stopped on
+# the block's map against the loop's, on the committed sizes and on the window attempts' best, the pin's design
+WINDOW_SIZES = sizes/vco_window_map_refined.toml
 vco-map: $(VENV)/installed
 	-$(PYTHON) -m hopline.cli map --sizes $(SIZES) --workers $(WORKERS) --run-dir build/vco_map
+	-$(PYTHON) -m hopline.cli map --sizes $(WINDOW_SIZES) --workers $(WORKERS) --run-dir build/vco_map_window
+
+# the window attempts' best through both stages on the loop's map, and its block's tuning bench at every corner
+WINDOW_CORNERS = tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs \
+  sf_cold sf_hot fs_cold fs_hot
+window-runs: $(VENV)/installed
+	@mkdir -p build/window
+	$(PYTHON) -m hopline.cli size --show $(WINDOW_SIZES) --workers $(WORKERS) --run-dir build/window/show \
+	  > build/window/show.txt; cat build/window/show.txt
+	for corner in $(WINDOW_CORNERS); do echo $$corner; done | xargs -P $(WORKERS) -I{} sh -c \
+	  '$(PYTHON) -m hopline.cli bench tuning --sizes $(WINDOW_SIZES) --corner {} --run-dir build/window/bench \
+	  > build/window/tuning_{}.txt'
 
 # the hand-moved design and the same with the common mode's two levers moved, through the loop's two stages;
 # the modes with the cross-coupled pair against the small kick and the tied common mode, at fixed bias

@@ -17,6 +17,11 @@ window of each corner": the cross-coupled pair, M2 in the isolbox and the map th
 source's current. Its failing cases are the review's own probes on trial 722's sizes with a pair
 added; the last column names what covers each in this project.
 
+Rows S14a to S14f carry the findings of the review of the architecture's section 14, "The block on
+the window's design, and margin after extraction": the pair's share in the tuning replica, the common
+mode's benches, the project's own extraction, the refit's margins, the budget and the common mode's
+ringing. Each row names the test or run that covers it, or the issue whose run will.
+
 Severity is *high* where the case lets a failing block sign off or fails a row of the
 specification, *medium* where it breaks a budget or hides a failure from one bench, and *low*
 where it costs margin or time only.
@@ -252,6 +257,99 @@ where it costs margin or time only.
        well rppd moves the common mode alone, the varactor's capacitance against an AC run and
        the in-circuit reading), and the attempts of "The sizing loop", section "The band over
        corners".
+   * - S13
+     - (a) The pair's figures were taken at a fixed load current of 0.25 mA, where the map gives
+       0.122 mA at ss_cold. The pair sits at V(X) = VGS1, so its current per device fell from
+       31.5 to 11.6 uA, and a 20 um / 0.35 um pair gave 183 mVpp at ss_cold against the row's 300.
+       (b) The pair does nothing for the top of the band at ff_hot_wcs (1.861 GHz with it, 1.859
+       without), where V(X) is 0.24 V and the tuning source leaves saturation. (c) The rf_cut
+       argument took the wrong corner: at ss_cold_bcs Rf at 3 um no longer oscillates, while at tt
+       2 um still oscillates with the pair, and such runs last 400 ns, not the 200 ns of a stopped
+       run. (d) The bias cell and the tuning amplifier copy the tuning source alone, while the
+       pair's 12.5 to 84.5 uA per device flows through M2. (e) cm_ratio 0.2 at ff_cold, VCTRL
+       0.45 V, below the band, was left out of the summary.
+     - (a), (b), (c), (d) high; (e) low
+     - (a) ``hopline core`` runs at the corner's load current from the map, ``--fixed-bias`` at
+       the sizes file's. (b) The isolbox and the pair are choices of the sizing space, and the
+       cheap stage reports each device's margin less the peak swing at its node; the transient
+       stage judges the headroom walls. (c) ``hopline negative`` takes the Rf at which the
+       gyrator's own Re(Zin) turns positive across the band at the core's operating point at
+       every corner and point of the map, alone and with the load on Y. On the window attempts'
+       best the least loaded cut is 1.179 um (ff_hot_wcs); at 1.15 um ss_cold_bcs does not
+       oscillate and tt does, out of the band with an envelope under 75 mV, as the review
+       foresaw. The start-up bench is not built yet, so the fault stays pending with these
+       figures. (d) The tuning amplifier takes a copy of the pair's
+       current out of its replica, and the loop's map holds M2's own gm to the target (S14a).
+       (e) None needed: the cheap stage judges every point of the 0.05 V grid.
+     - (a) tests/test_core.py (sizes without a map need ``--fixed-bias``). (b) tests/test_pair_space.py,
+       tests/test_stages.py (margins rank and are no fault, each margin loses the swing at its
+       own node). (c) tests/test_negative.py and the rf_cut study of "The sizing loop", section
+       "The window attempts". (d) See S14a. (e) tests/test_stages.py (every point of the
+       grid).
+   * - S14a
+     - A pair copy taken off the amplifier's reference is scaled by the Vtune ratio: matched at the
+       map's low end it takes 6 to 14% too much from M2 at the top, and ff_cold_wcs's top falls from
+       1.881 GHz to about 1.78 to 1.83 GHz.
+     - high
+     - The copy is one pair device at one tuning-source finger's share, its gate on NPR, set by M1's
+       replica at the loads' current density, and its drain on VCTRL, so it is taken out after the
+       ladder's sum ("The VCO", section "The pair's share"). The loop's map holds M2's own gm to the
+       target, the pair's current included.
+     - tests/test_tuning_map.py (the map holds M2's own gm whatever the pair takes, the lookup's
+       ends, a gm that dips, a missing column), tests/test_pin_bias_cells.py (the copy's wiring and
+       size), tests/test_vco_map_hand.py (the copy against the pair's current at tt), and ``make
+       vco-map`` on sizes/vco_window_map_refined.toml at both ends and every point between at all
+       fifteen corners ("The VCO", section "The pin design's map"; every corner a listed miss in
+       tests/misses.md, none for the copy, which leaves the replica 0.664 to 0.715 of the sum).
+   * - S14b
+     - A bench with XP tied to XN cannot show the common mode of a running core; tied, each pair
+       device damps with its whole gm, which it does not at ff_hot_wcs's peak.
+     - medium
+     - The tied bench is the common-mode half circuit at the operating point, which is what
+       cm_decay_ns defines; the running core's common mode is judged by cm_ratio at every point.
+     - Not built yet: the next issue ("The block on the window's design") runs the tied bench at
+       Vtune 0.1, 0.6 and 1.1 V at every corner with ``hopline modes`` beside it, and lists the
+       untied kick as a miss.
+   * - S14c
+     - Fault copies of a cell in the isolbox would read a stale extracted netlist, so
+       buffer_short_swing would pass.
+     - high
+     - The project's own extraction is built from the GDS in every build, fault builds included,
+       and never committed.
+     - Not built yet: the core's layout (step 6, first part) and the rest of the layout (step 6,
+       second part).
+   * - S14d
+     - cm_ratio and the core current carry no margin in the refit: ss_hot_bcs read 0.10 against
+       0.1, and winning back the extraction's loss with current takes 5.30 mA to about 7.6 to 8.4 mA.
+     - medium
+     - The loop's targets carry margins on every row that extraction can move (2% on the band's
+       edges, 10% on the swing and the current, cm_ratio 0.05, cm_decay_ns 27); the limits stay.
+     - Not built yet: the refit on the extracted load, after the core's layout. The next issue's
+       fourth attempt and sign-off on the block's schematic report each row's least margin and its
+       corner. With the held-tone rule of S14f the window attempts' best reads cm_ratio 0.0006 at
+       most ("The sizing loop", section "The window's best on the hardware's map").
+   * - S14e
+     - The 2-core budget has no room for DRC, LVS and extraction once start-up, Monte Carlo and the
+       faults are in: 84.7 core-minutes of decks, 42.3 min on 2 cores perfectly packed.
+     - medium
+     - Each issue that adds a deck measures it on 2 cores before it lands and keeps doc/budget.md
+       true; time is won with faster decks.
+     - doc/budget.md, section "The pair's share and the pin's bias" (this change's ``.ci/run`` on 8
+       and 2 cores); the next issue measures each sign-off deck on the block.
+   * - S14f
+     - cm_ratio counts the common mode's ringing after each step of the map: 0.163 at ss_hot (k 33.3)
+       and 0.0984 at ss_hot_bcs on the best, where the last 15 ns of the same hold read 0.0001 and
+       0.0003.
+     - high
+     - hopline.trace counts a common-mode tone only where its amplitude over the window's second
+       half is at least half of that over the first, each half fitted with the tone and the even
+       harmonics beside it, after the even harmonics are taken out of the common mode. The sizing
+       loop and sign-off's tuning bench read the same function.
+     - tests/test_trace.py with tests/cases/traces.toml: a 2.75 GHz tone decaying tenfold in 10 ns
+       reads 4.5e-7 where it read 0.229, a steady tone of 0.11 of the fundamental reads 0.1100 and
+       fails, one of 0.09 reads 0.0900 and passes, a growing tone counts, a ring beside a steady
+       tone gives the steady one in both orders, and shares of 0.52 and 0.48 lie either side of the
+       rule.
 
 Lesser points
 -------------
@@ -292,34 +390,3 @@ Lesser points
      - the gyrator with ideal bias leaves 0.107 V at ss_cold (``make gyrator-op``, "The gyrator's first
        sizes");
        the PMOS load is not built yet
-   * - S13
-     - (a) The pair's figures were taken at a fixed load current of 0.25 mA, where the map gives
-       0.122 mA at ss_cold. The pair sits at V(X) = VGS1, so its current per device fell from
-       31.5 to 11.6 uA, and a 20 um / 0.35 um pair gave 183 mVpp at ss_cold against the row's 300.
-       (b) The pair does nothing for the top of the band at ff_hot_wcs (1.861 GHz with it, 1.859
-       without), where V(X) is 0.24 V and the tuning source leaves saturation. (c) The rf_cut
-       argument took the wrong corner: at ss_cold_bcs Rf at 3 um no longer oscillates, while at tt
-       2 um still oscillates with the pair, and such runs last 400 ns, not the 200 ns of a stopped
-       run. (d) The bias cell and the tuning amplifier copy the tuning source alone, while the
-       pair's 12.5 to 84.5 uA per device flows through M2. (e) cm_ratio 0.2 at ff_cold, VCTRL
-       0.45 V, below the band, was left out of the summary.
-     - (a), (b), (c), (d) high; (e) low
-     - (a) ``hopline core`` runs at the corner's load current from the map, ``--fixed-bias`` at
-       the sizes file's. (b) The isolbox and the pair are choices of the sizing space, and the
-       cheap stage reports each device's margin less the peak swing at its node; the transient
-       stage judges the headroom walls. (c) ``hopline negative`` takes the Rf at which the
-       gyrator's own Re(Zin) turns positive across the band at the core's operating point at
-       every corner and point of the map, alone and with the load on Y. On the window attempts'
-       best the least loaded cut is 1.179 um (ff_hot_wcs); at 1.15 um ss_cold_bcs does not
-       oscillate and tt does, out of the band with an envelope under 75 mV, as the review
-       foresaw. The start-up bench is not built yet, so the fault stays pending with these
-       figures. (d) The map of the sizing benches sets
-       the tuning source's current; the bias cell and the tuning amplifier are built for the rppd
-       reference and NMOS followers only, so their replica of the pair's share is not built yet.
-       (e) None needed: the cheap stage judges every point of the 0.05 V grid.
-     - (a) tests/test_core.py (sizes without a map need ``--fixed-bias``). (b) tests/test_pair_space.py,
-       tests/test_stages.py (margins rank and are no fault, each margin loses the swing at its
-       own node). (c) tests/test_negative.py and the rf_cut study of "The sizing loop", section
-       "The window attempts". (d) tests/test_tuning_map.py (the map sets the tuning source's
-       current whatever the pair takes through M2). (e) tests/test_stages.py (every point of the
-       grid).

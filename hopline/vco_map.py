@@ -20,6 +20,10 @@ PAIR_COPY = "@n.xvco.xtune.xmpr.nsg13_lv_nmos[ids]"
 VTUNE_TOLERANCE_V = GRID_STEP_V
 LOAD_TOLERANCE_MA = (tuning_map.LOAD_STOP_MA - tuning_map.LOAD_START_MA) / tuning_map.LOAD_STEPS
 
+# The pair's copy is taken out of the replica, so an over-large copy starves the tuning source; the loop's map
+# leaves it 63 to 74% of M2's current at the low end, and under half would be a copy off by half its value.
+STARVED_SHARE = 0.5
+
 
 class MapError(RuntimeError):
     pass
@@ -92,6 +96,9 @@ def judge(figures):
     if abs(figures["load_error_ma"]) > LOAD_TOLERANCE_MA:
         faults.append(f"load current {figures['load_error_ma'] * 1e3:+.1f} uA off the ideal at Vtune "
                       f"{figures['load_error_at_v']:.2f} V, over {LOAD_TOLERANCE_MA * 1e3:.1f} uA")
+    if figures["replica_share_min"] < STARVED_SHARE:
+        faults.append(f"the pair's copy leaves the replica {figures['replica_share_min']:.3f} of their sum at "
+                      f"Vtune {figures['replica_share_at_v']:.2f} V, under {STARVED_SHARE:g}")
     if figures.get("lost_v"):
         faults.append(f"no growing differential pair with the real map at Vtune "
                       f"{', '.join(f'{v:.2f}' for v in figures['lost_v'])} V, where the ideal map has one")
@@ -159,6 +166,8 @@ def compare_corner(job):
     # leaves saturation at the top of the map, as it does in the ideal benches.
     i_load_set_ma = real["i_load_sink_ma"] * sz["core"]["load"]["w_um"] / sz["core"]["mirror"]["w_um"]
     load_error_ma, load_error_at_v = worst(i_load_set_ma - i_load_ma, grid)
+    share = real["i_replica_ma"] / (real["i_replica_ma"] + real["i_pair_copy_ma"])
+    least = int(np.argmin(share))
 
     # frequency each map predicts
     follower_pmos = sz["buffer"]["follower"]["model"] == netlist.PMOS
@@ -172,7 +181,8 @@ def compare_corner(job):
                "vctrl_error_mv": worst((real["vctrl_v"] - ideal_full) * 1e3, grid)[0],
                "load_error_ma": load_error_ma, "load_error_at_v": load_error_at_v, "i_load_ideal_ma": i_load_ma,
                "i_tail_ma": float(np.mean(real["i_tail_ma"])), "i_vtune_max_na": float(np.max(real["i_vtune_na"])),
-               "df_mhz": df_mhz, "df_at_v": df_at_v, "lost_v": lost_v}
+               "df_mhz": df_mhz, "df_at_v": df_at_v, "lost_v": lost_v,
+               "replica_share_min": float(share[least]), "replica_share_at_v": float(grid[least])}
     return corner.name, figures, judge(figures)
 
 
@@ -205,13 +215,14 @@ def main(argv=None):
         return 2
 
     print("corner vtune_error_v at_v vctrl_error_mv load_error_ua i_load_ideal_ma i_tail_ma i_vtune_max_na "
-          "df_mhz at_v verdict")
+          "df_mhz at_v replica_share_min verdict")
     failed = 0
     for name, f, faults in results:
         failed += bool(faults)
         print(f"{name} {f['vtune_error_v']:+.3f} {f['vtune_error_at_v']:.2f} {f['vctrl_error_mv']:+.1f} "
               f"{f['load_error_ma'] * 1e3:+.1f} {f['i_load_ideal_ma']:.4f} {f['i_tail_ma']:.3f} "
-              f"{f['i_vtune_max_na']:.3f} {f['df_mhz']:+.1f} {f['df_at_v']:.2f} {'FAIL' if faults else 'PASS'}")
+              f"{f['i_vtune_max_na']:.3f} {f['df_mhz']:+.1f} {f['df_at_v']:.2f} {f['replica_share_min']:.3f} "
+              f"{'FAIL' if faults else 'PASS'}")
         for fault in faults:
             print(f"  {name}: {fault}")
     print(f"hopline map: {len(results) - failed} of {len(results)} corners within the loop's grid")

@@ -27,9 +27,9 @@ def map_lines(table, header=HEADER):
     return [header] + [" ".join(f"{x:.9e}" for x in row) for row in table]
 
 
-def figures(vtune_error_v=0.0, load_error_ma=0.0, lost_v=()):
+def figures(vtune_error_v=0.0, load_error_ma=0.0, lost_v=(), share=1.0):
     return {"vtune_error_v": vtune_error_v, "vtune_error_at_v": 0.6, "load_error_ma": load_error_ma,
-            "load_error_at_v": 0.6, "lost_v": list(lost_v)}
+            "load_error_at_v": 0.6, "lost_v": list(lost_v), "replica_share_min": share, "replica_share_at_v": 0.3}
 
 
 # read_map
@@ -210,3 +210,9 @@ def test_the_map_bench_reads_the_pins_loop_the_pmos_tails_and_the_pairs_copy():
     assert "xbias.xmal." not in text and "@n.xvco.xbias.xmar.nsg13_lv_nmos[ids]" in text
     assert "@n.xvco.xbuf.xmtp.nsg13_lv_pmos[ids]" in text
     assert f"let i_pair_copy_ma = abs({vco_map.PAIR_COPY}) * 1e3" in text
+
+
+def test_a_replica_just_under_half_the_sum_is_starved():
+    (fault,) = vco_map.judge(figures(share=vco_map.STARVED_SHARE - 1e-3))
+    assert "pair's copy" in fault and "0.499" in fault and "Vtune 0.30 V" in fault
+    assert vco_map.judge(figures(share=vco_map.STARVED_SHARE + 1e-3)) == []

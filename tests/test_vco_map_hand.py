@@ -63,11 +63,12 @@ echo "i_vddc_ua = $&i_vddc_ua"
 """
 
 
+@pytest.mark.parametrize("design", ["vco.toml", "vco_window_map_refined.toml"])
 @pytest.mark.parametrize("en_v, low_ua, high_ua", [(0.0, 0.0, 1.0), (1.2, 1000.0, 20000.0)])
-def test_en_low_turns_every_branch_off(tmp_path, en_v, low_ua, high_ua):
-    sz = sizes.load(SIZES)
+def test_en_low_turns_every_branch_off(tmp_path, en_v, low_ua, high_ua, design):
+    sz = sizes.load(ROOT / "sizes" / design)
     corner = corners.get("tt", ROOT / "signoff" / "vco.limits.toml")
-    deck = vco_map.deck(corner, sz, SIZES.as_posix(), sz["core"]["tuning"]["rbias_ohm"],
+    deck = vco_map.deck(corner, sz, f"sizes/{design}", sz["core"]["tuning"]["rbias_ohm"],
                         ENABLE_BENCH.format(en=en_v))
     found = spice.run(deck, tmp_path, ("i_vdd_ua", "i_vddc_ua"))
     assert low_ua <= found["i_vdd_ua"] + found["i_vddc_ua"] <= high_ua
@@ -92,12 +93,76 @@ echo "t_settle_ns = $&t_settle_ns"
 """
 
 
-def test_the_bias_and_the_map_settle_after_en(tmp_path):
-    sz = sizes.load(SIZES)
+@pytest.mark.parametrize("design, vctrl_v", [("vco.toml", 0.585), ("vco_window_map_refined.toml", 0.631)])
+def test_the_bias_and_the_map_settle_after_en(tmp_path, design, vctrl_v):
+    sz = sizes.load(ROOT / "sizes" / design)
     corner = corners.get("tt", ROOT / "signoff" / "vco.limits.toml")
-    deck = vco_map.deck(corner, sz, SIZES.as_posix(), sz["core"]["tuning"]["rbias_ohm"], START_BENCH)
+    deck = vco_map.deck(corner, sz, f"sizes/{design}", sz["core"]["tuning"]["rbias_ohm"], START_BENCH)
     found = spice.run(deck, tmp_path, ("vctrl_end_v", "t_settle_ns"))
 
     # the DC map's VCTRL at Vtune 0.6 V, and well inside the start-up row's 200 ns
-    assert found["vctrl_end_v"] == pytest.approx(0.585, abs=0.01)
+    assert found["vctrl_end_v"] == pytest.approx(vctrl_v, abs=0.01)
     assert 0 < found["t_settle_ns"] < 150
+
+
+WINDOW = ROOT / "sizes" / "vco_window_map_refined.toml"
+
+PAIR_BENCH = """vco_pair: the pair's current in the core and its copy in the tuning amplifier at Vtune {vtune}
+vddc vddc 0 {{vdd}}
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vtune vtune 0 {vtune}
+rbias rbias 0 {{rbias}}
+xvco vddc vdd 0 en vtune rbias outp outn vco
+.nodeset v(xvco.xp)=0.4 v(xvco.xn)=0.4
+.control
+save @n.xvco.xcore.xmxp.nsg13_lv_nmos[ids] @n.xvco.xtune.xmpr.nsg13_lv_nmos[ids]
++ @n.xvco.xbias.xmar.nsg13_lv_nmos[ids] @n.xvco.xbias.xmts.nsg13_lv_nmos[ids]
++ @n.xvco.xtune.xmrep.nsg13_lv_nmos[ids] @n.xvco.xcore.xmtp.nsg13_lv_nmos[ids]
+op
+let i_pair_ua = @n.xvco.xcore.xmxp.nsg13_lv_nmos[ids] * 1e6
+let i_copy_ua = @n.xvco.xtune.xmpr.nsg13_lv_nmos[ids] * 1e6
+let i_loop_ua = @n.xvco.xbias.xmar.nsg13_lv_nmos[ids] * 1e6
+let i_tail_sink_ua = @n.xvco.xbias.xmts.nsg13_lv_nmos[ids] * 1e6
+let i_replica_ua = @n.xvco.xtune.xmrep.nsg13_lv_nmos[ids] * 1e6
+let i_tune_ua = @n.xvco.xcore.xmtp.nsg13_lv_nmos[ids] * 1e6
+echo "i_pair_ua = $&i_pair_ua"
+echo "i_copy_ua = $&i_copy_ua"
+echo "i_loop_ua = $&i_loop_ua"
+echo "i_tail_sink_ua = $&i_tail_sink_ua"
+echo "i_replica_ua = $&i_replica_ua"
+echo "i_tune_ua = $&i_tune_ua"
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def window_low_end(tmp_path_factory):
+    sz = sizes.load(WINDOW)
+    corner = corners.get("tt", ROOT / "signoff" / "vco.limits.toml")
+    deck = vco_map.deck(corner, sz, "sizes/vco_window_map_refined.toml", sz["core"]["tuning"]["rbias_ohm"],
+                        PAIR_BENCH.format(vtune=0.3))
+    found = spice.run(deck, tmp_path_factory.mktemp("vco_pair"),
+                      ("i_pair_ua", "i_copy_ua", "i_loop_ua", "i_tail_sink_ua", "i_replica_ua", "i_tune_ua"))
+    return sz, found
+
+
+def test_the_pairs_copy_is_the_pair_over_the_tuning_sources_fingers(window_low_end):
+    """The copy sits at VDS = VCTRL, 0.53 V at tt, the pair at V(X), 0.35 V."""
+    sz, found = window_low_end
+    hand_ua = found["i_pair_ua"] * sz["tune_amp"]["replica"]["w_um"] / sz["core"]["tune"]["w_um"]
+    assert found["i_copy_ua"] == pytest.approx(hand_ua, rel=0.1)
+
+
+def test_the_tuning_source_keeps_most_of_m2s_current_at_the_low_end(window_low_end):
+    sz, found = window_low_end
+    assert found["i_tune_ua"] / (found["i_tune_ua"] + found["i_pair_ua"]) > 0.6
+    assert found["i_replica_ua"] / (found["i_replica_ua"] + found["i_copy_ua"]) > 0.6
+
+
+def test_the_pmos_followers_tail_is_the_loop_times_its_mirrors(window_low_end):
+    sz, found = window_low_end
+    b = sz["bias"]
+    hand_ua = found["i_loop_ua"] * ratio(b, "load_copy", "mirror") * ratio(b, "tail_sink", "load_diode")
+    assert found["i_tail_sink_ua"] == pytest.approx(hand_ua, rel=0.06)

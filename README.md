@@ -40,7 +40,16 @@ with the comparison of the block's own tuning map against the sizing benches' id
 allow, and exits 1 when no trial was scored, so that there is nothing to refine or write.
 `hopline modes` exits 0 when the differential mode has one growing pair and the common mode no
 root in the right half-plane, 3 when not, and 2 on input it cannot read. `hopline map` exits 1 when
-the real map leaves the ideal one by more than the sizing loop's grid at some corner.
+the real map leaves the ideal one by more than the sizing loop's grid at some corner, or the pair's
+copy leaves the tuning source's replica under half of their sum.
+
+The sizing loop's map sets VCTRL where M2's own gm, with the cross-coupled pair's current through it,
+meets the target. The block's bias cell and tuning amplifier are built for either reference: with the
+rppd, two constant-gm loops; with the pin RBIAS, one loop against the outside resistor. With a pair in
+the sizes, a copy of the pair's current is taken out of the tuning source's replica, and the bias sinks
+the tails' current for PMOS followers. sizes/vco.toml holds trial 722 (rppd, NMOS followers, no pair);
+the window attempts' best, sizes/vco_window_map_refined.toml, makes the block with the pin, PMOS
+followers and the pair (`hopline netlist --sizes sizes/vco_window_map_refined.toml`).
 
 What is not built yet is listed in `signoff/pending`.
 
@@ -75,15 +84,19 @@ a small kick and a common mode with XP and XN tied, into build/hand/, the runs b
 the isolbox in the loop" and "The cross-coupled pair"), `make size-window-vss`, `make size-window` and
 `make size-window-refine` (the three window attempts from sizes/vco_hand_cm.toml), `make size-window-map`
 (a fourth over the map, the tank and the pair) and `make rf-cut-runs` (the rf_cut study on the window's
-best, into build/rf_cut/), the runs behind "The window attempts", and `make vco-map` (`hopline map` at all fifteen corners,
-into build/vco_map/, the run behind "The VCO").
+best, into build/rf_cut/), the runs behind "The window attempts", `make vco-map` (`hopline map` at all fifteen corners
+on sizes/vco.toml and on the window attempts' best, into build/vco_map/ and build/vco_map_window/, the
+runs behind "The VCO"), and `make window-runs` (the window attempts' best through both stages on the
+loop's map and its block's tuning bench at every corner, into build/window/, the runs behind "The
+window's best on the hardware's map" in "The sizing loop" and "The block on the pin reference" in "The
+VCO").
 
 ## What it needs from the machine
 
 | target | needs |
 |---|---|
 | all | python3 with venv and pip, and network access to the package index the first time; `PDK_ROOT` naming the folder of the kits, with ihp-sg13g2 in it |
-| `make test`, `make gyrator-op`, `make core-runs`, `make modes`, `make modes-runs`, `make size`, `make size-isolbox`, `make size-pin-varactor`, `make size-compare`, `make hand-runs`, `make vco-map` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
+| `make test`, `make gyrator-op`, `make core-runs`, `make modes`, `make modes-runs`, `make size`, `make size-isolbox`, `make size-pin-varactor`, `make size-compare`, `make hand-runs`, `make vco-map`, `make window-runs` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
 | `make gds` | KLayout (`klayout -zz`) with the kit's SG13_dev PCells |
 | `make run`, `make check` | all of the above, with Magic and netgen, which sign-off uses for extraction and LVS, and `signoff`, the project's sign-off command |
 

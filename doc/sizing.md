@@ -49,19 +49,20 @@ over corners"). The load's finger width started at 2 um until the pair came in.
 ## The constant-gm map
 
 The bias cell holds gm against a reference resistor R, so the benches bias the core the same way
-with ideal sources. At each corner M1's gm is k_load / R, and the tuning source carries the current at
-which M2 alone has the gm ratio(Vtune) k / R. The ratio is 1 at Vtune 0.3 V and ratio_top at 0.9 V,
-linear between and held outside, so Vtune 0.1 and 1.1 V give the currents of 0.3 and 0.9 V. A sweep
-of the load current finds the one that gives M1 its gm. A sweep of VCTRL from 0.2 to 1.2 V in 5 mV
-steps then reads each target's current off M2's gm against its own current, on the rising part of
-its gm, and each Vtune's VCTRL off the tuning source's current. A target that the sweep cannot reach
-fails the corner.
+with ideal sources. At each corner M1's gm is k_load / R, and M2's own gm is ratio(Vtune) k / R. The
+ratio is 1 at Vtune 0.3 V and ratio_top at 0.9 V, linear between and held outside, so Vtune 0.1 and
+1.1 V give the currents of 0.3 and 0.9 V. A sweep of the load current finds the one that gives M1 its
+gm. A sweep of VCTRL from 0.2 to 1.2 V in 5 mV steps then reads each Vtune's VCTRL off M2's gm up to
+its peak. A target under the gm at the sweep's start, or over its peak, fails the corner. Where the
+tuning source starts and the pair gives way, M2's gm can dip at the sweep's start; a target that it
+meets twice there fails too.
 
-The map sets the tuning source's current because the hardware does: the tuning amplifier mirrors
-its current into the tuning source through a replica. A cross-coupled pair's current flows through
-M2 on top of it, so M2's gm runs over the target by the pair's share, as it will on the chip. Before
-the pair came in the map set VCTRL where M2's own gm met the target, which is the same map when M2
-and the tuning source carry one current.
+M2 carries the tuning source's current and the cross-coupled pair's, and the pair's follows VGS1, not
+Vtune. The map holds M2's own gm to the target, the pair's current included, so the hardware takes a
+copy of the pair's current out of the tuning source's replica ("The VCO", section "The pair's share").
+From the pair's arrival until this change the map set the tuning source's current at the value where
+M2 alone would have the target gm, so M2's gm ran over it by the pair's share, most at the map's low
+end ("The window's best on the hardware's map" below).
 
 R is one of two references, a choice of the space.
 
@@ -434,8 +435,8 @@ met every row of the transient stage at 14 corners. The loop now holds what that
   VSS, with no tail since X sits at VGS1. In M1's form it takes M1's length and finger width, so that
   its current is a fixed share of the load's and its gm follows the constant-gm map; in the free form
   its length and finger width are its own. The netlist repeats the kit device on each side.
-- The map sets the tuning source's current ("The constant-gm map"), so that the pair's share flows
-  through M2 as it will on the chip.
+- The map set the tuning source's current, so that the pair's share flowed through M2 on top of the
+  target; it now holds M2's own gm to the target ("The constant-gm map").
 - The modes take the pair in both modes ("The oscillation modes of the core", section "The
   cross-coupled pair"), and report the ratios of Y's and the output's amplitudes to X's.
 - The cheap stage reports the saturation margins at DC and less the swing, and prunes on neither,
@@ -785,11 +786,12 @@ built, so it stays on the pending list with these figures.
 
 The best of the attempts, sizes/vco_window_map_refined.toml, is better than trial 722 on every row
 of the transient stage (trial 722 misses the band at 13 corners and the swing at all 15), but it is not
-in sizes/vco.toml. The block's netlist cannot be built from it: the bias cell and the tuning amplifier
-are built for the rppd reference and NMOS followers only (`hopline.netlist` writes the core, the
-buffers and the gyrator and leaves the block out), and their replica does not carry the pair's share.
-With sizes/vco.toml on trial 722 the block, its sign-off benches and the pending reasons stay as they
-are, and the pending reasons of the band's rows carry the best's figures.
+in sizes/vco.toml yet. Its block is built now: the bias cell on the pin reference, the PMOS followers'
+tail sink and the pair's copy in the tuning amplifier ("The VCO"), whose sizes the same file holds, and
+`hopline netlist --sizes sizes/vco_window_map_refined.toml` writes all six cells. The next issue puts it
+in sizes/vco.toml with the fourth attempt on the loop's new map. Until then the block, its sign-off
+benches and the pending reasons stay on trial 722, and the pending reasons of the band's rows carry
+the best's figures.
 
 Since sizes/vco.toml holds no isolbox, sign-off checks no cell that holds one. Put in a scratch clone
 with the isolbox in the gyrator's sizes, `signoff run signoff/vco.toml --only lvs,pex` stops on it with
@@ -799,3 +801,45 @@ with the isolbox in the gyrator's sizes, `signoff run signoff/vco.toml --only lv
 isolbox, since a row with nothing failing under it must go.
 
 `make size-compare` on the new space waits for a trial that meets every row; none has.
+
+## The window's best on the hardware's map
+
+The loop's map now holds M2's own gm to the target, the pair's current through it included ("The
+constant-gm map"), which is what the block's bias and tuning amplifier do. The same sizes, attempt 16's
+best with k 31.712 and ratio_top 2.687, through both stages of the loop. Run: `make window-runs`
+on the tree of the commit that adds this section, its `hopline size --show` step, 8 workers. The
+cheap stage finds no fault. The score is -0.0228, ff_cold_wcs the worst corner.
+
+| corner | band (GHz) | least swing (mVpp) | most current (mA) | KVCO ratio | cm_ratio | least margin, row |
+|---|---|---|---|---|---|---|
+| tt | 1.289 to 1.996 | 418 | 3.59 | 1.72 | 7.8e-05 | band_pump_high_ghz +0.050 |
+| tt_cold | 1.321 to 1.978 | 354 | 3.13 | 1.69 | 0.00012 | band_pump_high_ghz +0.041 |
+| tt_hot | 1.252 to 2.021 | 496 | 4.67 | 1.62 | 0.00026 | band_pump_high_ghz +0.064 |
+| ss_cold | 1.295 to 1.982 | 352 | 3.15 | 1.55 | 0.00038 | band_pump_high_ghz +0.043 |
+| ss_hot | 1.268 to 2.032 | 404 | 4.94 | 1.6 | 0.00025 | band_pump_high_ghz +0.069 |
+| ff_cold | 1.346 to 2.025 | 336 | 3.05 | 1.91 | 0.00033 | band_pump_high_ghz +0.066 |
+| ff_hot | 1.278 to 2.054 | 457 | 4.48 | 1.53 | 0.00016 | band_pump_high_ghz +0.081 |
+| ss_cold_bcs | 1.398 to 2.148 | 323 | 3.16 | 1.65 | 0.00015 | band_pump_low_ghz +0.068 |
+| ss_hot_bcs | 1.355 to 2.183 | 374 | 4.97 | 1.56 | 0.00018 | band_pump_low_ghz +0.097 |
+| ff_cold_wcs | 1.245 to 1.857 | 367 | 3.00 | 1000 | 0.00015 | band_pump_high_ghz -0.023 |
+| ff_hot_wcs | 1.192 to 1.906 | 482 | 4.39 | 1.47 | 0.00019 | band_pump_high_ghz +0.003 |
+| sf_cold | 1.328 to 2.006 | 350 | 3.14 | 1.85 | 0.0006 | band_pump_high_ghz +0.056 |
+| sf_hot | 1.272 to 2.056 | 494 | 4.80 | 1.57 | 0.00026 | band_pump_high_ghz +0.082 |
+| fs_cold | 1.307 to 1.955 | 354 | 3.08 | 1.72 | 0.00023 | band_pump_high_ghz +0.029 |
+| fs_hot | 1.236 to 1.991 | 486 | 4.54 | 1.47 | 0.00012 | band_pump_high_ghz +0.048 |
+
+The pump band equals the band at every corner, since the map is held outside 0.3 to 0.9 V. Fourteen
+corners meet every row of the transient stage. ff_cold_wcs tops out at 1.857 GHz, 2.3% short of 1.9
+GHz, so its band rows and its KVCO ratio (1000) miss. Each corner spans 1.49 to 1.62 (top over bottom)
+where the old map gave 1.40 to 1.48 (the architecture, section 14), and the least top over the greatest
+bottom is 1.857 GHz (ff_cold_wcs) over 1.398 GHz (ss_cold_bcs), 1.328, over the 1.267 that the band
+needs: the band fits at every corner once every frequency moves up by 2.3 to 7.3%, which k does in the
+next issue's fourth attempt. With the
+held-tone rule of hopline.trace the largest cm_ratio is 0.0006 (sf_cold), where the old rule read up to
+0.10 at ss_hot_bcs on the old map. The least swing is 323 mVpp (ss_cold_bcs) and the most current 4.97
+mA (ss_hot_bcs).
+
+| map, same sizes | corners meeting every row | least top / greatest bottom | least swing (mVpp) | most current (mA) |
+|---|---|---|---|---|
+| the tuning source's current (attempt 16, "The window attempts") | 12 | 1.881 / 1.516 = 1.241 | 327 | 5.30 |
+| M2's own gm, with cm_ratio's held-tone rule | 14 | 1.857 / 1.398 = 1.328 | 323 | 4.97 |

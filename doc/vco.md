@@ -6,6 +6,13 @@ benches that the sizing loop ran with ideal sources can now run on the block as 
 new cells are generated from sizes/vco.toml by `make cells` and committed in cells/. None has a layout
 yet.
 
+Two designs make the block. sizes/vco.toml holds trial 722, with the bias reference on an rppd, NMOS
+followers and no cross-coupled pair, and the committed cells are its. The window attempts' best,
+sizes/vco_window_map_refined.toml ("The sizing loop", section "The window attempts"), holds the
+reference on the pin RBIAS, PMOS followers, the pair and M2 in the isolbox; `hopline netlist --sizes
+sizes/vco_window_map_refined.toml` writes its block into build/cells/. The sections below describe the
+rppd design first and then what the pin design changes.
+
 | port | direction | what it is |
 |---|---|---|
 | VDDC | supply | the core's 1.2 V |
@@ -13,15 +20,15 @@ yet.
 | VSS | ground | |
 | EN | input | high runs the block; low turns every bias branch off |
 | VTUNE | input | tuning voltage, 0.1 to 1.1 V, on MOS gates only |
-| RBIAS | pin | the outside reference resistor; left open with the rppd reference, which the sizes use |
+| RBIAS | pin | the outside reference resistor, 5.2 kOhm in every bench; left open with the rppd reference |
 | OUTP, OUTN | output | the buffers' outputs, 200 fF each in the benches |
 
 | instance | cell | nets |
 |---|---|---|
 | XCORE | vco_core | XP XN VCTRL, VVAR at VSS (no varactor), IBP, VDDC |
 | XBUF | vco_buf | XP XN OUTP OUTN, VBB at VDD for the NMOS followers, ITAIL |
-| XBIAS | bias | EN RBIAS IBP ITAIL NBT |
-| XTUNE | tune_amp | VTUNE VCTRL EN NBT |
+| XBIAS | bias | EN RBIAS IBP ITAIL NBT, and NPR with a pair |
+| XTUNE | tune_amp | VTUNE VCTRL EN NBT, and NPR with a pair |
 
 ## The bias cell
 
@@ -66,35 +73,94 @@ top and pulls VCTRL to VSS.
 
 The amplifier has no VVAR driver yet, and the netlister refuses sizes with a varactor.
 
+## The bias on the pin reference
+
+With the reference on the pin, the bias cell has one constant-gm loop: a diode A of M1's length and
+finger, 3.72 um / 0.6 um, and B 24 times wider, whose source is RBIAS, fed by the same PMOS mirror,
+start-up and enable as each rppd loop. Its current is 33.6 uA at tt and runs from 25.4 uA (ss_cold) to
+48.0 uA (ff_hot) with 5.2 kOhm on RBIAS. Every copy hangs on its PMOS mirror.
+
+| output | path | width of the copy |
+|---|---|---|
+| NBT, the tuning amplifier's unit current | PMOS copy into the NMOS diode of 40 um / 4 um | 5.7 um / 1 um |
+| IBP, the loads' reference | PMOS copy, NMOS diode, NMOS sink out of the core's diode | sink 4.19 um / 1 um |
+| ITAIL, the followers' tails | NMOS sink on the same diode, out of the buffers' PMOS diode | 14.8 um / 1 um |
+| NPR, the pair's gate voltage | PMOS copy into M1's replica, 3.72 um / 0.6 um | 3.2 um / 1 um |
+
+With PMOS followers the buffers' tail diode at ITAIL is a PMOS from VDD, so the bias draws the tails'
+reference out of it through an NMOS sink; with NMOS followers it sources into it as before.
+
+Two loops with their B on one pin share its voltage, and they fight for it. Scratch runs of 147 such
+pairs of loops (widths of both loops' devices and k of 2 to 24, M2's length for one and M1's for the
+other), each at the eleven corners that differ at DC, found none whose two currents both followed
+the ideal ones within a spread of 2.9 over the corners; in many, one loop fell to about 0.2 uA while
+the other carried 25 to 45 uA. So one loop feeds both M1's and M2's currents, and they follow the
+corners less well than two loops on two resistors would: at a fixed reference M2, 0.17 um long, needs 1.5 times its cold current hot
+for its gm, M1 2.1 times, and a loop of either length gives about 1.8 times. A scan of single loops
+of 0.17 to 1 um (scratch runs) gave the least spread of the ideal currents over the loop's at M1's
+length, 1.24 for M2's current at the map's low end and 1.31 for the load's. The copies' widths were
+set to the geometric mean of the ideal current over the copy's at those eleven corners, so each
+current runs off the ideal by about as much above as below.
+
+## The pair's share
+
+The cross-coupled pair's current flows through M2 beside the tuning source's, and it follows VGS1, not
+Vtune. M1's replica in the bias, one finger of M1 fed at the loads' current density, sets NPR at VGS1.
+In the tuning amplifier one pair device at one tuning-source finger's share of the pair, 2.33 um / 0.52
+um (the pair's 30.33 um times 2.39 / 31.07), has its gate on NPR and its drain on VCTRL, so it takes a
+copy of the pair's current out of the replica's. The copy is taken after the ladder's sum, so the
+Vtune ratio does not scale it (design review S14a).
+
+At the map's low end (an operating point at Vtune 0.3 V, scratch runs) the copy carries 0.88 (ff_cold)
+to 1.06 (ss_hot) of the pair's current over the tuning source's finger count, and at Vtune 0.6 V 0.98
+to 1.18. It sits at VDS = VCTRL, 0.45 to 0.69 V, where the pair sits at V(X), 0.29 to 0.40 V. The
+tuning source keeps 69 to 72% of M2's current at the low end at every corner, against 63 to 74% in the
+loop's map, so the copy starves it nowhere; the map bench reads the same as the replica's share of the
+sum, 0.664 to 0.715 at its least (the table below). tests/test_vco_map_hand.py holds the copy at tt
+to the pair's current over the finger count within 10% and the tuning source's share over 0.6.
+
+The ladder's base and counts were fitted to the currents that the replica and the copy must carry at
+the loop's VCTRL for each point of the grid (a sweep of the two devices alone at each corner), the
+geometric mean over the corners, and then once more against the block's map. The pairs turn over
+about 0.1 V of VTUNE, so the first pair is partly on at 0.3 V and the last partly off at 0.9 V, and
+the fit trades the map's held ends (0.1 and 1.1 V) against its corners (0.3 and 0.9 V). The counts are
+17, 13, 14, 14, 15, 18, 19, 18, 20, 23, 24 and 26.
+
 ## The real map against the ideal one
 
 `make vco-map` (`hopline map`, build/vco_map/) runs benches/vco_map.sp, a DC sweep of VTUNE over
 0.1 to 1.1 V in 0.05 V steps on the top cell, at each corner, and the sizing loop's sweeps for the
-ideal map of the same sizes. It reads VCTRL, the load current (the core's load device), the buffers'
-tail current and the current into VTUNE. For each point it finds the Vtune at which the ideal map
-gives the real VCTRL, and the frequency that `hopline modes` predicts from each map. A corner passes
-when the real VCTRL stands for a Vtune within one step of the grid, 0.05 V, of the ideal and the load
-current is within one step of the loop's sweep of it, 10 uA, at every point.
+ideal map of the same sizes. It reads VCTRL, the load current that the bias sets (its sink at IBP
+times the core's mirror ratio), the buffers' tail current, the current into VTUNE and, with a pair,
+the copy of the pair's current. For each point it finds the Vtune at which the ideal map gives the
+real VCTRL, and the frequency that `hopline modes` predicts from each map. A corner passes when the
+real VCTRL stands for a Vtune within one step of the grid, 0.05 V, of the ideal and the load current
+is within one step of the loop's sweep of it, 10 uA, at every point, and the pair's copy leaves the
+replica at least half of their sum. The load device's own current is not compared: at the top of the
+map it leaves saturation at the cold corners, in the ideal benches as on the block.
 
-Run on the tree of the commit that adds this section, 8 workers, 3.5 s.
+The table below is trial 722's, with the loop's map on M2's own gm (the same map as before, since
+trial 722 has no pair) and the load read at the bias's sink. "The pin design's map" below gives the
+other design's. Run: `make vco-map` on the tree of the commit that adds "The bias on the pin
+reference", 8 workers.
 
 | corner | Vtune error (V), at Vtune | VCTRL error (mV) | load current error (uA) | ideal load current (mA) | tail current (mA) | largest VTUNE current (nA) | frequency error (MHz), at Vtune | verdict |
 |---|---|---|---|---|---|---|---|---|
-| tt | -0.038, 0.90 | +7.6 | -5.6 | 0.183 | 2.04 | 0.14 | +32, 0.30 | pass |
-| tt_cold | -0.035, 0.90 | -5.4 | -3.5 | 0.136 | 1.62 | 0.07 | -25, 0.90 | pass |
-| tt_hot | -0.050, 0.90 | +13.6 | -12.9 | 0.269 | 2.79 | 0.25 | +43, 0.30 | fail |
-| ss_cold | -0.048, 0.90 | -6.9 | -20.6 | 0.122 | 1.34 | 0.02 | -79, 0.90 | fail |
-| ss_hot | -0.058, 0.90 | -12.3 | -32.1 | 0.240 | 2.36 | 0.07 | -69, 0.90 | fail |
-| ff_cold | +0.044, 1.10 | +9.4 | +22.5 | 0.154 | 1.96 | 0.25 | +92, 0.30 | fail |
-| ff_hot | +0.057, 0.30 | +18.8 | +15.4 | 0.306 | 3.33 | 0.89 | +93, 0.30 | fail |
-| ss_cold_bcs | -0.068, 0.90 | -11.0 | -36.4 | 0.166 | 1.74 | 0.02 | -112, 0.90 | fail |
-| ss_hot_bcs | -0.099, 0.90 | -23.0 | -64.6 | 0.330 | 3.05 | 0.08 | -105, 0.90 | fail |
-| ff_cold_wcs | +0.074, 1.10 | +11.1 | +24.9 | 0.113 | 1.53 | 0.23 | +114, 0.30 | fail |
-| ff_hot_wcs | +0.068, 0.30 | +19.2 | +28.3 | 0.223 | 2.59 | 0.83 | +115, 0.30 | fail |
-| sf_cold | +0.027, 0.30 | +7.0 | -8.2 | 0.138 | 1.60 | 0.11 | -26, 0.90 | pass |
-| sf_hot | +0.049, 0.30 | +15.4 | -18.0 | 0.272 | 2.78 | 0.38 | +45, 0.30 | fail |
-| fs_cold | -0.037, 0.90 | -5.7 | +4.1 | 0.135 | 1.63 | 0.09 | +33, 0.30 | pass |
-| fs_hot | -0.059, 0.90 | -13.2 | -7.9 | 0.266 | 2.80 | 0.26 | +46, 0.30 | fail |
+| tt | -0.038, 0.90 | +7.6 | -0.1 | 0.183 | 2.04 | 0.14 | +38, 0.30 | pass |
+| tt_cold | -0.035, 0.90 | -5.4 | +3.4 | 0.136 | 1.62 | 0.07 | +36, 0.30 | pass |
+| tt_hot | -0.050, 0.90 | +13.6 | -9.3 | 0.269 | 2.79 | 0.25 | +45, 0.30 | fail |
+| ss_cold | -0.048, 0.90 | -6.9 | -11.4 | 0.122 | 1.34 | 0.02 | -57, 0.90 | fail |
+| ss_hot | -0.058, 0.90 | -12.3 | -25.5 | 0.240 | 2.35 | 0.07 | -62, 0.90 | fail |
+| ff_cold | +0.044, 1.10 | +9.4 | +23.2 | 0.154 | 1.96 | 0.24 | +96, 0.30 | fail |
+| ff_hot | +0.057, 0.30 | +18.8 | +11.2 | 0.306 | 3.33 | 0.89 | +91, 0.30 | fail |
+| ss_cold_bcs | -0.068, 0.90 | -11.0 | -21.9 | 0.166 | 1.74 | 0.02 | -83, 0.90 | fail |
+| ss_hot_bcs | -0.099, 0.90 | -23.0 | -51.0 | 0.330 | 3.05 | 0.07 | -94, 0.90 | fail |
+| ff_cold_wcs | +0.074, 1.10 | +11.1 | +24.3 | 0.113 | 1.53 | 0.23 | +115, 0.30 | fail |
+| ff_hot_wcs | +0.068, 0.30 | +19.2 | +23.0 | 0.223 | 2.59 | 0.83 | +110, 0.30 | fail |
+| sf_cold | +0.027, 0.30 | +7.0 | +0.5 | 0.138 | 1.60 | 0.11 | +38, 0.30 | pass |
+| sf_hot | +0.049, 0.30 | +15.4 | -12.5 | 0.272 | 2.78 | 0.38 | +49, 0.30 | fail |
+| fs_cold | -0.037, 0.90 | -5.7 | +6.8 | 0.135 | 1.63 | 0.09 | +41, 0.30 | pass |
+| fs_hot | -0.059, 0.90 | -13.2 | -5.7 | 0.266 | 2.80 | 0.26 | +46, 0.30 | fail |
 
 Each error is the worst over the 21 points, real minus ideal. Four corners keep within the grid. The
 worst frequency error is +115 MHz at ff_hot_wcs, about three steps of the grid, and the worst VCTRL
@@ -104,7 +170,7 @@ eleven that fail are strict misses (tests/misses.md).
 Three causes show in the figures.
 - The loops follow the resistor corner less than the ideal map does. The ideal currents go as about
   R^-1.6 (ss_hot against ss_hot_bcs), the loops' as about R^-1.25, so at bcs the currents run low
-  (load current -22% at ss_cold_bcs) and at wcs high (+22% at ff_cold_wcs).
+  (load current -13% at ss_cold_bcs, -15% at ss_hot_bcs) and at wcs high (+21% at ff_cold_wcs).
 - The replica sits at VDS = VCTRL, the core's tuning sources at VDS = V(X), so the same current needs
   a different gate voltage in each. The ladder's counts were taken from the current steps, and VCTRL
   runs low at the top of the map at the slow corners.
@@ -114,6 +180,41 @@ Three causes show in the figures.
 The largest current into VTUNE is 0.89 nA, at ff_hot, the gate leakage of the 24 input devices,
 against the own row vtune_current_na's 10 nA. The row stays on the pending list until sign-off's
 tuning bench measures it on the block and its layout.
+
+### The pin design's map
+
+`make vco-map` on the tree of the commit that adds "The bias on the pin reference", 8 workers, on
+sizes/vco_window_map_refined.toml. The replica's share is the least over the points of the replica's
+current over the sum of it and the pair's copy.
+
+| corner | Vtune error (V), at Vtune | VCTRL error (mV) | load current error (uA) | ideal load current (mA) | tail current (mA) | largest VTUNE current (nA) | frequency error (MHz), at Vtune | replica's share | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | +0.052, 1.10 | -17.7 | -1.5 | 0.223 | 1.95 | 0.23 | -61, 0.10 | 0.688 | fail |
+| tt_cold | -0.062, 0.10 | -23.2 | +11.4 | 0.166 | 1.57 | 0.12 | -61, 0.10 | 0.710 | fail |
+| tt_hot | +0.036, 0.30 | +20.7 | -35.3 | 0.336 | 2.62 | 0.42 | -69, 0.10 | 0.666 | fail |
+| ss_cold | -0.063, 0.10 | -22.8 | -8.1 | 0.174 | 1.44 | 0.04 | -105, 0.10 | 0.712 | fail |
+| ss_hot | -0.035, 0.90 | +17.5 | -65.0 | 0.352 | 2.43 | 0.13 | -106, 0.10 | 0.666 | fail |
+| ff_cold | +0.067, 1.10 | -18.2 | +30.5 | 0.158 | 1.69 | 0.35 | +135, 1.10 | 0.709 | fail |
+| ff_hot | +0.056, 0.70 | +27.0 | -6.9 | 0.321 | 2.80 | 1.38 | +60, 0.30 | 0.668 | fail |
+| ss_cold_bcs | -0.063, 0.10 | -22.8 | -8.1 | 0.174 | 1.44 | 0.04 | -115, 0.10 | 0.712 | fail |
+| ss_hot_bcs | -0.033, 0.90 | +17.8 | -65.0 | 0.352 | 2.43 | 0.13 | -116, 0.10 | 0.666 | fail |
+| ff_cold_wcs | +0.067, 1.10 | -18.2 | +30.5 | 0.158 | 1.69 | 0.35 | +124, 1.10 | 0.709 | fail |
+| ff_hot_wcs | +0.055, 0.70 | +26.8 | -6.9 | 0.321 | 2.80 | 1.37 | +55, 0.30 | 0.668 | fail |
+| sf_cold | -0.056, 0.10 | -20.5 | +9.9 | 0.168 | 1.58 | 0.13 | -56, 0.10 | 0.715 | fail |
+| sf_hot | +0.046, 1.10 | +22.4 | -37.6 | 0.341 | 2.67 | 0.46 | -66, 0.10 | 0.669 | fail |
+| fs_cold | -0.063, 0.10 | -23.2 | +13.1 | 0.164 | 1.55 | 0.19 | -57, 0.10 | 0.705 | fail |
+| fs_hot | -0.044, 0.90 | +20.6 | -32.9 | 0.331 | 2.56 | 0.59 | -76, 0.90 | 0.664 | fail |
+
+No corner keeps within the grid. The Vtune error stays within 0.067 V (ff_cold at 1.10 V), the load
+current within -65.0 uA (ss_hot, -18%) and +30.5 uA (ff_cold, +19%), and the predicted frequency within
+-116 MHz (ss_hot_bcs at 0.10 V) and +135 MHz (ff_cold at 1.10 V). The causes:
+- One loop feeds M1 and M2, whose currents follow temperature differently ("The bias on the pin
+  reference"): the load runs 2 to 18% low at the hot corners and from 5% low to 19% high at the cold
+  ones.
+- The ladder's rounded ends: VCTRL is low at Vtune 0.1 V at the cold corners (-0.056 to -0.063 V) and
+  high at 1.1 V (+0.046 to +0.067 V), where the ideal map is held flat.
+The pin takes the resistor's corner out, so the bcs and wcs corners read as their plain corners at DC.
+tests/test_vco_map_grid.py holds each corner to the grid; all fifteen are strict misses (tests/misses.md).
 
 ## Checks of the figures
 
@@ -125,6 +226,14 @@ uA from VDDC at tt (the same test holds it under 1 uA), against 4.4 mA and 1.2 m
 EN rises, VCTRL reaches 95% of its value in 84 ns at tt (the same test file's transient). A probe of
 the same transient at five more corners, not committed, gave 83 to 103 ns; this time counts against the
 start-up row's 200 ns once the start-up bench runs on the block.
+
+On the pin design the same file checks at tt, Vtune 0.3 V, that the pair's copy carries the pair's
+current times the replica's width over the tuning source's (8.67 uA against 8.91 uA by hand, -2.7%,
+held within 10%), that the tuning source and the replica each keep over 0.6 of their sums with the
+pair and its copy (0.699 and 0.737), and that the tails' sink carries the loop's current times the
+copy's and the sink's ratios (62.59 uA against 62.21 uA, held within 6%). With EN low the block draws
+0.49 uA from VDD and 0.08 uA from VDDC, against 4.33 mA and 2.40 mA with EN high, and after EN rises
+VCTRL reaches 95% of 0.630 V, the DC map's value at Vtune 0.6 V, in 72 ns.
 
 ## Sign-off on the schematic
 
@@ -191,3 +300,44 @@ equal sign-off's at tt to the printed digits (i_core_max_ma 1.90849, cm_ratio_ma
 i_vtune_max_na 0.129477, the failed band figures, and vx_op_v 0.31922 V with t_decay_ns 45.0467). The
 common-mode decay agrees with `hopline modes` at tt and the block's VCTRL at Vtune 0.6 V (0.5846 V),
 whose bound on the envelope gives 57.9 ns against the bench's 45.0 ns.
+
+## The pin design's block on the tuning bench
+
+The window attempts' best runs as a whole block, with its own bias and tuning amplifier, through
+sign-off's tuning deck and post-script outside sign-off: `make window-runs` (its `hopline bench tuning`
+step at each corner) on the tree of the commit that adds "The bias on the pin reference", seven runs at
+a time. A star marks a figure past its row's limit. The band is over Vtune 0.1 to 1.1 V, the pump band
+over 0.3 to 0.9 V, and settling is the largest change of the swing across a point's window.
+
+| corner | band (GHz) | pump band (GHz) | least swing (mVpp) | most core current (mA) | KVCO ratio | cm_ratio | settling (%) | VTUNE current (nA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.208 to 2.037 | 1.280 to 2.003 | 384 | 3.86 | 1.69 | 0.00018 | 0.54 | 0.23 |
+| tt_cold | 1.203 to 2.004 | 1.258 to 1.966 | 323 | 3.27 | 1.99 | 0.00028 | 0.62 | 0.12 |
+| tt_hot | 1.202 to 1.993 | 1.293 to 1.976 | 461 | 4.61 | 1.59 | 0.00037 | 0.18 | 0.42 |
+| ss_cold | 1.166 to 1.961 | 1.219 to 1.921 | 309 | 3.12 | 1.72 | 0.0017 | 0.28 | 0.04 |
+| ss_hot | 1.167 to 1.940 | 1.258 to 1.923 | 431 | 4.58 | 1.72 | 0.00039 | 0.44 | 0.13 |
+| ff_cold | 1.256 to 2.099 | 1.314 to 2.059 | 329 | 3.39 | 1.93 | 0.0029 | 0.46 | 0.36 |
+| ff_hot | 1.267 to 2.086 | 1.358 to 2.068 | 444 | 4.70 | 1.40 | 0.00056 | 0.18 | 1.38 |
+| ss_cold_bcs | 1.266 to 2.127 | 1.323 to 2.085 | 282 * | 3.14 | 1.98 | 0.001 | 0.25 | 0.04 |
+| ss_hot_bcs | 1.257 to 2.088 | 1.353 to 2.070 | 394 | 4.63 | 1.47 | 0.00032 | 0.43 | 0.13 |
+| ff_cold_wcs | 1.157 to 1.928 | 1.212 to 1.891 * | 359 | 3.33 | 2.51 | 0.0013 | 0.52 | 0.36 |
+| ff_hot_wcs | 1.178 to 1.935 | 1.264 to 1.917 | 471 | 4.61 | 3.20 * | 0.0011 | 0.19 | 1.37 |
+| sf_cold | 1.220 to 2.047 | 1.276 to 2.003 | 321 | 3.35 | 1.97 | 0.00054 | 0.47 | 0.13 |
+| sf_hot | 1.219 to 2.062 | 1.313 to 2.032 | 468 | 5.03 | 1.48 | 0.00067 | 0.29 | 0.46 |
+| fs_cold | 1.189 to 1.973 | 1.244 to 1.941 | 323 | 3.17 | 1.73 | 0.00038 | 0.61 | 0.19 |
+| fs_hot | 1.191 to 1.934 | 1.280 to 1.924 | 447 | 4.23 | 2.46 | 0.00082 | 0.20 | 0.59 |
+
+Every point of every corner oscillates and settles within 0.62%. Twelve corners meet every row that
+this bench measures, and three miss one each:
+- ss_cold_bcs: 282 mVpp at Vtune 0.1 to 0.25 V, where the real map runs 0.063 V of Vtune under the
+  loop's and the core carries less current; from 0.3 V up the swing is 302 to 407 mVpp.
+- ff_cold_wcs: the pump band tops out at 1.891 GHz at Vtune 0.9 V, where the ladder's last pair is
+  still turning on; the whole band reaches 1.928 GHz at 1.1 V.
+- ff_hot_wcs: a KVCO ratio of 3.20, since the curve reaches 1.9 GHz at 0.85 to 0.90 V, where it
+  flattens into the map's held top (1.23 GHz/V at 0.55 V against 0.40 GHz/V at 0.875 V).
+Against the loop's map ("The sizing loop", section "The window's best on the hardware's map") the
+block's band starts 0.011 (ff_hot) to 0.132 GHz (ss_cold_bcs) lower at every corner, since the
+ladder's rounded low end takes the real map under the loop's at Vtune 0.1 V. Its top lies up to 0.074
+GHz higher at the cold and fast corners (ff_cold) and up to 0.095 GHz lower at the slow hot ones
+(ss_hot_bcs), where the one loop's currents run low. The figures are the
+schematic's; the rows are judged on the extracted layout, which will lower every frequency.

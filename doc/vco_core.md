@@ -118,7 +118,7 @@ with hopline.trace.
 | swing_core_mvpp, swing_out_mvpp | mVpp | peak-to-peak of v(XP) - v(XN) and of v(OUTP) - v(OUTN) |
 | swing_mvpp | mVpp | the smaller of the two, as the swing row takes it |
 | buffer_gain | | fundamental of OUTP - OUTN over that of XP - XN |
-| cm_ratio | | largest component of v(XP) + v(XN) that is no even harmonic of f0 (within 5%), over the fundamental of v(XP) - v(XN); 1000 with no differential oscillation |
+| cm_ratio | | largest component of v(XP) + v(XN) that is no even harmonic of f0 (within 5%) and holds its amplitude across the window, over the fundamental of v(XP) - v(XN); 1000 with no differential oscillation |
 | cm_peak_ghz, swing_cm_mvpp | GHz, mVpp | that component's frequency, and the peak-to-peak of (v(XP) + v(XN)) / 2 |
 | i_core_ma | mA | magnitude of the mean current of pin VDDC |
 | settle_pct | % | change of the differential swing across the window, from a line through each whole cycle's swing |
@@ -127,7 +127,14 @@ with hopline.trace.
 Spectra use a Blackman-Harris window, and a component's amplitude is summed over the window's
 main lobe, which removes the scalloping of a bin off the tone. A trace with under 10 mV of
 differential swing or fewer than 10 upward crossings does not oscillate, and then no f0 is
-printed. The trace parser's figures are checked against synthetic traces of known frequency,
+printed.
+
+The even harmonics of f0 are taken out of the common mode before its spectrum, so that a tone beside
+2 f0 is read without the harmonic's lobe. A common-mode tone counts only where its amplitude over
+the window's second half is at least half of that over its first half, each half fitted by least
+squares with the tone, the even harmonics on either side of it, a level and a slope. Under half, the
+tone falls tenfold within about 33 ns: the ringing of a step of Vtune, which the own row cm_decay_ns
+judges, and no oscillation. The largest tone that holds is the figure, or 0 where none does. The trace parser's figures are checked against synthetic traces of known frequency,
 swing and common-mode ratio (tests/test_trace.py).
 
 The core current was set against a hand calculation at tt, VCTRL 0.6 V. At the operating point the
