@@ -220,18 +220,12 @@ def vctrl_for(swept, gm_s):
             raise TrialError(f"M2's gm falls and rises again through {target * 1e3:.4f} mS, near VCTRL "
                              f"{', '.join(f'{vctrl[i]:.3f}' for i in sorted(np.concatenate([up, down])))} V")
         if not len(up):
+            # the target is the peak itself
             out.append(float(vctrl[-1]))
             continue
         i = up[0]
         out.append(float(vctrl[i] + (vctrl[i + 1] - vctrl[i]) * -below[i] / (gm[i + 1] - gm[i])))
     return out
-
-
-def tune_current_a(swept, vctrl_v):
-    """The tuning source's current at each VCTRL, which the hardware's replica must carry: M2's current less
-    the pair's."""
-    vctrl, ids = _column(swept, "vctrl_v"), _column(swept, "tune.ids_a")
-    return [float(np.interp(v, vctrl, ids)) for v in np.atleast_1d(vctrl_v)]
 
 
 def pair_share(swept, vctrl_v):

@@ -157,6 +157,7 @@ def compare_corner(job):
     swept = tuning_map.sweep(corner, tuning_map.with_load(sz, i_load_ma), source, folder / "ideal")
     map_vtune = np.round(np.arange(tuning_map.MAP_LOW_V, tuning_map.MAP_HIGH_V + 1e-9, GRID_STEP_V), 3)
     ideal_vctrl, _ = tuning_map.map_at(sz, swept, map_vtune)
+    ideal_share = 1.0 - tuning_map.pair_share(swept, ideal_vctrl[:1])[0]
     ideal_full = np.interp(np.clip(grid, tuning_map.MAP_LOW_V, tuning_map.MAP_HIGH_V), map_vtune, ideal_vctrl)
 
     error_v = equivalent_vtune(real["vctrl_v"], ideal_vctrl, map_vtune) - np.clip(grid, tuning_map.MAP_LOW_V,
@@ -182,7 +183,8 @@ def compare_corner(job):
                "load_error_ma": load_error_ma, "load_error_at_v": load_error_at_v, "i_load_ideal_ma": i_load_ma,
                "i_tail_ma": float(np.mean(real["i_tail_ma"])), "i_vtune_max_na": float(np.max(real["i_vtune_na"])),
                "df_mhz": df_mhz, "df_at_v": df_at_v, "lost_v": lost_v,
-               "replica_share_min": float(share[least]), "replica_share_at_v": float(grid[least])}
+               "replica_share_min": float(share[least]), "replica_share_at_v": float(grid[least]),
+               "ideal_share_low": ideal_share}
     return corner.name, figures, judge(figures)
 
 
@@ -215,14 +217,14 @@ def main(argv=None):
         return 2
 
     print("corner vtune_error_v at_v vctrl_error_mv load_error_ua i_load_ideal_ma i_tail_ma i_vtune_max_na "
-          "df_mhz at_v replica_share_min verdict")
+          "df_mhz at_v replica_share_min ideal_share_low verdict")
     failed = 0
     for name, f, faults in results:
         failed += bool(faults)
         print(f"{name} {f['vtune_error_v']:+.3f} {f['vtune_error_at_v']:.2f} {f['vctrl_error_mv']:+.1f} "
               f"{f['load_error_ma'] * 1e3:+.1f} {f['i_load_ideal_ma']:.4f} {f['i_tail_ma']:.3f} "
               f"{f['i_vtune_max_na']:.3f} {f['df_mhz']:+.1f} {f['df_at_v']:.2f} {f['replica_share_min']:.3f} "
-              f"{'FAIL' if faults else 'PASS'}")
+              f"{f['ideal_share_low']:.3f} {'FAIL' if faults else 'PASS'}")
         for fault in faults:
             print(f"  {name}: {fault}")
     print(f"hopline map: {len(results) - failed} of {len(results)} corners within the loop's grid")

@@ -158,3 +158,9 @@ def test_each_benchs_rbias_is_the_sizes_value(deck, loaded):
     value = line.split()[3].lower()
     scale = {"k": 1e3, "": 1.0}[re.sub(r"[0-9.]", "", value)]
     assert float(re.sub(r"[a-z]", "", value)) * scale == loaded["core"]["tuning"]["rbias_ohm"]
+
+
+def test_the_window_design_writes_all_six_cells(tmp_path):
+    written = netlist.write(SIZES, [tmp_path])
+    assert sorted(p.name for p in written) == sorted(f"{cell}.spice" for cell in
+                                                      ("gyrator", "vco_core", "vco_buf", "bias", "tune_amp", "vco"))

@@ -77,7 +77,6 @@ def test_the_map_holds_m2s_own_gm_whatever_the_pair_takes_through_it(pair_a):
     sz = tuning("pin")
     (vctrl,), _ = tuning_map.map_at(sz, swept(pair_a=pair_a), [0.3])
     assert vctrl == pytest.approx(0.2, rel=1e-9)
-    assert tuning_map.tune_current_a(swept(pair_a=pair_a), [vctrl]) == pytest.approx([40e-6 - pair_a], rel=1e-3)
     assert tuning_map.pair_share(swept(pair_a=pair_a), [vctrl]) == pytest.approx([pair_a / 40e-6], abs=1e-3)
 
 

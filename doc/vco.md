@@ -183,27 +183,28 @@ tuning bench measures it on the block and its layout.
 
 ### The pin design's map
 
-`make vco-map` on the tree of the commit that adds "The bias on the pin reference", 8 workers, on
+`make vco-map` on the tree of the commit that adds this table's last column, 8 workers, on
 sizes/vco_window_map_refined.toml. The replica's share is the least over the points of the replica's
-current over the sum of it and the pair's copy.
+current over the sum of it and the pair's copy; beside it, the tuning source's share of M2's current
+at the low end of the loop's map.
 
-| corner | Vtune error (V), at Vtune | VCTRL error (mV) | load current error (uA) | ideal load current (mA) | tail current (mA) | largest VTUNE current (nA) | frequency error (MHz), at Vtune | replica's share | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | +0.052, 1.10 | -17.7 | -1.5 | 0.223 | 1.95 | 0.23 | -61, 0.10 | 0.688 | fail |
-| tt_cold | -0.062, 0.10 | -23.2 | +11.4 | 0.166 | 1.57 | 0.12 | -61, 0.10 | 0.710 | fail |
-| tt_hot | +0.036, 0.30 | +20.7 | -35.3 | 0.336 | 2.62 | 0.42 | -69, 0.10 | 0.666 | fail |
-| ss_cold | -0.063, 0.10 | -22.8 | -8.1 | 0.174 | 1.44 | 0.04 | -105, 0.10 | 0.712 | fail |
-| ss_hot | -0.035, 0.90 | +17.5 | -65.0 | 0.352 | 2.43 | 0.13 | -106, 0.10 | 0.666 | fail |
-| ff_cold | +0.067, 1.10 | -18.2 | +30.5 | 0.158 | 1.69 | 0.35 | +135, 1.10 | 0.709 | fail |
-| ff_hot | +0.056, 0.70 | +27.0 | -6.9 | 0.321 | 2.80 | 1.38 | +60, 0.30 | 0.668 | fail |
-| ss_cold_bcs | -0.063, 0.10 | -22.8 | -8.1 | 0.174 | 1.44 | 0.04 | -115, 0.10 | 0.712 | fail |
-| ss_hot_bcs | -0.033, 0.90 | +17.8 | -65.0 | 0.352 | 2.43 | 0.13 | -116, 0.10 | 0.666 | fail |
-| ff_cold_wcs | +0.067, 1.10 | -18.2 | +30.5 | 0.158 | 1.69 | 0.35 | +124, 1.10 | 0.709 | fail |
-| ff_hot_wcs | +0.055, 0.70 | +26.8 | -6.9 | 0.321 | 2.80 | 1.37 | +55, 0.30 | 0.668 | fail |
-| sf_cold | -0.056, 0.10 | -20.5 | +9.9 | 0.168 | 1.58 | 0.13 | -56, 0.10 | 0.715 | fail |
-| sf_hot | +0.046, 1.10 | +22.4 | -37.6 | 0.341 | 2.67 | 0.46 | -66, 0.10 | 0.669 | fail |
-| fs_cold | -0.063, 0.10 | -23.2 | +13.1 | 0.164 | 1.55 | 0.19 | -57, 0.10 | 0.705 | fail |
-| fs_hot | -0.044, 0.90 | +20.6 | -32.9 | 0.331 | 2.56 | 0.59 | -76, 0.90 | 0.664 | fail |
+| corner | Vtune error (V), at Vtune | VCTRL error (mV) | load current error (uA) | ideal load current (mA) | tail current (mA) | largest VTUNE current (nA) | frequency error (MHz), at Vtune | replica's share | tuning source's share in the loop's map | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | +0.052, 1.10 | -17.7 | -1.5 | 0.223 | 1.95 | 0.23 | -61, 0.10 | 0.688 | 0.698 | fail |
+| tt_cold | -0.062, 0.10 | -23.2 | +11.4 | 0.166 | 1.57 | 0.12 | -61, 0.10 | 0.710 | 0.744 | fail |
+| tt_hot | +0.036, 0.30 | +20.7 | -35.3 | 0.336 | 2.62 | 0.42 | -69, 0.10 | 0.666 | 0.637 | fail |
+| ss_cold | -0.063, 0.10 | -22.8 | -8.1 | 0.174 | 1.44 | 0.04 | -105, 0.10 | 0.712 | 0.735 | fail |
+| ss_hot | -0.035, 0.90 | +17.5 | -65.0 | 0.352 | 2.43 | 0.13 | -106, 0.10 | 0.666 | 0.632 | fail |
+| ff_cold | +0.067, 1.10 | -18.2 | +30.5 | 0.158 | 1.69 | 0.35 | +135, 1.10 | 0.709 | 0.742 | fail |
+| ff_hot | +0.056, 0.70 | +27.0 | -6.9 | 0.321 | 2.80 | 1.38 | +60, 0.30 | 0.668 | 0.635 | fail |
+| ss_cold_bcs | -0.063, 0.10 | -22.8 | -8.1 | 0.174 | 1.44 | 0.04 | -115, 0.10 | 0.712 | 0.735 | fail |
+| ss_hot_bcs | -0.033, 0.90 | +17.8 | -65.0 | 0.352 | 2.43 | 0.13 | -116, 0.10 | 0.666 | 0.632 | fail |
+| ff_cold_wcs | +0.067, 1.10 | -18.2 | +30.5 | 0.158 | 1.69 | 0.35 | +124, 1.10 | 0.709 | 0.742 | fail |
+| ff_hot_wcs | +0.055, 0.70 | +26.8 | -6.9 | 0.321 | 2.80 | 1.37 | +55, 0.30 | 0.668 | 0.635 | fail |
+| sf_cold | -0.056, 0.10 | -20.5 | +9.9 | 0.168 | 1.58 | 0.13 | -56, 0.10 | 0.715 | 0.740 | fail |
+| sf_hot | +0.046, 1.10 | +22.4 | -37.6 | 0.341 | 2.67 | 0.46 | -66, 0.10 | 0.669 | 0.634 | fail |
+| fs_cold | -0.063, 0.10 | -23.2 | +13.1 | 0.164 | 1.55 | 0.19 | -57, 0.10 | 0.705 | 0.743 | fail |
+| fs_hot | -0.044, 0.90 | +20.6 | -32.9 | 0.331 | 2.56 | 0.59 | -76, 0.90 | 0.664 | 0.636 | fail |
 
 No corner keeps within the grid. The Vtune error stays within 0.067 V (ff_cold at 1.10 V), the load
 current within -65.0 uA (ss_hot, -18%) and +30.5 uA (ff_cold, +19%), and the predicted frequency within
