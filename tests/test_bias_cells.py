@@ -43,24 +43,28 @@ def find(instances, model, d=None, g=None, s=None, b=None):
             if i.model == model and all(w is None or w == n for w, n in zip(want, i.nodes))]
 
 
-@pytest.fixture(scope="module")
-def loaded():
-    return sizes.load(SIZES)
+def design_fixtures(path, source):
+    """The fixtures loaded, sz, bias_cell and tune_cell of one sizes file."""
+    @pytest.fixture(scope="module")
+    def loaded():
+        return sizes.load(path)
+
+    @pytest.fixture
+    def sz(loaded):
+        return copy.deepcopy(loaded)
+
+    @pytest.fixture(scope="module")
+    def bias_cell(loaded):
+        return read_cell(netlist.bias(loaded, source))
+
+    @pytest.fixture(scope="module")
+    def tune_cell(loaded):
+        return read_cell(netlist.tune_amp(loaded, source))
+
+    return loaded, sz, bias_cell, tune_cell
 
 
-@pytest.fixture
-def sz(loaded):
-    return copy.deepcopy(loaded)
-
-
-@pytest.fixture(scope="module")
-def bias_cell(loaded):
-    return read_cell(netlist.bias(loaded, SOURCE))
-
-
-@pytest.fixture(scope="module")
-def tune_cell(loaded):
-    return read_cell(netlist.tune_amp(loaded, SOURCE))
+loaded, sz, bias_cell, tune_cell = design_fixtures(SIZES, SOURCE)
 
 
 def divider_chain(instances):

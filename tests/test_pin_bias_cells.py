@@ -1,35 +1,17 @@
-import copy
 import re
 from pathlib import Path
 
 import pytest
 
 from hopline import netlist, sizes
-from test_bias_cells import NMOS, PMOS, find, read_cell
+from test_bias_cells import NMOS, PMOS, design_fixtures, find, read_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "sizes" / "vco_window_map_refined.toml"
 SOURCE = "sizes/vco_window_map_refined.toml"
 
 
-@pytest.fixture(scope="module")
-def loaded():
-    return sizes.load(SIZES)
-
-
-@pytest.fixture
-def sz(loaded):
-    return copy.deepcopy(loaded)
-
-
-@pytest.fixture(scope="module")
-def bias_cell(loaded):
-    return read_cell(netlist.bias(loaded, SOURCE))
-
-
-@pytest.fixture(scope="module")
-def tune_cell(loaded):
-    return read_cell(netlist.tune_amp(loaded, SOURCE))
+loaded, sz, bias_cell, tune_cell = design_fixtures(SIZES, SOURCE)
 
 
 def test_the_window_design_makes_the_whole_block(loaded):

@@ -159,3 +159,32 @@ negative` at tt 11 s.
 | its sign-off spec check | 605 s | 2166 s |
 
 The 2-core run stays inside CI's 60 minutes with 20 to spare.
+
+## The pair's share and the pin's bias
+
+The runs behind "The bias on the pin reference", "The pair's share" and "The pin design's block on the
+tuning bench" in "The VCO", and "The window's best on the hardware's map" in "The sizing loop", one
+each, on the tree of the commits that add those sections.
+
+| what | cores | wall clock |
+|---|---|---|
+| `make window-runs WORKERS=8`, whole: the show, then the block's tuning bench at fifteen corners, eight at a time | 8, alone | 7 min 40 s |
+| `hopline size --show` of the window attempts' best, both stages at fifteen corners | 6 (`taskset -c 2-7`), beside the 2-core CI run | 1 min 46 s |
+| `make vco-map WORKERS=6`, both designs at fifteen corners | 6 (`taskset -c 2-7`), beside the 2-core CI run | 16.7 s |
+
+One tuning bench run of the pin design's block at tt took 2 min 53 s on one core beside a `hopline
+size --show` on five, about the 148 s that trial 722's block took in sign-off. The change adds about
+75 s of tests on one core: tests/test_vco_map_grid.py runs the pin design's map at fifteen corners
+(about 2.5 s each), and tests/test_vco_map_hand.py the pin design's operating point, its EN test and
+its start of VCTRL at tt (the last 18.6 s). The cm_ratio of hopline.trace now fits each candidate tone
+over the two halves of its window, about 10 ms a window against 3.8 ms, so a tuning bench's
+post-script takes about 0.2 s more.
+
+`.ci/run` on a clean clone with an empty HOME, on the tree of the commit that adds the pin design's
+map column:
+
+| what | 8 cores | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| `.ci/run`, whole | 12 min 21 s | CI2_WHOLE |
+| its pytest (705 passed, 31 strict xfails) | 169 s | CI2_PYTEST |
+| its sign-off spec check | 520 s | CI2_SPEC |

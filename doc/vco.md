@@ -229,7 +229,7 @@ the same transient at five more corners, not committed, gave 83 to 103 ns; this 
 start-up row's 200 ns once the start-up bench runs on the block.
 
 On the pin design the same file checks at tt, Vtune 0.3 V, that the pair's copy carries the pair's
-current times the replica's width over the tuning source's (8.67 uA against 8.91 uA by hand, -2.7%,
+current times the replica's width over the tuning source's (8.67 uA against the hand calculation's 8.91 uA, -2.7%,
 held within 10%), that the tuning source and the replica each keep over 0.6 of their sums with the
 pair and its copy (0.699 and 0.737), and that the tails' sink carries the loop's current times the
 copy's and the sink's ratios (62.59 uA against 62.21 uA, held within 6%). With EN low the block draws
