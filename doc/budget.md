@@ -185,6 +185,10 @@ map column:
 
 | what | 8 cores | 2 cores (`taskset -c 0,1`) |
 |---|---|---|
-| `.ci/run`, whole | 12 min 21 s | CI2_WHOLE |
-| its pytest (705 passed, 31 strict xfails) | 169 s | CI2_PYTEST |
-| its sign-off spec check | 520 s | CI2_SPEC |
+| `.ci/run`, whole | 12 min 21 s | 40 min 17 s |
+| its pytest (705 passed, 31 strict xfails) | 169 s | 225 s |
+| its sign-off spec check | 520 s | 2129 s |
+
+The 2-core run stays inside CI's 60 minutes with 19 to spare. Its DRC check took 264 s against 5 s on
+8 cores. The pin design's block is not in sign-off yet, so the spec check runs trial 722's decks as
+before.
