@@ -16,7 +16,7 @@ CORE_FIRST_SIZES = sizes/vco_first.toml
 
 .PHONY: all netlists cells gds signoff test modes check run clean model-coefficients gyrator-op compare \
   compare-parasitics core-runs modes-runs size size-isolbox size-pin-varactor size-window-vss size-window \
-  size-window-refine size-window-map size-window-map-refine rf-cut-runs size-compare vco-map window-runs hand-runs
+  size-window-refine size-window-map size-window-map-refine size-hardware cm-runs rf-cut-runs size-compare vco-map window-runs hand-runs
 
 all: netlists gds
 
@@ -236,6 +236,13 @@ size-window-map-refine: $(VENV)/installed
 	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --space sizes/vco_window_map.space.toml \
 	  --sizes sizes/vco_window_map_refined.toml --run-dir build/size_window_map --refine --write
 
+# the fourth attempt on the band over corners: Nelder-Mead from the window attempts' best on the loop's map of
+# M2's own gm, over the map, the tank and the pair
+size-hardware: $(VENV)/installed
+	cp sizes/vco_window_map_refined.toml sizes/vco_hardware.toml
+	$(PYTHON) -m hopline.cli size --workers $(WORKERS) --space sizes/vco_hardware.space.toml \
+	  --sizes sizes/vco_hardware.toml --run-dir build/size_hardware --refine --write
+
 # the fault rf_cut against the pair: each corner's and map point's cut from the tool, then the window attempts'
 # best with Rf at 0.98 of the least cut with the load on Y, on the 10 nm grid, through both stages at tt and
 # ss_cold_bcs; hopline negative exits 3 when a cut of the gyrator alone is under the rppd's end resistance, which
@@ -275,6 +282,35 @@ window-runs: $(VENV)/installed
 	for corner in $(WINDOW_CORNERS); do echo $$corner; done | xargs -P $(WORKERS) -I{} sh -c \
 	  '$(PYTHON) -m hopline.cli bench tuning --sizes $(WINDOW_SIZES) --corner {} --run-dir build/window/bench \
 	  > build/window/tuning_{}.txt'
+
+# the common mode of sizes/vco.toml at every corner: the tied half circuit and the untied kick at three Vtune
+# points, and the modes of the core at the block's own VCTRL of Vtune 0.6 V
+CM_VTUNE = 0.1 0.6 1.1
+CM_SIZES ?= sizes/vco.toml
+cm-runs: $(VENV)/installed
+	@mkdir -p build/cm
+	for corner in $$($(PYTHON) -c "from hopline import corners; print(*corners.load()[1])"); do \
+	  for vtune in $(CM_VTUNE); do echo $$corner $$vtune cmtied; echo $$corner $$vtune cmkick; done; \
+	done | xargs -P $(WORKERS) -L 1 sh -c '$(PYTHON) -m hopline.cli bench $$2 --sizes $(CM_SIZES) --corner $$0 --param vtune=$$1 \
+	  --run-dir build/cm/bench > build/cm/$$2_$$0_$$1.txt 2>&1; true'
+	for corner in $$($(PYTHON) -c "from hopline import corners; print(*corners.load()[1])"); do \
+	  vctrl=$$(sed -n 's/^vctrl_v = //p' build/cm/cmtied_$${corner}_0.6.txt); \
+	  test -n "$$vctrl" || { echo "no VCTRL from the tied bench at $$corner"; exit 1; }; \
+	  $(PYTHON) -m hopline.cli modes --sizes $(CM_SIZES) --corner $$corner --vctrl $$vctrl --vvar 0 --run-dir build/cm/modes \
+	    > build/cm/modes_$$corner.txt || test $$? -eq 3 || exit 1; \
+	done
+	echo "t_decay_ns: corner, tied and untied at each Vtune of $(CM_VTUNE) V, the modes at 0.6 V" > build/cm/table.txt
+	for corner in $$($(PYTHON) -c "from hopline import corners; print(*corners.load()[1])"); do \
+	  printf '%-12s' $$corner; \
+	  for vtune in $(CM_VTUNE); do \
+	    for name in cmtied cmkick; do \
+	      value=$$(sed -n 's/^t_decay_ns = //p' build/cm/$${name}_$${corner}_$$vtune.txt); printf ' %10s' $${value:-failed}; \
+	    done; \
+	  done; \
+	  printf ' %10s\n' "$$(sed -n 's/^cm_decay_ns = //p' build/cm/modes_$$corner.txt)"; \
+	done >> build/cm/table.txt
+	cat build/cm/table.txt
+	! awk 'NR > 1 {print $$2, $$4, $$6}' build/cm/table.txt | grep -q failed
 
 # the hand-moved design and the same with the common mode's two levers moved, through the loop's two stages;
 # the modes with the cross-coupled pair against the small kick and the tied common mode, at fixed bias

@@ -843,3 +843,95 @@ mA (ss_hot_bcs).
 |---|---|---|---|---|
 | the tuning source's current (attempt 16, "The window attempts") | 12 | 1.881 / 1.516 = 1.241 | 327 | 5.30 |
 | M2's own gm, with cm_ratio's held-tone rule | 14 | 1.857 / 1.398 = 1.328 | 323 | 4.97 |
+
+## The fourth attempt on the hardware's map
+
+Attempt 17, `make size-hardware WORKERS=6`: Nelder-Mead from the window attempts' best
+(sizes/vco_window_map_refined.toml, trial 0 of sizes/vco_hardware.space.toml, seed 19) on the loop's
+map of M2's own gm, over k, ratio_top, k_load, the tank cap and the pair's width and length, in at
+most 30 evaluations. Each range's low end sits at about 0.6 of its start, so that the first simplex
+moves each value by about 2%. It ran on the tree of the commit that adds this section, 6 workers beside
+two other runs, 41 min 27 s.
+
+| attempt | seed | evaluations | workers | time | past the cheap stage | best | scores from trial 0 |
+|---|---|---|---|---|---|---|---|
+| 17 | 19 | 1 trial, then 30 | 6 | 41 min 27 s | 31 | evaluation 29, score +0.0081 | -0.0228 at trial 0, -0.1292 to +0.0081 over the refinement, four evaluations above 0 |
+
+The best is sizes/vco_hardware.toml, written by the refinement's `--write` into a copy of the window
+attempts' best. It moves five values:
+
+| variable | window attempts' best | attempt 17's best |
+|---|---|---|
+| k | 31.712 | 32.428 |
+| ratio_top | 2.687 | 2.777 |
+| k_load | 15.828 | 15.857 |
+| tank cap | 8.47 um square | 8.03 um square |
+| cross-coupled pair | 30.33 um / 0.52 um, 3 fingers | 30.0 um / 0.52 um, 3 fingers |
+
+`hopline size --show sizes/vco_hardware.toml` (7 workers, 1 min 20 s). The cheap stage finds no
+fault. Every corner meets every row of the transient stage, so the score is positive for the first
+time, +0.0081 at ff_cold_wcs.
+
+| corner | band (GHz) | least swing (mVpp) | most current (mA) | KVCO ratio | cm_ratio | cm_decay_ns, cheap stage | least margin, row |
+|---|---|---|---|---|---|---|---|
+| tt | 1.314 to 2.060 | 431 | 3.88 | 1.88 | 0.00021 | 9.7 | band_pump_high_ghz +0.084 |
+| tt_cold | 1.347 to 2.040 | 365 | 3.39 | 1.83 | 0.00063 | 10.6 | band_pump_high_ghz +0.074 |
+| tt_hot | 1.277 to 2.091 | 509 | 5.10 | 1.55 | 0.00017 | 8.8 | band_pump_high_ghz +0.100 |
+| ss_cold | 1.322 to 2.052 | 363 | 3.42 | 1.69 | 0.00068 | 9.4 | band_pump_high_ghz +0.080 |
+| ss_hot | 1.294 to 2.102 | 333 | 5.40 | 1.53 | 0.00032 | 11.8 | band_pump_high_ghz +0.106 |
+| ff_cold | 1.372 to 2.087 | 346 | 3.29 | 1.77 | 0.00013 | 11.0 | band_pump_low_ghz +0.085 |
+| ff_hot | 1.302 to 2.124 | 468 | 4.88 | 1.47 | 0.00017 | 8.4 | band_pump_high_ghz +0.118 |
+| ss_cold_bcs | 1.426 to 2.221 | 332 | 3.43 | 1.80 | 0.00045 | 8.7 | band_pump_low_ghz +0.049 |
+| ss_hot_bcs | 1.381 to 2.256 | 303 | 5.43 | 1.48 | 0.00056 | 7.2 | swing_mvpp +0.020 |
+| ff_cold_wcs | 1.270 to 1.915 | 378 | 3.24 | 1.69 | 0.00044 | 13.6 | band_pump_high_ghz +0.008 |
+| ff_hot_wcs | 1.216 to 1.972 | 495 | 4.80 | 1.41 | 0.00023 | 21.5 | band_pump_high_ghz +0.038 |
+| sf_cold | 1.354 to 2.071 | 360 | 3.40 | 1.78 | 0.00014 | 9.9 | band_pump_high_ghz +0.090 |
+| sf_hot | 1.298 to 2.126 | 467 | 5.23 | 1.68 | 0.00034 | 9.0 | band_pump_high_ghz +0.119 |
+| fs_cold | 1.332 to 2.016 | 364 | 3.33 | 1.89 | 0.00054 | 11.4 | band_pump_high_ghz +0.061 |
+| fs_hot | 1.260 to 2.060 | 498 | 4.95 | 1.55 | 0.00029 | 8.8 | band_pump_high_ghz +0.084 |
+
+The pump band equals the band at every corner. The margin in the last column is the score's, each
+row's normalised margin times its weight (the swing's weight is 2). Each row's least margin over the
+fifteen corners, unweighted:
+
+| row | figure | corner | margin |
+|---|---|---|---|
+| band_low_ghz, band_pump_low_ghz | 1.426 GHz | ss_cold_bcs | +4.9% |
+| band_high_ghz, band_pump_high_ghz | 1.915 GHz | ff_cold_wcs | +0.8% |
+| swing_mvpp | 303 mVpp | ss_hot_bcs | +1.0% |
+| core_current_ma | 5.43 mA | ss_hot_bcs | +32.1% |
+| kvco_ratio | 1.89 | fs_cold | +37.0% |
+| cm_ratio | 0.00068 | ss_cold | +99.3% |
+| cm_decay_ns | 21.5 ns | ff_hot_wcs | +28.3% |
+
+A higher k and a smaller tank cap move every frequency up, by 2.6% (ss_hot_bcs's top) to 3.6%
+(ff_hot_wcs's bottom) against the window attempts' best on the same map, and the wider ratio_top
+widens each corner's span to 1.51 to 1.62. The band's top at ff_cold_wcs and the swing at ss_hot_bcs,
+where the load leaves saturation at the top of the map, hold about 1% each, and the S14d margins for
+the refit after extraction (2% on the band's edges, 10% on the swing) are not met. The better of the
+two designs on the same map is attempt 17's (+0.0081 against -0.0228), so it goes into sizes/vco.toml,
+with its bias and tuning amplifier refitted to its map ("The VCO", section "The block of the fourth
+attempt").
+
+### The earlier attempts on the pending list
+
+Until attempt 17 the pending list carried the history of each band row in its reason. It moves here,
+as the list gave it, for trial 722, the block that sign-off measured then:
+- On the schematic the tuning bench failed at every corner: points still settling by 1% or more across
+  their window (up to 2.5% at tt, Vtune 0.1 V), and no oscillation at the bottom of ss_cold,
+  ss_cold_bcs and ss_hot. The unsettled curve's lowest frequency was highest at ss_cold_bcs, 1.624
+  GHz, its highest frequency lowest at ff_hot_wcs, 1.629 GHz, and its swing least at ss_hot, 9 mVpp; the KVCO
+  ratio read 1000.
+- In the loop, trial 722 reached 1.521 GHz at ss_cold_bcs for the band's bottom and 1.587 GHz at
+  ff_hot_wcs for its top, 20 mVpp at ss_cold, and a KVCO ratio of 1000 at 13 corners. The best with
+  the pin and the varactors (attempt 10, trial 280) reached 1.558 GHz at ff_cold, 1.737 GHz and 96
+  mVpp at ss_cold, and 1000 at every corner that oscillates, whose bands stop inside 1.5 to 1.9 GHz.
+  The band was out of reach after attempts 9 to 11 ("The band over corners").
+- The window attempts' best (attempt 16) started the band at 1.516 GHz at ss_hot_bcs and 1.510 GHz at
+  ss_cold_bcs and ended it at 1.881 GHz at ff_cold_wcs on the old map, with a swing of at least 327
+  mVpp (ss_hot_bcs), and a KVCO ratio of 1000 at ss_cold_bcs, ss_hot_bcs and ff_cold_wcs and 1.38 to
+  1.79 elsewhere; out of reach after attempts 12 to 16 ("The window attempts"). On the loop's map of
+  M2's own gm it missed ff_cold_wcs's top alone ("The window's best on the hardware's map").
+- On trial 722's block the common mode fell tenfold in 34.7 ns (ff_hot, Vtune 0.1 V) to 57.0 ns
+  (ss_cold, Vtune 0.1 V), and at six points of ff_cold, ff_cold_wcs, ff_hot and fs_cold the untied kick
+  printed 1000, since the differential mode grew out of the solver's rounding first.
