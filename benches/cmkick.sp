@@ -11,6 +11,9 @@ xvco vddc vdd 0 en vtune rbias outp outn vco
 cloadp outp 0 200f
 cloadn outn 0 200f
 
+* the kit's isolbox model has a false operating point with X far below VSS
+.nodeset v(xvco.xp)=0.4 v(xvco.xn)=0.4
+
 * the kick: both nodes 5 mV over their level, which the control block reads off the operating point first
 .param vx_op=0.5
 .ic v(xvco.xp)={vx_op + 5m} v(xvco.xn)={vx_op + 5m}

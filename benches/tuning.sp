@@ -20,6 +20,9 @@ xvco vddc vdd 0 en vtune rbias outp outn vco
 cloadp outp 0 200f
 cloadn outn 0 200f
 
+* the kit's isolbox model has a false operating point with X far below VSS
+.nodeset v(xvco.xp)=0.4 v(xvco.xn)=0.4
+
 * the start: 40 mV across the core's nodes about their usual level
 .ic v(xvco.xp)=0.52 v(xvco.xn)=0.48
 

@@ -8,8 +8,9 @@ from pathlib import Path
 from hopline import corners, netlist, sizes as sizes_mod, spice
 from hopline.deck_cli import PARAM
 
-# each sign-off bench of the block and its post-script's module
-POSTS = {"tuning": "hopline.tuning_bench", "cmkick": "hopline.cmkick_bench"}
+# each sign-off bench of the block, its post-script's module and the module's options
+POSTS = {"tuning": ("hopline.tuning_bench", []), "cmkick": ("hopline.cmkick_bench", []),
+         "cmtied": ("hopline.cmkick_bench", ["--trace", "cmtied.dat"])}
 
 
 class BenchError(RuntimeError):
@@ -38,9 +39,10 @@ def run(name, corner, sz, source, folder, params=()):
     (folder / "run.log").write_text((folder / "deck.log").read_text(errors="replace"))
     out, err = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        code = importlib.import_module(POSTS[name]).main([str(folder)])
+        module, options = POSTS[name]
+        code = importlib.import_module(module).main([str(folder)] + options)
     if code != 0:
-        raise BenchError(f"{POSTS[name]}: {err.getvalue().strip() or f'exit {code}'}")
+        raise BenchError(f"{module}: {err.getvalue().strip() or f'exit {code}'}")
     figures.update(spice.figures(out.getvalue()))
     return figures
 

@@ -29,7 +29,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def read(folder):
+def read(folder, trace_name=TRACE):
     """(time, common mode, differential, the common mode's operating point) from the bench's trace and log."""
     folder = Path(folder)
     try:
@@ -43,10 +43,10 @@ def read(folder):
         vx_op_v = float(found[0])
     except ValueError:
         raise BenchError(f"{folder / LOG}: vx_op_v is not a number: {found[0]!r}") from None
-    if not (folder / TRACE).is_file():
-        raise BenchError(f"{folder / TRACE}: the bench wrote no such file")
+    if not (folder / trace_name).is_file():
+        raise BenchError(f"{folder / trace_name}: the bench wrote no such file")
     try:
-        columns = trace.read(folder / TRACE, COLUMNS)
+        columns = trace.read(folder / trace_name, COLUMNS)
     except trace.TraceError as err:
         raise BenchError(str(err)) from None
     xp, xn = columns["v(xvco.xp)"], columns["v(xvco.xn)"]
@@ -81,9 +81,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m hopline.cmkick_bench",
                                  description="The common-mode kick's decay time, as sign-off's post-script.")
     ap.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    ap.add_argument("--trace", default=TRACE, help=f"the bench's trace in the folder, {TRACE} by default")
     args = ap.parse_args(argv)
     try:
-        t, common, differential, vx_op_v = read(args.folder)
+        t, common, differential, vx_op_v = read(args.folder, args.trace)
         t_read, common_read = before_differential(t, common, differential)
         if len(t_read) < 2:
             raise BenchError("the differential mode is over its limit from the start")

@@ -11,12 +11,13 @@ RUN_S = 80e-9
 KICK_V = 5e-3
 
 
-def write(folder, common_v, differential_v=None, log=f"vx_op_v = {VX_OP_V}\n", header="time v(xvco.xp) v(xvco.xn)"):
+def write(folder, common_v, differential_v=None, log=f"vx_op_v = {VX_OP_V}\n", header="time v(xvco.xp) v(xvco.xn)",
+          trace_name=cmkick_bench.TRACE):
     t = np.arange(0, RUN_S + STEP_S / 2, STEP_S)
     common = common_v(t)
     differential = np.zeros_like(t) if differential_v is None else differential_v(t)
     rows = np.column_stack([t, common + differential / 2, common - differential / 2])
-    np.savetxt(folder / cmkick_bench.TRACE, rows, fmt="%.9e", header=header, comments="")
+    np.savetxt(folder / trace_name, rows, fmt="%.9e", header=header, comments="")
     (folder / cmkick_bench.LOG).write_text(log)
     return folder
 
@@ -107,3 +108,16 @@ def test_signoff_dir_names_the_folder(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert cmkick_bench.main([]) == 0
     assert "t_decay_ns =" in capsys.readouterr().out
+
+
+def test_the_tied_bench_s_trace_is_read_under_its_own_name(tmp_path, capsys):
+    tau_s = 12e-9 / math.log(10)
+    write(tmp_path, lambda t: VX_OP_V + KICK_V * np.exp(-t / tau_s), trace_name="cmtied.dat")
+    assert cmkick_bench.main([str(tmp_path), "--trace", "cmtied.dat"]) == 0
+    assert float(capsys.readouterr().out.split("t_decay_ns =")[1]) == pytest.approx(12.0, abs=0.02)
+
+
+def test_a_trace_under_another_name_than_the_one_asked_fails(tmp_path, capsys):
+    write(tmp_path, decaying(5e-9))
+    assert cmkick_bench.main([str(tmp_path), "--trace", "cmtied.dat"]) == 2
+    assert "cmtied.dat" in capsys.readouterr().err

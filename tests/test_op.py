@@ -42,7 +42,7 @@ def test_m2_in_an_isolbox_has_its_bulk_on_x():
 
 def test_the_isolbox_figures_go_in_only_where_the_sizes_hold_an_isolbox():
     text = (ROOT / op.DECK).read_text()
-    plain = sizes_mod.load(ROOT / "sizes" / "vco.toml")
+    plain = sizes_mod.load(ROOT / "sizes" / "vco_trial722.toml")
     boxed = sizes_mod.load(ROOT / "sizes" / "vco_window_map_refined.toml")
     assert "isolbox_f" not in op.deck_text(plain, text) and "isolbox_f" not in op.names(plain)
     assert "@d.xdut.xiso.xdpwdnw.dinner[cd]" in op.deck_text(boxed, text) and "isolbox_f" in op.names(boxed)
@@ -133,7 +133,7 @@ ISOLBOX_MODEL_MISS = pytest.mark.xfail(
 
 @pytest.mark.parametrize(
     "sizes_name",
-    ["gyrator_first.toml", pytest.param("vco.toml", marks=VCO_MODEL_MISS),
+    ["gyrator_first.toml", pytest.param("vco_trial722.toml", marks=VCO_MODEL_MISS),
      pytest.param("vco_window_map_refined.toml", marks=ISOLBOX_MODEL_MISS)],
 )
 def test_model_against_ngspice_ac_at_two_points(tmp_path, sizes_name):

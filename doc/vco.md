@@ -342,3 +342,47 @@ ladder's rounded low end takes the real map under the loop's at Vtune 0.1 V. Its
 GHz higher at the cold and fast corners (ff_cold) and up to 0.095 GHz lower at the slow hot ones
 (ss_hot_bcs), where the one loop's currents run low. The figures are the
 schematic's; the rows are judged on the extracted layout, which will lower every frequency.
+
+## The block of the fourth attempt
+
+sizes/vco.toml holds attempt 17's best ("The sizing loop", section "The fourth attempt on the
+hardware's map"): the window attempts' design with k 32.428, ratio_top 2.777, k_load 15.857, a tank cap
+of 8.03 um square and a 30.0 um pair. The bias and tuning amplifier of the pin design were fitted to
+the old map, so they follow the new one by scaling, each against the ideal currents of the loop's
+sweeps at the fifteen corners for both sizes files (a script outside the project on `hopline.tuning_map`):
+
+| table | what it sets | scale, geometric mean over the corners | old | new |
+|---|---|---|---|---|
+| bias.load_sink, bias.pair_copy | the loads' current, and M1's replica at the loads' density | ideal load current, 1.0029 | 4.19 um, 3.2 um | 4.2 um, 3.21 um |
+| bias.tune_copy | the ladder's base, the tuning source's finger at the map's low end | M2's current at Vtune 0.3 V, 1.0349 | 5.7 um | 5.9 um |
+| tune_amp.ladder.counts | each tail past the base | M2's current at each point of 0.3 to 0.9 V, 1.0349 to 1.0904 | 17, 13, 14, 14, 15, 18, 19, 18, 20, 23, 24, 26 | 18, 13, 15, 15, 16, 19, 20, 19, 22, 24, 26, 28 |
+| tune_amp.pair_replica | one pair device at one tuning-source finger's share | the pair's width times 2.39 / 31.07 | 2.33 um | 2.31 um |
+
+The new counts hold the old hardware's sum at each point of the grid times the scale at that point,
+rounded on the cumulative count, so the fit's corrections against the block's map carry over. The
+scales differ little between corners: 1.0345 to 1.0351 at Vtune 0.3 V and 1.0873 to 1.0952 at 0.9 V.
+
+`hopline map` on sizes/vco.toml (8 workers, 5.6 s), on the tree of the commit that adds this section:
+
+| corner | Vtune error (V), at Vtune | VCTRL error (mV) | load current error (uA) | ideal load current (mA) | tail current (mA) | largest VTUNE current (nA) | frequency error (MHz), at Vtune | replica's share | tuning source's share in the loop's map | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.041, 0.10 | -18.6 | -1.5 | 0.224 | 1.95 | 0.24 | -65, 0.10 | 0.698 | 0.712 | pass |
+| tt_cold | -0.061, 0.10 | -23.9 | +11.5 | 0.167 | 1.57 | 0.13 | -65, 0.10 | 0.720 | 0.756 | fail |
+| tt_hot | +0.035, 0.30 | +20.8 | -35.5 | 0.337 | 2.62 | 0.45 | -73, 0.10 | 0.678 | 0.653 | fail |
+| ss_cold | -0.062, 0.10 | -23.6 | -8.1 | 0.175 | 1.44 | 0.04 | -109, 0.10 | 0.722 | 0.748 | fail |
+| ss_hot | -0.051, 0.90 | -20.2 | -65.3 | 0.353 | 2.43 | 0.14 | -110, 0.10 | 0.677 | 0.649 | fail |
+| ff_cold | +0.061, 1.10 | -18.9 | +30.5 | 0.158 | 1.69 | 0.38 | +132, 1.10 | 0.719 | 0.754 | fail |
+| ff_hot | +0.048, 0.65 | +27.1 | -7.0 | 0.322 | 2.80 | 1.45 | +61, 0.30 | 0.679 | 0.651 | pass |
+| ss_cold_bcs | -0.062, 0.10 | -23.6 | -8.1 | 0.175 | 1.44 | 0.04 | -119, 0.10 | 0.722 | 0.748 | fail |
+| ss_hot_bcs | -0.049, 0.90 | -19.8 | -65.3 | 0.353 | 2.43 | 0.14 | -119, 0.10 | 0.677 | 0.649 | fail |
+| ff_cold_wcs | +0.061, 1.10 | -18.9 | +30.5 | 0.158 | 1.69 | 0.38 | +122, 1.10 | 0.719 | 0.754 | fail |
+| ff_hot_wcs | +0.048, 0.65 | +26.9 | -7.0 | 0.322 | 2.80 | 1.45 | +56, 0.30 | 0.679 | 0.651 | pass |
+| sf_cold | -0.055, 0.10 | -21.3 | +10.0 | 0.169 | 1.58 | 0.13 | -61, 0.10 | 0.725 | 0.753 | fail |
+| sf_hot | +0.038, 0.65 | +22.4 | -37.8 | 0.342 | 2.67 | 0.47 | -70, 0.10 | 0.680 | 0.651 | fail |
+| fs_cold | -0.062, 0.10 | -24.0 | +13.1 | 0.164 | 1.55 | 0.21 | -61, 0.10 | 0.715 | 0.755 | fail |
+| fs_hot | -0.060, 0.90 | -22.1 | -33.1 | 0.332 | 2.56 | 0.64 | -87, 0.90 | 0.676 | 0.652 | fail |
+
+The errors are those of the pin design's map within a few mV and uA: tt, ff_hot and ff_hot_wcs now
+keep within the grid, and the Vtune error reaches -0.062 V at Vtune 0.1 V (cold corners) and +0.061 V
+at 1.1 V (ff_cold). The causes are the same two, the one loop's temperature and the ladder's rounded
+ends. The twelve corners off the grid are strict misses of tests/test_vco_map_grid.py (tests/misses.md).
