@@ -307,9 +307,11 @@ where it costs margin or time only.
      - medium
      - The tied bench is the common-mode half circuit at the operating point, which is what
        cm_decay_ns defines; the running core's common mode is judged by cm_ratio at every point.
-     - Not built yet: the next issue ("The block on the window's design") runs the tied bench at
-       Vtune 0.1, 0.6 and 1.1 V at every corner with ``hopline modes`` beside it, and lists the
-       untied kick as a miss.
+     - benches/cmtied.sp, the block with XP tied to XN, is sign-off's bench for cm_decay_ns at Vtune
+       0.1, 0.6 and 1.1 V at all fifteen corners (7.7 to 12.7 ns on the schematic); ``make cm-runs``
+       puts the untied kick and ``hopline modes`` at Vtune 0.6 V beside it at every corner, and
+       tests/test_cm_benches.py holds the tie and the modes at tt ("The VCO", section "Sign-off on the
+       schematic"). The untied kick is a listed miss in tests/misses.md.
    * - S14c
      - Fault copies of a cell in the isolbox would read a stale extracted netlist, so
        buffer_short_swing would pass.
@@ -324,18 +326,20 @@ where it costs margin or time only.
      - medium
      - The loop's targets carry margins on every row that extraction can move (2% on the band's
        edges, 10% on the swing and the current, cm_ratio 0.05, cm_decay_ns 27); the limits stay.
-     - Not built yet: the refit on the extracted load, after the core's layout. The next issue's
-       fourth attempt and sign-off on the block's schematic report each row's least margin and its
-       corner. With the held-tone rule of S14f the window attempts' best reads cm_ratio 0.0006 at
-       most ("The sizing loop", section "The window's best on the hardware's map").
+     - Partly built. The fourth attempt's least margins by row and corner ("The sizing loop", section
+       "The fourth attempt on the hardware's map") and sign-off's on the block's schematic ("The VCO",
+       section "Sign-off on the schematic"): the band's edges hold 2.4% at least (the pump band's top,
+       ff_cold_wcs), the core current 33%, cm_ratio reads 0.0019 and cm_decay_ns 12.7 ns at most,
+       and the swing holds 2.5% (ss_cold_bcs), under the 10% aimed at. Not built: the refit on the
+       extracted load, after the core's layout.
    * - S14e
      - The 2-core budget has no room for DRC, LVS and extraction once start-up, Monte Carlo and the
        faults are in: 84.7 core-minutes of decks, 42.3 min on 2 cores perfectly packed.
      - medium
      - Each issue that adds a deck measures it on 2 cores before it lands and keeps doc/budget.md
        true; time is won with faster decks.
-     - doc/budget.md, section "The pair's share and the pin's bias" (this change's ``.ci/run`` on 8
-       and 2 cores); the next issue measures each sign-off deck on the block.
+     - doc/budget.md, section "The block of the fourth attempt": each sign-off deck on the block as
+       delivered, and ``.ci/run`` on 8 and 2 cores.
    * - S14f
      - cm_ratio counts the common mode's ringing after each step of the map: 0.163 at ss_hot (k 33.3)
        and 0.0984 at ss_hot_bcs on the best, where the last 15 ns of the same hold read 0.0001 and

@@ -6,8 +6,8 @@ import pytest
 from hopline import netlist, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZES = ROOT / "sizes" / "vco.toml"
-SOURCE = "sizes/vco.toml"
+SIZES = ROOT / "sizes" / "vco_trial722.toml"
+SOURCE = "sizes/vco_trial722.toml"
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 SUPPLY_V = 1.2

@@ -75,7 +75,7 @@ def test_vvar_is_the_map_low_end_level_unless_given():
     assert " vvar=0.7 " in core.deck(corner, sz, "sizes/vco.toml", 0.5, "title\n", 0.7)
 
 
-@pytest.mark.parametrize("case, nodeset", [("vco_hand.toml", True), ("vco.toml", False)])
+@pytest.mark.parametrize("case, nodeset", [("vco_hand.toml", True), ("vco.toml", True), ("vco_trial722.toml", False)])
 def test_x_is_started_only_with_the_isolbox(case, nodeset):
     sz = sizes.load(ROOT / "sizes" / case)
     assert ("isolbox" in sz["gyrator"]) == nodeset

@@ -221,7 +221,7 @@ def small_signal_deck(devices):
         ".endc", ".end", ""])
 
 
-@pytest.mark.parametrize("sizes_name", ["gyrator_first.toml", "vco.toml"])
+@pytest.mark.parametrize("sizes_name", ["gyrator_first.toml", "vco_trial722.toml"])
 def test_the_nodal_gyrator_against_ngspice_ac(tmp_path, sizes_name):
     """Each device's own charge matrix against ngspice's AC of the same cell at tt, 1 and 2 GHz."""
     files = op.run_files("tt", ROOT / "sizes" / sizes_name, LIMITS)
@@ -242,9 +242,17 @@ def modes_and_bench(folder, name, corner, vctrl_v, bench):
     return found, core.run(c, sz, f"sizes/{name}", vctrl_v, folder / bench, bench=bench)
 
 
-def test_the_predicted_frequency_against_a_kicked_transient(tmp_path):
+PAIR_FREQUENCY_MISS = pytest.mark.xfail(
+    strict=True, reason="with the pair and the isolbox the prediction runs about 10% over the kick (tests/misses.md)")
+
+
+@pytest.mark.parametrize("sizes_name", [
+    "vco_trial722.toml",
+    pytest.param("vco_window_map_refined.toml", marks=PAIR_FREQUENCY_MISS),
+    pytest.param("vco.toml", marks=PAIR_FREQUENCY_MISS)])
+def test_the_predicted_frequency_against_a_kicked_transient(tmp_path, sizes_name):
     """tt, VCTRL 0.6 V: the growing pair's frequency and rate against the core kicked differentially."""
-    found, kicked = modes_and_bench(tmp_path, "vco.toml", "tt", 0.6, "core_dmkick")
+    found, kicked = modes_and_bench(tmp_path, sizes_name, "tt", 0.6, "core_dmkick")
     assert found["f_predicted_ghz"] == pytest.approx(kicked["f_small_ghz"], rel=0.03)
     assert found["dm_growth_per_ns"] == pytest.approx(kicked["dm_sigma_per_ns"], rel=0.15)
 

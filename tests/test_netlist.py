@@ -37,13 +37,14 @@ def _gyrator_alone(case, folder):
 
 @pytest.mark.parametrize("case, make", [
     (ROOT / "sizes" / "vco.toml", _written_gyrator),
+    (ROOT / "sizes" / "vco_trial722.toml", _written_gyrator),
     (CASES / "sizes_unequal.toml", _gyrator_alone),
-], ids=["vco", "unequal"])
+], ids=["vco", "trial722", "unequal"])
 def test_gyrator_sizes_match_a_second_reading(tmp_path, case, make):
     text = make(case, tmp_path)
     want = tomllib.loads(case.read_text())["gyrator"]
     devs = _devices(text)
-    assert set(devs) == {"XM1", "XM2", "XRF"}
+    assert set(devs) == {"XM1", "XM2", "XRF"} | ({"XISO"} if "isolbox" in want else set())
     for inst, key in (("XM1", "m1"), ("XM2", "m2")):
         nodes, model, p = devs[inst]
         assert model == want[key]["model"]
@@ -55,6 +56,11 @@ def test_gyrator_sizes_match_a_second_reading(tmp_path, case, make):
     assert kit.length_um(p["w"]) == pytest.approx(want["rf"]["w_um"], rel=1e-9)
     assert kit.length_um(p["l"]) == pytest.approx(want["rf"]["l_um"], rel=1e-9)
     assert int(p["b"]) == want["rf"]["b"]
+    if "isolbox" in want:
+        nodes, model, p = devs["XISO"]
+        assert (nodes, model) == (["X", "VDDC", "VSS"], "isolbox")
+        assert kit.length_um(p["w"]) == pytest.approx(want["isolbox"]["w_um"], rel=1e-9)
+        assert kit.length_um(p["l"]) == pytest.approx(want["isolbox"]["l_um"], rel=1e-9)
 
 
 def test_write_leaves_every_cell_in_each_folder(tmp_path):
@@ -142,7 +148,7 @@ def test_the_pair_crosses_drain_and_gate_over_vss():
 
 
 def test_no_pair_line_without_the_pair():
-    case = ROOT / "sizes" / "vco.toml"
+    case = ROOT / "sizes" / "vco_trial722.toml"
     text = netlist.core(sizes.load(case), case.as_posix())
     assert not re.search(r"^XMX[PN] ", text, re.M)
 

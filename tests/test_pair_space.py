@@ -7,7 +7,7 @@ import pytest
 from hopline import netlist, size, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
-SIZES = ROOT / "sizes" / "vco.toml"
+SIZES = ROOT / "sizes" / "vco_trial722.toml"
 HAND = ROOT / "sizes" / "vco_hand.toml"
 SPACE = ROOT / "sizes" / "vco.space.toml"
 CONFIG = ROOT / "signoff" / "vco.toml"

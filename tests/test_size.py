@@ -9,7 +9,7 @@ import pytest
 from hopline import corners, netlist, size, sizes, spice, stages, tuning_map
 
 ROOT = Path(__file__).resolve().parent.parent
-SIZES = ROOT / "sizes" / "vco.toml"
+SIZES = ROOT / "sizes" / "vco_trial722.toml"
 SPACE = ROOT / "sizes" / "vco.space.toml"
 CONFIG = ROOT / "signoff" / "vco.toml"
 LIMITS = stages.limits(CONFIG)
@@ -205,9 +205,9 @@ def test_a_run_that_prints_no_figure_is_a_failed_trial(tmp_path, monkeypatch):
     def no_figure(*args, **kwargs):
         raise spice.SpiceError("the run printed no figure")
     monkeypatch.setattr(tuning_map.spice, "run", no_figure)
-    sz = sizes.check(sizes.load(SIZES), "sizes/vco.toml")
+    sz = sizes.check(sizes.load(SIZES), "sizes/vco_trial722.toml")
     with pytest.raises(tuning_map.TrialError, match="printed no figure"):
-        tuning_map.sweep(corners.get("tt", ROOT / "signoff" / "vco.limits.toml"), sz, "sizes/vco.toml", tmp_path)
+        tuning_map.sweep(corners.get("tt", ROOT / "signoff" / "vco.limits.toml"), sz, "sizes/vco_trial722.toml", tmp_path)
 
 
 class FakeEvaluator:

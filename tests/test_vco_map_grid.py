@@ -10,7 +10,7 @@ LIMITS = ROOT / "signoff" / "vco.limits.toml"
 # corners where each design's bias and tuning amplifier leave the ideal map by more than the loop's grid
 OFF_THE_GRID = {
     "vco.toml": ("tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ss_cold_bcs", "ss_hot_bcs", "ff_cold_wcs",
-                 "sf_cold", "sf_hot", "fs_cold", "fs_hot"),
+                 "sf_hot", "fs_cold", "fs_hot"),
     "vco_trial722.toml": ("tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_cold_bcs", "ss_hot_bcs",
                           "ff_cold_wcs", "ff_hot_wcs", "sf_hot", "fs_hot"),
     "vco_window_map_refined.toml": tuple(corners.load(LIMITS)[1]),

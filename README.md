@@ -35,6 +35,7 @@ with the comparison of the block's own tuning map against the sizing benches' id
     hopline negative --sizes sizes/vco_window_map_refined.toml   # the Rf that cuts the gyrator's negative Re(Zin), the pair's share
     hopline map --corners tt ss_cold   # the block's own map from its bias and tuning amplifier against the ideal one
     hopline bench tuning --corner tt   # one of the block's sign-off benches and its post-script, outside sign-off
+    hopline bench cmtied --corner tt --param vtune=0.6   # the common-mode half circuit, XP tied to XN
 
 `hopline size` takes the sizes file given with `--sizes` as its first trial, as near as the space's ranges
 allow, and exits 1 when no trial was scored, so that there is nothing to refine or write.
@@ -47,9 +48,9 @@ The sizing loop's map sets VCTRL where M2's own gm, with the cross-coupled pair'
 meets the target. The block's bias cell and tuning amplifier are built for either reference: with the
 rppd, two constant-gm loops; with the pin RBIAS, one loop against the outside resistor. With a pair in
 the sizes, a copy of the pair's current is taken out of the tuning source's replica, and the bias sinks
-the tails' current for PMOS followers. sizes/vco.toml holds trial 722 (rppd, NMOS followers, no pair);
-the window attempts' best, sizes/vco_window_map_refined.toml, makes the block with the pin, PMOS
-followers and the pair (`hopline netlist --sizes sizes/vco_window_map_refined.toml`).
+the tails' current for PMOS followers. sizes/vco.toml holds the block as delivered, the fourth
+attempt's best with the pin, PMOS followers and the pair (`make size-hardware` reruns the attempt);
+trial 722 (rppd, NMOS followers, no pair) stays in sizes/vco_trial722.toml.
 
 What is not built yet is listed in `signoff/pending`.
 

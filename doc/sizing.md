@@ -785,20 +785,10 @@ built, so it stays on the pending list with these figures.
 ### Where the best stands
 
 The best of the attempts, sizes/vco_window_map_refined.toml, is better than trial 722 on every row
-of the transient stage (trial 722 misses the band at 13 corners and the swing at all 15), but it is not
-in sizes/vco.toml yet. Its block is built now: the bias cell on the pin reference, the PMOS followers'
-tail sink and the pair's copy in the tuning amplifier ("The VCO"), whose sizes the same file holds, and
-`hopline netlist --sizes sizes/vco_window_map_refined.toml` writes all six cells. The next issue puts it
-in sizes/vco.toml with the fourth attempt on the loop's new map. Until then the block, its sign-off
-benches and the pending reasons stay on trial 722, and the pending reasons of the band's rows carry
-the best's figures.
-
-Since sizes/vco.toml holds no isolbox, sign-off checks no cell that holds one. Put in a scratch clone
-with the isolbox in the gyrator's sizes, `signoff run signoff/vco.toml --only lvs,pex` stops on it with
-"in the schematic, XISO uses isolbox, which is neither a defined subcircuit nor a device of the kit"
-(lvs) and "Magic can't extract the isolbox of gyrator: name the project's own netlist as its
-'extracted'" (pex). The pending list takes these under 'tool:' rows once a signed-off cell holds the
-isolbox, since a row with nothing failing under it must go.
+of the transient stage (trial 722 misses the band at 13 corners and the swing at all 15). Its block is
+built: the bias cell on the pin reference, the PMOS followers' tail sink and the pair's copy in the
+tuning amplifier ("The VCO"). The fourth attempt starts from it on the loop's new map, and its best is
+the design in sizes/vco.toml ("The fourth attempt on the hardware's map").
 
 `make size-compare` on the new space waits for a trial that meets every row; none has.
 
@@ -910,8 +900,8 @@ widens each corner's span to 1.51 to 1.62. The band's top at ff_cold_wcs and the
 where the load leaves saturation at the top of the map, hold about 1% each, and the S14d margins for
 the refit after extraction (2% on the band's edges, 10% on the swing) are not met. The better of the
 two designs on the same map is attempt 17's (+0.0081 against -0.0228), so it goes into sizes/vco.toml,
-with its bias and tuning amplifier refitted to its map ("The VCO", section "The block of the fourth
-attempt").
+with its bias and tuning amplifier refitted to its map and two changes for the block's swing ("The VCO",
+section "The block of the fourth attempt").
 
 ### The earlier attempts on the pending list
 

@@ -6,12 +6,14 @@ benches that the sizing loop ran with ideal sources can now run on the block as 
 new cells are generated from sizes/vco.toml by `make cells` and committed in cells/. None has a layout
 yet.
 
-Two designs make the block. sizes/vco.toml holds trial 722, with the bias reference on an rppd, NMOS
-followers and no cross-coupled pair, and the committed cells are its. The window attempts' best,
-sizes/vco_window_map_refined.toml ("The sizing loop", section "The window attempts"), holds the
-reference on the pin RBIAS, PMOS followers, the pair and M2 in the isolbox; `hopline netlist --sizes
-sizes/vco_window_map_refined.toml` writes its block into build/cells/. The sections below describe the
-rppd design first and then what the pin design changes.
+sizes/vco.toml holds the block as delivered, the fourth attempt's best ("The block of the fourth
+attempt"), and the committed cells are its: the reference on the pin RBIAS, PMOS followers, the
+cross-coupled pair and M2 in the isolbox. Two earlier designs keep their own sizes files. Trial 722,
+sizes/vco_trial722.toml, has the bias reference on an rppd, NMOS followers and no pair; the window
+attempts' best, sizes/vco_window_map_refined.toml ("The sizing loop", section "The window attempts"),
+is the fourth attempt's design before its last resize. `hopline netlist --sizes FILE` writes either
+block into build/cells/. The sections below describe trial 722's design first and then what the pin
+design changes.
 
 | port | direction | what it is |
 |---|---|---|
@@ -236,71 +238,11 @@ copy's and the sink's ratios (62.59 uA against 62.21 uA, held within 6%). With E
 0.49 uA from VDD and 0.08 uA from VDDC, against 4.33 mA and 2.40 mA with EN high, and after EN rises
 VCTRL reaches 95% of 0.630 V, the DC map's value at Vtune 0.6 V, in 72 ns.
 
-## Sign-off on the schematic
-
-`signoff run` measures the tuning bench's rows and the own row cm_decay_ns on the block's schematic
-(the items ROW/schematic) until the layout exists. The block and its parts are cells of the sign-off
-configuration with no layout yet.
-
-| bench | deck | post-script | runs | what it prints |
-|---|---|---|---|---|
-| tuning | benches/tuning.sp | `hopline.tuning_bench` | one a corner | f_min_ghz, f_max_ghz, f_min_pump_ghz, f_max_pump_ghz, swing_min_mvpp, kvco_ratio, i_core_max_ma, cm_ratio_max, settle_max_pct; the deck prints i_vtune_max_na |
-| cmkick | benches/cmkick.sp | `hopline.cmkick_bench` | at Vtune 0.1, 0.6 and 1.1 V at each corner | t_decay_ns, and the operating point's vx_op_v |
-
-The tuning bench starts from `.ic` with 40 mV across XP and XN about 0.5 V, holds Vtune 0.1 V for
-100 ns and steps through the 0.05 V grid to 1.1 V, 30 ns a point with 1 ns ramps, 700 ns in all. The
-post-script reads the last 20 ns of each point with hopline.trace: f0 from the upward crossings,
-the swing as the smaller of XP - XN and OUTP - OUTN, the mean VDDC current, the common-mode ratio and
-the settling, the change of the swing across the window from a line through each whole cycle's
-swing. A point that does not oscillate, or whose swing moves 1% or more across its window, fails the
-bench, which then prints each band row's figure past its limit (1000 GHz for a lowest frequency, 0
-for a highest, 0 mVpp, a KVCO ratio of 1000). VTUNE's current comes from a DC sweep over the same grid
-after the transient, since in the transient's windows the pairs' source nodes are still settling and
-their displacement current reads up to 146 nA at tt.
-
-The common-mode bench reads the enabled operating point, puts both XP and XN 5 mV over their level
-with `.ic`, and runs 80 ns. The core is an oscillator, so its differential mode grows out of the
-solver's rounding some tens of ns later and rings the common mode at 2 f0; the post-script reads the
-trace only up to where the differential reaches 10 mV. The figure is the last time the common mode
-stands 0.5 mV or more off its operating point, or 1000 if that is still so in the read part's last
-tenth.
-
-Run: `signoff run signoff/vco.toml --only spec` on the tree of the commit that adds this section, 8
-cores, 6 min 19 s.
-
-| corner | frequency over the points (GHz) | least swing (mVpp) | points settling by 1% or more | points with no oscillation | core current (mA) | cm_ratio | t_decay_ns at Vtune 0.1 / 0.6 / 1.1 V |
-|---|---|---|---|---|---|---|---|
-| tt | 1.363 to 1.808 | 85 | 7, 0.1 to 0.65 V | | 1.91 | 0.0002 | 45.0 / 45.0 / 45.1 |
-| tt_cold | 1.379 to 1.831 | 79 | 7, 0.1 to 0.65 V | | 1.67 | 0.031 | 48.6 / 48.6 / 48.4 |
-| tt_hot | 1.305 to 1.729 | 114 | 6, 0.15 to 0.65 V | | 2.31 | 0.0003 | 40.4 / 40.9 / 41.1 |
-| ss_cold | 1.516 to 1.712 | 30 | 3, 0.6 to 1.0 V | 0.1 to 0.55 V | 1.36 | 1000 | 57.0 / 56.5 / 55.7 |
-| ss_hot | 1.237 to 1.603 | 9 | 6, 0.25 to 0.65 V | 0.1 to 0.2 V | 1.97 | 1000 | 46.5 / 46.7 / 46.5 |
-| ff_cold | 1.472 to 1.980 | 131 | 1, 0.65 V | | 2.04 | 0.0001 | 40.9 / 1000 / 1000 |
-| ff_hot | 1.404 to 1.887 | 169 | 1, 0.6 V | | 2.72 | 0.045 | 34.7 / 1000 / 35.8 |
-| ss_cold_bcs | 1.624 to 2.008 | 89 | 4, 0.4 to 1.0 V | 0.1 to 0.35 V | 1.76 | 1000 | 45.0 / 44.1 / 42.8 |
-| ss_hot_bcs | 1.420 to 1.875 | 72 | 10, 0.1 to 0.9 V | | 2.48 | 0.0004 | 37.9 / 37.4 / 36.5 |
-| ff_cold_wcs | 1.273 to 1.698 | 107 | 2, 0.1 and 0.65 V | | 1.61 | 0.0003 | 50.2 / 1000 / 1000 |
-| ff_hot_wcs | 1.215 to 1.629 | 136 | 2, 0.6 and 0.65 V | | 2.18 | 0.0003 | 41.5 / 42.5 / 43.2 |
-| sf_cold | 1.393 to 1.861 | 73 | 7, 0.1 to 0.4 V | | 1.69 | 0.0002 | 49.4 / 49.1 / 48.6 |
-| sf_hot | 1.314 to 1.755 | 118 | 6, 0.15 to 0.65 V | | 2.39 | 0.0001 | 41.1 / 41.3 / 41.2 |
-| fs_cold | 1.362 to 1.806 | 87 | 7, 0.1 to 0.65 V | | 1.65 | 0.0003 | 47.5 / 47.7 / 1000 |
-| fs_hot | 1.293 to 1.703 | 116 | 6, 0.15 to 0.65 V | | 2.23 | 0.0003 | 39.5 / 40.2 / 40.6 |
-
-The frequencies and swings are read where the points oscillate, settled or not; sign-off sees the
-failed bench's figures. No corner passes the tuning bench: at the bottom of the map the core's excess
-gain is small, so its swing still grows by 1.5 to 2.5% across each 20 ns window, and the points past
-0.6 V, where the ladder hands over from the PMOS pairs to the NMOS ones, settle slowly too. ss_cold,
-ss_cold_bcs and ss_hot do not oscillate at the bottom of the map, where the real map runs low ("The
-real map against the ideal one"). The rows core_current_ma and vtune_current_na are met on the
-schematic at every corner. cm_decay_ns is missed everywhere: the common mode takes 34.7 to 57.0 ns to
-fall tenfold, and where the differential mode grows first the bench cannot tell and prints 1000.
-
-`hopline bench tuning --corner tt` and `hopline bench cmkick --corner tt --param vtune=0.6` run the
-same decks and post-scripts outside sign-off, with hopline's own header and cells. Their figures
-equal sign-off's at tt to the printed digits (i_core_max_ma 1.90849, cm_ratio_max 0.000167688,
-i_vtune_max_na 0.129477, the failed band figures, and vx_op_v 0.31922 V with t_decay_ns 45.0467). The
-common-mode decay agrees with `hopline modes` at tt and the block's VCTRL at Vtune 0.6 V (0.5846 V),
-whose bound on the envelope gives 57.9 ns against the bench's 45.0 ns.
+The same checks run on sizes/vco.toml, the block as delivered: the pair's copy 8.64 uA against 8.78 uA
+(-1.7%), the shares 0.719 and 0.753, the tails' sink 62.59 uA against 62.21 uA, 0.50 uA from VDD and
+0.08 uA from VDDC with EN low against 4.35 mA and 2.52 mA with EN high, and VCTRL at 95% of 0.641 V in
+74 ns. The load current at Vtune 0.1 V reads 0.218 mA against the hand calculation's 0.200 mA, 8.7%
+over, outside the 5% that trial 722 keeps; the test stays in as a listed miss (tests/misses.md).
 
 ## The pin design's block on the tuning bench
 
@@ -362,27 +304,192 @@ The new counts hold the old hardware's sum at each point of the grid times the s
 rounded on the cumulative count, so the fit's corrections against the block's map carry over. The
 scales differ little between corners: 1.0345 to 1.0351 at Vtune 0.3 V and 1.0873 to 1.0952 at 0.9 V.
 
-`hopline map` on sizes/vco.toml (8 workers, 5.6 s), on the tree of the commit that adds this section:
+`hopline map` on sizes/vco.toml as committed, with the two changes of "The swing at ss_cold_bcs" below
+(2 workers beside a sign-off run, on the tree of the commit that adds that section):
 
 | corner | Vtune error (V), at Vtune | VCTRL error (mV) | load current error (uA) | ideal load current (mA) | tail current (mA) | largest VTUNE current (nA) | frequency error (MHz), at Vtune | replica's share | tuning source's share in the loop's map | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.041, 0.10 | -18.6 | -1.5 | 0.224 | 1.95 | 0.24 | -65, 0.10 | 0.698 | 0.712 | pass |
-| tt_cold | -0.061, 0.10 | -23.9 | +11.5 | 0.167 | 1.57 | 0.13 | -65, 0.10 | 0.720 | 0.756 | fail |
-| tt_hot | +0.035, 0.30 | +20.8 | -35.5 | 0.337 | 2.62 | 0.45 | -73, 0.10 | 0.678 | 0.653 | fail |
-| ss_cold | -0.062, 0.10 | -23.6 | -8.1 | 0.175 | 1.44 | 0.04 | -109, 0.10 | 0.722 | 0.748 | fail |
-| ss_hot | -0.051, 0.90 | -20.2 | -65.3 | 0.353 | 2.43 | 0.14 | -110, 0.10 | 0.677 | 0.649 | fail |
-| ff_cold | +0.061, 1.10 | -18.9 | +30.5 | 0.158 | 1.69 | 0.38 | +132, 1.10 | 0.719 | 0.754 | fail |
-| ff_hot | +0.048, 0.65 | +27.1 | -7.0 | 0.322 | 2.80 | 1.45 | +61, 0.30 | 0.679 | 0.651 | pass |
-| ss_cold_bcs | -0.062, 0.10 | -23.6 | -8.1 | 0.175 | 1.44 | 0.04 | -119, 0.10 | 0.722 | 0.748 | fail |
-| ss_hot_bcs | -0.049, 0.90 | -19.8 | -65.3 | 0.353 | 2.43 | 0.14 | -119, 0.10 | 0.677 | 0.649 | fail |
-| ff_cold_wcs | +0.061, 1.10 | -18.9 | +30.5 | 0.158 | 1.69 | 0.38 | +122, 1.10 | 0.719 | 0.754 | fail |
-| ff_hot_wcs | +0.048, 0.65 | +26.9 | -7.0 | 0.322 | 2.80 | 1.45 | +56, 0.30 | 0.679 | 0.651 | pass |
-| sf_cold | -0.055, 0.10 | -21.3 | +10.0 | 0.169 | 1.58 | 0.13 | -61, 0.10 | 0.725 | 0.753 | fail |
-| sf_hot | +0.038, 0.65 | +22.4 | -37.8 | 0.342 | 2.67 | 0.47 | -70, 0.10 | 0.680 | 0.651 | fail |
-| fs_cold | -0.062, 0.10 | -24.0 | +13.1 | 0.164 | 1.55 | 0.21 | -61, 0.10 | 0.715 | 0.755 | fail |
-| fs_hot | -0.060, 0.90 | -22.1 | -33.1 | 0.332 | 2.56 | 0.64 | -87, 0.90 | 0.676 | 0.652 | fail |
+| tt | +0.039, 1.10 | -14.4 | -1.5 | 0.224 | 1.95 | 0.24 | -51, 0.10 | 0.710 | 0.712 | pass |
+| tt_cold | -0.052, 0.10 | -20.3 | +11.5 | 0.167 | 1.57 | 0.13 | -51, 0.10 | 0.731 | 0.756 | fail |
+| tt_hot | +0.039, 0.30 | +23.3 | -35.5 | 0.337 | 2.62 | 0.45 | -65, 0.90 | 0.691 | 0.653 | fail |
+| ss_cold | -0.052, 0.10 | -20.0 | -8.1 | 0.175 | 1.44 | 0.04 | -95, 0.10 | 0.734 | 0.748 | fail |
+| ss_hot | -0.051, 0.90 | -20.3 | -65.3 | 0.353 | 2.43 | 0.14 | -96, 0.10 | 0.690 | 0.649 | fail |
+| ff_cold | +0.060, 1.10 | -15.5 | +30.5 | 0.158 | 1.69 | 0.38 | +132, 1.10 | 0.729 | 0.754 | fail |
+| ff_hot | +0.049, 0.30 | +29.4 | -7.0 | 0.322 | 2.80 | 1.45 | +67, 0.30 | 0.691 | 0.651 | pass |
+| ss_cold_bcs | -0.052, 0.10 | -20.0 | -8.1 | 0.175 | 1.44 | 0.04 | -104, 0.10 | 0.734 | 0.748 | fail |
+| ss_hot_bcs | -0.050, 0.90 | +20.4 | -65.3 | 0.353 | 2.43 | 0.14 | -105, 0.10 | 0.690 | 0.649 | fail |
+| ff_cold_wcs | +0.060, 1.10 | -15.5 | +30.5 | 0.158 | 1.69 | 0.38 | +122, 1.10 | 0.729 | 0.754 | fail |
+| ff_hot_wcs | +0.049, 0.30 | +29.2 | -7.0 | 0.322 | 2.80 | 1.45 | +61, 0.30 | 0.691 | 0.651 | pass |
+| sf_cold | -0.046, 0.10 | -17.8 | +10.0 | 0.169 | 1.58 | 0.13 | -47, 0.10 | 0.736 | 0.753 | pass |
+| sf_hot | +0.041, 0.30 | +24.8 | -37.8 | 0.342 | 2.67 | 0.47 | -57, 0.10 | 0.693 | 0.651 | fail |
+| fs_cold | -0.052, 0.10 | -20.3 | +13.1 | 0.164 | 1.55 | 0.21 | -47, 0.10 | 0.727 | 0.755 | fail |
+| fs_hot | -0.060, 0.90 | +23.2 | -33.1 | 0.332 | 2.56 | 0.64 | -88, 0.90 | 0.689 | 0.652 | fail |
 
-The errors are those of the pin design's map within a few mV and uA: tt, ff_hot and ff_hot_wcs now
-keep within the grid, and the Vtune error reaches -0.062 V at Vtune 0.1 V (cold corners) and +0.061 V
-at 1.1 V (ff_cold). The causes are the same two, the one loop's temperature and the ladder's rounded
-ends. The twelve corners off the grid are strict misses of tests/test_vco_map_grid.py (tests/misses.md).
+The errors lie near those of the pin design's map. tt, ff_hot, ff_hot_wcs and
+sf_cold keep within the grid, and the Vtune error reaches -0.052 V at Vtune 0.1 V (cold corners),
++0.060 V at 1.1 V (ff_cold) and -0.060 V at 0.9 V (fs_hot). The causes are the same two, the one
+loop's temperature and the ladder's rounded ends. The eleven corners off the grid are strict misses of
+tests/test_vco_map_grid.py (tests/misses.md). Before the two changes the refit kept three corners
+within the grid (tt, ff_hot and ff_hot_wcs), with -0.062 V at Vtune 0.1 V at the cold corners.
+
+### The swing at ss_cold_bcs
+
+Sign-off's spec run on the refit (`signoff run signoff/vco.toml --only spec`, 8 cores, 8 min 35 s, on
+the tree of the commit that puts the refit in sizes/vco.toml) met every row that it measures on the
+schematic at all fifteen corners but the swing: 288.7 mVpp at ss_cold_bcs, at Vtune 0.1 to 0.2 V,
+where the map is held at its low end. There XP - XN swings 341 mVpp and the buffers pass 0.846 of it
+to OUTP - OUTN. `hopline bench tuning --corner ss_cold_bcs` on scratch copies of the sizes, one run of
+about 3 min on one core each, tried the buffers and the map's low end:
+
+| change | least swing (mVpp) | lowest frequency (GHz) |
+|---|---|---|
+| none | 288.7 | 1.287 |
+| the buffers' tail sink 20 um, 1.35 times the tails' current | 285.7 | 1.290 |
+| the tail sink 10 um, 0.68 times | 289.0 | 1.280 |
+| the buffers' tail devices and their mirror at half width | 288.3 | 1.290 |
+| followers 120 um, 24 fingers | 283.1 | 1.265 |
+| followers 60 um, 12 fingers | 289.8 | 1.300 |
+| coupling caps 28 um square | 297.6 | 1.287 |
+| coupling caps 34 um square | 300.7 | 1.287 |
+| coupling caps 28 um square, followers 60 um | 296.8 | 1.300 |
+| the ladder's base 42 / 40 of NBT, first count 16 | 295.1 | 1.305 |
+| the ladder's base 44 / 40, first count 14 | 301.2 | 1.323 |
+| coupling caps 34 um square, the ladder's base 42 / 40, first count 16 | 307.4 | 1.305 |
+
+The followers' current and size change little, so the buffers lose the swing in the divider of the
+20 um coupling cap (about 0.6 pF) and the follower's gate, and a larger cap takes it back. A higher
+base raises the core's current where the map is held flat, below the first tap, and leaves every
+point from 0.35 V up as it was, since the first count falls by the same two units. It also brings the
+held low end nearer the ideal map at the cold corners, where the refit ran 0.062 V of Vtune low; with
+the base at 44 / 40 the high end of the first step runs over at ff_hot (+0.053 V at 0.3 V) and two
+corners keep within the grid. sizes/vco.toml takes the last row: coupling caps of 34 um square and the
+base at 42 / 40 with the first count 16. The cap costs 2 x 756 um2 more MIM, outside the core.
+
+## Sign-off on the schematic
+
+`signoff run` measures the tuning bench's rows and the own row cm_decay_ns on the block's schematic
+(the items ROW/schematic) until the layout exists. The block and its parts are cells of the sign-off
+configuration with no layout yet. Sign-off supplies the kit's isolbox with its corner library, and
+every deck sets X at 0.4 V with `.nodeset`, since the isolbox model also has an operating point with X
+far below VSS.
+
+| bench | deck | post-script | runs | what it prints |
+|---|---|---|---|---|
+| tuning | benches/tuning.sp | `hopline.tuning_bench` | one a corner | f_min_ghz, f_max_ghz, f_min_pump_ghz, f_max_pump_ghz, swing_min_mvpp, kvco_ratio, i_core_max_ma, cm_ratio_max, settle_max_pct; the deck prints i_vtune_max_na |
+| cmtied | benches/cmtied.sp | `hopline.cmkick_bench --trace cmtied.dat` | at Vtune 0.1, 0.6 and 1.1 V at each corner | t_decay_ns, and the operating point's vx_op_v and vctrl_v |
+
+The tuning bench starts from `.ic` with 40 mV across XP and XN about 0.5 V, holds Vtune 0.1 V for
+100 ns and steps through the 0.05 V grid to 1.1 V, 30 ns a point with 1 ns ramps, 700 ns in all. The
+post-script reads the last 20 ns of each point with hopline.trace: f0 from the upward crossings,
+the swing as the smaller of XP - XN and OUTP - OUTN, the mean VDDC current, the common-mode ratio and
+the settling, the change of the swing across the window from a line through each whole cycle's
+swing. A point that does not oscillate, or whose swing moves 1% or more across its window, fails the
+bench, which then prints each band row's figure past its limit (1000 GHz for a lowest frequency, 0
+for a highest, 0 mVpp, a KVCO ratio of 1000). VTUNE's current comes from a DC sweep over the same grid
+after the transient, since in the transient's windows the pairs' source nodes are still settling and
+their displacement current reads up to 226 nA (ss_cold_bcs, Vtune 0.6 V).
+
+The common-mode bench is the block's common-mode half circuit: a zero-volt source ties XP to XN by
+their flattened names, so the differential mode cannot start. It reads the enabled operating point,
+puts X 5 mV over its level with `.ic` and runs 80 ns. The figure is the last time the common mode
+stands 0.5 mV or more off its operating point, or 1000 if that is still so in the trace's last tenth.
+The same kick on the running block, benches/cmkick.sp with XP and XN free, cannot judge the row: the
+differential mode grows out of the solver's rounding and reaches 10 mV 12 to 30 ns after the kick, so a
+decay near the row's 30 ns could not be read. It stays in as a listed miss
+(tests/test_cm_benches.py, tests/misses.md), and the running core's common mode is judged by cm_ratio
+at every point of the tuning bench.
+
+Run: `signoff run signoff/vco.toml --only spec` on the tree of the commit that adds this section, 8
+cores, 8 min 21 s. The band is over Vtune 0.1 to 1.1 V, the pump band over 0.3 to 0.9 V, and settling
+is the largest change of the swing across a point's window.
+
+| corner | band (GHz) | pump band (GHz) | least swing (mVpp) | most core current (mA) | KVCO ratio | cm_ratio | settling (%) | VTUNE current (nA) | t_decay_ns at Vtune 0.1 / 0.6 / 1.1 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.244 to 2.092 | 1.313 to 2.059 | 419 | 4.11 | 1.59 | 0.00038 | 0.32 | 0.24 | 8.8 / 8.8 / 10.1 |
+| tt_cold | 1.239 to 2.063 | 1.291 to 2.022 | 352 | 3.51 | 1.95 | 0.00054 | 0.32 | 0.13 | 9.4 / 9.2 / 10.6 |
+| tt_hot | 1.237 to 2.041 | 1.327 to 2.025 | 499 | 4.88 | 1.46 | 0.00028 | 0.25 | 0.45 | 9.8 / 9.6 / 9.6 |
+| ss_cold | 1.203 to 2.024 | 1.253 to 1.981 | 336 | 3.35 | 1.72 | 0.00014 | 0.29 | 0.04 | 9.5 / 9.2 / 8.4 |
+| ss_hot | 1.204 to 1.987 | 1.293 to 1.972 | 415 | 4.85 | 1.56 | 0.00021 | 0.54 | 0.14 | 12.7 / 8.0 / 9.5 |
+| ff_cold | 1.291 to 2.157 | 1.346 to 2.116 | 360 | 3.64 | 2.07 | 0.00032 | 0.29 | 0.38 | 8.8 / 8.9 / 9.1 |
+| ff_hot | 1.302 to 2.134 | 1.392 to 2.117 | 482 | 4.97 | 1.36 | 0.00033 | 0.17 | 1.45 | 10.1 / 9.1 / 9.1 |
+| ss_cold_bcs | 1.305 to 2.191 | 1.359 to 2.146 | 307 | 3.37 | 2.18 | 0.0011 | 0.27 | 0.04 | 9.1 / 8.7 / 8.1 |
+| ss_hot_bcs | 1.295 to 2.135 | 1.389 to 2.119 | 380 | 4.89 | 1.44 | 0.00079 | 0.56 | 0.14 | 11.8 / 7.7 / 9.1 |
+| ff_cold_wcs | 1.190 to 1.985 | 1.242 to 1.946 | 390 | 3.57 | 1.67 | 0.0019 | 0.31 | 0.38 | 9.3 / 9.4 / 9.6 |
+| ff_hot_wcs | 1.212 to 1.981 | 1.296 to 1.965 | 507 | 4.88 | 1.57 | 0.00019 | 0.19 | 1.44 | 10.8 / 9.7 / 9.7 |
+| sf_cold | 1.256 to 2.109 | 1.309 to 2.062 | 350 | 3.60 | 1.93 | 0.0015 | 0.30 | 0.13 | 11.3 / 9.2 / 8.7 |
+| sf_hot | 1.256 to 2.109 | 1.347 to 2.084 | 455 | 5.33 | 1.38 | 0.00062 | 0.39 | 0.47 | 8.7 / 8.1 / 10.3 |
+| fs_cold | 1.224 to 2.028 | 1.276 to 1.996 | 353 | 3.39 | 1.97 | 0.00058 | 0.34 | 0.21 | 9.4 / 9.3 / 11.4 |
+| fs_hot | 1.226 to 1.979 | 1.313 to 1.971 | 483 | 4.46 | 1.74 | 0.00042 | 0.19 | 0.64 | 8.1 / 9.8 / 9.8 |
+
+Every point of every corner oscillates and settles within 0.56%, and every row that these benches
+measure is met on the schematic at all fifteen corners:
+
+| row | limit | worst on the schematic | corner | margin |
+|---|---|---|---|---|
+| band_low_ghz | at most 1.5 GHz | 1.305 GHz | ss_cold_bcs | 13.0% |
+| band_high_ghz | at least 1.9 GHz | 1.979 GHz | fs_hot | 4.2% |
+| band_pump_low_ghz | at most 1.5 GHz | 1.392 GHz | ff_hot | 7.2% |
+| band_pump_high_ghz | at least 1.9 GHz | 1.946 GHz | ff_cold_wcs | 2.4% |
+| swing_mvpp | at least 300 mVpp | 307 mVpp | ss_cold_bcs, Vtune 0.1 V | 2.5% |
+| kvco_ratio | at most 3 | 2.18 | ss_cold_bcs | 27% |
+| core_current_ma | at most 8 mA | 5.33 mA | sf_hot | 33% |
+| vtune_current_na | at most 10 nA | 1.45 nA | ff_hot | 86% |
+| cm_ratio | at most 0.1 | 0.0019 | ff_cold_wcs | 98% |
+| cm_decay_ns | at most 30 ns | 12.7 ns | ss_hot, Vtune 0.1 V | 58% |
+
+The rows are judged on the extracted layout, which will lower every frequency and the swing, so each
+stays on the pending list for the layout alone. Against the margins that the refit after extraction
+aims at (design review S14d), the band's edges hold more than 2% at every corner, the pump band's top
+at ff_cold_wcs least with 2.4%, and the swing at ss_cold_bcs holds 2.5%, under its 10%.
+
+`hopline bench tuning --corner tt` and `hopline bench cmtied --corner tt --param vtune=0.6` run the
+same decks and post-scripts outside sign-off, with hopline's own header and cells. Their figures
+equal sign-off's at tt to the printed digits (f_min_ghz 1.24413, f_max_ghz 2.09244, swing_min_mvpp
+418.689, i_core_max_ma 4.11454, kvco_ratio 1.58618, cm_ratio_max 0.000375866, i_vtune_max_na
+0.244436; vx_op_v 0.344104 V, vctrl_v 0.638513 V and t_decay_ns 8.82343).
+
+### The common mode against the modes and the untied kick
+
+`make cm-runs WORKERS=5` (6 min 20 s, on the tree of the commit that adds this section) runs the tied
+bench and the untied kick at Vtune 0.1, 0.6 and 1.1 V at every corner through `hopline bench`, and
+`hopline modes` at the block's VCTRL at Vtune 0.6 V (0.591 to 0.691 V over the corners, read off the
+tied bench) with no varactor. The tied figures equal sign-off's. The untied kick agrees with the tied
+bench within 0.13% at 44 of the 45 points and prints 1000 at fs_cold, Vtune 1.1 V, where the
+differential reaches 10 mV before the common mode has fallen tenfold; over the 45 points the
+differential reaches 10 mV 12.0 (ff_cold, 1.1 V) to 30.0 ns (ss_hot_bcs, 1.1 V) after the kick.
+
+| corner | tied, Vtune 0.6 V (ns) | `hopline modes` (ns) | modes against tied |
+|---|---|---|---|
+| tt | 8.8 | 9.1 | +3% |
+| tt_cold | 9.2 | 8.8 | -5% |
+| tt_hot | 9.6 | 9.5 | -1% |
+| ss_cold | 9.2 | 6.8 | -26% |
+| ss_hot | 8.0 | 9.1 | +14% |
+| ff_cold | 8.9 | 9.8 | +10% |
+| ff_hot | 9.1 | 9.3 | +2% |
+| ss_cold_bcs | 8.7 | 6.2 | -29% |
+| ss_hot_bcs | 7.7 | 8.6 | +12% |
+| ff_cold_wcs | 9.4 | 13.0 | +38% |
+| ff_hot_wcs | 9.7 | 9.9 | +3% |
+| sf_cold | 9.2 | 7.9 | -14% |
+| sf_hot | 8.1 | 9.4 | +16% |
+| fs_cold | 9.3 | 9.7 | +5% |
+| fs_hot | 9.8 | 9.5 | -3% |
+
+The modes run the core on the sizing benches' ideal currents at the block's VCTRL, and take the
+envelope as the sum of the modes' magnitudes, a bound (tests/misses.md). They agree within 5% at six
+corners and differ most at ff_cold_wcs (+38%), where the block's bias sets the load current 19% over
+the ideal, and at ss_cold_bcs and ss_cold (-29% and -26%), where it is 5% under; how the rest splits
+between the bias and the bound is not measured. Both stay well under the row's 30 ns at every corner.
+
+### The band's bottom against the sizing loop
+
+At ss_cold_bcs sign-off's band starts at 1.305 GHz. `hopline size --show sizes/vco.toml --corners
+ss_cold_bcs` (one worker, 30 s), the sizing loop's transient stage on the same sizes with ideal
+sources on the sizing benches' map, starts it at 1.425 GHz, 0.120 GHz higher. Most of the difference
+is the ladder's rounded low end: the loop holds the map flat below Vtune 0.3 V at its 0.3 V value, and
+the block's VCTRL at Vtune 0.1 V stands for a Vtune 0.052 V lower, which `hopline map` puts at -104 MHz
+at that point ("The block of the fourth attempt"). The other 16 MHz is not apportioned; at this corner
+the load current that the bias sets runs 8.1 uA (5%) under the ideal, and the buffers' tails carry
+1.44 mA against the loop's 2 mA. The same cause takes the swing at the low end from the loop's 346 mVpp
+to 307 mVpp. At the top the two agree within 1.3% (2.191 GHz against 2.218 GHz).
