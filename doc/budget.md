@@ -192,3 +192,20 @@ map column:
 The 2-core run stays inside CI's 60 minutes with 19 to spare. Its DRC check took 264 s against 5 s on
 8 cores. The pin design's block is not in sign-off yet, so the spec check runs trial 722's decks as
 before.
+
+## The block of the fourth attempt
+
+Sign-off's decks on the block of sizes/vco.toml, the pin design with the pair and M2 in the isolbox,
+on the tree of the commit that adds "Sign-off on the schematic" in "The VCO". A deck run takes one
+core, so a run's time is the same on 8 cores and on 2; what the core count changes is how many run
+at once.
+
+| deck run | runs in the spec check | one run at tt, one core |
+|---|---|---|
+| tuning (700 ns, 21 points, then the DC sweep of VTUNE) | 15 | 200.5 s through `hopline bench`, beside four other runs |
+| cmtied (one Vtune point, operating point and 80 ns) | 45 | 22.2 s through `hopline bench`, beside four other runs |
+
+`signoff run signoff/vco.toml --only spec` took 8 min 21 s on 8 cores, alone (its spec check 500 s),
+against 6 min 19 s for trial 722's block on the same check. `make cm-runs WORKERS=5` (90 bench runs and fifteen of `hopline
+modes`) took 6 min 20 s beside a pytest run, and `hopline size --show` of sizes/vco.toml at
+ss_cold_bcs alone 30 s on one worker.

@@ -356,10 +356,10 @@ about 3 min on one core each, tried the buffers and the map's low end:
 | the ladder's base 44 / 40, first count 14 | 301.2 | 1.323 |
 | coupling caps 34 um square, the ladder's base 42 / 40, first count 16 | 307.4 | 1.305 |
 
-The followers' current and size change little, so the buffers lose the swing in the divider of the
-20 um coupling cap (about 0.6 pF) and the follower's gate, and a larger cap takes it back. A higher
-base raises the core's current where the map is held flat, below the first tap, and leaves every
-point from 0.35 V up as it was, since the first count falls by the same two units. It also brings the
+The followers' current and size move the swing by 2% at most, so the buffers lose it mostly in the
+divider of the 20 um coupling cap (about 0.6 pF) and the follower's gate, and a larger cap takes part
+of it back. A higher base raises the core's current where the map is held flat, below the first tap,
+and leaves the sum past the first tap as it was, since the first count falls by the same two units. It also brings the
 held low end nearer the ideal map at the cold corners, where the refit ran 0.062 V of Vtune low; with
 the base at 44 / 40 the high end of the first step runs over at ff_hot (+0.053 V at 0.3 V) and two
 corners keep within the grid. sizes/vco.toml takes the last row: coupling caps of 34 um square and the
@@ -447,6 +447,14 @@ same decks and post-scripts outside sign-off, with hopline's own header and cell
 equal sign-off's at tt to the printed digits (f_min_ghz 1.24413, f_max_ghz 2.09244, swing_min_mvpp
 418.689, i_core_max_ma 4.11454, kvco_ratio 1.58618, cm_ratio_max 0.000375866, i_vtune_max_na
 0.244436; vx_op_v 0.344104 V, vctrl_v 0.638513 V and t_decay_ns 8.82343).
+
+The gyrator, the one cell with a layout, holds M2's isolbox in its schematic now, and its layout
+(layout/gyrator.py) draws none yet. `signoff run signoff/vco.toml --only drc,lvs,pex` (8 s) passes
+its DRC and stops on the other two: LVS with "in the schematic, XISO uses isolbox, which is neither a
+defined subcircuit nor a device of the kit", though the kit's diode library defines it, and
+extraction with "Magic can't extract the isolbox of gyrator: name the project's own netlist as its
+'extracted'". Both stand on the pending list as 'tool:' rows. The core's layout draws the isolbox,
+and its own LVS and the project's own extraction from the GDS stand in there (design review S14c).
 
 ### The common mode against the modes and the untied kick
 
