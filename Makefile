@@ -14,7 +14,7 @@ FIRST_SIZES = sizes/gyrator_first.toml
 # the core's first sizes, behind the core's runs and the modes' runs
 CORE_FIRST_SIZES = sizes/vco_first.toml
 
-.PHONY: all netlists cells gds signoff test modes check run clean model-coefficients gyrator-op compare \
+.PHONY: all netlists cells gds layout-checks signoff test modes check run clean model-coefficients gyrator-op compare \
   compare-parasitics core-runs modes-runs size size-isolbox size-pin-varactor size-window-vss size-window \
   size-window-refine size-window-map size-window-map-refine size-hardware cm-runs rf-cut-runs size-compare vco-map window-runs hand-runs
 
@@ -58,7 +58,14 @@ modes: $(VENV)/installed
 	  $(PYTHON) -m hopline.cli modes --corner $$corner --tune 0.4 || test $$? -eq 3 || exit 1; \
 	done
 
-check: test modes netlists gds
+# the project's own layout checks on each laid-out cell: guard rings, latch-up reach and wide-line spacing
+layout-checks: $(VENV)/installed gds
+	for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON) -m hopline.guard_ring build/gds/$$cell.gds --cell $$cell || exit 1; \
+	  $(PYTHON) -m hopline.kit_rules build/gds/$$cell.gds --cell $$cell || exit 1; \
+	done
+
+check: test modes netlists gds layout-checks
 	signoff run signoff/vco.toml
 	@echo "--- signoff/pending"
 	@cat signoff/pending

@@ -12,6 +12,10 @@ xfail mark goes.
 | `test_vco_map_grid.py::test_the_real_map_keeps_to_the_ideal_within_the_grid[vco.toml-*]` at tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ss_cold_bcs, ss_hot_bcs, ff_cold_wcs, sf_hot, fs_cold and fs_hot | The fourth attempt's block, the pin design with its bias and ladder scaled to the new map: the same two causes as the row above, the one loop's temperature and the ladder's rounded ends. The load current runs from -65.3 uA (ss_hot, -19%) to +30.5 uA (ff_cold, +19%) off the ideal map's, and VCTRL stands for a Vtune up to 0.052 V low at 0.1 V (cold corners), 0.060 V high at 1.1 V (ff_cold) and 0.060 V low at 0.9 V (fs_hot). "The VCO", section "The block of the fourth attempt". |
 | `test_modes.py::test_the_predicted_frequency_against_a_kicked_transient[vco_window_map_refined.toml]` and `[vco.toml]` | With the cross-coupled pair and M2 in the isolbox, `hopline.modes` predicts the growing differential root's frequency about 10% over the core kicked differentially at tt, VCTRL 0.6 V: 2.017 GHz against 1.838 GHz on the window attempts' best and 2.030 GHz against 1.852 GHz on the fourth attempt's, where trial 722, with neither, agrees within 3%. The cause is not found yet. The sizing loop reads its frequencies from transients, and `hopline map` uses the prediction only for the difference between two maps, so no figure of the band rests on it. |
 | `test_vco_map_hand.py::test_the_load_current_is_the_load_loop_times_its_mirrors[vco.toml]` | On the block as delivered the load current that the bias sets, read by `hopline map` at tt and Vtune 0.1 V, is 0.218 mA where the loop's current times the copy's, the sink's and the core's mirror ratios gives 0.200 mA, 8.7% over against the test's 5%; trial 722's bias keeps within it. Which mirror of the chain carries the error is not measured yet. "The VCO", section "Checks of the figures". |
+| `test_kit_rules.py::test_the_kit_deck_flags_what_our_check_flags[lu_b_partly_beyond]` | A miss of the kit's KLayout DRC deck, which sign-off runs and the project does not edit. Its LU.b drops an N+ shape that touches the ties grown by 20 um anywhere, so an N+ area running from 5 to 25 um off its tie passes. `hopline.kit_rules` flags it, and `make layout-checks` runs it on every laid-out cell. |
+| `test_kit_rules.py::test_the_kit_deck_flags_what_our_check_flags[lu_b_uncontacted_tie]` | The kit deck's LU.b takes any pSD Activ in the p-well for a tie, with or without a contact. `hopline.kit_rules` wants a contact over it. |
+| `test_kit_rules.py::test_the_kit_deck_flags_what_our_check_flags[lu_b_diagonal]` | The kit deck grows the ties by 20 um in 40 octagon steps of 0.5 um, which reaches up to 21.6 um between the axes and the diagonals, so an N+ area 21 um off at 22.5 degrees passes. |
+| `test_kit_rules.py::test_the_kit_deck_flags_what_our_check_flags[m1_e_both_wide]` | The kit deck's M1.e separates Metal1 from its wide part with shielding, and each of two wide lines shields the other, so two lines wider than 0.3 um at 0.219 um pass. M2.e to M5.e, M1.f, M2.f to M5.f and TM2.bR are written the same way. |
 | `test_hand_design.py::test_the_cheap_stage_passes_the_hand_design` | A design miss, not a waived check. The hand-moved design of sizes/vco_hand.toml, with the cross-coupled pair and M2 in the isolbox, is pruned by the cheap stage for its common mode alone: it falls tenfold in 30.2 to 44.5 ns at ten corners (tt, tt_cold, ss_cold, ss_hot, ff_cold, ss_cold_bcs, ff_cold_wcs, ff_hot_wcs, sf_cold, fs_cold) against the own row cm_decay_ns's 30 ns. A transient with XP and XN tied reads 26.7 ns at tt and 33.7 ns at ff_cold (VCTRL 0.6 V), so the miss is real at ff_cold. The same design with the load mirror at two fingers and the gate rppd at 10 um (sizes/vco_hand_cm.toml) passes. "The sizing loop", section "The pair and the isolbox in the loop". |
 | `test_modes.py::test_the_common_mode_decay_against_a_transient_with_x_tied[ff_cold]` | `hopline.modes.decay_ns` takes the envelope at X as the sum of the modes' magnitudes, a bound that the real response stays under. With the pair's lightly damped common-mode pair near 2.4 GHz beside the slow real root of the load mirror's gate, it reads 45.2 ns at ff_cold (hand-moved design, VCTRL 0.6 V) where a transient with XP and XN tied falls tenfold in 33.7 ns; at tt the two agree within 0.4%. The cheap stage can therefore prune a design whose common mode meets the row. |
 | `test_trace.py::test_a_dying_kick_is_no_oscillation` | `hopline.trace.figures` calls a window oscillating when its differential swing is at least 10 mVpp with ten upward crossings, however fast it decays. A kick falling to a quarter across the window counts, with a settle figure of about -75%. In the sizing loop the settling margin fails such a point, so no trial scores on it, but `hopline size --show` prints the corner as oscillating at every point; near the start-up edge of the rf_cut study a point at 10 mVpp falling 76% across its window read so. |
