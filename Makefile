@@ -7,14 +7,14 @@ PYTHON = $(VENV)/bin/python
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZES = sizes/vco.toml
-LAYOUT_CELLS = gyrator
+LAYOUT_CELLS = gyrator vco_core
 WORKERS ?= 8
 # the gyrator's first sizes, behind its first studies
 FIRST_SIZES = sizes/gyrator_first.toml
 # the core's first sizes, behind the core's runs and the modes' runs
 CORE_FIRST_SIZES = sizes/vco_first.toml
 
-.PHONY: all netlists cells gds layout-checks signoff test modes check run clean model-coefficients gyrator-op compare \
+.PHONY: all netlists cells gds layout-checks kit-lvs signoff test modes check run clean model-coefficients gyrator-op compare \
   compare-parasitics core-runs modes-runs size size-isolbox size-pin-varactor size-window-vss size-window \
   size-window-refine size-window-map size-window-map-refine size-hardware cm-runs rf-cut-runs size-compare vco-map window-runs hand-runs
 
@@ -64,6 +64,15 @@ layout-checks: $(VENV)/installed gds
 	  $(PYTHON) -m hopline.guard_ring build/gds/$$cell.gds --cell $$cell || exit 1; \
 	  $(PYTHON) -m hopline.kit_rules build/gds/$$cell.gds --cell $$cell || exit 1; \
 	done
+
+# the project's own LVS of each laid-out cell on the kit's KLayout deck, where sign-off's stops on the isolbox;
+# not part of check while both cells miss it (tests/misses.md)
+kit-lvs: $(VENV)/installed netlists gds
+	for cell in $(LAYOUT_CELLS); do \
+	  sub=$$(test $$cell = gyrator || echo "--netlist build/cells/gyrator.spice"); \
+	  $(PYTHON) -m hopline.kit_lvs build/gds/$$cell.gds --cell $$cell --netlist build/cells/$$cell.spice $$sub \
+	    --run-dir build/kit_lvs/$$cell || status=1; \
+	done; exit $${status:-0}
 
 check: test modes netlists gds layout-checks
 	signoff run signoff/vco.toml

@@ -318,8 +318,9 @@ where it costs margin or time only.
      - high
      - The project's own extraction is built from the GDS in every build, fault builds included,
        and never committed.
-     - Not built yet: the core's layout (step 6, first part) and the rest of the layout (step 6,
-       second part).
+     - Not built yet. The core is laid out (layout/vco_core.py), and sign-off's extraction stops on
+       its isolboxes; the project has no extraction of its own yet, since the kit has no KLayout
+       parasitic deck ("The layouts and their own checks", section "LVS and extraction").
    * - S14d
      - cm_ratio and the core current carry no margin in the refit: ss_hot_bcs read 0.10 against
        0.1, and winning back the extraction's loss with current takes 5.30 mA to about 7.6 to 8.4 mA.

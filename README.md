@@ -17,7 +17,9 @@ when the sizes hold one; the band tool, which takes each corner's tuning points 
 overlap of all corners and the KVCO ratio; the sizing loop over the core's and buffers' sizes at every
 corner, with the pair and M2's isolbox as choices; and the netlists of the bias cell
 (`cells/bias.spice`), the tuning amplifier (`cells/tune_amp.spice`) and the top cell (`cells/vco.spice`),
-with the comparison of the block's own tuning map against the sizing benches' ideal one:
+with the comparison of the block's own tuning map against the sizing benches' ideal one; sign-off's
+tuning and common-mode benches on the block's schematic; and the core's layout (`layout/vco_core.py`)
+with the project's own guard-ring, kit-rule and LVS checks:
 
     hopline model --corner tt       # operating point, model parameters, the band where (6) holds
     hopline compare                 # the model against an ngspice AC sweep, schematic and extracted
@@ -57,7 +59,7 @@ What is not built yet is listed in `signoff/pending`.
 ## Two commands
 
     make run      # the main job: netlists from the sizes, layouts, then the whole sign-off
-    make check    # the tests: pytest, every netlist and layout from source, the whole sign-off, the pending list
+    make check    # the tests: pytest, every netlist and layout from source, the own layout checks, the whole sign-off, the pending list
 
 Both make a venv in `.venv` when there is none and install the package into it with
 `pip install ".[test,dev]"`, then use it. They are run from the project's root and need nothing else
@@ -65,7 +67,10 @@ typed. `make run` ends with sign-off's last line. It leaves the netlists in buil
 layouts in build/gds/ and sign-off's folders in build/; it never rewrites the committed cells/.
 
 Other targets: `make netlists` (build/cells/), `make cells` (rewrites the committed cells/ after a
-resize, the one explicit resize step), `make gds` (build/gds/), `make test` (pytest alone),
+resize, the one explicit resize step), `make gds` (build/gds/: the gyrator and the core), `make
+layout-checks` (the own guard-ring and kit-rule checks on each layout, part of `make check`), `make
+kit-lvs` (the own LVS of each layout on the kit's KLayout deck, into build/kit_lvs/, the runs behind "The
+layouts and their own checks"), `make test` (pytest alone),
 `make gyrator-op` (`hopline model` at tt, ss_cold and ss_cold_bcs on the first sizes,
 sizes/gyrator_first.toml, the runs behind "The gyrator's first sizes" and "The gyrator's
 small-signal model"), `make compare` and `make compare-parasitics` (the runs behind "The gyrator's
@@ -98,18 +103,19 @@ VCO").
 |---|---|
 | all | python3 with venv and pip, and network access to the package index the first time; `PDK_ROOT` naming the folder of the kits, with ihp-sg13g2 in it |
 | `make test`, `make gyrator-op`, `make core-runs`, `make modes`, `make modes-runs`, `make size`, `make size-isolbox`, `make size-pin-varactor`, `make size-compare`, `make hand-runs`, `make vco-map`, `make window-runs` | ngspice 45 with the kit's OSDI models (PSP 103, r3_cmc); hopline sets PDK=ihp-sg13g2 for its runs |
-| `make gds` | KLayout (`klayout -zz`) with the kit's SG13_dev PCells |
+| `make gds`, `make layout-checks`, `make kit-lvs` | KLayout (`klayout -zz`) with the kit's SG13_dev PCells; the kit's KLayout LVS deck for `make kit-lvs` |
 | `make run`, `make check` | all of the above, with Magic and netgen, which sign-off uses for extraction and LVS, and `signoff`, the project's sign-off command |
 
 `signoff` is a tool the project needs, not part of it. Its last line decides: only **SIGNOFF PASS**
 is signed off. SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`, which
 `make check` prints; SIGNOFF FAIL fails CI. The Python packages (numpy, scipy, optuna, spicelib,
-matplotlib, pytest) come from pyproject.toml.
+matplotlib, klayout, pytest) come from pyproject.toml.
 
 ## What CI does
 
 `.ci/run` on a clean clone runs `make check`: the venv, pytest, `hopline modes` at tt and ss_cold
-(printed; it stops the check only when it cannot run), the netlists and layouts built from source, `signoff run signoff/vco.toml` whole (lock, drc, lvs, pex, spec,
+(printed; it stops the check only when it cannot run), the netlists and layouts built from source, the own
+layout checks, `signoff run signoff/vco.toml` whole (lock, drc, lvs, pex, spec,
 rebuilt, faults), failing when it fails, and the pending list printed.
 
 ## Layout of the project

@@ -53,3 +53,76 @@ layout/gyrator.py draws M1 and M2 side by side in one ptap ring, Rf below it. Bo
 on it: its two transistors lie in the ring, its farthest N+ corner stands 1.84 um from the ring, and
 it has no Metal1 line wider than 0.3 um. Its schematic holds M2's isolbox since the window attempts,
 and its layout draws none yet ("The VCO", section "Sign-off on the schematic").
+
+## The core
+
+layout/vco_core.py draws the core cell vco_core from sizes/vco.toml, the pair and the isolboxes only
+where the file holds them, and refuses a varactor, which it does not draw yet. One half is drawn once
+and placed mirrored about the cell's vertical axis, so XP and XN are mirror images.
+
+| part | placement |
+|---|---|
+| M1 of both sides | one row in ABBA order, 34 fingers, neighbouring fingers of one side sharing a drain |
+| tuning sources | one ABBA row, 26 fingers |
+| cross-coupled pair | ABBAAB, common centroid |
+| NMOS rows | one closed ptap ring round all three |
+| M2 of each side | in its own isolbox with a ptap ring inside tied to its X, the isolbox's n-well ring on VDDC, the two boxes mirror images |
+| Rf | both beside the axis, mirrored |
+| loads and their diode | two rows, ABBA over BAAB, the diode's fingers in the middle, in one closed ntap ring |
+| tank | the two cmims side by side and mirrored, joined as MID on Metal5, the damping rppd on the axis to VSS |
+| IBP's cmim to VDDC | above the loads |
+
+Every row ends in a dummy gate over field at each side, which etches like a finger and is no device
+for LVS. The tap rings are drawn from plain layers, since the kit's ptap1 and ntap1 PCells carry labels
+that its LVS extracts as devices no schematic holds. XP and XN are labelled on Metal3, VCTRL, IBP and
+VDDC on Metal2, VSS on Metal1, and VVAR, which has no device while the core holds no varactor, is a
+2 um Metal2 stub. On every layer XP and XN have equal drawn area but on Metal1, where 0.2 um2 of via
+pads sit at different track heights.
+
+The cell is 56.70 x 99.53 um, 5643 um2 (`make gds`, 2.4 s), against the stretch row core_area_um2's
+20000 um2.
+
+Sign-off's DRC passes it with no error (`signoff run signoff/vco.toml --only drc,lvs,pex`, 7.5 s for
+both cells on four cores). A run of the kit's `run_drc.py` with its extra rules (two cores, 52 s) also
+reads no error, and its antenna rules none. Its density rules fail, one each of M1.j to M5.j, TM1.c,
+TM2.c, AFil.g and GFil.g, as any cell without fill does, and sign-off runs them only on cells marked
+for density. Both own checks pass (`make layout-checks`): 76 transistors as the guard-ring check
+counts them, each in its closed ring, and no LU.b or wide-line violation.
+
+## LVS and extraction
+
+Sign-off's LVS, Magic and netgen, stops on both cells' schematics: "in the schematic, XGP/XISO uses
+isolbox, which is neither a defined subcircuit nor a device of the kit", and its extraction with
+"Magic can't extract the isolbox of vco_core: name the project's own netlist as its 'extracted'".
+Both stand on the pending list as 'tool:' rows. The project's own stand-in runs the kit's KLayout LVS
+deck, which knows the isolbox:
+
+    python -m hopline.kit_lvs GDS --cell CELL --netlist FILE [--netlist FILE ...] --run-dir DIR
+    make kit-lvs   # each laid-out cell against its generated netlists
+
+It writes one schematic from the netlists, with each instance of a kit model rewritten as the
+element the kit's reader wants (M, C, R, or D for the isolbox), since the reader takes a subcircuit
+call of a kit model for an empty circuit and compares nothing. It runs the kit's `run_lvs.py` flat and
+reads the verdict from the log's Outcome line and the .lvsdb, which must agree, since `run_lvs.py`
+exits 0 on a mismatch too. It exits 0 on a match, 1 on a mismatch with the unpaired devices and nets,
+and 2 when it can't judge. The deck compares MOS widths with no tolerance: 2.002 um against 2 um fails.
+
+`make kit-lvs` on the tree of the commit that adds this section:
+
+| cell | seconds | verdict |
+|---|---|---|
+| vco_core | 4.1 | mismatch: the two isolboxes, drawn 22.34 x 9.11 um (203.5 um2) against the schematic's 21.76 x 5.79 um (126.0 um2) |
+| gyrator | 4.7 | mismatch: no isolbox drawn, and the ptap1 ring read as a tap device |
+
+Every other device of the core pairs, and with a scratch schematic that gives the isolbox its drawn
+size and its n-well terminal a net of its own the core matches, 19 devices. The sizes file's isolbox
+comes from the sizing loop's 1.5 um margin round M2, and leaves a p-well 3.69 um tall, which cannot
+hold M2's 2.79 um fingers with their straps, the inner ptap ring and the kit's clearances. The drawn
+box adds about 78 um2 of junction on each X that no simulation holds yet: the isolbox in the sizes and
+the loop's margin must follow the drawn one, and the block's figures be run again. The kit's deck
+also connects the isolbox's n-well terminal to nothing but the device, so the tie to VDDC, which is
+drawn, shows in no LVS. tests/test_kit_lvs.py keeps the core's match as a listed miss.
+
+The kit has no KLayout parasitic deck, so the project has no extraction of its own yet, and the
+capacitances of XP and XN to ground and to each other, the layout's symmetry figure, are not
+extracted. The drawn areas stand in for now: equal on every layer but Metal1.

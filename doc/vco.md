@@ -3,8 +3,8 @@
 The top cell `vco` holds the core and its buffers ("The differential core and its buffers"), the bias
 cell and the tuning amplifier. It makes its own bias currents and its own VCTRL from VTUNE, so the
 benches that the sizing loop ran with ideal sources can now run on the block as delivered. All three
-new cells are generated from sizes/vco.toml by `make cells` and committed in cells/. None has a layout
-yet.
+new cells are generated from sizes/vco.toml by `make cells` and committed in cells/. Of the block, only
+the core has a layout ("The layouts and their own checks").
 
 sizes/vco.toml holds the block as delivered, the fourth attempt's best ("The block of the fourth
 attempt"), and the committed cells are its: the reference on the pin RBIAS, PMOS followers, the
@@ -448,13 +448,13 @@ equal sign-off's at tt to the printed digits (f_min_ghz 1.24413, f_max_ghz 2.092
 418.689, i_core_max_ma 4.11454, kvco_ratio 1.58618, cm_ratio_max 0.000375866, i_vtune_max_na
 0.244436; vx_op_v 0.344104 V, vctrl_v 0.638513 V and t_decay_ns 8.82343).
 
-The gyrator, the one cell with a layout, holds M2's isolbox in its schematic now, and its layout
-(layout/gyrator.py) draws none yet. `signoff run signoff/vco.toml --only drc,lvs,pex` (8 s) passes
-its DRC and stops on the other two: LVS with "in the schematic, XISO uses isolbox, which is neither a
+The gyrator holds M2's isolbox in its schematic now, and its layout (layout/gyrator.py) draws none
+yet. `signoff run signoff/vco.toml --only drc,lvs,pex` (8 s, before the core's layout) passed its DRC
+and stopped on the other two: LVS with "in the schematic, XISO uses isolbox, which is neither a
 defined subcircuit nor a device of the kit", though the kit's diode library defines it, and
 extraction with "Magic can't extract the isolbox of gyrator: name the project's own netlist as its
-'extracted'". Both stand on the pending list as 'tool:' rows. The core's layout draws the isolbox,
-and its own LVS and the project's own extraction from the GDS stand in there (design review S14c).
+'extracted'". Both stand on the pending list as 'tool:' rows, and so do the core's, whose layout draws
+the isolbox ("The layouts and their own checks").
 
 ### The common mode against the modes and the untied kick
 

@@ -16,6 +16,7 @@ xfail mark goes.
 | `test_kit_rules.py::test_the_kit_deck_flags_what_our_check_flags[lu_b_uncontacted_tie]` | The kit deck's LU.b takes any pSD Activ in the p-well for a tie, with or without a contact. `hopline.kit_rules` wants a contact over it. |
 | `test_kit_rules.py::test_the_kit_deck_flags_what_our_check_flags[lu_b_diagonal]` | The kit deck grows the ties by 20 um in 40 octagon steps of 0.5 um, which reaches up to 21.6 um between the axes and the diagonals, so an N+ area 21 um off at 22.5 degrees passes. |
 | `test_kit_rules.py::test_the_kit_deck_flags_what_our_check_flags[m1_e_both_wide]` | The kit deck's M1.e separates Metal1 from its wide part with shielding, and each of two wide lines shields the other, so two lines wider than 0.3 um at 0.219 um pass. M2.e to M5.e, M1.f, M2.f to M5.f and TM2.bR are written the same way. |
+| `test_kit_lvs.py::test_the_core_layout_matches_its_schematic` | A design miss between the core's layout and its sizes. layout/vco_core.py draws each M2's isolbox 22.34 x 9.11 um, since the sizes file's 21.76 x 5.79 um (from the sizing loop's 1.5 um margin round M2) leaves a p-well 3.69 um tall, which cannot hold M2's 2.79 um fingers with their straps, the inner ptap ring and the kit's clearances. The kit's KLayout LVS pairs every other device, and matches all 19 once the schematic's isolbox takes the drawn size. It also finds the isolboxes' n-well terminal on no net, where the schematic ties it to VDDC: the kit's deck connects that terminal to nothing but the device. The drawn box adds 78 um2 of junction on each X that no simulation holds yet. "The layouts and their own checks", section "The core". |
 | `test_hand_design.py::test_the_cheap_stage_passes_the_hand_design` | A design miss, not a waived check. The hand-moved design of sizes/vco_hand.toml, with the cross-coupled pair and M2 in the isolbox, is pruned by the cheap stage for its common mode alone: it falls tenfold in 30.2 to 44.5 ns at ten corners (tt, tt_cold, ss_cold, ss_hot, ff_cold, ss_cold_bcs, ff_cold_wcs, ff_hot_wcs, sf_cold, fs_cold) against the own row cm_decay_ns's 30 ns. A transient with XP and XN tied reads 26.7 ns at tt and 33.7 ns at ff_cold (VCTRL 0.6 V), so the miss is real at ff_cold. The same design with the load mirror at two fingers and the gate rppd at 10 um (sizes/vco_hand_cm.toml) passes. "The sizing loop", section "The pair and the isolbox in the loop". |
 | `test_modes.py::test_the_common_mode_decay_against_a_transient_with_x_tied[ff_cold]` | `hopline.modes.decay_ns` takes the envelope at X as the sum of the modes' magnitudes, a bound that the real response stays under. With the pair's lightly damped common-mode pair near 2.4 GHz beside the slow real root of the load mirror's gate, it reads 45.2 ns at ff_cold (hand-moved design, VCTRL 0.6 V) where a transient with XP and XN tied falls tenfold in 33.7 ns; at tt the two agree within 0.4%. The cheap stage can therefore prune a design whose common mode meets the row. |
 | `test_trace.py::test_a_dying_kick_is_no_oscillation` | `hopline.trace.figures` calls a window oscillating when its differential swing is at least 10 mVpp with ten upward crossings, however fast it decays. A kick falling to a quarter across the window counts, with a settle figure of about -75%. In the sizing loop the settling margin fails such a point, so no trial scores on it, but `hopline size --show` prints the corner as oscillating at every point; near the start-up edge of the rf_cut study a point at 10 mVpp falling 76% across its window read so. |
