@@ -209,3 +209,16 @@ at once.
 against 6 min 19 s for trial 722's block on the same check. `make cm-runs WORKERS=5` (90 bench runs and fifteen of `hopline
 modes`) took 6 min 20 s beside a pytest run, and `hopline size --show` of sizes/vco.toml at
 ss_cold_bcs alone 30 s on one worker.
+
+`.ci/run` on a clean clone with an empty HOME, on the tree of the commit that adds this section's
+first table:
+
+| what | 8 cores | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| `.ci/run`, whole | 13 min 46 s | 35 min 54 s |
+| its pytest (721 passed, 46 strict xfails) | 328 s | 289 s |
+| its sign-off DRC check, the gyrator | 6 s | 191 s |
+| its sign-off spec check, 15 tuning and 45 cmtied runs | 451 s | 1817 s |
+
+The 2-core run stays inside CI's 60 minutes with 24 to spare. At the one-run times above, the spec check's
+60 runs hold about 3000 s of tuning and 1000 s of cmtied on one core, which two cores pack into 1817 s.

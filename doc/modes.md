@@ -226,7 +226,7 @@ the row's 30 ns there.
 
 ## What was not run
 
-- The extracted netlist: the core has no layout yet.
+- The extracted netlist: the core had no layout then, and its layout has no extraction yet.
 - Mismatch, and the real bias: VCTRL, VBB and the two reference currents are ideal in every run.
 - The tuning current that Vtune 0.1 and 1.1 V give at each corner, since there is no tuning
   amplifier yet. The runs are at fixed VCTRL; `make modes` in `make check` runs tt and ss_cold at

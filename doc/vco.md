@@ -368,8 +368,8 @@ base at 42 / 40 with the first count 16. The cap costs 2 x 756 um2 more MIM, out
 ## Sign-off on the schematic
 
 `signoff run` measures the tuning bench's rows and the own row cm_decay_ns on the block's schematic
-(the items ROW/schematic) until the layout exists. The block and its parts are cells of the sign-off
-configuration with no layout yet. Sign-off supplies the kit's isolbox with its corner library, and
+(the items ROW/schematic) until the block's layout exists. The block and its parts are cells of the
+sign-off configuration, the core with its layout and the rest with none yet. Sign-off supplies the kit's isolbox with its corner library, and
 every deck sets X at 0.4 V with `.nodeset`, since the isolbox model also has an operating point with X
 far below VSS.
 
