@@ -1,8 +1,9 @@
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+from hopline import gds
 
 # GDS layer and datatype, from the kit's sg13g2.lyp
 LAYER = {
@@ -46,26 +47,10 @@ class Ring:
 
 
 def read(path, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise LayoutError(f"{path}: not readable as a layout: {err}") from None
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise LayoutError(f"{path}: no cell {cell_name}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        raise LayoutError(f"{path}: no cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise LayoutError(f"{path}: {len(tops)} top cells ({names}), name one with --cell")
-    return layout, tops[0]
+        return gds.read_top(path, cell_name)
+    except gds.GdsError as err:
+        raise LayoutError(str(err)) from None
 
 
 def layers(layout, cell):

@@ -2,9 +2,10 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
+
+from hopline import gds
 
 # GDS numbers from the kit's layer map, klayout/tech/sg13g2.lyp
 LAYER = {
@@ -13,7 +14,6 @@ LAYER = {
     "TopMetal2": (134, 0),
 }
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 LATCHUP_RULE = "LU.b"
 LATCHUP_REACH_UM = 20.0
@@ -61,36 +61,10 @@ class Violation:
 
 
 def read_top(path, cell=None):
-    path = Path(path)
     try:
-        with path.open("rb") as file:
-            head = file.read(4)
-    except OSError as err:
-        raise CannotRun(f"{path}: {err.strerror}") from None
-    # KLayout guesses the format, and could take some other file for an empty layout
-    if head != GDS_HEADER:
-        raise CannotRun(f"{path}: not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as err:
-        raise CannotRun(f"{path}: unreadable GDS, {err}") from None
-
-    if cell is not None:
-        top = layout.cell(cell)
-        if top is None:
-            raise CannotRun(f"{path}: no cell {cell}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = " ".join(sorted(top.name for top in tops)) or "none"
-            raise CannotRun(f"{path}: {len(tops)} top cells ({names}), name one with --cell")
-        top = tops[0]
-    ghosts = [layout.cell(index).name for index in top.called_cells() if layout.cell(index).is_ghost_cell()]
-    if ghosts:
-        raise CannotRun(f"{path}: {top.name} places cells that the file does not hold: {' '.join(sorted(ghosts))}")
-    # a cell dies with its layout, which Python holds only through the caller
-    return layout, top
+        return gds.read_top(path, cell)
+    except gds.GdsError as err:
+        raise CannotRun(str(err)) from None
 
 
 def region(top, name):

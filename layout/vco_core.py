@@ -6,11 +6,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common  # noqa: E402
 
-LAYER = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0),
-}
+LAYER = common.LAYER
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 PIN = {"Metal1": (8, 2, 25), "Metal2": (10, 2, 25), "Metal3": (30, 2, 25), "Metal4": (50, 2, 25)}
@@ -89,20 +85,9 @@ def stack(cell, x, y, bottom, top):
         square(cell, VIAS[level], x, y, size)
 
 
-def layer_boxes(cell, name):
-    index = cell.layout().layer(*LAYER[name])
-    found = []
-    shapes = cell.begin_shapes_rec(index)
-    while not shapes.at_end():
-        if not shapes.shape().is_text():
-            found.append(shapes.shape().bbox().transformed(shapes.trans()))
-        shapes.next()
-    return sorted(found, key=lambda box: (box.left, box.bottom))
-
-
 def unique_boxes(cell, name):
     """Boxes of a layer without repeats, which the kit's pmos PCell draws."""
-    return sorted({(b.left, b.bottom, b.right, b.top) for b in layer_boxes(cell, name)})
+    return sorted({(b.left, b.bottom, b.right, b.top) for b in common.boxes(cell, name)})
 
 
 def unit(layout, spec, count):
@@ -111,7 +96,7 @@ def unit(layout, spec, count):
     cell = common.pcell(layout, KIT_MOS[spec["model"]], {"w": common.um_text(round(finger_um * count, 4)),
                                                          "l": common.um_text(spec["l_um"]), "ng": str(count)})
     activ = pya.Box()
-    for box in layer_boxes(cell, "Activ"):
+    for box in common.boxes(cell, "Activ"):
         activ += box
     return cell, activ
 
@@ -314,7 +299,7 @@ def row_width(layout, labels, devices):
 def resistor(layout, spec):
     cell = common.pcell(layout, "rppd", {"w": common.um_text(spec["w_um"]), "l": common.um_text(spec["l_um"]),
                                          "b": str(spec["b"])})
-    ends = sorted(layer_boxes(cell, "Metal1"), key=lambda box: box.bottom)
+    ends = sorted(common.boxes(cell, "Metal1"), key=lambda box: box.bottom)
     if len(ends) != 2:
         raise RuntimeError(f"rppd {spec}: expected two Metal1 ends, found {len(ends)}")
     return cell, ends
@@ -322,7 +307,7 @@ def resistor(layout, spec):
 
 def capacitor(layout, spec):
     cell = common.pcell(layout, "cmim", {"w": common.um_text(spec["w_um"]), "l": common.um_text(spec["l_um"])})
-    return cell, layer_boxes(cell, "Metal5")[0], layer_boxes(cell, "TopMetal1")[0]
+    return cell, common.boxes(cell, "Metal5")[0], common.boxes(cell, "TopMetal1")[0]
 
 
 def vco_core(layout, sizes):

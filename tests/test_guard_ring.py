@@ -189,7 +189,7 @@ def test_a_gate_the_kit_extracts_as_no_transistor_fails(tmp_path, capsys):
 def test_a_missing_gds_fails_to_read(tmp_path, capsys):
     code, out = run(str(tmp_path / "none.gds"), capsys)
     assert code == 2
-    assert "no such file" in out.err
+    assert "No such file" in out.err
 
 
 def test_a_garbled_gds_fails_to_read(tmp_path, capsys):
@@ -201,11 +201,12 @@ def test_a_garbled_gds_fails_to_read(tmp_path, capsys):
     cut.write_bytes(whole[: len(whole) // 2])
     code, out = run(str(cut), capsys)
     assert code == 2
-    assert "not readable as a layout" in out.err
+    assert "unreadable GDS" in out.err
     noise = tmp_path / "noise.gds"
     noise.write_bytes(bytes(range(256)) * 4)
     code, out = run(str(noise), capsys)
     assert code == 2
+    assert "not a GDS file" in out.err
 
 
 def test_a_missing_cell_or_no_transistor_fails_to_read(tmp_path, capsys):
