@@ -222,3 +222,29 @@ first table:
 
 The 2-core run stays inside CI's 60 minutes with 24 to spare. At the one-run times above, the spec check's
 60 runs hold about 3000 s of tuning and 1000 s of cmtied on one core, which two cores pack into 1817 s.
+
+## The core's layout and the own layout checks
+
+The runs behind "The layouts and their own checks", on one core (`taskset -c 2`) beside the 2-core CI
+run, on the tree of the commit that adds this section.
+
+| what | wall clock |
+|---|---|
+| `make layout-checks`, the two layouts built again and both own checks on each | 4.9 s |
+| `make kit-lvs`, the netlists and layouts built again and the kit's KLayout LVS on each cell | 11.5 s |
+| tests/test_kit_lvs.py (two real runs of the kit's deck, and the core's match, a listed miss) | about 20 s |
+| tests/test_kit_rules.py and tests/test_guard_ring.py, the kit's DRC deck once on the planted cases | about 5 s |
+
+`.ci/run` on a clean clone with an empty HOME, on the tree of the commit that adds the core's layout
+and the budget of the fourth attempt's block:
+
+| what | 8 cores | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| `.ci/run`, whole | 14 min 32 s | 36 min 8 s |
+| its pytest (823 passed, 51 strict xfails) | 356 s | 338 s |
+| its sign-off DRC check, the gyrator and the core | 9 s | 185 s |
+| its sign-off spec check | 455 s | 1775 s |
+| its sign-off faults check, three faults | 9 s | 12 s |
+
+The 2-core run stays inside CI's 60 minutes with 23 to spare. The kit's DRC deck on 2 cores takes
+about as long for both cells as for the gyrator alone, most of it the deck's own start.
