@@ -46,13 +46,6 @@ class Ring:
         return device.gates.not_inside(self.hole).is_empty()
 
 
-def read(path, cell_name=None):
-    try:
-        return gds.read_top(path, cell_name)
-    except gds.GdsError as err:
-        raise LayoutError(str(err)) from None
-
-
 def layers(layout, cell):
     found = {}
     for name, (number, datatype) in LAYER.items():
@@ -144,7 +137,7 @@ def finding(device, rings):
 
 def check(path, cell_name=None):
     """Findings, one line a device, and the cell's name and number of devices."""
-    layout, cell = read(path, cell_name)
+    layout, cell = gds.read_top(path, cell_name)
     devices, strays, rings = derive(layers(layout, cell), cell)
     if not devices and not strays:
         raise LayoutError(f"{path}: cell {cell.name} has no transistor")
@@ -172,7 +165,7 @@ def main(argv=None):
 
     try:
         name, count, lines = check(args.gds, args.cell)
-    except LayoutError as err:
+    except (LayoutError, gds.GdsError) as err:
         print(f"guard_ring: {err}", file=sys.stderr)
         return 2
     for line in lines:

@@ -43,10 +43,6 @@ WIDE_SPACES = [
 RULES = [LATCHUP_RULE] + [rule.rule for rule in WIDE_SPACES]
 
 
-class CannotRun(Exception):
-    pass
-
-
 @dataclass(frozen=True)
 class Violation:
     rule: str
@@ -58,13 +54,6 @@ class Violation:
 
     def line(self):
         return f"{self.rule} at ({self.x_um:.3f}, {self.y_um:.3f}) um, {self.what}"
-
-
-def read_top(path, cell=None):
-    try:
-        return gds.read_top(path, cell)
-    except gds.GdsError as err:
-        raise CannotRun(str(err)) from None
 
 
 def region(top, name):
@@ -207,8 +196,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        layout, top = read_top(args.gds, args.cell)
-    except CannotRun as err:
+        layout, top = gds.read_top(args.gds, args.cell)
+    except gds.GdsError as err:
         print(f"kit_rules: {err}", file=sys.stderr)
         return 2
 
