@@ -10,7 +10,8 @@ from hopline.deck_cli import PARAM
 
 # each sign-off bench of the block, its post-script's module and the module's options
 POSTS = {"tuning": ("hopline.tuning_bench", []), "cmkick": ("hopline.cmkick_bench", []),
-         "cmtied": ("hopline.cmkick_bench", ["--trace", "cmtied.dat"])}
+         "cmtied": ("hopline.cmkick_bench", ["--trace", "cmtied.dat"]), "bias_pin": (None, []),
+         "bias_pin_vco": ("hopline.pin_bench", [])}
 
 
 class BenchError(RuntimeError):
@@ -35,11 +36,13 @@ def run(name, corner, sz, source, folder, params=()):
         raise BenchError(f"no bench {name!r} of the block (known: {', '.join(POSTS)})")
     folder = Path(folder)
     figures = spice.run(deck(corner, sz, source, path.read_text(), params), folder)
+    module, options = POSTS[name]
+    if module is None:
+        return figures
     # the post-script reads the log under sign-off's name
     (folder / "run.log").write_text((folder / "deck.log").read_text(errors="replace"))
     out, err = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        module, options = POSTS[name]
         code = importlib.import_module(module).main([str(folder)] + options)
     if code != 0:
         raise BenchError(f"{module}: {err.getvalue().strip() or f'exit {code}'}")
