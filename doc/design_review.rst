@@ -330,7 +330,7 @@ where it costs margin or time only.
      - Partly built. The fourth attempt's least margins by row and corner ("The sizing loop", section
        "The fourth attempt on the hardware's map") and sign-off's on the block's schematic ("The VCO",
        section "Sign-off on the schematic"): the band's edges hold 2.4% at least (the pump band's top,
-       ff_cold_wcs), the core current 33%, cm_ratio reads 0.0019 and cm_decay_ns 12.7 ns at most,
+       ff_cold_wcs), the core current 33%, cm_ratio reads 0.0016 and cm_decay_ns 12.7 ns at most,
        and the swing holds 2.5% (ss_cold_bcs), under the 10% aimed at. Not built: the refit on the
        extracted load, after the core's layout.
    * - S14e
@@ -355,6 +355,11 @@ where it costs margin or time only.
        fails, one of 0.09 reads 0.0900 and passes, a growing tone counts, a ring beside a steady
        tone gives the steady one in both orders, and shares of 0.52 and 0.48 lie either side of the
        rule.
+   * - B1
+     - 10 pF beside the resistor on RBIAS: the bias loop relaxes at every corner.
+     - high
+     - A MOS capacitor on NGR; the loop settles with up to 15 pF.
+     - Rows bias_pin_ripple_ua and bias_pin_swing_mvpp ("The VCO", "A capacitance on RBIAS").
 
 Lesser points
 -------------

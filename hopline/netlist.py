@@ -216,7 +216,7 @@ def bias(sz, source):
     devices = {**BIAS_DEVICES, **TAIL_DEVICES[follower],
                **{f"{loop}_{dev}": kinds for loop, _, _ in LOOPS[reference] for dev, kinds in loop_devices.items()},
                **(PAIR_DEVICES if "pair" in sz["core"] else {})}
-    b = _section(sz, source, "bias", devices)
+    b = _section(sz, source, "bias", devices, optional={"compensation": (NMOS,)} if pin else None)
     tune_gate, load_gate = ("PDR", "PDR") if pin else ("PDT", "PDL")
     title = ("bias: one constant-gm loop against the outside resistor on RBIAS" if pin else
              "bias: two constant-gm loops, one a replica of M2 for the tuning current, one of M1 for the loads")
@@ -234,6 +234,12 @@ def bias(sz, source):
         lines += ["", comment]
         if pin:
             lines += _loop(tag, loop, b, "RBIAS")
+            if "compensation" in b:
+                lines += ["",
+                          "* compensation: a MOS capacitor on A's diode. A capacitance on RBIAS shorts the resistor at",
+                          "* high frequency, where B's gm over A's is well over one; this pole takes the loop's gain",
+                          "* under one first.",
+                          _mos(f"MC{tag}", "VSS", f"NG{tag}", "VSS", "VSS", b["compensation"])]
         else:
             lines += _loop(tag, loop, b, f"NS{tag}", _rppd(f"R{tag}", f"NS{tag}", "VSS", "VSS", loop["r"]))
     lines += [

@@ -43,7 +43,7 @@ def test_the_tied_bench_against_the_modes_at_its_vctrl(tied, tmp_path):
     assert figures["t_decay_ns"] == pytest.approx(predicted, rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="the differential grows from rounding within 12 to 30 ns of the kick, so the "
+@pytest.mark.xfail(strict=True, reason="the differential grows from rounding within 10 to 30 ns of the kick, so the "
                                        "untied kick cannot read a decay near the row's 30 ns; listed in tests/misses.md")
 def test_the_untied_kick_can_read_a_decay_up_to_the_row_s_limit(tmp_path):
     # The read must run past the limit over the post-script's last tenth, with the differential under its limit.

@@ -146,3 +146,23 @@ def test_the_window_design_writes_all_six_cells(tmp_path):
     written = netlist.write(SIZES, [tmp_path])
     assert sorted(p.name for p in written) == sorted(f"{cell}.spice" for cell in
                                                       ("gyrator", "vco_core", "vco_buf", "bias", "tune_amp", "vco"))
+
+
+# the loop's compensation
+
+def test_the_compensation_is_a_mos_capacitor_on_as_diode():
+    block = sizes.load(ROOT / "sizes" / "vco.toml")
+    _, instances = read_cell(netlist.bias(block, "sizes/vco.toml"))
+    (cap,) = find(instances, NMOS, d="VSS", s="VSS", b="VSS")
+    assert cap.name == "XMCR" and cap.nodes[1] == instances["XMAR"].nodes[1] == "NGR"
+
+
+def test_without_a_compensation_table_no_capacitor_is_drawn(bias_cell):
+    _, instances = bias_cell
+    assert not find(instances, NMOS, d="VSS", s="VSS")
+
+
+def test_a_pmos_compensation_fails(sz):
+    sz["bias"]["compensation"] = dict(sz["bias"]["mirror"])
+    with pytest.raises(sizes.SizesError, match=r"bias\.compensation\.model: 'sg13_lv_pmos' is not one of"):
+        netlist.bias(sz, SOURCE)

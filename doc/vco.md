@@ -22,7 +22,7 @@ design changes.
 | VSS | ground | |
 | EN | input | high runs the block; low turns every bias branch off |
 | VTUNE | input | tuning voltage, 0.1 to 1.1 V, on MOS gates only |
-| RBIAS | pin | the outside reference resistor, 5.2 kOhm in every bench; left open with the rppd reference |
+| RBIAS | pin | the outside reference resistor, 5.2 kOhm in every bench; the bias settles with up to 15 pF beside it at every corner ("A capacitance on RBIAS"); left open with the rppd reference |
 | OUTP, OUTN | output | the buffers' outputs, 200 fF each in the benches |
 
 | instance | cell | nets |
@@ -103,6 +103,77 @@ of 0.17 to 1 um (scratch runs) gave the least spread of the ideal currents over 
 length, 1.24 for M2's current at the map's low end and 1.31 for the load's. The copies' widths were
 set to the geometric mean of the ideal current over the copy's at those eleven corners, so each
 current runs off the ideal by about as much above as below.
+
+### A capacitance on RBIAS
+
+The resistor on RBIAS is the board's, and it reaches B's source through the pad, the package and the
+trace, each with its capacitance. The loop is positive feedback whose gain stays under one only
+because the resistor degenerates B. A capacitance beside the resistor shorts it above 1 / (2 pi R C),
+12 MHz at 2.5 pF, and there the loop's gain tends to B's gm over A's, well over one. Without
+compensation the loop then relaxes at about 30 MHz, and every copy carries the cycle into the core.
+
+XMCR, an NMOS capacitor of 60 um / 10 um in six fingers (600 um2, about 7 pF) from NGR to VSS, puts
+the loop's dominant pole on A's diode, so that the gain falls under one before the capacitance on the
+pin lifts it. It carries no DC current, so every bias current is as before.
+
+Two benches judge the loop with 10 pF on RBIAS beside 5.2 kOhm. benches/bias_pin.sp runs the bias
+cell alone, with the core's and the buffers' diodes as loads, from a 1 ns ramp of the supply and EN to
+6 us, and prints the peak-to-peak of the current out of RBIAS from 5.4 to 5.9 us (row
+bias_pin_ripple_ua, at most 0.1 uA, every corner). It integrates with gear, since trapezoidal
+integration rings from step to step in the 10 pF current by about 0.04 uA. benches/bias_pin_vco.sp
+starts the whole block from EN with 20 uA for 1 ns into XP, and hopline.pin_bench reads the least
+swing over 5 ns windows from 200 to 600 ns after EN, with the frequency's spread over the same windows
+(row bias_pin_swing_mvpp, at least 300 mVpp, at tt and Vtune 0.1, 0.6 and 1.1 V).
+
+The bias bench at each corner with other capacitances, in scratch runs through hopline's deck builder
+with the loop current's trace written out and read by a scratch script:
+
+| capacitance on RBIAS | ripple from 5.4 to 5.9 us | loop current within 1% of its end value after |
+|---|---|---|
+| none (1 fF) | under 0.001 uA at every corner | 133 ns (ff_cold) to 215 ns (ss_hot) |
+| 2.5 pF | under 0.001 uA | at most 155 ns (ss_hot) |
+| 5 pF | under 0.001 uA | at most 110 ns (ss_hot) |
+| 10 pF | under 0.001 uA | at most 250 ns (ss_cold) |
+| 15 pF | under 0.001 uA | at most 881 ns (sf_cold) |
+| 18 pF | 0.094 uA at sf_cold, still ringing | 3978 ns (sf_cold) |
+| 20 pF | 77 uA at sf_cold, a limit cycle at 9 corners | never |
+
+Sign-off's run ("Sign-off on the schematic") reads no ripple with 10 pF at any corner, and on the
+block at tt the least swing from 200 to 600 ns after EN is 416, 591 and 512 mVpp at Vtune 0.1, 0.6
+and 1.1 V, while the frequency still moves by 18 to 27 MHz over those windows as the loop settles.
+
+So the bias is shown to settle at every corner with up to 15 pF on RBIAS. Without XMCR the loop
+current settles within 1% in 11 to 23 ns with nothing on the pin, and the compensation costs that
+speed.
+
+The slower loop moves the block's start. The block's bench from EN with 1 fF on RBIAS, at each corner
+and Vtune 0.1, 0.6 and 1.1 V, with and without XMCR (90 scratch runs of benches/bias_pin_vco.sp
+through hopline's deck builder), read by a scratch script as the time from EN until the differential
+envelope stays above 90% of its mean over the run's last 50 ns. The start-up bench itself is not
+built.
+
+| corner | start without XMCR (ns), Vtune 0.1 / 0.6 / 1.1 V | start with XMCR (ns) |
+|---|---|---|
+| tt | 77 / 67 / 42 | 100 / 78 / 46 |
+| tt_cold | 78 / 72 / 46 | 60 / 57 / 22 |
+| tt_hot | 77 / 60 / 38 | 130 / 94 / 59 |
+| ss_cold | 84 / 77 / 48 | 63 / 56 / 26 |
+| ss_hot | 82 / 63 / 41 | 135 / 86 / 36 |
+| ff_cold | 73 / 66 / 41 | 54 / 50 / 20 |
+| ff_hot | 71 / 55 / 34 | 124 / 95 / 67 |
+| ss_cold_bcs | 85 / 76 / 49 | 66 / 60 / 26 |
+| ss_hot_bcs | 82 / 63 / 41 | 138 / 92 / 36 |
+| ff_cold_wcs | 72 / 66 / 41 | 52 / 48 / 20 |
+| ff_hot_wcs | 71 / 55 / 34 | 121 / 91 / 60 |
+| sf_cold | 80 / 73 / 45 | 55 / 53 / 23 |
+| sf_hot | 77 / 60 / 38 | 128 / 85 / 32 |
+| fs_cold | 76 / 71 / 45 | 62 / 59 / 23 |
+| fs_hot | 75 / 59 / 38 | 131 / 100 / 74 |
+
+Every point starts within 138 ns (ss_hot_bcs, Vtune 0.1 V), under the start-up row's 200 ns; the hot
+corners start later than before and the cold ones earlier. In the same runs the least swing from 200
+to 600 ns after EN falls by at most 6.8 mVpp (ss_hot_bcs, Vtune 0.1 V), where the loop current still
+settles, and is 306.5 mVpp at ss_cold_bcs, Vtune 0.1 V, against 307.4 without XMCR.
 
 ## The pair's share
 
@@ -367,8 +438,8 @@ base at 42 / 40 with the first count 16. The cap costs 2 x 756 um2 more MIM, out
 
 ## Sign-off on the schematic
 
-`signoff run` measures the tuning bench's rows and the own row cm_decay_ns on the block's schematic
-(the items ROW/schematic) until the block's layout exists. The block and its parts are cells of the
+`signoff run` measures the tuning bench's rows and the own rows cm_decay_ns, bias_pin_ripple_ua and
+bias_pin_swing_mvpp on the schematic (the items ROW/schematic) until the block's layout exists. The block and its parts are cells of the
 sign-off configuration, the core with its layout and the rest with none yet. Sign-off supplies the kit's isolbox with its corner library, and
 every deck sets X at 0.4 V with `.nodeset`, since the isolbox model also has an operating point with X
 far below VSS.
@@ -377,6 +448,8 @@ far below VSS.
 |---|---|---|---|---|
 | tuning | benches/tuning.sp | `hopline.tuning_bench` | one a corner | f_min_ghz, f_max_ghz, f_min_pump_ghz, f_max_pump_ghz, swing_min_mvpp, kvco_ratio, i_core_max_ma, cm_ratio_max, settle_max_pct; the deck prints i_vtune_max_na |
 | cmtied | benches/cmtied.sp | `hopline.cmkick_bench --trace cmtied.dat` | at Vtune 0.1, 0.6 and 1.1 V at each corner | t_decay_ns, and the operating point's vx_op_v and vctrl_v |
+| bias_pin | benches/bias_pin.sp | none | with 10 pF on RBIAS at each corner | ripple_ua, loop_current_ua |
+| bias_pin_vco | benches/bias_pin_vco.sp | `hopline.pin_bench` | with 10 pF on RBIAS at Vtune 0.1, 0.6 and 1.1 V at tt | swing_min_mvpp, f_min_ghz, f_max_ghz, f_spread_mhz; the deck prints loop_current_ua |
 
 The tuning bench starts from `.ic` with 40 mV across XP and XN about 0.5 V, holds Vtune 0.1 V for
 100 ns and steps through the 0.05 V grid to 1.1 V, 30 ns a point with 1 ns ramps, 700 ns in all. The
@@ -399,43 +472,45 @@ decay near the row's 30 ns could not be read. It stays in as a listed miss
 (tests/test_cm_benches.py, tests/misses.md), and the running core's common mode is judged by cm_ratio
 at every point of the tuning bench.
 
-Run: `signoff run signoff/vco.toml --only spec` on the tree of the commit that adds this section, 8
-cores, 8 min 21 s. The band is over Vtune 0.1 to 1.1 V, the pump band over 0.3 to 0.9 V, and settling
+Run: `signoff run signoff/vco.toml --only spec` on the tree of the commit that adds "A capacitance
+on RBIAS", 8 cores, 11 min 47 s. The band is over Vtune 0.1 to 1.1 V, the pump band over 0.3 to 0.9 V, and settling
 is the largest change of the swing across a point's window.
 
 | corner | band (GHz) | pump band (GHz) | least swing (mVpp) | most core current (mA) | KVCO ratio | cm_ratio | settling (%) | VTUNE current (nA) | t_decay_ns at Vtune 0.1 / 0.6 / 1.1 V |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.244 to 2.092 | 1.313 to 2.059 | 419 | 4.11 | 1.59 | 0.00038 | 0.32 | 0.24 | 8.8 / 8.8 / 10.1 |
-| tt_cold | 1.239 to 2.063 | 1.291 to 2.022 | 352 | 3.51 | 1.95 | 0.00054 | 0.32 | 0.13 | 9.4 / 9.2 / 10.6 |
-| tt_hot | 1.237 to 2.041 | 1.327 to 2.025 | 499 | 4.88 | 1.46 | 0.00028 | 0.25 | 0.45 | 9.8 / 9.6 / 9.6 |
-| ss_cold | 1.203 to 2.024 | 1.253 to 1.981 | 336 | 3.35 | 1.72 | 0.00014 | 0.29 | 0.04 | 9.5 / 9.2 / 8.4 |
-| ss_hot | 1.204 to 1.987 | 1.293 to 1.972 | 415 | 4.85 | 1.56 | 0.00021 | 0.54 | 0.14 | 12.7 / 8.0 / 9.5 |
+| tt | 1.244 to 2.092 | 1.313 to 2.059 | 419 | 4.11 | 1.59 | 0.00057 | 0.30 | 0.24 | 8.8 / 8.8 / 10.8 |
+| tt_cold | 1.239 to 2.063 | 1.291 to 2.022 | 352 | 3.51 | 1.95 | 0.00015 | 0.31 | 0.13 | 9.4 / 9.3 / 10.6 |
+| tt_hot | 1.237 to 2.041 | 1.327 to 2.025 | 499 | 4.88 | 1.46 | 0.00028 | 0.25 | 0.45 | 9.9 / 9.7 / 9.6 |
+| ss_cold | 1.203 to 2.024 | 1.253 to 1.981 | 336 | 3.35 | 1.72 | 0.00015 | 0.29 | 0.04 | 9.5 / 9.2 / 8.4 |
+| ss_hot | 1.204 to 1.987 | 1.293 to 1.972 | 415 | 4.85 | 1.57 | 0.00015 | 0.55 | 0.14 | 12.7 / 8.0 / 9.5 |
 | ff_cold | 1.291 to 2.157 | 1.346 to 2.116 | 360 | 3.64 | 2.07 | 0.00032 | 0.29 | 0.38 | 8.8 / 8.9 / 9.1 |
-| ff_hot | 1.302 to 2.134 | 1.392 to 2.117 | 482 | 4.97 | 1.36 | 0.00033 | 0.17 | 1.45 | 10.1 / 9.1 / 9.1 |
-| ss_cold_bcs | 1.305 to 2.191 | 1.359 to 2.146 | 307 | 3.37 | 2.18 | 0.0011 | 0.27 | 0.04 | 9.1 / 8.7 / 8.1 |
-| ss_hot_bcs | 1.295 to 2.135 | 1.389 to 2.119 | 380 | 4.89 | 1.44 | 0.00079 | 0.56 | 0.14 | 11.8 / 7.7 / 9.1 |
-| ff_cold_wcs | 1.190 to 1.985 | 1.242 to 1.946 | 390 | 3.57 | 1.67 | 0.0019 | 0.31 | 0.38 | 9.3 / 9.4 / 9.6 |
-| ff_hot_wcs | 1.212 to 1.981 | 1.296 to 1.965 | 507 | 4.88 | 1.57 | 0.00019 | 0.19 | 1.44 | 10.8 / 9.7 / 9.7 |
-| sf_cold | 1.256 to 2.109 | 1.309 to 2.062 | 350 | 3.60 | 1.93 | 0.0015 | 0.30 | 0.13 | 11.3 / 9.2 / 8.7 |
-| sf_hot | 1.256 to 2.109 | 1.347 to 2.084 | 455 | 5.33 | 1.38 | 0.00062 | 0.39 | 0.47 | 8.7 / 8.1 / 10.3 |
-| fs_cold | 1.224 to 2.028 | 1.276 to 1.996 | 353 | 3.39 | 1.97 | 0.00058 | 0.34 | 0.21 | 9.4 / 9.3 / 11.4 |
-| fs_hot | 1.226 to 1.979 | 1.313 to 1.971 | 483 | 4.46 | 1.74 | 0.00042 | 0.19 | 0.64 | 8.1 / 9.8 / 9.8 |
+| ff_hot | 1.302 to 2.134 | 1.391 to 2.117 | 482 | 4.97 | 1.37 | 0.00033 | 0.17 | 1.45 | 10.1 / 9.1 / 9.1 |
+| ss_cold_bcs | 1.305 to 2.191 | 1.359 to 2.146 | 307 | 3.37 | 2.18 | 0.00017 | 0.28 | 0.04 | 9.1 / 8.8 / 8.1 |
+| ss_hot_bcs | 1.295 to 2.135 | 1.389 to 2.119 | 380 | 4.89 | 1.44 | 0.00033 | 0.55 | 0.14 | 11.8 / 7.7 / 9.1 |
+| ff_cold_wcs | 1.190 to 1.985 | 1.242 to 1.946 | 390 | 3.57 | 1.67 | 0.0013 | 0.31 | 0.38 | 9.3 / 9.4 / 9.6 |
+| ff_hot_wcs | 1.212 to 1.981 | 1.296 to 1.965 | 507 | 4.88 | 1.57 | 0.00017 | 0.17 | 1.44 | 10.8 / 9.7 / 9.7 |
+| sf_cold | 1.256 to 2.108 | 1.309 to 2.062 | 350 | 3.60 | 1.93 | 0.0016 | 0.30 | 0.13 | 11.3 / 9.2 / 8.7 |
+| sf_hot | 1.256 to 2.109 | 1.347 to 2.084 | 455 | 5.33 | 1.38 | 0.00022 | 0.39 | 0.47 | 8.7 / 8.1 / 10.3 |
+| fs_cold | 1.224 to 2.028 | 1.276 to 1.996 | 353 | 3.39 | 1.97 | 0.00058 | 0.33 | 0.21 | 9.4 / 9.3 / 11.5 |
+| fs_hot | 1.226 to 1.979 | 1.313 to 1.971 | 483 | 4.46 | 1.74 | 0.00044 | 0.18 | 0.64 | 8.1 / 9.8 / 9.8 |
 
-Every point of every corner oscillates and settles within 0.56%, and every row that these benches
+Every point of every corner oscillates and settles within 0.55%, and every row that these benches
 measure is met on the schematic at all fifteen corners:
 
 | row | limit | worst on the schematic | corner | margin |
 |---|---|---|---|---|
 | band_low_ghz | at most 1.5 GHz | 1.305 GHz | ss_cold_bcs | 13.0% |
 | band_high_ghz | at least 1.9 GHz | 1.979 GHz | fs_hot | 4.2% |
-| band_pump_low_ghz | at most 1.5 GHz | 1.392 GHz | ff_hot | 7.2% |
+| band_pump_low_ghz | at most 1.5 GHz | 1.391 GHz | ff_hot | 7.2% |
 | band_pump_high_ghz | at least 1.9 GHz | 1.946 GHz | ff_cold_wcs | 2.4% |
 | swing_mvpp | at least 300 mVpp | 307 mVpp | ss_cold_bcs, Vtune 0.1 V | 2.5% |
 | kvco_ratio | at most 3 | 2.18 | ss_cold_bcs | 27% |
 | core_current_ma | at most 8 mA | 5.33 mA | sf_hot | 33% |
 | vtune_current_na | at most 10 nA | 1.45 nA | ff_hot | 86% |
-| cm_ratio | at most 0.1 | 0.0019 | ff_cold_wcs | 98% |
+| cm_ratio | at most 0.1 | 0.0016 | sf_cold | 98% |
 | cm_decay_ns | at most 30 ns | 12.7 ns | ss_hot, Vtune 0.1 V | 58% |
+| bias_pin_ripple_ua | at most 0.1 uA with 10 pF on RBIAS | 0 uA (under the printed digits) | every corner | |
+| bias_pin_swing_mvpp | at least 300 mVpp with 10 pF on RBIAS | 416 mVpp | tt, Vtune 0.1 V | 39% |
 
 The rows are judged on the extracted layout, which will lower every frequency and the swing, so each
 stays on the pending list for the layout alone. Against the margins that the refit after extraction
@@ -444,9 +519,10 @@ at ff_cold_wcs least with 2.4%, and the swing at ss_cold_bcs holds 2.5%, under i
 
 `hopline bench tuning --corner tt` and `hopline bench cmtied --corner tt --param vtune=0.6` run the
 same decks and post-scripts outside sign-off, with hopline's own header and cells. Their figures
-equal sign-off's at tt to the printed digits (f_min_ghz 1.24413, f_max_ghz 2.09244, swing_min_mvpp
-418.689, i_core_max_ma 4.11454, kvco_ratio 1.58618, cm_ratio_max 0.000375866, i_vtune_max_na
-0.244436; vx_op_v 0.344104 V, vctrl_v 0.638513 V and t_decay_ns 8.82343).
+equal sign-off's at tt to the printed digits (f_min_ghz 1.24412, f_max_ghz 2.09242, swing_min_mvpp
+418.684, i_core_max_ma 4.11446, kvco_ratio 1.58561, cm_ratio_max 0.00057089, i_vtune_max_na
+0.244433; vx_op_v 0.344103 V, vctrl_v 0.63851 V and t_decay_ns 8.82973), both run on the tree of the
+commit that adds "A capacitance on RBIAS".
 
 The gyrator holds M2's isolbox in its schematic now, and its layout (layout/gyrator.py) draws none
 yet. `signoff run signoff/vco.toml --only drc,lvs,pex` (8 s, before the core's layout) passed its DRC
@@ -458,34 +534,36 @@ the isolbox ("The layouts and their own checks").
 
 ### The common mode against the modes and the untied kick
 
-`make cm-runs WORKERS=5` (6 min 20 s, on the tree of the commit that adds this section) runs the tied
+`make cm-runs WORKERS=8` (4 min 21 s, on the tree of the commit that adds "A capacitance on RBIAS")
+runs the tied
 bench and the untied kick at Vtune 0.1, 0.6 and 1.1 V at every corner through `hopline bench`, and
 `hopline modes` at the block's VCTRL at Vtune 0.6 V (0.591 to 0.691 V over the corners, read off the
 tied bench) with no varactor. The tied figures equal sign-off's. The untied kick agrees with the tied
-bench within 0.13% at 44 of the 45 points and prints 1000 at fs_cold, Vtune 1.1 V, where the
+bench within 0.46% at 44 of the 45 points and prints 1000 at fs_cold, Vtune 1.1 V, where the
 differential reaches 10 mV before the common mode has fallen tenfold; over the 45 points the
-differential reaches 10 mV 12.0 (ff_cold, 1.1 V) to 30.0 ns (ss_hot_bcs, 1.1 V) after the kick.
+differential reaches 10 mV 10.5 (ff_cold, 1.1 V) to 30.4 ns (ss_hot_bcs, 1.1 V) after the kick, read
+off the runs' traces by a scratch script.
 
 | corner | tied, Vtune 0.6 V (ns) | `hopline modes` (ns) | modes against tied |
 |---|---|---|---|
 | tt | 8.8 | 9.1 | +3% |
-| tt_cold | 9.2 | 8.8 | -5% |
-| tt_hot | 9.6 | 9.5 | -1% |
+| tt_cold | 9.3 | 8.8 | -5% |
+| tt_hot | 9.7 | 9.5 | -2% |
 | ss_cold | 9.2 | 6.8 | -26% |
 | ss_hot | 8.0 | 9.1 | +14% |
 | ff_cold | 8.9 | 9.8 | +10% |
 | ff_hot | 9.1 | 9.3 | +2% |
-| ss_cold_bcs | 8.7 | 6.2 | -29% |
+| ss_cold_bcs | 8.8 | 6.2 | -29% |
 | ss_hot_bcs | 7.7 | 8.6 | +12% |
 | ff_cold_wcs | 9.4 | 13.0 | +38% |
-| ff_hot_wcs | 9.7 | 9.9 | +3% |
+| ff_hot_wcs | 9.7 | 9.9 | +2% |
 | sf_cold | 9.2 | 7.9 | -14% |
 | sf_hot | 8.1 | 9.4 | +16% |
 | fs_cold | 9.3 | 9.7 | +5% |
 | fs_hot | 9.8 | 9.5 | -3% |
 
 The modes run the core on the sizing benches' ideal currents at the block's VCTRL, and take the
-envelope as the sum of the modes' magnitudes, a bound (tests/misses.md). They agree within 5% at six
+envelope as the sum of the modes' magnitudes, a bound (tests/misses.md). They agree within 5% at seven
 corners and differ most at ff_cold_wcs (+38%), where the block's bias sets the load current 19% over
 the ideal, and at ss_cold_bcs and ss_cold (-29% and -26%), where it is 5% under; how the rest splits
 between the bias and the bound is not measured. Both stay well under the row's 30 ns at every corner.

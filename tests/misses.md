@@ -20,4 +20,4 @@ xfail mark goes.
 | `test_hand_design.py::test_the_cheap_stage_passes_the_hand_design` | A design miss, not a waived check. The hand-moved design of sizes/vco_hand.toml, with the cross-coupled pair and M2 in the isolbox, is pruned by the cheap stage for its common mode alone: it falls tenfold in 30.2 to 44.5 ns at ten corners (tt, tt_cold, ss_cold, ss_hot, ff_cold, ss_cold_bcs, ff_cold_wcs, ff_hot_wcs, sf_cold, fs_cold) against the own row cm_decay_ns's 30 ns. A transient with XP and XN tied reads 26.7 ns at tt and 33.7 ns at ff_cold (VCTRL 0.6 V), so the miss is real at ff_cold. The same design with the load mirror at two fingers and the gate rppd at 10 um (sizes/vco_hand_cm.toml) passes. "The sizing loop", section "The pair and the isolbox in the loop". |
 | `test_modes.py::test_the_common_mode_decay_against_a_transient_with_x_tied[ff_cold]` | `hopline.modes.decay_ns` takes the envelope at X as the sum of the modes' magnitudes, a bound that the real response stays under. With the pair's lightly damped common-mode pair near 2.4 GHz beside the slow real root of the load mirror's gate, it reads 45.2 ns at ff_cold (hand-moved design, VCTRL 0.6 V) where a transient with XP and XN tied falls tenfold in 33.7 ns; at tt the two agree within 0.4%. The cheap stage can therefore prune a design whose common mode meets the row. |
 | `test_trace.py::test_a_dying_kick_is_no_oscillation` | `hopline.trace.figures` calls a window oscillating when its differential swing is at least 10 mVpp with ten upward crossings, however fast it decays. A kick falling to a quarter across the window counts, with a settle figure of about -75%. In the sizing loop the settling margin fails such a point, so no trial scores on it, but `hopline size --show` prints the corner as oscillating at every point; near the start-up edge of the rf_cut study a point at 10 mVpp falling 76% across its window read so. |
-| `test_cm_benches.py::test_the_untied_kick_can_read_a_decay_up_to_the_row_s_limit` | A design miss of the bench, not of the block. benches/cmkick.sp puts 5 mV on both XP and XN of the running block, and the differential mode grows out of the solver's rounding and reaches 10 mV within 12.0 to 30.0 ns of the kick (the block of sizes/vco.toml, the 45 points of `make cm-runs`), where the post-script stops reading. A decay is read only where it ends in the first nine tenths of that, so the bench cannot tell a decay near the own row cm_decay_ns's 30 ns from a growing common mode. Sign-off reads the row on benches/cmtied.sp, the common-mode half circuit with XP tied to XN; where both read, the two agree within 0.13%, and the untied kick prints 1000 at fs_cold, Vtune 1.1 V. "The VCO", section "Sign-off on the schematic". |
+| `test_cm_benches.py::test_the_untied_kick_can_read_a_decay_up_to_the_row_s_limit` | A design miss of the bench, not of the block. benches/cmkick.sp puts 5 mV on both XP and XN of the running block, and the differential mode grows out of the solver's rounding and reaches 10 mV within 10.5 to 30.4 ns of the kick (the block of sizes/vco.toml, the 45 points of `make cm-runs`), where the post-script stops reading. A decay is read only where it ends in the first nine tenths of that, so the bench cannot tell a decay near the own row cm_decay_ns's 30 ns from a growing common mode. Sign-off reads the row on benches/cmtied.sp, the common-mode half circuit with XP tied to XN; where both read, the two agree within 0.46%, and the untied kick prints 1000 at fs_cold, Vtune 1.1 V. "The VCO", section "Sign-off on the schematic". |
