@@ -22,7 +22,7 @@ design changes.
 | VSS | ground | |
 | EN | input | high runs the block; low turns every bias branch off |
 | VTUNE | input | tuning voltage, 0.1 to 1.1 V, on MOS gates only |
-| RBIAS | pin | the outside reference resistor, 5.2 kOhm in every bench; the bias settles with up to 15 pF beside it at every corner ("A capacitance on RBIAS"); left open with the rppd reference |
+| RBIAS | pin | the outside reference resistor to VSS, 5.2 kOhm within 1%; a 5% part misses the swing at ss_cold_bcs. The bias settles with up to 15 pF beside it at every corner ("A capacitance on RBIAS"). Left open with the rppd reference. |
 | OUTP, OUTN | output | the buffers' outputs, 200 fF each in the benches |
 
 | instance | cell | nets |
