@@ -1,6 +1,6 @@
 bias_pin_vco: the VCO started from EN with the board's resistor and a capacitance on RBIAS, 200 fF on each output
 
-* supplies, Vtune and the board's parts, bench elements only; EN rises at 1 ns
+* supplies, Vtune and the board's parts, bench elements only; EN rises from 1 to 2 ns
 vddc vddc 0 {vdd}
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 1n 0 2n {vdd})

@@ -248,3 +248,32 @@ and the budget of the fourth attempt's block:
 
 The 2-core run stays inside CI's 60 minutes with 23 to spare. The kit's DRC deck on 2 cores takes
 about as long for both cells as for the gyrator alone, most of it the deck's own start.
+
+## The bias with a capacitance on RBIAS
+
+Sign-off's two benches of the own rows bias_pin_ripple_ua and bias_pin_swing_mvpp, on the tree of
+the commit that adds "A capacitance on RBIAS" in "The VCO".
+
+| deck run | runs in the spec check | one run, one core |
+|---|---|---|
+| bias_pin (the bias alone, 6 us) | 15 | about 5 s with sign-off |
+| bias_pin_vco (the block from EN, 602 ns) | 3 | 172 to 196 s with sign-off, beside the rest of its spec check |
+
+`signoff run signoff/vco.toml --only spec` took 11 min 47 s on 8 cores, alone (its spec check 706 s),
+against 8 min 21 s before the two benches. The 90 scratch runs of the block from EN behind the
+start-up table took 46 minutes on 7 workers, beside other runs.
+
+`.ci/run` on a clean clone with an empty HOME, on the tree of the commit that fills in the HD2 row's
+reason and the resistor's tolerance, the two runs at once on separate cores:
+
+| what | 6 cores (`taskset -c 2-7`) | 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| `.ci/run`, whole | 22 min 52 s | 49 min 0 s |
+| its pytest (839 passed, 51 strict xfails) | 370 s | 362 s |
+| its sign-off DRC check, the gyrator and the core | 9 s | 15 s |
+| its sign-off spec check | 938 s | 2518 s |
+| its sign-off faults check, three faults | 14 s | 11 s |
+
+The 2-core run stays inside CI's 60 minutes with 11 to spare, an upper bound since the 6-core run
+shared the machine's memory with it. Against the run of the core's layout its spec check grew by
+743 s; the three block runs from EN, about 190 s each, take two rounds on 2 cores.
