@@ -110,11 +110,13 @@ The resistor on RBIAS is the board's, and it reaches B's source through the pad,
 trace, each with its capacitance. The loop is positive feedback whose gain stays under one only
 because the resistor degenerates B. A capacitance beside the resistor shorts it above 1 / (2 pi R C),
 12 MHz at 2.5 pF, and there the loop's gain tends to B's gm over A's, well over one. Without
-compensation the loop then relaxes at about 30 MHz, and every copy carries the cycle into the core.
+compensation the loop then relaxes, and every copy carries the cycle into the core.
 
-XMCR, an NMOS capacitor of 60 um / 10 um in six fingers (600 um2, about 7 pF) from NGR to VSS, puts
-the loop's dominant pole on A's diode, so that the gain falls under one before the capacitance on the
-pin lifts it. It carries no DC current, so every bias current is as before.
+XMCR, an NMOS capacitor of 60 um / 10 um in six fingers (600 um2) from NGR to VSS, puts the loop's
+dominant pole on A's diode, so that the gain falls under one before the capacitance on the pin lifts
+it. It is about 7 pF: a scratch AC run of the kit's NMOS as a capacitor at tt reads 1.14 to 1.18 pF
+per 100 um2 with 0.5 to 0.6 V on its gate. It carries no DC current, so every bias current is as
+before.
 
 Two benches judge the loop with 10 pF on RBIAS beside 5.2 kOhm. benches/bias_pin.sp runs the bias
 cell alone, with the core's and the buffers' diodes as loads, from a 1 ns ramp of the supply and EN to
@@ -146,11 +148,11 @@ So the bias is shown to settle at every corner with up to 15 pF on RBIAS. Withou
 current settles within 1% in 11 to 23 ns with nothing on the pin, and the compensation costs that
 speed.
 
-The slower loop moves the block's start. The block's bench from EN with 1 fF on RBIAS, at each corner
-and Vtune 0.1, 0.6 and 1.1 V, with and without XMCR (90 scratch runs of benches/bias_pin_vco.sp
-through hopline's deck builder), read by a scratch script as the time from EN until the differential
-envelope stays above 90% of its mean over the run's last 50 ns. The start-up bench itself is not
-built.
+The slower loop moves the block's start. The table below gives the start from EN with 1 fF on
+RBIAS, at each corner and Vtune 0.1, 0.6 and 1.1 V, with and without XMCR (90 scratch runs of
+benches/bias_pin_vco.sp through hopline's deck builder), read by a scratch script as the time from EN
+until the differential envelope stays above 90% of its mean over the run's last 50 ns. The start-up
+bench itself is not built.
 
 | corner | start without XMCR (ns), Vtune 0.1 / 0.6 / 1.1 V | start with XMCR (ns) |
 |---|---|---|
