@@ -360,6 +360,12 @@ where it costs margin or time only.
      - high
      - A MOS capacitor on NGR; the loop settles with up to 15 pF.
      - Rows bias_pin_ripple_ua and bias_pin_swing_mvpp ("The VCO", "A capacitance on RBIAS").
+   * - B2
+     - The port table allowed 15 pF on RBIAS, where the block misses the start-up row at the cold
+       corners.
+     - medium
+     - The port table holds RBIAS to 10 pF.
+     - "A capacitance on RBIAS" in "The VCO".
 
 Lesser points
 -------------

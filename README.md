@@ -38,7 +38,7 @@ with the project's own guard-ring, kit-rule and LVS checks:
     hopline map --corners tt ss_cold   # the block's own map from its bias and tuning amplifier against the ideal one
     hopline bench tuning --corner tt   # one of the block's sign-off benches and its post-script, outside sign-off
     hopline bench cmtied --corner tt --param vtune=0.6   # the common-mode half circuit, XP tied to XN
-    hopline bench bias_pin --corner tt --param cpin=15p   # the bias with a capacitance beside the resistor on RBIAS
+    hopline bench bias_pin --corner tt --param cpin=10p   # the bias with a capacitance beside the resistor on RBIAS
 
 `hopline size` takes the sizes file given with `--sizes` as its first trial, as near as the space's ranges
 allow, and exits 1 when no trial was scored, so that there is nothing to refine or write.

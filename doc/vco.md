@@ -22,7 +22,7 @@ design changes.
 | VSS | ground | |
 | EN | input | high runs the block; low turns every bias branch off |
 | VTUNE | input | tuning voltage, 0.1 to 1.1 V, on MOS gates only |
-| RBIAS | pin | the outside reference resistor to VSS, 5.2 kOhm within 1%; a 5% part misses the swing at ss_cold_bcs. The bias settles with up to 15 pF beside it at every corner ("A capacitance on RBIAS"). Left open with the rppd reference. |
+| RBIAS | pin | the outside reference resistor to VSS, 5.2 kOhm within 1%; a 5% part misses the swing at ss_cold_bcs. The capacitance beside it is to stay at or under 10 pF, the case that the rows bias_pin_ripple_ua and bias_pin_swing_mvpp judge. With 15 pF the bias still settles, but the block fails the start-up row at the cold corners ("A capacitance on RBIAS"). Left open with the rppd reference. |
 | OUTP, OUTN | output | the buffers' outputs, 200 fF each in the benches |
 
 | instance | cell | nets |
@@ -176,6 +176,13 @@ Every point starts within 138 ns (ss_hot_bcs, Vtune 0.1 V), under the start-up r
 corners start later than before and the cold ones earlier. In the same runs the least swing from 200
 to 600 ns after EN falls by at most 6.8 mVpp (ss_hot_bcs, Vtune 0.1 V), where the loop current still
 settles, and is 306.5 mVpp at ss_cold_bcs, Vtune 0.1 V, against 307.4 without XMCR.
+
+The block follows the bias's slow settling, so the pin is held to 10 pF, not 15. No run here put the
+block itself beside 15 pF. Runs filed with the change that holds it there (the block from EN, 800
+ns, a 2 uA rms noise current between XP and XN as the only start, Vtune 0.1 V, the start read as in
+the table above but against the last 100 ns) read starts of 326 to 333 ns at sf_cold, ss_cold and
+ss_cold_bcs and 204 ns at ss_hot_bcs with 15 pF, against the start-up row's 200 ns, and with 10 pF
+45 to 140 ns at every corner.
 
 ## The pair's share
 
